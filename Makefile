@@ -1,0 +1,33 @@
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+RECORD := designs/ilro.toml
+export PDK := ihp-sg13g2
+
+.PHONY: all build signoff test unit lock clean
+
+all: signoff
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+build: $(VENV)/installed
+	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set"; exit 1; }
+	$(PYTHON) -m chaqir build --record $(RECORD) --out build
+
+signoff: build
+	signoff run signoff/ilro.toml
+
+unit: $(VENV)/installed
+	$(PYTHON) -m pytest -q
+
+test: unit
+	$(MAKE) signoff
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf build

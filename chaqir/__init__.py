@@ -1,0 +1,1 @@
+"""Sizing and sign-off of the source-injected injection-locked ring oscillator on SG13G2."""

@@ -1,0 +1,49 @@
+"""The chaqir command."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import kit, netlist, record
+
+
+def build(record_path, out):
+    """Every netlist and layout from the record. Nothing is written unless all of them could be made."""
+    sizing = record.load(record_path)
+    texts = {"cml_pair.spice": netlist.cml_pair(sizing, str(record_path))}
+
+    import gdstk
+    from .layout import cml_pair
+
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = cml_pair.draw(sizing)
+    library.add(cell, *cell.dependencies(True))
+
+    out = Path(out)
+    (out / "spice").mkdir(parents=True, exist_ok=True)
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    for name, text in texts.items():
+        (out / "spice" / name).write_text(text)
+    library.write_gds(out / "gds" / "cml_pair.gds")
+    return sorted((out / "spice").glob("*.spice")) + [out / "gds" / "cml_pair.gds"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="chaqir")
+    commands = parser.add_subparsers(dest="command", required=True)
+    make = commands.add_parser("build", help="netlists and layouts from a sizing record")
+    make.add_argument("--record", default="designs/ilro.toml")
+    make.add_argument("--out", default="build")
+    arguments = parser.parse_args(argv)
+
+    try:
+        for path in build(arguments.record, arguments.out):
+            print(f"wrote {path}")
+    except (record.RecordError, kit.KitError) as error:
+        print(f"chaqir: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,36 @@
+# Chaqir
+
+Chaqir sizes the source-injected differential injection-locked ring oscillator (ILRO) of "A Compact and Low Power 5-10 GHz Quadrature Local Oscillator for Cognitive Radio Applications" (IEEE JSSC, 2012) for IHP SG13G2, and builds every netlist and layout of the block from one sizing record, `designs/ilro.toml`. The layouts are drawn with gdstk from the kit's layout rules, and every sizing is judged after extraction over the corners of the specification.
+
+## Set-up and use
+
+| command | what it does |
+|---|---|
+| `make` | makes the Python environment in `.venv`, builds every netlist and layout from the record into `build/`, and runs `signoff run signoff/ilro.toml` |
+| `make test` | the same environment, the unit tests (pytest), then the same build and `signoff run` |
+
+Both need `PDK_ROOT` to point at a folder holding `ihp-sg13g2`, and the tools below on the PATH. `.ci/run` installs the Debian packages it uses and calls `make test`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: the kit's KLayout DRC decks, LVS with Magic and netgen, Magic's R and C extraction, and the specification's benches on the extracted netlist |
+| ngspice 45 | simulation with the kit's PSP and r3_cmc models (OSDI) |
+| Magic, netgen, KLayout | called by `signoff` |
+| Python 3.11 with numpy, scipy, jinja2, gdstk, pytest | the engine, the templates and the layout generators |
+
+Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which CI prints, and nothing there is signed off.
+
+The plan names optuna for the search; none is used yet, and the search of a later release may use scipy in its place.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `chaqir/` | the package: record reader, kit values, netlists, `chaqir/layout/` generators |
+| `templates/` | jinja2 SPICE templates |
+| `designs/` | sizing records |
+| `signoff/` | sign-off configuration, the specification's limits (copied unchanged from the locked set) and the pending list |
+| `doc/` | design review table, CI budget |
+| `tests/` | pytest, own inputs in `tests/cases/`, fault patches in `tests/faults/` |
