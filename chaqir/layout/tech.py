@@ -94,8 +94,12 @@ RULES = {
     "V1.c1": 0.05,
     "Vn.a": 0.19,
     "Vn.b": 0.22,
+    "Vn.b1": 0.29,
     "Vn.c": 0.005,
     "Vn.c1": 0.05,
+    # NWell
+    "NW.a": 0.62,    # min width
+    "NW.e": 0.24,    # enclosure of an N+Activ tie
     # Rppd
     "Rppd.a": 0.50,  # min GatPoly width
     "Rppd.b": 0.18,  # pSD enclosure of GatPoly

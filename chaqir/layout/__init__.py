@@ -1,0 +1,1 @@
+"""gdstk generators of the layout cells and the rules they draw from."""
