@@ -63,3 +63,33 @@ def test_every_port_is_labelled(drawn):
     _, cell = drawn
     texts = {label.text for label in cell.labels}
     assert texts >= {"VDDA", "VSSA", "INP", "INN", "OUTP", "OUTN", "CS", "VBTAIL", "BAND[2]", "BAND[1]", "BAND[0]"}
+
+
+def test_pair_order_is_common_centroid_at_four_fingers():
+    sequence = cml_pair.order(4)
+    assert "".join(sequence) == "AABBBBAA"
+    for unit in "AB":
+        places = [index for index, name in enumerate(sequence) if name == unit]
+        assert sum(places) / len(places) == (len(sequence) - 1) / 2
+
+
+@pytest.mark.parametrize("fingers", [0, 3])
+def test_pair_order_refuses_odd_counts(fingers):
+    with pytest.raises(ValueError, match="even finger count"):
+        cml_pair.order(fingers)
+
+
+def test_rppd_width_just_under_the_rule():
+    from chaqir.layout.rppd import rppd
+    rppd(gdstk.Cell("wide_enough"), 0, 0, 0.5, 2.0)
+    with pytest.raises(ValueError, match="Rppd.a"):
+        rppd(gdstk.Cell("too_narrow"), 0, 0, 0.495, 2.0)
+    with pytest.raises(ValueError, match="Rppd.e"):
+        rppd(gdstk.Cell("too_short"), 0, 0, 1.0, 0.495)
+
+
+def test_band_capacitor_refuses_short_gates():
+    from chaqir.layout import mos
+    mos.capacitor(gdstk.Cell("long_enough"), 0, 0, 1.0, 2.0, "BAND[0]", "OUTP")
+    with pytest.raises(ValueError):
+        mos.capacitor(gdstk.Cell("too_short"), 0, 0, 1.0, 1.995, "BAND[0]", "OUTP")
