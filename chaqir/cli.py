@@ -34,7 +34,17 @@ def main(argv=None):
     make = commands.add_parser("build", help="netlists and layouts from a sizing record")
     make.add_argument("--record", default="designs/ilro.toml")
     make.add_argument("--out", default="build")
-    arguments = parser.parse_args(argv)
+    for name, text in (("tables", "gm/ID and fT tables of sg13_lv_nmos by corner"),
+                       ("appendix", "the paper's Appendix A harmonics at 40% and 49% duty"),
+                       ("prove", "the model's free-running frequency against ngspice for 10 sizings")):
+        commands.add_parser(name, help=text, add_help=False)
+    arguments, rest = parser.parse_known_args(argv)
+
+    if arguments.command != "build":
+        from . import harmonics, prove, tables
+        return {"tables": tables.main, "appendix": harmonics.main, "prove": prove.main}[arguments.command](rest)
+    if rest:
+        parser.error(f"unrecognized arguments: {' '.join(rest)}")
 
     try:
         for path in build(arguments.record, arguments.out):

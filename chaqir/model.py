@@ -1,0 +1,264 @@
+"""The ring's equations: bias, gain, node capacitance, free-running frequency, lock range and quadrature."""
+
+import math
+
+import numpy as np
+
+from . import kit
+
+VDD = 1.2
+STAGES = 4
+
+
+class ModelError(ValueError):
+    """A sizing that the equations can't be applied to."""
+
+
+def _stage_resistance(stage, corner_res="res_typ"):
+    length = kit.rppd_length(stage["load_ohm"], stage["load_w"])
+    return kit.rppd_ohm(stage["load_w"], length, corner_res), length
+
+
+def load_capacitance(stage, length):
+    """Capacitance of one rppd end to the substrate, from the kit model's area and perimeter terms (F)."""
+    width = stage["load_w"]
+    body = (length + 0.86) / 2
+    return 90e-18 * body * width + 25e-18 * (2 * body + width) / 2
+
+
+def tail_current(stage, reference_a, table, source_v):
+    """Tail current mirrored from a diode-connected copy of one tail finger carrying reference_a (A).
+
+    The two share finger width and length, so only the tail's lower drain voltage (the common-source
+    node) sets the ratio apart from the finger count.
+    """
+    fingers, length = stage["tail_fingers"], stage["tail_l"]
+    density = reference_a / (stage["tail_w"] / fingers)
+    gate = 0.5
+    for _ in range(60):
+        new = table.vgs_for(length, density, min(max(gate, 0.05), 1.2), 0.0)
+        if abs(new - gate) < 1e-6:
+            break
+        gate = new
+    diode = table.at(length, gate, gate, 0.0)["ID"]
+    tail = table.at(length, gate, min(max(source_v, 0.0), 1.2), 0.0)["ID"]
+    if diode <= 0:
+        raise ModelError("the tail reference carries no current")
+    return reference_a * fingers * tail / diode
+
+
+def bias(stage, tail_a, table, vdd=VDD, corner_res="res_typ", reference_a=None):
+    """DC operating point of one balanced stage whose input common mode equals its output's."""
+    resistance, length = _stage_resistance(stage, corner_res)
+    half = tail_a / 2
+    output = vdd - resistance * half
+    if output <= 0.3:
+        raise ModelError(f"the loads drop {resistance * half:.2f} V, which leaves no room for the pair")
+
+    width, gate_length = stage["pair_w"], stage["pair_l"]
+    source = 0.3
+    for _ in range(60):
+        if reference_a is not None:
+            tail_a = tail_current(stage, reference_a, table, source)
+            half = tail_a / 2
+            output = vdd - resistance * half
+        gate = table.vgs_for(gate_length, half / width, max(output - source, 0.05), max(source, 0.0))
+        new = output - gate
+        if abs(new - source) < 1e-6:
+            break
+        source = 0.5 * (source + new)
+    if source <= 0:
+        raise ModelError(f"the common-source node sits at {source:.2f} V")
+    point = table.at(gate_length, gate, output - source, source)
+    return {"resistance": resistance, "load_l": length, "output": output, "source": source, "vgs": gate, "tail": tail_a,
+            "gm": point["gm_ID"] * half, "gds": point["gds"] * width, "point": point}
+
+
+def band_capacitance(stage, table, output, code, vdd=VDD):
+    """Gate capacitance of the three band capacitors on one node (F); bit k set puts BAND[k] at VSSA."""
+    # past the table's longest gate the capacitance is taken as growing with the gate area
+    longest = float(table.axes[0][-1])
+    length = min(stage["band_l"], longest)
+    scale = stage["band_l"] / length
+    total = 0.0
+    for bit, width in enumerate(stage["band_w"]):
+        if code >> bit & 1:
+            point = table.at(length, output, 0.0, 0.0)
+        else:
+            # below the grid's lowest VGS the channel is gone and the capacitance barely moves
+            point = table.at(length, max(output - vdd, float(table.axes[1][0])), 0.0, vdd)
+        total += point["Cgg"] * width * scale
+    return total
+
+
+def fingered(point, name, fingers):
+    """Capacitance per um of width of a device of fingers gates, from the one- and two-finger columns.
+
+    Overlap and junction split into a part that every finger brings and a part at the device's ends.
+    For the drain junction of an even finger count every drain is shared, as in the two-finger device.
+    """
+    single, double = point[name], point[f"{name}2"]
+    if name == "Cdb":
+        return double if fingers % 2 == 0 else (single + (fingers - 1) * double) / fingers
+    return 2 * double - single + 2 * (single - double) / fingers
+
+
+def device_capacitances(stage, operating):
+    """(Cgs, Cgd, Cdb) of one pair device at the stage's balanced operating point (F)."""
+    point, width, fingers = operating["point"], stage["pair_w"], stage["pair_fingers"]
+    return tuple(fingered(point, name, fingers) * width for name in ("Cgs", "Cgd", "Cdb"))
+
+
+def node_capacitance(stage, operating, table, code, extra=0.0):
+    """Capacitance from one output node to AC ground, without the gate-drain capacitances (F).
+
+    It holds the own pair device's drain junction, the next stage's gate to source, the load's end,
+    the band capacitors and extra.
+    """
+    gate_source, _, drain = device_capacitances(stage, operating)
+    return (drain + gate_source + load_capacitance(stage, operating["load_l"])
+            + band_capacitance(stage, table, operating["output"], code) + extra)
+
+
+def _ring_matrix(omega, scale, conductance, capacitances, gate_drain, gm):
+    """Nodal admittance of the differential half circuit, one row a stage output.
+
+    The node of stage k drives the gate of stage k + 1, whose gate-drain capacitance couples it to
+    that stage's output. S4 drives S1 crossed, which flips the signs on the wrap-around.
+    """
+    count = len(capacitances)
+    matrix = np.zeros((count, count), complex)
+    s = 1j * omega
+    for row in range(count):
+        before, after = (row - 1) % count, (row + 1) % count
+        into = 1 if row == 0 else -1
+        onward = 1 if row == count - 1 else -1
+        matrix[row, row] += conductance + s * (capacitances[row] + 2 * gate_drain)
+        matrix[row, before] += (scale * gm - s * gate_drain) * into
+        matrix[row, after] -= s * gate_drain * onward
+    return matrix
+
+
+def oscillation(conductance, capacitances, gate_drain, gm):
+    """(frequency in Hz, gain scale) at which the ring's half circuit has a nontrivial solution.
+
+    The scale is the factor on gm at the limit cycle, where the stages' large-signal gain has
+    fallen so that the loop gain is exactly one.
+    """
+    start = conductance / (float(np.mean(capacitances)) + 3 * gate_drain)
+    reference = abs(np.linalg.det(_ring_matrix(start, 0.0, conductance, capacitances, gate_drain, gm)))
+
+    def residual(unknown):
+        value = np.linalg.det(_ring_matrix(unknown[0] * start, unknown[1], conductance, capacitances, gate_drain, gm))
+        return [value.real / reference, value.imag / reference]
+
+    from scipy.optimize import fsolve
+    found, _, status, message = fsolve(residual, [1.0, 1.0 / (gm / conductance)], full_output=True)
+    if status != 1 or found[0] <= 0 or found[1] <= 0:
+        raise ModelError(f"the ring's oscillation condition has no solution ({message})")
+    return found[0] * start / (2 * math.pi), found[1]
+
+
+def frequency(constants):
+    """The frequency at which RC stages of the given time constants add to 180 degrees of phase (Hz)."""
+    phase = lambda omega: sum(math.atan(omega * constant) for constant in constants)
+    low, high = 1e6, 1e14
+    if phase(high) <= math.pi:
+        raise ModelError("the stages cannot reach 180 degrees of phase")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if phase(middle) < math.pi:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high) / (2 * math.pi)
+
+
+def ring(sizing, table, vdd=VDD, corner_res="res_typ"):
+    """Free-running frequency, stage gain, bias and node capacitance of the four-stage ring.
+
+    sizing holds cml_pair (the stage), either tail_a (the tail current, A) or reference_a (the current
+    of a diode-connected tail finger that the tails mirror), band_code, load_f (the load on each I and
+    Q output, on the S1 and S3 nodes) and wiring_f (an allowance on every node).
+    """
+    stage = sizing["cml_pair"]
+    operating = bias(stage, sizing.get("tail_a", 0.0), table, vdd, corner_res, sizing.get("reference_a"))
+    conductance = 1 / operating["resistance"] + operating["gds"]
+    base = node_capacitance(stage, operating, table, sizing["band_code"], sizing.get("wiring_f", 0.0))
+    capacitances = [base + sizing.get("load_f", 0.0) if index in (0, 2) else base for index in range(STAGES)]
+    gate_drain = device_capacitances(stage, operating)[1]
+    found, scale = oscillation(conductance, capacitances, gate_drain, operating["gm"])
+    constants = [(capacitance + 3 * gate_drain) / conductance for capacitance in capacitances]
+    return {"frequency": found, "gain": operating["gm"] / conductance, "limit_scale": scale,
+            "resistance": 1 / conductance, "capacitances": capacitances, "gate_drain": gate_drain,
+            "bias": operating, "tail": operating["tail"],
+            "phase_slope": sum(constant / (1 + (2 * math.pi * found * constant) ** 2) for constant in constants)}
+
+
+def quality(result):
+    """The ring's Q, (omega0 / 2) times the slope of its open-loop phase."""
+    return math.pi * result["frequency"] * result["phase_slope"]
+
+
+def lock_range(result, second_a, tail_a, injected=2):
+    """One-sided lock range, as a fraction of the free-running frequency.
+
+    second_a is the amplitude of the second-harmonic current at an injected stage's common source,
+    and tail_a that stage's tail current. The switching pair mixes it down to (2 / pi) second_a of
+    fundamental, and each of the injected stages can then shift its phase by asin of that over
+    tail_a.
+    """
+    ratio = 2 / math.pi * second_a / tail_a
+    if not 0 <= ratio < 1:
+        raise ModelError(f"an injection ratio of {ratio:.2f} is outside the equations' reach")
+    return injected * math.asin(ratio) / (2 * quality(result))
+
+
+def pulse_second(unit_a, duty):
+    """Amplitude of the fundamental of a pulse train of height unit_a and duty (A): the OR output at twice f0."""
+    if not 0 < duty < 1:
+        raise ModelError(f"duty {duty} is outside 0 to 1")
+    return 2 / math.pi * unit_a * math.sin(math.pi * duty)
+
+
+def quadrature_error(second_i, second_q, detuning):
+    """Quadrature error (deg) of a ring locked with detuning (the phase, rad, that the injection must supply).
+
+    The injection shifts S1 by phi_I and S3 by phi_Q in proportion to their second-harmonic currents, and
+    the I to Q delay then moves by (phi_Q - phi_I) / 2. Q late is positive.
+    """
+    total = second_i + second_q
+    if total <= 0:
+        raise ModelError("no second-harmonic current is injected")
+    return math.degrees((second_q - second_i) / total * detuning / 2)
+
+
+def headroom(source_v, table, length, current_per_um, vsb=0.0):
+    """How far the common-source node sits above the saturation voltage of a device from it to VSSA (V).
+
+    The saturation voltage is taken as 2 / (gm / ID), which holds in strong inversion and gives
+    about 4 kT/q towards weak inversion.
+    """
+    gate = table.vgs_for(length, current_per_um, min(source_v, 1.2), vsb)
+    point = table.at(length, gate, min(source_v, 1.2), vsb)
+    if point["gm_ID"] <= 0:
+        raise ModelError("the device carries no current")
+    return source_v - 2 / point["gm_ID"]
+
+
+def mismatch_sigma(stage, tail_a, operating, frequency_hz, resistor_percent=1.5, vt_mv_um=3.9):
+    """One-sigma quadrature error (deg) from the kit's mismatch terms.
+
+    Terms: the load resistance (smm_rsh over the root of each resistor's area, two loads a stage),
+    and the pair's threshold offset, which moves each zero crossing by the offset over the
+    differential peak (rad). Each of the four stages adds to the I to Q delay or takes from it
+    with weight one half.
+    """
+    width, length = stage["load_w"], operating["load_l"]
+    # a stage's phase moves by half the relative change of its time constant at 45 degrees
+    resistor = 0.5 * resistor_percent / 100 / math.sqrt(width * length) / math.sqrt(2)
+    offset = vt_mv_um * 1e-3 / math.sqrt(stage["pair_w"] * stage["pair_l"]) * math.sqrt(2)
+    # an input offset moves a crossing by its share of the differential peak, about R times the tail
+    crossing = offset / (operating["resistance"] * tail_a)
+    per_stage = math.sqrt(resistor ** 2 + crossing ** 2)
+    return math.degrees(math.sqrt(STAGES) * per_stage / 2)

@@ -1,0 +1,63 @@
+"""ngspice runs: each in its own folder, with a copy of the kit's .spiceinit and one thread."""
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+CORNERS = {
+    "tt": ("mos_tt", "res_typ", 27),
+    "ss_hot": ("mos_ss", "res_wcs", 125),
+    "ff_cold": ("mos_ff", "res_bcs", -40),
+    "sf": ("mos_sf", "res_typ", 27),
+    "fs": ("mos_fs", "res_typ", 27),
+    "ss_cold": ("mos_ss", "res_typ", -40),
+    "ff_hot": ("mos_ff", "res_typ", 125),
+}
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or left no result."""
+
+
+def spiceinit():
+    root = os.environ.get("PDK_ROOT")
+    path = Path(root or "", "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    if not root or not path.is_file():
+        raise SimulationError(f"the kit's .spiceinit is missing ({path})")
+    return path
+
+
+def run(folder, deck, files=None, limit=600):
+    """Run deck (text) in folder with files {name: text}; returns ngspice's output."""
+    tool = shutil.which("ngspice")
+    if not tool:
+        raise SimulationError("ngspice is not on the PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit(), folder / ".spiceinit")
+    for name, text in (files or {}).items():
+        (folder / name).write_text(text)
+    (folder / "deck.sp").write_text(deck)
+    environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    try:
+        done = subprocess.run([tool, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=limit, env=environment)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice ran past {limit} s in {folder}") from None
+    (folder / "deck.log").write_text(done.stdout + done.stderr)
+    if done.returncode or "error" in done.stderr.lower():
+        raise SimulationError(f"ngspice failed in {folder}: {(done.stderr or done.stdout).strip()[-300:]}")
+    return done.stdout
+
+
+def read_columns(path):
+    """A wrdata file as an array of its columns, or SimulationError."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{path} is not readable: {error}") from None
+    if data.shape[0] < 2:
+        raise SimulationError(f"{path} holds no waveform")
+    return data.T
