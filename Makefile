@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 RECORD := designs/ilro.toml
 export PDK := ihp-sg13g2
 
-.PHONY: all build signoff test unit lock clean
+.PHONY: all build signoff test unit prove lock clean
 
 all: signoff
 
@@ -23,7 +23,10 @@ signoff: build
 unit: $(VENV)/installed
 	$(PYTHON) -m pytest -q
 
-test: unit
+prove: $(VENV)/installed
+	$(PYTHON) -m chaqir prove
+
+test: unit prove
 	$(MAKE) signoff
 
 lock:

@@ -70,3 +70,18 @@ def rppd_length(ohm, width, corner="res_typ"):
     if body <= 0:
         raise KitError(f"{ohm} ohm is below the two ends' {2 * end / width:.0f} ohm at w = {width} um")
     return snap(body * (width + widen) / sheet)
+
+
+def rppd_mismatch():
+    """smm_rsh of rppd: the relative sigma of its sheet resistance (%) for one um2 of body."""
+    body = re.search(r"^\.subckt rppd\b(.*?)^\.ends rppd", _read("resistors_mod.lib"), re.M | re.S)
+    if not body:
+        raise KitError("resistors_mod.lib has no subcircuit rppd")
+    return _parameter(body[1], "smm_rsh", "rppd")
+
+
+def nmos_mismatch():
+    """(sigma of VT in V um, sigma of mobility as a fraction in um) of sg13_lv_nmos, for one um2 of gate."""
+    text = _read("sg13g2_moslv_mismatch.lib")
+    return (_parameter(text, "sg13g2_lv_nmos_delvto_mm", "sg13g2_moslv_mismatch.lib"),
+            _parameter(text, "sg13g2_lv_nmos_factuo_mm", "sg13g2_moslv_mismatch.lib"))

@@ -221,6 +221,30 @@ def pulse_second(unit_a, duty):
     return 2 / math.pi * unit_a * math.sin(math.pi * duty)
 
 
+def injection_seconds(table, length, width, true_bias, complement_bias, swing, duty, source_v):
+    """Second-harmonic currents (A) that the true side (MA, MB on CS1) and the complement side (MAB, MBB
+    on CS3) inject at an OR duty.
+
+    Each gate is AC coupled onto its bias, so it keeps its mean: a true input high for duty / 2 of the
+    output period sits swing (1 - duty / 2) above its bias when high and swing duty / 2 below it when
+    low, and a complement input the other way round. The complement side carries two units while both
+    inputs are low and one unit plus one off device otherwise, so both sides step by on minus off.
+    """
+    if not 0 < duty < 1:
+        raise ModelError(f"duty {duty} is outside 0 to 1")
+    drain = min(max(source_v, 0.05), 1.2)
+
+    def current(gate):
+        lowest, highest = float(table.axes[1][0]), float(table.axes[1][-1])
+        if not lowest <= gate <= highest:
+            raise ModelError(f"an injection gate at {gate:.3f} V is outside the table")
+        return table.at(length, gate, drain, 0.0)["ID"] * width
+
+    true_step = current(true_bias + swing * (1 - duty / 2)) - current(true_bias - swing * duty / 2)
+    complement_step = current(complement_bias + swing * duty / 2) - current(complement_bias - swing * (1 - duty / 2))
+    return pulse_second(true_step, duty), pulse_second(complement_step, duty)
+
+
 def quadrature_error(second_i, second_q, detuning):
     """Quadrature error (deg) of a ring locked with detuning (the phase, rad, that the injection must supply).
 
@@ -246,18 +270,22 @@ def headroom(source_v, table, length, current_per_um, vsb=0.0):
     return source_v - 2 / point["gm_ID"]
 
 
-def mismatch_sigma(stage, tail_a, operating, frequency_hz, resistor_percent=1.5, vt_mv_um=3.9):
+def mismatch_sigma(stage, tail_a, operating, resistor_percent=None, vt_v_um=None):
     """One-sigma quadrature error (deg) from the kit's mismatch terms.
 
-    Terms: the load resistance (smm_rsh over the root of each resistor's area, two loads a stage),
-    and the pair's threshold offset, which moves each zero crossing by the offset over the
-    differential peak (rad). Each of the four stages adds to the I to Q delay or takes from it
-    with weight one half.
+    Terms: the load resistance (smm_rsh over the root of each resistor's area, two loads a stage,
+    whose mean sets the delay), and the pair's threshold offset, which moves the crossings of one
+    direction by the offset over the differential peak (rad). Each of the four stages adds to the
+    I to Q delay or takes from it with weight one half. The kit's values are read unless given.
     """
+    if resistor_percent is None:
+        resistor_percent = kit.rppd_mismatch()
+    if vt_v_um is None:
+        vt_v_um = kit.nmos_mismatch()[0]
     width, length = stage["load_w"], operating["load_l"]
     # a stage's phase moves by half the relative change of its time constant at 45 degrees
     resistor = 0.5 * resistor_percent / 100 / math.sqrt(width * length) / math.sqrt(2)
-    offset = vt_mv_um * 1e-3 / math.sqrt(stage["pair_w"] * stage["pair_l"]) * math.sqrt(2)
+    offset = vt_v_um / math.sqrt(stage["pair_w"] * stage["pair_l"]) * math.sqrt(2)
     # an input offset moves a crossing by its share of the differential peak, about R times the tail
     crossing = offset / (operating["resistance"] * tail_a)
     per_stage = math.sqrt(resistor ** 2 + crossing ** 2)

@@ -2,6 +2,7 @@
 
 import argparse
 import concurrent.futures
+import os
 import sys
 import tempfile
 from pathlib import Path
@@ -104,12 +105,13 @@ def _one(job):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="chaqir prove")
     parser.add_argument("--seed", type=int, default=SEED)
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=min(6, len(os.sched_getaffinity(0))))
+    parser.add_argument("--tables", help="folder of the gm/ID tables (default data/gmid)")
     parser.add_argument("--folder", help="run folders (default: a temporary one)")
     arguments = parser.parse_args(argv)
 
     try:
-        table = tables.load("tt")
+        table = tables.load("tt", arguments.tables)
         sizings = draw(arguments.seed, COUNT, table)
         results = [model.ring(sizing, table) for sizing in sizings]
         predicted = [result["frequency"] for result in results]

@@ -19,7 +19,7 @@ For a pulse train of unit height and duty D, the amplitude of the n-th harmonic 
 Figures
 -------
 
-The figures below were printed by ``python -m chaqir.harmonics``, the module behind ``chaqir appendix``. The command only reports, and gates nothing.
+The figures below were printed by ``chaqir appendix`` (``python -m chaqir appendix`` in the project's environment). The command only reports, and gates nothing.
 
 .. list-table::
    :header-rows: 1

@@ -325,3 +325,29 @@ def test_main_prints_one_line_per_corner(quick_sweeps, tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert [line.split(":")[0] for line in lines] == ["sf", "fs"]
     assert all("8700 rows" in line for line in lines)
+
+
+def test_paired_columns_match_a_two_finger_device(ngspice):
+    names = ("cgs", "cgsol", "cgd", "cgdol", "cdb", "cjd")
+    prints = "\n".join(f"print {tables.PAIRED}[{name}]" for name in names)
+    text = ngspice(f"""two fingers on a shared drain
+.lib cornerMOSlv.lib mos_ss
+.temp 125
+XM2 d g s b sg13_lv_nmos w=2u l=0.5u ng=2
+vd d 0 0.3
+vg g 0 0.6
+vs s 0 0
+vb b 0 -0.2
+.control
+op
+{prints}
+.endc
+.end
+""", "paired")
+    value = {name: float(re.search(rf"^{re.escape(tables.PAIRED)}\[{name}\] = (\S+)", text, re.M)[1]) for name in names}
+    row = tables.load("ss_hot").at(0.5, 0.6, 0.3, 0.2)
+    assert row["Cgs2"] == pytest.approx((value["cgs"] + value["cgsol"]) / 2, rel=0.01)
+    assert row["Cgd2"] == pytest.approx((value["cgd"] + value["cgdol"]) / 2, rel=0.01)
+    assert row["Cdb2"] == pytest.approx((value["cdb"] + value["cjd"]) / 2, rel=0.01)
+    # a shared drain has less junction a um than a single finger's
+    assert row["Cdb2"] < row["Cdb"]

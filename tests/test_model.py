@@ -1,0 +1,165 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+from chaqir import kit, model, netlist, record, tables
+
+
+@pytest.fixture(scope="module")
+def table():
+    return tables.load("tt")
+
+
+@pytest.fixture(scope="module")
+def stage(record_path=None):
+    from conftest import ROOT
+    return record.load(ROOT / "designs" / "ilro.toml")["cml_pair"]
+
+
+def first_cut(stage, code=0):
+    return {"cml_pair": stage, "reference_a": 0.55e-3 / stage["tail_fingers"], "band_code": code, "load_f": 10e-15}
+
+
+def test_stage_against_ngspice(ngspice, table, stage):
+    """Tail current, common-source voltage and stage gain at tt against an operating point and AC of one stage."""
+    sizing = first_cut(stage)
+    operating = model.bias(stage, 0.0, table, reference_a=sizing["reference_a"])
+    gain = model.ring(sizing, table)["gain"]
+    text = netlist.cml_pair({"kit": "ihp-sg13g2", "cml_pair": stage})
+    finger = stage["tail_w"] / stage["tail_fingers"]
+    out = ngspice(f"""one stage
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+{text}
+VDD VDDA 0 1.2
+VREF VREFS 0 1.2
+IREF VREFS VB {sizing['reference_a']:.6g}
+XMREF VB VB 0 0 sg13_lv_nmos w={finger:g}u l={stage['tail_l']}u ng=1
+VCM CM 0 {operating['output']:.4f}
+EP INP CM IN 0 0.5
+EN INN CM IN 0 -0.5
+VIN IN 0 dc 0 ac 1
+VB2 B2 0 1.2
+VB1 B1 0 1.2
+VB0 B0 0 1.2
+X1 VDDA 0 INP INN OUTP OUTN CS VB B2 B1 B0 cml_pair
+.control
+op
+print -i(VDD) v(CS)
+ac lin 1 1e6 1e6
+print mag(v(OUTP,OUTN))
+.endc
+.end
+""")
+    tail = float(re.search(r"^-i\(vdd\) = (\S+)", out, re.M)[1])
+    source = float(re.search(r"^v\(cs\) = (\S+)", out, re.M)[1])
+    measured = float(re.search(r"^mag\(v\(outp,outn\)\) = (\S+)", out, re.M)[1])
+    assert operating["tail"] == pytest.approx(tail, rel=0.03)
+    assert operating["source"] == pytest.approx(source, abs=0.02)
+    assert gain == pytest.approx(measured, rel=0.05)
+
+
+def test_four_equal_stages_without_gate_drain_by_hand():
+    # four RC stages of 45 degrees each: omega = 1 / RC, and the limit cycle needs gm R = sqrt(2)
+    resistance, capacitance, gm = 1000.0, 50e-15, 3e-3
+    found, scale = model.oscillation(1 / resistance, [capacitance] * 4, 0.0, gm)
+    assert found == pytest.approx(1 / (2 * math.pi * resistance * capacitance), rel=1e-6)
+    assert scale * gm * resistance == pytest.approx(math.sqrt(2), rel=1e-6)
+
+
+@pytest.mark.parametrize("loads", [[60e-15, 50e-15, 60e-15, 50e-15], [50e-15, 60e-15, 50e-15, 60e-15]])
+def test_unequal_stages_match_the_phase_sum(loads):
+    resistance = 900.0
+    found, _ = model.oscillation(1 / resistance, loads, 0.0, 3e-3)
+    assert found == pytest.approx(model.frequency([resistance * load for load in loads]), rel=1e-6)
+
+
+def test_gate_drain_capacitance_slows_the_ring():
+    plain, _ = model.oscillation(1e-3, [50e-15] * 4, 0.0, 3e-3)
+    coupled, _ = model.oscillation(1e-3, [50e-15] * 4, 5e-15, 3e-3)
+    # coupled lies between counting the 5 fF once and counting it 3.7 times as a grounded capacitor
+    assert 1e-3 / (2 * math.pi * (50e-15 + 3.7 * 5e-15)) < coupled < 1e-3 / (2 * math.pi * 55e-15) < plain
+
+
+def test_fingered_capacitance_by_hand():
+    point = {"Cgd": 0.607e-15, "Cgd2": 0.508e-15, "Cdb": 0.5e-15, "Cdb2": 0.3e-15}
+    # 0.409 fF a finger and 0.198 fF at the ends: four fingers give 0.409 + 0.198 / 4
+    assert model.fingered(point, "Cgd", 4) == pytest.approx(0.4585e-15, rel=1e-3)
+    assert model.fingered(point, "Cgd", 1) == pytest.approx(0.607e-15)
+    assert model.fingered(point, "Cdb", 4) == pytest.approx(0.3e-15)
+    assert model.fingered(point, "Cdb", 3) == pytest.approx((0.5e-15 + 2 * 0.3e-15) / 3)
+
+
+def test_lock_range_by_hand(table, stage):
+    result = model.ring(first_cut(stage), table)
+    q = model.quality(result)
+    # 236 uA on at 50% duty: 2/pi of it at twice f0, 2/pi again after the pair, two stages injected
+    second = 2 / math.pi * 236e-6
+    ratio = 2 / math.pi * second / 0.55e-3
+    assert model.lock_range(result, second, 0.55e-3) == pytest.approx(2 * math.asin(ratio) / (2 * q), rel=1e-9)
+    assert model.pulse_second(236e-6, 0.5) == pytest.approx(second)
+    with pytest.raises(model.ModelError):
+        model.lock_range(result, 0.9e-3, 0.55e-3)
+
+
+def test_ring_q_by_hand():
+    # four equal RC stages at omega RC = 1: each stage's phase slope is RC / 2, so Q = 1
+    constant = 1e3 * 50e-15
+    result = {"frequency": 1 / (2 * math.pi * constant), "phase_slope": 4 * constant / 2}
+    assert model.quality(result) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("second_i, second_q, sign", [(100e-6, 110e-6, 1), (110e-6, 100e-6, -1)])
+def test_quadrature_error_both_ways(second_i, second_q, sign):
+    # 10 uA of 210 uA apart, with 0.2 rad to supply: (10 / 210) x 0.2 / 2 rad
+    error = model.quadrature_error(second_i, second_q, 0.2)
+    assert error == pytest.approx(sign * math.degrees(10 / 210 * 0.1), rel=1e-9)
+
+
+def test_quadrature_error_refuses_no_injection():
+    with pytest.raises(model.ModelError):
+        model.quadrature_error(0.0, 0.0, 0.1)
+
+
+def test_sides_balance_at_half_duty_with_half_a_swing_between_biases(table):
+    # at 50% duty a true gate swings 0.75 above and 0.25 below its bias and a complement gate the reverse
+    true, complement = model.injection_seconds(table, 0.5, 3.0, 0.45, 0.45 + 0.25, 0.5, 0.5, 0.4)
+    assert true == pytest.approx(complement, rel=1e-9)
+    # with one bias for both, the complement side steps lower in the exponential region
+    true, complement = model.injection_seconds(table, 0.5, 3.0, 0.45, 0.45, 0.5, 0.5, 0.4)
+    assert complement < true
+
+
+@pytest.mark.parametrize("duty", [0.0, 1.0])
+def test_injection_refuses_duty_at_the_ends(table, duty):
+    with pytest.raises(model.ModelError):
+        model.injection_seconds(table, 0.5, 3.0, 0.45, 0.7, 0.5, duty, 0.4)
+
+
+def test_mismatch_sigma_by_hand(table, stage):
+    operating = model.bias(stage, 0.55e-3, table)
+    resistor = 0.5 * 1.5 / 100 / math.sqrt(1.0 * 2.45) / math.sqrt(2)
+    offset = 0.0039 / math.sqrt(12.0 * 0.2) * math.sqrt(2) / (operating["resistance"] * 0.55e-3)
+    expected = math.degrees(2 * math.sqrt(resistor ** 2 + offset ** 2) / 2)
+    assert model.mismatch_sigma(stage, 0.55e-3, operating) == pytest.approx(expected, rel=1e-9)
+    assert kit.rppd_mismatch() == 1.5 and kit.nmos_mismatch()[0] == 0.0039
+
+
+def test_headroom_by_hand(table):
+    point = table.at(0.5, table.vgs_for(0.5, 80e-6, 0.4, 0.0), 0.4, 0.0)
+    assert model.headroom(0.4, table, 0.5, 80e-6) == pytest.approx(0.4 - 2 / point["gm_ID"], abs=1e-6)
+
+
+def test_loads_that_drop_the_supply_are_refused(table, stage):
+    heavy = dict(stage, load_ohm=3000.0)
+    with pytest.raises(model.ModelError, match="no room"):
+        model.bias(heavy, 0.7e-3, table)
+
+
+def test_band_capacitance_grows_with_the_code(table, stage):
+    values = [model.band_capacitance(stage, table, 0.9, code) for code in range(8)]
+    assert values[0] < values[1] < values[2] < values[4] < values[7]
+    # widths 0.6, 1.0 and 1.8 um: code 3 is bits 0 and 1 on, code 4 bit 2 on
+    assert values[3] < values[4]

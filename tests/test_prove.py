@@ -1,0 +1,73 @@
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from chaqir import prove, spice, tables
+from conftest import CASES
+
+
+@pytest.mark.parametrize("error, within", [(0.1499, True), (0.1501, False)])
+def test_a_row_just_past_the_tolerance_is_a_miss(error, within):
+    rows = [(1.0 + error, 1.0)] + [(1.0, 1.0)] * 9
+    passed, misses, _ = prove.judge(rows)
+    assert passed
+    assert (misses == []) == within
+
+
+def test_eight_needed():
+    good, bad = (1.0, 1.0), (1.2, 1.0)
+    assert prove.judge([good] * 8 + [bad] * 2)[0]
+    assert not prove.judge([good] * 7 + [bad] * 3)[0]
+
+
+@pytest.mark.parametrize("rows, worst", [
+    ([(1.10, 1.0), (0.85, 1.0), (1.0, 1.0)], 1),
+    ([(0.85, 1.0), (1.10, 1.0), (1.0, 1.0)], 0),
+])
+def test_worst_is_the_largest_error_in_either_order(rows, worst):
+    assert prove.judge(rows)[2] == worst
+
+
+def test_a_ring_that_did_not_run_is_a_miss():
+    passed, misses, worst = prove.judge([(1.0, None)] + [(1.0, 1.0)] * 9)
+    assert passed and misses == [0] and worst == 0
+    assert not prove.judge([(1.0, None)] * 3 + [(1.0, 1.0)] * 7)[0]
+
+
+def test_frequency_of_a_known_waveform():
+    times = np.arange(0, 20e-9, 1e-12)
+    volts = 0.3 * np.sin(2 * math.pi * 2.345e9 * times + 0.4)
+    assert prove.frequency(times, volts) == pytest.approx(2.345e9, rel=1e-4)
+
+
+def test_too_few_cycles_fail():
+    times = np.arange(0, 20e-9, 1e-12)
+    volts = 0.3 * np.sin(2 * math.pi * 0.5e9 * times)
+    with pytest.raises(spice.SimulationError, match="rising crossings"):
+        prove.frequency(times, volts)
+
+
+def test_garbled_waveform_fails(tmp_path):
+    path = tmp_path / "ring.txt"
+    path.write_text("0 0.1\n1e-12 abc\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_columns(path)
+    with pytest.raises(spice.SimulationError):
+        spice.read_columns(tmp_path / "missing.txt")
+
+
+def test_draw_is_fixed_by_its_seed():
+    table = tables.load("tt")
+    first, again = prove.draw(table=table), prove.draw(table=table)
+    assert first == again
+    assert prove.draw(seed=7, table=table) != first
+
+
+@pytest.mark.parametrize("case", [None, "table_garbled.csv"])
+def test_missing_or_garbled_table_fails(tmp_path, capsys, case):
+    if case:
+        shutil.copy(CASES / case, tmp_path / "tt.csv")
+    assert prove.main(["--tables", str(tmp_path)]) == 2
+    assert "chaqir prove:" in capsys.readouterr().err
