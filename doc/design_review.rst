@@ -60,7 +60,7 @@ The plan was read in two rounds before any design work, and a second reading of 
      - serious
      - The tables carry ``[cgg]`` plus the overlaps ``[cgsol]`` and ``[cgdol]``.
      - A table test of gm/(2 pi Cgg) against ``[fug]``, and the 10-sizing proof.
-     - open, comes with the sizing engine
+     - fixed: the tables carry the total, the table test holds fT within 0.1% of ``[fug]`` at the plan's point, and ``chaqir prove`` runs in CI
    * - DR-9
      - An extracted transient of the block takes about 23 s for 40 ns, not 10 s.
      - serious
@@ -90,7 +90,7 @@ The plan was read in two rounds before any design work, and a second reading of 
      - serious
      - VBINJ and VBINJC come from diode-connected replicas of the injection unit fed by mirror legs.
      - ``tran.tail_diff_ua`` with a goal at every corner, and the quadrature row at ff_cold.
-     - open, comes with the ILRO netlist and the benches
+     - open: the model's duty term (the ratio of the two sides' second-harmonic currents) is built and tested by hand, the replica bias and the benches come later
    * - DR-14
      - With the injection tap open the ring can't start at ss_hot, and a voided calibration gives no lock figure.
      - serious

@@ -1,0 +1,126 @@
+Model validation
+================
+
+``chaqir prove`` draws 10 ring sizings with a fixed seed (2012) across the design space, predicts the free-running frequency of each with the ring model, and simulates the ring in ngspice on the schematic at tt. At least 8 of the 10 must lie within 15%, and every miss is printed with both figures. The command runs in ``make test`` and so in CI.
+
+Bench and design space
+----------------------
+
+The bench (``templates/ring_free.sp.j2``) holds four ``cml_pair`` stages of the drawn sizing with S4 crossed into S1, a 10 fF load on each I and Q output, the band lines at VSSA or VDDA by the drawn code, and tails mirrored from a diode-connected tail finger fed by an ideal reference current. The ring is started from a small imbalance on S1 and runs for 20 ns with a 1 ps step. The frequency is the mean over the rising zero crossings of S1P - S1N after 8 ns, and fewer than 11 crossings count as a ring that did not run, which is a miss.
+
+Each sizing draws the pair finger count (2 or 4), finger width (1.5 to 4 um), pair L (0.13 to 0.3 um), load (500 to 1100 ohm, 0.8 to 1.5 um wide), tail width (4 to 12 um in 4 fingers of L = 0.5 um), tail current (0.35 to 0.8 mA nominal), band L (2 to 2.5 um), the three band widths (0.4 to 2 um) and the band code. A draw whose stage gain the model puts under 1.6 is passed over, because such a ring may not start.
+
+Results
+-------
+
+The run of ``chaqir prove`` on commit f59d3d9 printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sizing
+     - pair W/L (um)
+     - load (ohm)
+     - tail (mA, model)
+     - band code
+     - predicted (GHz)
+     - simulated (GHz)
+     - error
+   * - 0
+     - 12.07/0.230
+     - 1014
+     - 0.513
+     - 4
+     - 1.801
+     - 1.920
+     - -6.2%
+   * - 1
+     - 8.96/0.270
+     - 946
+     - 0.573
+     - 2
+     - 1.804
+     - 1.812
+     - -0.5%
+   * - 2
+     - 14.41/0.250
+     - 922
+     - 0.492
+     - 7
+     - 1.121
+     - 1.166
+     - -3.8%
+   * - 3
+     - 8.76/0.205
+     - 1022
+     - 0.575
+     - 2
+     - 2.235
+     - 2.343
+     - -4.6%
+   * - 4
+     - 15.85/0.270
+     - 1037
+     - 0.394
+     - 5
+     - 1.648
+     - 1.710
+     - -3.6%
+   * - 5
+     - 11.77/0.270
+     - 990
+     - 0.567
+     - 0
+     - 2.726
+     - 2.887
+     - -5.6%
+   * - 6
+     - 12.13/0.280
+     - 798
+     - 0.592
+     - 1
+     - 2.360
+     - 2.353
+     - +0.3%
+   * - 7
+     - 9.93/0.150
+     - 709
+     - 0.596
+     - 0
+     - 4.857
+     - 4.934
+     - -1.6%
+   * - 8
+     - 11.68/0.200
+     - 723
+     - 0.671
+     - 0
+     - 4.035
+     - 4.136
+     - -2.4%
+   * - 9
+     - 7.67/0.210
+     - 909
+     - 0.593
+     - 5
+     - 1.543
+     - 1.582
+     - -2.4%
+
+All 10 lie within 15%, and 8 of 10 within the team's own aim of 5%, which is therefore not met. The errors run from -6.2% to +0.3% with a mean of -3.0%, so the model reads low, and the two sizings outside 5% (0 and 5) miss it by 1.2 and 0.6 points. ``chaqir prove --seed 7``, run once on the same commit, gave 10 of 10 within 15% and 9 of 10 within 5%, from -5.7% to -0.7% with a mean of -3.05%.
+
+How the model was chosen
+------------------------
+
+The model's form was settled while comparing with an earlier draw of seed 2012 and with one AC analysis of the ring. A first form that took the capacitances of a one-finger device at the balanced bias, lumped every gate-drain capacitance to ground with a Miller factor of 1.85 and took the tail current as drawn put 6 of 10 within 15% with a mean of -12%. The three changes that followed are each a physical term, and no constant was fitted to the ring runs. The tail current is solved from its mirror, because the tail sits at a lower drain voltage than its reference, which in the first bench lowered the tail current by up to 14% from the drawn value. The capacitances of a multi-finger device are taken from the one- and two-finger columns of the tables, because the kit's model gives a four-finger device about 25% less gate-drain overlap and half the drain junction per um. The gate-drain capacitances enter the nodal matrix of the ring in place of a Miller factor. Seed 7 was first run after the form was fixed.
+
+Limits
+------
+
+The remaining error of about -3% has these known causes, none of which is modelled:
+
+- The capacitances are taken at the balanced bias, while each output swings 0.12 to 0.26 V about its common mode at the limit cycle (read from the first draw's waveforms), and the large-signal compression is carried only as a factor on gm.
+- The tables hold no gate-to-drain transcapacitance (Cdg), which in PSP differs from Cgd in saturation and adds feed-forward current into each drain.
+- The per-um values are those of 1 um fingers, while the drawn fingers are 1.5 to 4 um wide.
+
+The proof runs on the schematic at tt only. The other corners, the extracted netlist and the band codes of a full sizing are checked against the model by the schematic check of the sizing search and by the benches after extraction.

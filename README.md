@@ -9,7 +9,16 @@ Chaqir sizes the source-injected differential injection-locked ring oscillator (
 | `make` | makes the Python environment in `.venv`, builds every netlist and layout from the record into `build/`, and runs `signoff run signoff/ilro.toml` |
 | `make test` | the same environment, the unit tests (pytest), then the same build and `signoff run` |
 
-Both need `PDK_ROOT` to point at a folder holding `ihp-sg13g2`, and the tools below on the PATH. `.ci/run` installs the Debian packages it uses and calls `make test`.
+Both need `PDK_ROOT` to point at a folder holding `ihp-sg13g2`, and the tools below on the PATH. `.ci/run` installs the Debian packages it uses and calls `make test`, which also runs `chaqir prove`.
+
+The engine's own commands run as `.venv/bin/python -m chaqir COMMAND` once `make` has made the environment:
+
+| command | what it does |
+|---|---|
+| `build` | netlists and layouts from a sizing record (`--record`, `--out`) |
+| `tables` | the gm/ID and fT tables of sg13_lv_nmos under `data/gmid/`, one ngspice run a corner and length, at most 6 at once |
+| `appendix` | the paper's Appendix A harmonics at 40% and 49% duty, compared with the paper's 25 dB |
+| `prove` | 10 ring sizings drawn with a fixed seed, the model's free-running frequency against ngspice at tt; at least 8 must lie within 15% |
 
 ## Tools
 
@@ -31,6 +40,7 @@ The plan names optuna for the search; none is used yet, and the search of a late
 | `chaqir/` | the package: record reader, kit values, netlists, `chaqir/layout/` generators |
 | `templates/` | jinja2 SPICE templates |
 | `designs/` | sizing records |
+| `data/gmid/` | gm/ID and fT tables by corner, written by `chaqir tables` |
 | `signoff/` | sign-off configuration, the specification's limits (copied unchanged from the locked set) and the pending list |
-| `doc/` | design review table, CI budget |
+| `doc/` | stage cell, ring model, model validation, Appendix A comparison, design review table, CI budget |
 | `tests/` | pytest, own inputs in `tests/cases/`, fault patches in `tests/faults/` |
