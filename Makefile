@@ -2,8 +2,9 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 RECORD := designs/ilro.toml
 export PDK := ihp-sg13g2
+JOBS ?= $(shell nproc)
 
-.PHONY: all build signoff test unit prove lock clean
+.PHONY: all build size sized signoff test unit prove lock clean
 
 all: signoff
 
@@ -17,7 +18,14 @@ build: $(VENV)/installed
 	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set"; exit 1; }
 	$(PYTHON) -m chaqir build --record $(RECORD) --out build
 
-signoff: build
+# a fresh search, which [[rebuilt]] holds equal to the committed record
+sized: $(VENV)/installed
+	$(PYTHON) -m chaqir size --out build/designs/ilro.toml --workers $(JOBS)
+
+size: $(VENV)/installed
+	$(PYTHON) -m chaqir size --out $(RECORD) --workers $(JOBS)
+
+signoff: build sized
 	signoff run signoff/ilro.toml
 
 unit: $(VENV)/installed

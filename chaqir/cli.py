@@ -10,7 +10,7 @@ from . import kit, netlist, record
 def build(record_path, out):
     """Every netlist and layout from the record. Nothing is written unless all of them could be made."""
     sizing = record.load(record_path)
-    texts = {"cml_pair.spice": netlist.cml_pair(sizing, str(record_path))}
+    texts = netlist.all_cells(sizing, str(record_path))
 
     import gdstk
     from .layout import cml_pair
@@ -35,14 +35,16 @@ def main(argv=None):
     make.add_argument("--record", default="designs/ilro.toml")
     make.add_argument("--out", default="build")
     for name, text in (("tables", "gm/ID and fT tables of sg13_lv_nmos by corner"),
+                       ("size", "the lowest-current sizing that meets every budget, written as a record"),
                        ("appendix", "the paper's Appendix A harmonics at 40% and 49% duty"),
                        ("prove", "the model's free-running frequency against ngspice for 10 sizings")):
         commands.add_parser(name, help=text, add_help=False)
     arguments, rest = parser.parse_known_args(argv)
 
     if arguments.command != "build":
-        from . import harmonics, prove, tables
-        return {"tables": tables.main, "appendix": harmonics.main, "prove": prove.main}[arguments.command](rest)
+        from . import harmonics, prove, search, tables
+        commands = {"tables": tables.main, "size": search.main, "appendix": harmonics.main, "prove": prove.main}
+        return commands[arguments.command](rest)
     if rest:
         parser.error(f"unrecognized arguments: {' '.join(rest)}")
 

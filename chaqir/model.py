@@ -75,14 +75,18 @@ def bias(stage, tail_a, table, vdd=VDD, corner_res="res_typ", reference_a=None):
 
 
 def band_capacitance(stage, table, output, code, vdd=VDD):
-    """Gate capacitance of the three band capacitors on one node (F); bit k set puts BAND[k] at VSSA."""
+    """Gate capacitance of the three band capacitors on one node (F).
+
+    Bit k of code is BAND[k]: set, it holds the band line at VDDA and the capacitor off, so code 7
+    is the top band.
+    """
     # past the table's longest gate the capacitance is taken as growing with the gate area
     longest = float(table.axes[0][-1])
     length = min(stage["band_l"], longest)
     scale = stage["band_l"] / length
     total = 0.0
     for bit, width in enumerate(stage["band_w"]):
-        if code >> bit & 1:
+        if not code >> bit & 1:
             point = table.at(length, output, 0.0, 0.0)
         else:
             # below the grid's lowest VGS the channel is gone and the capacitance barely moves
@@ -200,15 +204,28 @@ def quality(result):
     return math.pi * result["frequency"] * result["phase_slope"]
 
 
-def lock_range(result, second_a, tail_a, injected=2):
+def gm_exponent(operating, table, stage):
+    """d ln gm / d ln ID of a pair device at its operating point: 1/2 in strong inversion, 1 in weak."""
+    point = operating["point"]
+    length, drain, bulk = point["L"], point["VDS"], point["VSB"]
+    current = point["ID"]
+    values = []
+    for factor in (0.9, 1.1):
+        gate = table.vgs_for(length, current * factor, drain, bulk)
+        values.append(math.log(table.at(length, gate, drain, bulk)["gm_ID"] * current * factor))
+    return (values[1] - values[0]) / math.log(1.1 / 0.9)
+
+
+def lock_range(result, second_a, tail_a, exponent, injected=2):
     """One-sided lock range, as a fraction of the free-running frequency.
 
     second_a is the amplitude of the second-harmonic current at an injected stage's common source,
-    and tail_a that stage's tail current. The switching pair mixes it down to (2 / pi) second_a of
-    fundamental, and each of the injected stages can then shift its phase by asin of that over
-    tail_a.
+    tail_a that stage's tail current and exponent d ln gm / d ln ID of its pair. The tail current
+    moves the pair's gm by exponent times its own relative change, and against the differential
+    input that gives exponent second_a / (2 tail_a) of the stage's fundamental current at f0. Each
+    of the injected stages can then shift its phase by asin of that.
     """
-    ratio = 2 / math.pi * second_a / tail_a
+    ratio = exponent * second_a / (2 * tail_a)
     if not 0 <= ratio < 1:
         raise ModelError(f"an injection ratio of {ratio:.2f} is outside the equations' reach")
     return injected * math.asin(ratio) / (2 * quality(result))

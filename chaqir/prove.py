@@ -55,8 +55,8 @@ def deck(sizing, corner="tt", stop=20e-9, step=1e-12):
     mos, res, temp = spice.CORNERS[corner]
     stage = sizing["cml_pair"]
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "templates"), undefined=jinja2.StrictUndefined)
-    # band bit k set puts its capacitors in inversion, so its line sits at VSSA
-    band = [0.0 if sizing["band_code"] >> bit & 1 else 1.2 for bit in range(3)]
+    # bit k of the code is BAND[k], which holds its band line at VDDA and turns its capacitors off
+    band = [1.2 if sizing["band_code"] >> bit & 1 else 0.0 for bit in range(3)]
     return environment.get_template("ring_free.sp.j2").render(
         name=f"band code {sizing['band_code']}", mos=mos, res=res, temp=temp, vdd=1.2, iref=f"{sizing['reference_a']:.6g}",
         ref_w=snap(stage["tail_w"] / stage["tail_fingers"]), tail_l=stage["tail_l"], band=band,

@@ -6,18 +6,41 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 
-# key: (kind, least value); lengths in um, resistance in ohm
-CML_PAIR = {
-    "pair_w": (float, 0.15),
-    "pair_l": (float, 0.13),
-    "pair_fingers": (int, 1),
-    "load_ohm": (float, 50.0),
-    "load_w": (float, 0.5),
-    "tail_w": (float, 0.15),
-    "tail_l": (float, 0.13),
-    "tail_fingers": (int, 1),
-    "band_l": (float, 2.0),
-    "band_w": (list, 3),
+# section: {key: (kind, least value)}; lengths in um, resistance in ohm, capacitance in fF, current in uA
+SCHEMA = {
+    "cml_pair": {
+        "pair_w": (float, 0.15),
+        "pair_l": (float, 0.13),
+        "pair_fingers": (int, 1),
+        "load_ohm": (float, 50.0),
+        "load_w": (float, 0.5),
+        "tail_w": (float, 0.15),
+        "tail_l": (float, 0.13),
+        "tail_fingers": (int, 1),
+        "band_l": (float, 2.0),
+        "band_w": (list, 3),
+    },
+    "injection": {
+        "unit_w": (float, 0.15),
+        "unit_l": (float, 0.13),
+        "unit_fingers": (int, 2),
+        "couple_ff": (float, 10.0),
+        "couple_ohm": (float, 500.0),
+        "couple_res_w": (float, 0.5),
+        "swing": (float, 0.1),
+    },
+    "bias": {
+        "ibias_ua": (float, 1.0),
+        "replica_ratio": (int, 1),
+        "shift_fingers": (int, 1),
+        "shift_res_w": (float, 0.5),
+        "pmos_w": (float, 0.15),
+        "pmos_l": (float, 0.13),
+    },
+    "trim": {
+        "switch_w": (float, 0.15),
+        "switch_l": (float, 0.13),
+    },
 }
 
 
@@ -35,6 +58,27 @@ def _number(path, key, value, kind, least):
     return kind(value)
 
 
+def _section(path, data, name):
+    table = data.get(name)
+    if not isinstance(table, dict):
+        raise RecordError(f"{path}: the [{name}] table is missing")
+    schema = SCHEMA[name]
+    if unknown := sorted(set(table) - set(schema)):
+        raise RecordError(f"{path}: unknown key {name}.{unknown[0]}")
+    checked = {}
+    for key, (kind, least) in schema.items():
+        if key not in table:
+            raise RecordError(f"{path}: {name}.{key} is missing")
+        value = table[key]
+        if kind is list:
+            if not isinstance(value, list) or len(value) != least:
+                raise RecordError(f"{path}: {name}.{key} must list {least} widths")
+            checked[key] = [_number(path, f"{name}.{key}", one, float, 0.15) for one in value]
+        else:
+            checked[key] = _number(path, f"{name}.{key}", value, kind, least)
+    return checked
+
+
 def load(path):
     """The record at path as a dict, with every key checked. Raises RecordError."""
     path = Path(path)
@@ -48,25 +92,32 @@ def load(path):
     kit = data.get("kit")
     if kit != KIT:
         raise RecordError(f"{path}: kit = {kit!r}, but Chaqir sizes for {KIT} only")
-    stage = data.get("cml_pair")
-    if not isinstance(stage, dict):
-        raise RecordError(f"{path}: the [cml_pair] table is missing")
-    if unknown := sorted(set(stage) - set(CML_PAIR)):
-        raise RecordError(f"{path}: unknown key cml_pair.{unknown[0]}")
+    if unknown := sorted(set(data) - set(SCHEMA) - {"kit", "made_by", "search"}):
+        raise RecordError(f"{path}: unknown table or key {unknown[0]}")
+    sizing = {"kit": kit, "made_by": data.get("made_by", ""), "search": data.get("search", {})}
+    for name in SCHEMA:
+        sizing[name] = _section(path, data, name)
 
-    checked = {}
-    for key, (kind, least) in CML_PAIR.items():
-        if key not in stage:
-            raise RecordError(f"{path}: cml_pair.{key} is missing")
-        value = stage[key]
-        if kind is list:
-            if not isinstance(value, list) or len(value) != least:
-                raise RecordError(f"{path}: cml_pair.{key} must list {least} widths")
-            checked[key] = [_number(path, f"cml_pair.{key}", one, float, 0.15) for one in value]
-        else:
-            checked[key] = _number(path, f"cml_pair.{key}", value, kind, least)
-
-    finger = checked["pair_w"] / checked["pair_fingers"]
+    stage, injection, bias = sizing["cml_pair"], sizing["injection"], sizing["bias"]
+    finger = stage["pair_w"] / stage["pair_fingers"]
     if finger < 0.15:
         raise RecordError(f"{path}: cml_pair.pair_w over pair_fingers gives {finger:g} um fingers, under Act.a")
-    return {"kit": kit, "made_by": data.get("made_by", ""), "cml_pair": checked}
+    if injection["unit_fingers"] % 2:
+        raise RecordError(f"{path}: injection.unit_fingers must be even, since S1 carries half a unit on average")
+    if injection["unit_fingers"] % bias["replica_ratio"]:
+        raise RecordError(f"{path}: injection.unit_fingers must be a multiple of bias.replica_ratio")
+    if min(legs(sizing)) < 1:
+        raise RecordError(f"{path}: the S3 tail leg has {legs(sizing)[1]} fingers; the tail needs more fingers than"
+                          f" 3/2 injection units and the trim's finger")
+    return sizing
+
+
+def legs(sizing):
+    """Finger counts of the S1 and S3 tail legs.
+
+    At 50% input duty S1 carries half an injection unit on average and S3 one and a half, and the
+    trim adds one tail finger's current to each at its neutral code, so both legs give up that much
+    to keep every stage at the S2 and S4 tail current.
+    """
+    tail, unit = sizing["cml_pair"]["tail_fingers"], sizing["injection"]["unit_fingers"]
+    return tail - unit // 2 - 1, tail - 3 * unit // 2 - 1

@@ -12,7 +12,6 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
 
 DATA = Path(__file__).resolve().parent.parent / "data" / "gmid"
 
@@ -249,7 +248,6 @@ class Table:
         self.path = path
         self.names = COLUMNS[4:]
         self._values = values
-        self._interpolate = RegularGridInterpolator(axes, values, method="linear")
 
     def _point(self, L, VGS, VDS, VSB):
         point = (L, VGS, VDS, VSB)
@@ -261,17 +259,29 @@ class Table:
                 raise TableError(f"{self.path}: {name} = {value:g} is outside the grid {axis[0]:g} to {axis[-1]:g}")
         return [min(max(float(value), axis[0]), axis[-1]) for value, axis in zip(point, self.axes)]
 
+    def _corners(self, point, skip=None):
+        """Indices and weights of the grid points around point, leaving the axis skip whole."""
+        found = [([], 1.0)]
+        for axis_index, (value, axis) in enumerate(zip(point, self.axes)):
+            if axis_index == skip:
+                found = [(index + [slice(None)], weight) for index, weight in found]
+                continue
+            low = min(max(int(np.searchsorted(axis, value, side="right")) - 1, 0), len(axis) - 2)
+            share = (value - axis[low]) / (axis[low + 1] - axis[low])
+            found = [(index + [low + step], weight * (share if step else 1 - share)) for index, weight in found for step in (0, 1)]
+        return [(tuple(index), weight) for index, weight in found if weight]
+
     def at(self, L, VGS, VDS, VSB):
         point = self._point(L, VGS, VDS, VSB)
-        values = self._interpolate([point])[0]
+        values = sum(weight * self._values[index] for index, weight in self._corners(point))
         return dict(zip(AXES, point)) | dict(zip(self.names, (float(value) for value in values)))
 
     def vgs_for(self, L, id_per_um, VDS, VSB):
         """The VGS that gives id_per_um (A per um), on the rising part of ID against VGS."""
         gates = self.axes[1]
         point = self._point(L, gates[0], VDS, VSB)
-        grid = np.array([[point[0], gate, point[2], point[3]] for gate in gates])
-        current = self._interpolate(grid)[:, self.names.index("ID")]
+        column = self.names.index("ID")
+        current = sum(weight * self._values[index][:, column] for index, weight in self._corners(point, skip=1))
 
         start = len(current) - 1
         while start > 0 and current[start - 1] < current[start]:

@@ -15,6 +15,11 @@ def record_path():
 
 
 @pytest.fixture
+def first_cut_path():
+    return CASES / "record_first_cut.toml"
+
+
+@pytest.fixture
 def ngspice(tmp_path):
     """Run a deck in its own folder with a copy of the kit's .spiceinit; returns its output."""
     tool = shutil.which("ngspice")

@@ -18,7 +18,7 @@ def stage(record_path=None):
     return record.load(ROOT / "designs" / "ilro.toml")["cml_pair"]
 
 
-def first_cut(stage, code=0):
+def first_cut(stage, code=7):
     return {"cml_pair": stage, "reference_a": 0.55e-3 / stage["tail_fingers"], "band_code": code, "load_f": 10e-15}
 
 
@@ -95,13 +95,22 @@ def test_fingered_capacitance_by_hand():
 def test_lock_range_by_hand(table, stage):
     result = model.ring(first_cut(stage), table)
     q = model.quality(result)
-    # 236 uA on at 50% duty: 2/pi of it at twice f0, 2/pi again after the pair, two stages injected
+    # 236 uA on at 50% duty: 2/pi of it at twice f0, times 0.7 / 2 of the tail after the pair, two stages
     second = 2 / math.pi * 236e-6
-    ratio = 2 / math.pi * second / 0.55e-3
-    assert model.lock_range(result, second, 0.55e-3) == pytest.approx(2 * math.asin(ratio) / (2 * q), rel=1e-9)
+    ratio = 0.7 * second / (2 * 0.55e-3)
+    assert model.lock_range(result, second, 0.55e-3, 0.7) == pytest.approx(2 * math.asin(ratio) / (2 * q), rel=1e-9)
     assert model.pulse_second(236e-6, 0.5) == pytest.approx(second)
     with pytest.raises(model.ModelError):
-        model.lock_range(result, 0.9e-3, 0.55e-3)
+        model.lock_range(result, 2.0e-3, 0.55e-3, 0.7)
+
+
+def test_gm_exponent_lies_between_strong_and_weak_inversion(table, stage):
+    operating = model.bias(stage, 0.55e-3, table)
+    exponent = model.gm_exponent(operating, table, stage)
+    assert 0.5 <= exponent <= 1.0
+    # a deeper bias in strong inversion moves towards one half
+    strong = model.bias(dict(stage, pair_w=3.0), 0.55e-3, table)
+    assert model.gm_exponent(strong, table, stage) < exponent
 
 
 def test_ring_q_by_hand():
@@ -140,8 +149,9 @@ def test_injection_refuses_duty_at_the_ends(table, duty):
 
 def test_mismatch_sigma_by_hand(table, stage):
     operating = model.bias(stage, 0.55e-3, table)
-    resistor = 0.5 * 1.5 / 100 / math.sqrt(1.0 * 2.45) / math.sqrt(2)
-    offset = 0.0039 / math.sqrt(12.0 * 0.2) * math.sqrt(2) / (operating["resistance"] * 0.55e-3)
+    length = kit.rppd_length(stage["load_ohm"], stage["load_w"])
+    resistor = 0.5 * 1.5 / 100 / math.sqrt(stage["load_w"] * length) / math.sqrt(2)
+    offset = 0.0039 / math.sqrt(stage["pair_w"] * stage["pair_l"]) * math.sqrt(2) / (operating["resistance"] * 0.55e-3)
     expected = math.degrees(2 * math.sqrt(resistor ** 2 + offset ** 2) / 2)
     assert model.mismatch_sigma(stage, 0.55e-3, operating) == pytest.approx(expected, rel=1e-9)
     assert kit.rppd_mismatch() == 1.5 and kit.nmos_mismatch()[0] == 0.0039
@@ -160,6 +170,6 @@ def test_loads_that_drop_the_supply_are_refused(table, stage):
 
 def test_band_capacitance_grows_with_the_code(table, stage):
     values = [model.band_capacitance(stage, table, 0.9, code) for code in range(8)]
-    assert values[0] < values[1] < values[2] < values[4] < values[7]
-    # widths 0.6, 1.0 and 1.8 um: code 3 is bits 0 and 1 on, code 4 bit 2 on
-    assert values[3] < values[4]
+    assert values[0] > values[1] > values[2] > values[4] > values[7]
+    # widths 0.6, 1.0 and 1.8 um: code 3 turns off bits 0 and 1, code 4 only bit 2
+    assert values[3] > values[4]

@@ -15,8 +15,8 @@ def devices(text):
     return found
 
 
-def test_stage_netlist_sizes(record_path):
-    text = netlist.cml_pair(record.load(record_path))
+def test_stage_netlist_sizes(first_cut_path):
+    text = netlist.cml_pair(record.load(first_cut_path))
     found = devices(text)
     assert found["XMA"]["nets"] == ["OUTN", "INP", "CS", "VSSA"]
     assert found["XMB"]["nets"] == ["OUTP", "INN", "CS", "VSSA"]
@@ -24,7 +24,7 @@ def test_stage_netlist_sizes(record_path):
         assert (found[name]["w"], found[name]["l"], found[name]["ng"]) == ("12.0u", "0.2u", "4")
     for name in ("XMD1", "XMD2"):
         assert (found[name]["w"], found[name]["l"]) == ("3.0u", "0.2u")
-    assert (found["XMT"]["w"], found["XMT"]["l"], found["XMT"]["ng"]) == ("8.0u", "0.5u", "4")
+    assert (found["XMT"]["w"], found["XMT"]["l"], found["XMT"]["ng"]) == ("11.0u", "0.5u", "11")
     for name in ("XRP", "XRN"):
         assert (found[name]["w"], found[name]["l"]) == ("1.0u", "2.45u")
     widths = [found[f"XCP{bit}"]["w"] for bit in range(3)]
@@ -76,3 +76,40 @@ def test_garbled_kit_fails(monkeypatch):
         kit.rppd_length(700, 1.0)
     with pytest.raises(kit.KitError, match="no section res_wcs"):
         kit.rppd_terms("res_wcs")
+
+
+def subcircuit(text, name):
+    return text.split(f".subckt {name} ")[1].split(f".ends {name}")[0]
+
+
+def test_ilro_netlist(first_cut_path):
+    sizing = record.load(first_cut_path)
+    text = netlist.ilro(sizing)
+    assert ".subckt ilro VDDA VSSA IBIAS INJ_A INJ_AB INJ_B INJ_BB BAND[2] BAND[1] BAND[0] TRIM[2] TRIM[1] TRIM[0] IP IN QP QN" in text
+    top = devices(subcircuit(text, "ilro"))
+    # S4 crossed into S1
+    assert top["XS1"]["nets"][2:4] == ["S4N", "S4P"]
+    # 11 tail fingers less half a unit of 4 fingers and the trim's finger on S1, one and a half units on S3
+    assert devices(subcircuit(text, "cml_pair_i"))["XMT"]["ng"] == "8"
+    assert devices(subcircuit(text, "cml_pair_q"))["XMT"]["ng"] == "4"
+    assert devices(subcircuit(text, "cml_pair"))["XMT"]["ng"] == "11"
+
+    injection = devices(subcircuit(text, "inj_or"))
+    for name in ("XMA", "XMB", "XMAB", "XMBB"):
+        assert injection[name]["nets"][2] == "VSSA"
+    assert [injection[name]["nets"][0] for name in ("XMA", "XMB", "XMAB", "XMBB")] == ["CS1", "CS1", "CS3", "CS3"]
+    # trim legs of 1, 2 and 4 quarter-finger units on CS1, four on CS3
+    assert [injection[f"XMT{bit}"]["ng"] for bit in range(3)] + [injection["XMTF"]["ng"]] == ["1", "2", "4", "4"]
+    assert injection["XMSF"]["nets"][:2] == ["CS3", "VDDA"]
+
+
+def test_bias_resistors_against_hand_calculation(record_path):
+    sizing = record.load(record_path)
+    sizes = netlist.injection_sizes(sizing)
+    # 0.5 V swing at 50% duty: 0.375 V and 0.125 V below the replica, across 50 uA
+    assert sizes["shift_ohm"]["true"] == pytest.approx(7500)
+    assert sizes["shift_ohm"]["complement"] == pytest.approx(2500)
+    assert sizes["shift_l"]["true"] == pytest.approx((7500 - 2 * 35 / 0.5) * 0.512 / 260, abs=0.005)
+    # 200 fF of cap_cmim at 1.5 fF/um2 is a square of 11.55 um
+    assert sizes["cap_side"] ** 2 * 1.5 == pytest.approx(200, rel=0.002)
+    assert sizes["couple_l"] == pytest.approx((11250 - 2 * 35 / 0.5) * 0.512 / 260, abs=0.005)

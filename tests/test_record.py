@@ -8,8 +8,8 @@ from chaqir import record
 from conftest import CASES, ROOT
 
 
-def test_first_cut_record_reads(record_path):
-    stage = record.load(record_path)["cml_pair"]
+def test_first_cut_record_reads(first_cut_path):
+    stage = record.load(first_cut_path)["cml_pair"]
     assert stage["pair_w"] == 12.0 and stage["pair_fingers"] == 4 and stage["pair_l"] == 0.2
     assert stage["load_ohm"] == 700.0
     assert stage["band_l"] >= 2.0 and len(stage["band_w"]) == 3
@@ -33,8 +33,8 @@ def test_bad_record_is_refused(case, words):
     ("load_w", 0.495, 0.5),
     ("pair_fingers", 0, 1),
 ])
-def test_limit_just_past(tmp_path, record_path, key, below, least):
-    text = record_path.read_text()
+def test_limit_just_past(tmp_path, first_cut_path, key, below, least):
+    text = first_cut_path.read_text()
     line = next(line for line in text.splitlines() if line.startswith(f"{key} ="))
     for value, fails in ((below, True), (least, False)):
         path = tmp_path / f"{key}_{value}.toml"
@@ -46,9 +46,9 @@ def test_limit_just_past(tmp_path, record_path, key, below, least):
             assert record.load(path)["cml_pair"][key] == value
 
 
-def test_fractional_finger_count_is_refused(tmp_path, record_path):
+def test_fractional_finger_count_is_refused(tmp_path, first_cut_path):
     path = tmp_path / "fingers.toml"
-    path.write_text(record_path.read_text().replace("pair_fingers = 4", "pair_fingers = 4.5"))
+    path.write_text(first_cut_path.read_text().replace("pair_fingers = 4", "pair_fingers = 4.5"))
     with pytest.raises(record.RecordError, match="whole number"):
         record.load(path)
 
@@ -61,3 +61,22 @@ def test_build_writes_nothing_from_a_bad_record(tmp_path, case):
     assert done.returncode == 2
     assert done.stderr.startswith("chaqir: ")
     assert not out.exists()
+
+
+def test_search_record_reads(record_path):
+    sizing = record.load(record_path)
+    assert sizing["made_by"].startswith("chaqir size")
+    assert sizing["search"]["seed"] == 2012
+
+
+@pytest.mark.parametrize("edit, words", [
+    (("unit_fingers = 4", "unit_fingers = 3"), "must be even"),
+    (("replica_ratio = 4", "replica_ratio = 3"), "multiple of bias.replica_ratio"),
+    (("tail_fingers = 11", "tail_fingers = 7"), "S3 tail leg has 0 fingers"),
+    (("[trim]", "[trimming]"), "unknown table or key trimming"),
+])
+def test_inconsistent_record_is_refused(tmp_path, first_cut_path, edit, words):
+    path = tmp_path / "edited.toml"
+    path.write_text(first_cut_path.read_text().replace(*edit))
+    with pytest.raises(record.RecordError, match=words):
+        record.load(path)

@@ -1,0 +1,156 @@
+"""The whole ILRO at one corner: bias, injection, tails, supply current, bands, lock window and quadrature budget."""
+
+import functools
+
+from . import kit, model, netlist, record as records, tables
+
+# corner: (gm/ID table, cornerRES section, cap_cmim factor on its typical value)
+CORNERS = {
+    "tt": ("tt", "res_typ", 1.0),
+    "ss_hot": ("ss_hot", "res_wcs", 1.1),
+    "ff_cold": ("ff_cold", "res_bcs", 0.9),
+}
+TRIM_NEUTRAL = 4
+SIGMAS = 3.75
+
+
+@functools.lru_cache(maxsize=16)
+def table_for(corner, folder=None):
+    return tables.load(CORNERS[corner][0], folder)
+
+
+def _finger_current(stage, finger_a, table, drain_v):
+    """Current of one tail finger mirrored from the IBIAS diode at drain_v."""
+    one = dict(stage, tail_fingers=1, tail_w=stage["tail_w"] / stage["tail_fingers"])
+    return model.tail_current(one, finger_a, table, drain_v)
+
+
+def _gate_for(table, length, current_per_um, drain_v=None):
+    """Gate voltage of a device at a current density, its drain at drain_v or, when None, on its gate."""
+    gate = 0.6
+    for _ in range(60):
+        drain = gate if drain_v is None else drain_v
+        new = table.vgs_for(length, current_per_um, min(max(drain, 0.05), 1.2), 0.0)
+        if abs(new - gate) < 1e-6:
+            break
+        gate = new
+    return gate
+
+
+def bias_levels(sizing, table, corner_res):
+    """VBINJ and VBINJC: the replica's gate at one unit's current density, shifted down by its resistor."""
+    injection, bias = sizing["injection"], sizing["bias"]
+    finger_a = bias["ibias_ua"] * 1e-6
+    sizes = netlist.injection_sizes(sizing)
+    density = injection["unit_fingers"] * finger_a / injection["unit_w"]
+    on = _gate_for(table, injection["unit_l"], density)
+    shift_a = bias["shift_fingers"] * finger_a
+    levels = {}
+    for side, length in sizes["shift_l"].items():
+        drop = shift_a * kit.rppd_ohm(bias["shift_res_w"], length, corner_res)
+        levels[side] = on - drop
+    return {"on": on, "true": levels["true"], "complement": levels["complement"]}
+
+
+def injection_currents(sizing, table, levels, duty, source_v, static=False):
+    """(mean current, second-harmonic amplitude) of the true side on CS1 and the complement side on CS3.
+
+    static holds every input at its mean level, as calibration does, so each AC-coupled gate sits at its bias.
+    """
+    injection = sizing["injection"]
+    swing, width, length = injection["swing"], injection["unit_w"], injection["unit_l"]
+    drain = min(max(source_v, 0.05), 1.2)
+
+    def current(gate):
+        gate = min(max(gate, float(table.axes[1][0])), float(table.axes[1][-1]))
+        return table.at(length, gate, drain, 0.0)["ID"] * width
+
+    if static:
+        return {"true": (2 * current(levels["true"]), 0.0), "complement": (2 * current(levels["complement"]), 0.0)}
+    true_on, true_off = current(levels["true"] + swing * (1 - duty / 2)), current(levels["true"] - swing * duty / 2)
+    comp_on, comp_off = current(levels["complement"] + swing * duty / 2), current(levels["complement"] - swing * (1 - duty / 2))
+    return {
+        # MA and MB are each high for duty / 2 of the output period, MAB and MBB for 1 - duty / 2
+        "true": (duty * true_on + (2 - duty) * true_off, model.pulse_second(true_on - true_off, duty)),
+        "complement": ((2 - duty) * comp_on + duty * comp_off, model.pulse_second(comp_on - comp_off, duty)),
+        "on": true_on,
+    }
+
+
+def corner_point(sizing, corner, duty=0.5, code=7, wiring_f=0.0, load_f=10e-15, static=False, tables_folder=None):
+    """Every figure of the ILRO at one corner, input duty and band code, with TRIM at its neutral code."""
+    _, corner_res, _ = CORNERS[corner]
+    table = table_for(corner, tables_folder)
+    stage, bias = sizing["cml_pair"], sizing["bias"]
+    finger_a = bias["ibias_ua"] * 1e-6
+    first, third = records.legs(sizing)
+    levels = bias_levels(sizing, table, corner_res)
+
+    # S2 and S4 set the common-source level that every tail sees
+    ring_sizing = {"cml_pair": stage, "reference_a": finger_a, "band_code": code, "load_f": load_f, "wiring_f": wiring_f}
+    result = model.ring(ring_sizing, table, corner_res=corner_res)
+    source = result["bias"]["source"]
+    finger = _finger_current(stage, finger_a, table, source)
+    # trim legs of quarter fingers at code 4 and the fixed leg: one finger each on CS1 and CS3
+    trim = finger * TRIM_NEUTRAL / 4
+    injected = injection_currents(sizing, table, levels, duty, source, static)
+    tails = {
+        "S1": first * finger + injected["true"][0] + trim,
+        "S2": stage["tail_fingers"] * finger,
+        "S3": third * finger + injected["complement"][0] + trim,
+        "S4": stage["tail_fingers"] * finger,
+    }
+    replica_fingers = sizing["injection"]["unit_fingers"] // bias["replica_ratio"]
+    # PMOS diode, two replicas with their shifts, trim reference, and IBIAS itself
+    bias_a = finger_a * (1 + 2 * (replica_fingers + bias["shift_fingers"]) + 1) + finger_a
+    gains = [model.bias(stage, tail, table, corner_res=corner_res) for tail in tails.values()]
+    gain = min(point["gm"] / (1 / point["resistance"] + point["gds"]) for point in gains)
+    return {
+        "corner": corner, "duty": duty, "code": code, "levels": levels, "source": source, "sizing": sizing,
+        "finger_a": finger, "tails": tails, "tail_diff": tails["S3"] - tails["S1"],
+        "supply_a": sum(tails.values()) + bias_a, "gain": gain, "ring": result,
+        "frequency": result["frequency"], "injected": injected,
+    }
+
+
+def band_frequencies(sizing, corner, wiring_f=0.0, tables_folder=None):
+    """Free-running frequency of every band code (Hz), index = code."""
+    return [corner_point(sizing, corner, code=code, wiring_f=wiring_f, tables_folder=tables_folder)["frequency"] for code in range(8)]
+
+
+def lock_window(point):
+    """Whole lock window (both sides) as a fraction of the free-running frequency, S1 and S3 injected."""
+    second = point["injected"]["true"][1]
+    tail = point["tails"]["S2"]
+    exponent = model.gm_exponent(point["ring"]["bias"], table_for(point["corner"]), point["sizing"]["cml_pair"])
+    return 2 * model.lock_range(point["ring"], second, tail, exponent)
+
+
+def saturation_margin(sizing, point, tables_folder=None):
+    """How far CS1 sits above the saturation voltage of an injection unit at its on level (V)."""
+    table = table_for(point["corner"], tables_folder)
+    injection = sizing["injection"]
+    density = point["injected"]["on"] / injection["unit_w"]
+    return model.headroom(point["source"], table, injection["unit_l"], density)
+
+
+def coupling_constant(sizing, corner):
+    """The injection gates' coupling time constant at a corner (s): rppd times cap_cmim and the unit's gate."""
+    _, corner_res, factor = CORNERS[corner]
+    injection = sizing["injection"]
+    sizes = netlist.injection_sizes(sizing)
+    resistance = kit.rppd_ohm(injection["couple_res_w"], sizes["couple_l"], corner_res)
+    capacitance = netlist.MIM_AREA * 1e-15 * sizes["cap_side"] ** 2 * factor
+    return resistance * capacitance
+
+
+def quadrature_budget(sizing, point, largest_step):
+    """abs(mean) + 3.75 sigma of the quadrature error (deg) at a corner.
+
+    The mean is the error of a ring locked half a band step from its free-running frequency, whose
+    injection must then supply that detuning times the ring's phase slope.
+    """
+    detuning = largest_step / 2 * 2 * model.quality(point["ring"])
+    mean = model.quadrature_error(point["injected"]["true"][1], point["injected"]["complement"][1], detuning)
+    sigma = model.mismatch_sigma(sizing["cml_pair"], point["tails"]["S2"], point["ring"]["bias"])
+    return abs(mean) + SIGMAS * sigma, mean, sigma

@@ -1,0 +1,211 @@
+"""chaqir size: the lowest-current sizing that meets every budget of the plan, found with a fixed seed."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import differential_evolution
+
+from . import bands, ilro, model, record as records, tables
+from .layout.tech import snap
+
+SEED = 2012
+# name: (low, high, whole number)
+VARIABLES = {
+    "tail_fingers": (4, 16, True),
+    "unit_half": (1, 3, True),
+    "load_ohm": (500.0, 2000.0, False),
+    "pair_finger_w": (1.0, 5.0, False),
+    "unit_w": (2.0, 24.0, False),
+}
+# sizes the search holds at the plan's first cut
+FIXED = {"pair_fingers": 4, "pair_l": 0.2, "load_w": 1.0, "tail_finger_w": 1.0, "tail_l": 0.5, "band_l": 2.0,
+         "unit_l": 0.5, "couple_ff": 200.0, "couple_res_w": 0.5, "swing": 0.5, "ibias_ua": 50.0, "shift_fingers": 1,
+         "shift_res_w": 0.5, "pmos_w": 10.0, "pmos_l": 1.0, "switch_w": 1.0, "switch_l": 0.13}
+FIRST_BANDS = [0.6, 1.0, 1.8]
+
+
+class SearchError(RuntimeError):
+    """No sizing meets the budgets."""
+
+
+def budgets(current_ma=4.0, gain=1.5, band_ghz=(2.0, 2.5), margin=0.03, quadrature_deg=5.0, saturation_v=0.05,
+            wiring_ff=10.0, coupling_ns=2.25):
+    return {"current_ma": current_ma, "gain": gain, "band_ghz": band_ghz, "margin": margin, "quadrature_deg": quadrature_deg,
+            "saturation_v": saturation_v, "wiring_ff": wiring_ff, "coupling_ns": coupling_ns}
+
+
+def sizing_for(values, band_w, limits):
+    """A full sizing record (as record.load gives it) from the variables."""
+    tail, unit = int(round(values["tail_fingers"])), 2 * int(round(values["unit_half"]))
+    if tail - 3 * unit // 2 - 1 < 1:
+        raise model.ModelError(f"{tail} tail fingers leave no S3 leg beside {unit}-finger injection units")
+    finger = FIXED["pair_fingers"] * snap(values["pair_finger_w"])
+    couple_f = FIXED["couple_ff"] * 1e-15
+    return {
+        "kit": records.KIT, "made_by": "", "search": {},
+        "cml_pair": {"pair_w": snap(finger), "pair_l": FIXED["pair_l"], "pair_fingers": FIXED["pair_fingers"],
+                     "load_ohm": round(float(values["load_ohm"]), 1), "load_w": FIXED["load_w"],
+                     "tail_w": snap(tail * FIXED["tail_finger_w"]), "tail_l": FIXED["tail_l"], "tail_fingers": tail,
+                     "band_l": FIXED["band_l"], "band_w": [snap(width) for width in band_w]},
+        "injection": {"unit_w": snap(values["unit_w"]), "unit_l": FIXED["unit_l"], "unit_fingers": unit,
+                      "couple_ff": FIXED["couple_ff"], "couple_ohm": round(limits["coupling_ns"] * 1e-9 / couple_f, 1),
+                      "couple_res_w": FIXED["couple_res_w"], "swing": FIXED["swing"]},
+        "bias": {"ibias_ua": FIXED["ibias_ua"], "replica_ratio": unit, "shift_fingers": FIXED["shift_fingers"],
+                 "shift_res_w": FIXED["shift_res_w"], "pmos_w": FIXED["pmos_w"], "pmos_l": FIXED["pmos_l"]},
+        "trim": {"switch_w": FIXED["switch_w"], "switch_l": FIXED["switch_l"]},
+    }
+
+
+def band_terms(sizing, point):
+    """(base, on, off) of a node for the band-weight search: frequency taken as 1 / (R C)."""
+    stage = sizing["cml_pair"]
+    table = ilro.table_for(point["corner"])
+    ring = point["ring"]
+    effective = 1 / (2 * math.pi * point["frequency"] * ring["resistance"])
+    output = ring["bias"]["output"]
+    on = table.at(stage["band_l"], output, 0.0, 0.0)["Cgg"]
+    off = table.at(stage["band_l"], max(output - model.VDD, float(table.axes[1][0])), 0.0, model.VDD)["Cgg"]
+    return effective - off * sum(stage["band_w"]), on, off
+
+
+def worst(values, higher_is_worse=True):
+    """The worst of {name: value}: (name, value), the greatest or, with higher_is_worse False, the least."""
+    if not values:
+        raise SearchError("nothing to pick the worst of")
+    pick = max if higher_is_worse else min
+    name = pick(values, key=lambda key: values[key])
+    return name, values[name]
+
+
+def evaluate(sizing, limits, band_w=None):
+    """Every figure the budgets bound, with the band weights band_w or, when None, those with the least
+    largest step over the span that the corners need (bands.best_weights on a 0.2 um first grid)."""
+    wiring = limits["wiring_ff"] * 1e-15
+    low, high = (value * 1e9 for value in limits["band_ghz"])
+    points = {corner: ilro.corner_point(sizing, corner, code=7, wiring_f=wiring) for corner in ilro.CORNERS}
+    windows = {corner: ilro.lock_window(point) for corner, point in points.items()}
+
+    if band_w is None:
+        corners = [band_terms(sizing, point) for point in points.values()]
+        span = max(1.05, max(point["frequency"] * (1 - windows[corner] / 2) / low for corner, point in points.items()))
+        band_w = bands.best_weights(corners, span, grid=0.2)[0]
+        sizing = dict(sizing, cml_pair=dict(sizing["cml_pair"], band_w=[snap(width) for width in band_w]))
+        points = {corner: ilro.corner_point(sizing, corner, code=7, wiring_f=wiring) for corner in ilro.CORNERS}
+        windows = {corner: ilro.lock_window(point) for corner, point in points.items()}
+
+    steps = {}
+    for corner, point in points.items():
+        base, on, off = band_terms(sizing, point)
+        steps[corner] = bands.steps(base, on, off, sizing["cml_pair"]["band_w"])
+    hot = ilro.corner_point(sizing, "ss_hot", static=True, wiring_f=wiring)
+    supply = ilro.corner_point(sizing, "ff_cold", duty=0.6, code=7, wiring_f=wiring)["supply_a"]
+    quadrature = {corner: ilro.quadrature_budget(sizing, point, steps[corner][1])[0] for corner, point in points.items()}
+    saturation = {corner: ilro.saturation_margin(sizing, points[corner]) for corner in ("ss_hot", "ff_cold")}
+    return {
+        "sizing": sizing, "supply_ma": supply * 1e3,
+        "gain": worst({"calibration": hot["gain"], "locked": points["ss_hot"]["gain"]}, higher_is_worse=False),
+        "top": {corner: point["frequency"] for corner, point in points.items()},
+        "bottom": {corner: point["frequency"] / steps[corner][0] for corner, point in points.items()},
+        "windows": windows, "steps": {corner: value[1] for corner, value in steps.items()},
+        "spans": {corner: value[0] for corner, value in steps.items()},
+        "quadrature": quadrature, "saturation": saturation,
+        "shortfalls": _shortfalls(points, windows, steps, hot, supply, quadrature, saturation, limits, low, high),
+    }
+
+
+def _shortfalls(points, windows, steps, hot, supply, quadrature, saturation, limits, low, high):
+    """{budget: how far it is missed, as a positive fraction}; empty when every budget holds."""
+    found = {"current": supply * 1e3 / limits["current_ma"] - 1,
+             "gain": 1 - min(hot["gain"], points["ss_hot"]["gain"]) / limits["gain"]}
+    for corner, point in points.items():
+        top = point["frequency"] * (1 + windows[corner] / 2)
+        bottom = point["frequency"] / steps[corner][0] * (1 - windows[corner] / 2)
+        found[f"top:{corner}"] = 1 - top / high
+        found[f"bottom:{corner}"] = bottom / low - 1
+        found[f"step:{corner}"] = steps[corner][1] + limits["margin"] - windows[corner]
+        found[f"quadrature:{corner}"] = quadrature[corner] / limits["quadrature_deg"] - 1
+    for corner, margin in saturation.items():
+        found[f"saturation:{corner}"] = (limits["saturation_v"] - margin) / limits["saturation_v"]
+    return {name: value for name, value in found.items() if value > 0}
+
+
+def _cost(vector, limits):
+    values = dict(zip(VARIABLES, vector))
+    try:
+        figures = evaluate(sizing_for(values, FIRST_BANDS, limits), limits)
+    except (model.ModelError, bands.BandError, tables.TableError, ValueError):
+        return 1e3
+    return figures["supply_ma"] + 100 * sum(figures["shortfalls"].values())
+
+
+def search(limits, seed=SEED, generations=30, population=6, workers=1):
+    """The lowest-current sizing that meets limits; SearchError when none does."""
+    bounds = [(low, high) for low, high, _ in VARIABLES.values()]
+    whole = [flag for _, _, flag in VARIABLES.values()]
+    found = differential_evolution(_cost, bounds, args=(limits,), seed=seed, maxiter=generations, popsize=population,
+                                   integrality=whole, polish=False, tol=0, workers=workers, updating="deferred", init="sobol")
+    figures = evaluate(sizing_for(dict(zip(VARIABLES, found.x)), FIRST_BANDS, limits), limits)
+    if figures["shortfalls"]:
+        name, value = worst(figures["shortfalls"])
+        raise SearchError(f"no sizing meets the budgets: the best found misses {name} by {value:.1%} "
+                          f"(supply {figures['supply_ma']:.2f} mA)")
+    return figures
+
+
+def _toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(_toml_value(item) for item in value) + "]"
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, int):
+        return str(value)
+    return repr(float(round(value, 6)))
+
+
+def render(figures, command, seed):
+    """The record as TOML text, with the command that made it and the figures that the model gives for it."""
+    sizing = figures["sizing"]
+    lines = ["# Written by chaqir size; the search's own figures are under [search].",
+             f"made_by = {_toml_value(command)}", f'kit = "{records.KIT}"', ""]
+    for section in records.SCHEMA:
+        lines.append(f"[{section}]")
+        lines += [f"{key} = {_toml_value(sizing[section][key])}" for key in records.SCHEMA[section]]
+        lines.append("")
+    lines.append("[search]")
+    lines.append(f"seed = {seed}")
+    lines.append(f"supply_ma = {_toml_value(figures['supply_ma'])}")
+    lines.append(f"gain_ss_hot = {_toml_value(figures['gain'][1])}")
+    for key in ("top", "bottom"):
+        lines += [f"{key}_ghz_{corner} = {_toml_value(value / 1e9)}" for corner, value in figures[key].items()]
+    for key, scale in (("windows", 100), ("steps", 100), ("quadrature", 1), ("saturation", 1)):
+        lines += [f"{key}_{corner} = {_toml_value(value * scale)}" for corner, value in figures[key].items()]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="chaqir size")
+    parser.add_argument("--out", default="designs/ilro.toml")
+    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--workers", type=int, default=1)
+    parser.add_argument("--current-ma", type=float, default=4.0, help="the supply budget (default: the specification's 4 mA)")
+    parser.add_argument("--wiring-ff", type=float, default=10.0, help="wiring allowance on every ring node")
+    parser.add_argument("--generations", type=int, default=30)
+    arguments = parser.parse_args(argv)
+
+    limits = budgets(current_ma=arguments.current_ma, wiring_ff=arguments.wiring_ff)
+    command = f"chaqir size --seed {arguments.seed} --current-ma {arguments.current_ma:g} --wiring-ff {arguments.wiring_ff:g}"
+    try:
+        figures = search(limits, arguments.seed, generations=arguments.generations, workers=arguments.workers)
+    except SearchError as error:
+        print(f"chaqir size: {error}", file=sys.stderr)
+        return 2
+    out = Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(render(figures, command, arguments.seed))
+    print(f"wrote {out}: {figures['supply_ma']:.3f} mA at ff_cold and 60% duty")
+    return 0

@@ -16,6 +16,7 @@ The engine's own commands run as `.venv/bin/python -m chaqir COMMAND` once `make
 | command | what it does |
 |---|---|
 | `build` | netlists and layouts from a sizing record (`--record`, `--out`) |
+| `size` | the sizing search, which writes the record (`make size`); `make` runs it again into `build/designs/` and signoff holds the two equal |
 | `tables` | the gm/ID and fT tables of sg13_lv_nmos under `data/gmid/`, one ngspice run a corner and length, at most 6 at once |
 | `appendix` | the paper's Appendix A harmonics at 40% and 49% duty, compared with the paper's 25 dB |
 | `prove` | 10 ring sizings drawn with a fixed seed, the model's free-running frequency against ngspice at tt; at least 8 must lie within 15% |
