@@ -37,19 +37,40 @@ def _gate_for(table, length, current_per_um, drain_v=None):
     return gate
 
 
+def _trim_finger(stage, finger_a, table, drain_v):
+    """Current of one trim finger (a tail finger mirrored from four of them fed with one finger current)."""
+    one = dict(stage, tail_fingers=1, tail_w=stage["tail_w"] / stage["tail_fingers"])
+    return model.tail_current(one, finger_a / 4, table, drain_v)
+
+
 def bias_levels(sizing, table, corner_res):
-    """VBINJ and VBINJC: the replica's gate at one unit's current density, shifted down by its resistor."""
-    injection, bias = sizing["injection"], sizing["bias"]
+    """VBINJ and VBINJC: the replica's gate at one unit finger's current, shifted down by its resistor.
+
+    The PMOS leg feeds the replica and the shift together, so the replica carries what the shift
+    sink leaves, and the sink's current follows its drain, the level itself.
+    """
+    stage, injection, bias = sizing["cml_pair"], sizing["injection"], sizing["bias"]
     finger_a = bias["ibias_ua"] * 1e-6
     sizes = netlist.injection_sizes(sizing)
-    density = injection["unit_fingers"] * finger_a / injection["unit_w"]
-    on = _gate_for(table, injection["unit_l"], density)
-    shift_a = bias["shift_fingers"] * finger_a
+    feed = (sizes["replica_fingers"] + bias["shift_fingers"]) * finger_a
+    replica_w = sizes["replica_w"]
     levels = {}
     for side, length in sizes["shift_l"].items():
-        drop = shift_a * kit.rppd_ohm(bias["shift_res_w"], length, corner_res)
-        levels[side] = on - drop
-    return {"on": on, "true": levels["true"], "complement": levels["complement"]}
+        resistance = kit.rppd_ohm(bias["shift_res_w"], length, corner_res)
+        level, shift_a = 0.3, bias["shift_fingers"] * finger_a
+        for _ in range(30):
+            on = _gate_for(table, injection["unit_l"], (feed - shift_a) / replica_w)
+            level = on - shift_a * resistance
+            shift_a = 4 * bias["shift_fingers"] * _trim_finger(stage, finger_a, table, max(level, 0.05))
+        levels[side] = level
+        levels[f"{side}_on"] = on
+    return {"on": levels["true_on"], "true": levels["true"], "complement": levels["complement"]}
+
+
+def gate_capacitance(sizing, table, gate_v=0.4, drain_v=0.4):
+    """Gate capacitance of one injection unit (F), which divides the coupled swing with cap_cmim."""
+    injection = sizing["injection"]
+    return table.at(injection["unit_l"], gate_v, drain_v, 0.0)["Cgg"] * injection["unit_w"]
 
 
 def injection_currents(sizing, table, levels, duty, source_v, static=False):
@@ -58,8 +79,10 @@ def injection_currents(sizing, table, levels, duty, source_v, static=False):
     static holds every input at its mean level, as calibration does, so each AC-coupled gate sits at its bias.
     """
     injection = sizing["injection"]
-    swing, width, length = injection["swing"], injection["unit_w"], injection["unit_l"]
+    width, length = injection["unit_w"], injection["unit_l"]
     drain = min(max(source_v, 0.05), 1.2)
+    coupling = netlist.MIM_AREA * 1e-15 * netlist.injection_sizes(sizing)["cap_side"] ** 2
+    swing = injection["swing"] * coupling / (coupling + gate_capacitance(sizing, table, levels["true"], drain))
 
     def current(gate):
         gate = min(max(gate, float(table.axes[1][0])), float(table.axes[1][-1]))
@@ -73,7 +96,7 @@ def injection_currents(sizing, table, levels, duty, source_v, static=False):
         # MA and MB are each high for duty / 2 of the output period, MAB and MBB for 1 - duty / 2
         "true": (duty * true_on + (2 - duty) * true_off, model.pulse_second(true_on - true_off, duty)),
         "complement": ((2 - duty) * comp_on + duty * comp_off, model.pulse_second(comp_on - comp_off, duty)),
-        "on": true_on,
+        "on": true_on, "complement_on": comp_on,
     }
 
 
@@ -127,11 +150,13 @@ def lock_window(point):
 
 
 def saturation_margin(sizing, point, tables_folder=None):
-    """How far CS1 sits above the saturation voltage of an injection unit at its on level (V)."""
+    """How far the common-source node sits above the saturation voltage of an injection unit at its on
+    level (V), the lesser of the true and the complement side."""
     table = table_for(point["corner"], tables_folder)
     injection = sizing["injection"]
-    density = point["injected"]["on"] / injection["unit_w"]
-    return model.headroom(point["source"], table, injection["unit_l"], density)
+    margins = [model.headroom(point["source"], table, injection["unit_l"], point["injected"][key] / injection["unit_w"])
+               for key in ("on", "complement_on")]
+    return min(margins)
 
 
 def coupling_constant(sizing, corner):
@@ -140,7 +165,7 @@ def coupling_constant(sizing, corner):
     injection = sizing["injection"]
     sizes = netlist.injection_sizes(sizing)
     resistance = kit.rppd_ohm(injection["couple_res_w"], sizes["couple_l"], corner_res)
-    capacitance = netlist.MIM_AREA * 1e-15 * sizes["cap_side"] ** 2 * factor
+    capacitance = netlist.MIM_AREA * 1e-15 * sizes["cap_side"] ** 2 * factor + gate_capacitance(sizing, table_for(corner))
     return resistance * capacitance
 
 

@@ -48,8 +48,10 @@ def injection_sizes(record):
     finger_a = bias["ibias_ua"] * 1e-6
     shift_a = bias["shift_fingers"] * finger_a
     # a true gate at DUTY / 2 of the output period sits swing (1 - DUTY / 2) above its bias when high,
-    # a complement gate swing DUTY / 2, and both must then carry one unit
-    shifts = {"true": injection["swing"] * (1 - DUTY / 2), "complement": injection["swing"] * DUTY / 2}
+    # a complement gate swing DUTY / 2, and both must then carry one unit; the gate sees gate_share
+    # of the input swing, the rest is lost across cap_cmim to the gate's own capacitance
+    swing = injection["swing"] * injection["gate_share"]
+    shifts = {"true": swing * (1 - DUTY / 2), "complement": swing * DUTY / 2}
     return {
         "finger_w": finger,
         "trim_w": finger,

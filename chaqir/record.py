@@ -28,6 +28,7 @@ SCHEMA = {
         "couple_ohm": (float, 500.0),
         "couple_res_w": (float, 0.5),
         "swing": (float, 0.1),
+        "gate_share": (float, 0.1),
     },
     "bias": {
         "ibias_ua": (float, 1.0),
@@ -102,6 +103,8 @@ def load(path):
     finger = stage["pair_w"] / stage["pair_fingers"]
     if finger < 0.15:
         raise RecordError(f"{path}: cml_pair.pair_w over pair_fingers gives {finger:g} um fingers, under Act.a")
+    if injection["gate_share"] > 1:
+        raise RecordError(f"{path}: injection.gate_share = {injection['gate_share']} is above 1")
     if injection["unit_fingers"] % 2:
         raise RecordError(f"{path}: injection.unit_fingers must be even, since S1 carries half a unit on average")
     if injection["unit_fingers"] % bias["replica_ratio"]:

@@ -43,7 +43,9 @@ def sizing_for(values, band_w, limits):
     if tail - 3 * unit // 2 - 1 < 1:
         raise model.ModelError(f"{tail} tail fingers leave no S3 leg beside {unit}-finger injection units")
     finger = FIXED["pair_fingers"] * snap(values["pair_finger_w"])
-    couple_f = FIXED["couple_ff"] * 1e-15
+    # the unit's gate adds to cap_cmim in the coupling time constant
+    gate_f = ilro.gate_capacitance({"injection": {"unit_w": snap(values["unit_w"]), "unit_l": FIXED["unit_l"]}}, ilro.table_for("tt"))
+    couple_f = FIXED["couple_ff"] * 1e-15 + gate_f
     return {
         "kit": records.KIT, "made_by": "", "search": {},
         "cml_pair": {"pair_w": snap(finger), "pair_l": FIXED["pair_l"], "pair_fingers": FIXED["pair_fingers"],
@@ -52,7 +54,8 @@ def sizing_for(values, band_w, limits):
                      "band_l": FIXED["band_l"], "band_w": [snap(width) for width in band_w]},
         "injection": {"unit_w": snap(values["unit_w"]), "unit_l": FIXED["unit_l"], "unit_fingers": unit,
                       "couple_ff": FIXED["couple_ff"], "couple_ohm": round(limits["coupling_ns"] * 1e-9 / couple_f, 1),
-                      "couple_res_w": FIXED["couple_res_w"], "swing": FIXED["swing"]},
+                      "couple_res_w": FIXED["couple_res_w"], "swing": FIXED["swing"],
+                      "gate_share": round(FIXED["couple_ff"] * 1e-15 / couple_f, 4)},
         "bias": {"ibias_ua": FIXED["ibias_ua"], "replica_ratio": unit, "shift_fingers": FIXED["shift_fingers"],
                  "shift_res_w": FIXED["shift_res_w"], "pmos_w": FIXED["pmos_w"], "pmos_l": FIXED["pmos_l"]},
         "trim": {"switch_w": FIXED["switch_w"], "switch_l": FIXED["switch_l"]},

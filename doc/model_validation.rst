@@ -128,8 +128,6 @@ The proof runs on the schematic at tt only. The other corners, the extracted net
 Lock window
 -----------
 
-The lock window of the ring model (see the Ring model page) was compared with ngspice on the sizing record written by ``chaqir size`` (see the Sizing search page), at tt on the top band (code 7), with 10 fF on each output and the injection at 50% duty. The schematic ran free at 3.2785 GHz, against the model's 3.076 GHz. Scratch transients of 30 ns with the injection set for outputs from -12% to +18% of the simulated free-running frequency, in steps of 2%, locked from -8% to +14% and slipped at -10% and at +16%. The simulated window is therefore 22% to 26% wide and centred about 3% above the free-running frequency, against the model's 17.0%, so the model reads 25% to 35% narrow there.
+The lock window of the ring model (see the Ring model page) is compared with ngspice by ``tests/test_lock_model.py`` on the committed sizing record, at tt on the top band (code 7), with 10 fF on each output and the injection at 50% duty. The test measures the schematic's free-running frequency, then finds each edge of the window by bisection from it out to 1.5 times the model's window, and requires the simulated width to lie within a factor of 2 of the model's. A run with four bisection steps (the test now takes three, to save time) printed a model window of 22.9% and a schematic that locked from -4.3% (slipping at -6.4%) to +10.7% (slipping at +12.9%) about its free-running 3.0709 GHz. The simulated window is therefore 15.0% to 19.3% wide and centred about 3% above the free-running frequency, so the model reads it 20% to 50% wide and does not predict its offset.
 
-``tests/test_lock_model.py`` holds this in CI: it measures the free-running frequency in ngspice, then injects at 0.8 and at 2 times the model's half window on either side of it, and requires lock inside and none outside. That catches a model window off by a factor of 2 either way. It passed in 645 s on a loaded machine, printing a model window of 17.0% about 3.278 GHz.
-
-A first form of the lock model took the mixing of the second-harmonic tail current into the differential output as 2/pi of it, the factor for a pair that switches fully. The ring's stages are not switched hard at a stage gain near 1.5, and the mixing then follows how gm moves with the tail current, which gives exponent / 2 with exponent = d ln gm / d ln ID between 1/2 and 1. The first form read the window about twice as wide.
+A first form of the lock model took the mixing of the second-harmonic tail current into the differential output as 2/pi of it, the factor for a pair that switches fully. The ring's stages are not switched hard at a stage gain near 1.5, and the mixing then follows how gm moves with the tail current, which gives exponent / 2 with exponent = d ln gm / d ln ID between 1/2 and 1. The first form read the window about twice as wide as that.

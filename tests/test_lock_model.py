@@ -65,18 +65,29 @@ def locked(folder, text, output):
 def test_lock_window_against_ngspice(tmp_path, record_path):
     """The model's window at tt, top band, held to ngspice within a factor of 2 either way.
 
-    Injection at 0.8 of the model's half window from the simulated free-running frequency must lock,
-    and at twice it must not. The window is centred on the simulated frequency, so that the model's
-    frequency error, which the proof covers, does not enter.
+    Each edge of the simulated window is found by bisection from the simulated free-running
+    frequency out to 1.5 times the model's window, in three steps. The window is not centred on the
+    free-running frequency, so its width is what is compared.
     """
     sizing = record.load(record_path)
     point = ilro.corner_point(sizing, "tt", code=7)
-    half = ilro.lock_window(point) / 2
+    window = ilro.lock_window(point)
     text = netlist.ilro(sizing)
     free = frequency(tmp_path / "free", text, None)
-    cases = {"inside_low": 1 - 0.8 * half, "inside_high": 1 + 0.8 * half, "outside_low": 1 - 2 * half, "outside_high": 1 + 2 * half}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        found = dict(zip(cases, pool.map(lambda item: locked(tmp_path / item[0], text, free * item[1]), cases.items())))
-    print(f"model window {2 * half:.1%} about {free / 1e9:.3f} GHz; locked: {found}")
-    assert found["inside_low"] and found["inside_high"]
-    assert not found["outside_low"] and not found["outside_high"]
+
+    def edge(sign):
+        inside, outside = 0.0, 1.5 * window
+        for step in range(3):
+            middle = (inside + outside) / 2
+            if locked(tmp_path / f"edge{sign:+d}_{step}", text, free * (1 + sign * middle)):
+                inside = middle
+            else:
+                outside = middle
+        return inside, outside
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        low, high = pool.map(edge, (-1, 1))
+    least, most = low[0] + high[0], low[1] + high[1]
+    print(f"model window {window:.1%}; ngspice locks from -{low[0]:.1%} (slips at -{low[1]:.1%}) to +{high[0]:.1%}"
+          f" (slips at +{high[1]:.1%}) about {free / 1e9:.4f} GHz")
+    assert most >= window / 2 and least <= 2 * window

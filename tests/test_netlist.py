@@ -103,13 +103,13 @@ def test_ilro_netlist(first_cut_path):
     assert injection["XMSF"]["nets"][:2] == ["CS3", "VDDA"]
 
 
-def test_bias_resistors_against_hand_calculation(record_path):
-    sizing = record.load(record_path)
+def test_bias_resistors_against_hand_calculation(first_cut_path):
+    sizing = record.load(first_cut_path)
     sizes = netlist.injection_sizes(sizing)
-    # 0.5 V swing at 50% duty: 0.375 V and 0.125 V below the replica, across 50 uA
-    assert sizes["shift_ohm"]["true"] == pytest.approx(7500)
-    assert sizes["shift_ohm"]["complement"] == pytest.approx(2500)
-    assert sizes["shift_l"]["true"] == pytest.approx((7500 - 2 * 35 / 0.5) * 0.512 / 260, abs=0.005)
+    # 0.95 of a 0.5 V swing at 50% duty: 0.356 V and 0.119 V below the replica, across 50 uA
+    assert sizes["shift_ohm"]["true"] == pytest.approx(0.5 * 0.95 * 0.75 / 50e-6)
+    assert sizes["shift_ohm"]["complement"] == pytest.approx(0.5 * 0.95 * 0.25 / 50e-6)
+    assert sizes["shift_l"]["true"] == pytest.approx((7125 - 2 * 35 / 0.5) * 0.512 / 260, abs=0.005)
     # 200 fF of cap_cmim at 1.5 fF/um2 is a square of 11.55 um
     assert sizes["cap_side"] ** 2 * 1.5 == pytest.approx(200, rel=0.002)
     assert sizes["couple_l"] == pytest.approx((11250 - 2 * 35 / 0.5) * 0.512 / 260, abs=0.005)

@@ -19,6 +19,7 @@ couple_ff = 200.0
 couple_ohm = 11250.0
 couple_res_w = 0.5
 swing = 0.5
+gate_share = 0.95
 
 [bias]
 ibias_ua = 50.0

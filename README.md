@@ -21,6 +21,8 @@ The engine's own commands run as `.venv/bin/python -m chaqir COMMAND` once `make
 | `appendix` | the paper's Appendix A harmonics at 40% and 49% duty, compared with the paper's 25 dB |
 | `prove` | 10 ring sizings drawn with a fixed seed, the model's free-running frequency against ngspice at tt; at least 8 must lie within 15% |
 
+`benches/schematic_check.py` runs the ILRO netlist free at every band code at tt, ss_hot and ff_cold against the model, outside CI, and rewrites its table in the schematic check document.
+
 ## Tools
 
 | tool | use |
