@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Free-running frequency of every band code and the supply current of the ILRO schematic, against the model.
 
-Run from the repository root:  PDK_ROOT=/opt/pdk .venv/bin/python benches/schematic_check.py
+Run from the repository root:  .venv/bin/python benches/schematic_check.py
 """
 
 import argparse
@@ -258,7 +258,7 @@ def main():
     header_row = ["code"] + [f"{corner} {kind}" for corner in CORNERS for kind in ("sim GHz", "model GHz", "model %")]
     frequencies = list_table("Free-running frequency by band code", header_row, frequency_rows)
     supplies = list_table("Supply current at ss_hot, band code 7", ["run", "sim mA", "model mA", "model %"], supply_rows)
-    made = (f"Made by ``PDK_ROOT=/opt/pdk .venv/bin/python benches/schematic_check.py`` from ``{RECORD.relative_to(ROOT)}``"
+    made = (f"Made by ``.venv/bin/python benches/schematic_check.py`` from ``{RECORD.relative_to(ROOT)}``"
             f" in {elapsed / 60:.1f} minutes ({len(free) + 1} runs, at most {PARALLEL} at once).")
     table = f"{frequencies}\n\n{supplies}\n\n{made}"
     print(table)

@@ -5,7 +5,6 @@ import math
 import sys
 from pathlib import Path
 
-import numpy as np
 from scipy.optimize import differential_evolution
 
 from . import bands, ilro, model, record as records, tables

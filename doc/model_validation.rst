@@ -13,7 +13,7 @@ Each sizing draws the pair finger count (2 or 4), finger width (1.5 to 4 um), pa
 Results
 -------
 
-The run of ``chaqir prove`` on commit f59d3d9 printed:
+The run of ``chaqir prove`` in ``.ci/run`` on a clean clone of commit a4ed5f6 printed:
 
 .. list-table::
    :header-rows: 1
@@ -31,83 +31,83 @@ The run of ``chaqir prove`` on commit f59d3d9 printed:
      - 1014
      - 0.513
      - 4
-     - 1.801
-     - 1.920
-     - -6.2%
+     - 2.235
+     - 2.379
+     - -6.1%
    * - 1
      - 8.96/0.270
      - 946
      - 0.573
      - 2
-     - 1.804
-     - 1.812
-     - -0.5%
+     - 1.315
+     - 1.325
+     - -0.8%
    * - 2
      - 14.41/0.250
      - 922
      - 0.492
      - 7
-     - 1.121
-     - 1.166
-     - -3.8%
+     - 2.731
+     - 2.880
+     - -5.2%
    * - 3
      - 8.76/0.205
      - 1022
      - 0.575
      - 2
-     - 2.235
-     - 2.343
-     - -4.6%
+     - 1.714
+     - 1.791
+     - -4.3%
    * - 4
      - 15.85/0.270
      - 1037
      - 0.394
      - 5
-     - 1.648
-     - 1.710
-     - -3.6%
+     - 1.903
+     - 1.979
+     - -3.8%
    * - 5
      - 11.77/0.270
      - 990
      - 0.567
      - 0
-     - 2.726
-     - 2.887
-     - -5.6%
+     - 1.025
+     - 1.077
+     - -4.9%
    * - 6
      - 12.13/0.280
      - 798
      - 0.592
      - 1
-     - 2.360
-     - 2.353
-     - +0.3%
+     - 1.438
+     - 1.443
+     - -0.3%
    * - 7
      - 9.93/0.150
      - 709
      - 0.596
      - 0
-     - 4.857
-     - 4.934
-     - -1.6%
+     - 1.462
+     - 1.475
+     - -0.9%
    * - 8
      - 11.68/0.200
      - 723
      - 0.671
      - 0
-     - 4.035
-     - 4.136
-     - -2.4%
+     - 1.367
+     - 1.397
+     - -2.1%
    * - 9
      - 7.67/0.210
      - 909
      - 0.593
      - 5
-     - 1.543
-     - 1.582
-     - -2.4%
+     - 2.164
+     - 2.222
+     - -2.6%
 
-All 10 lie within 15%, and 8 of 10 within the team's own aim of 5%, which is therefore not met. The errors run from -6.2% to +0.3% with a mean of -3.0%, so the model reads low, and the two sizings outside 5% (0 and 5) miss it by 1.2 and 0.6 points. ``chaqir prove --seed 7``, run once on the same commit, gave 10 of 10 within 15% and 9 of 10 within 5%, from -5.7% to -0.7% with a mean of -3.05%.
+All 10 lie within 15%, and 8 of 10 within the team's own aim of 5%, which is therefore not met. The errors run from -6.1% to -0.3% with a mean of -3.1%, so the model reads low, and the two sizings outside 5% (0 and 2) miss it by 1.1 and 0.2 points. The band code is the BAND[2:0] word, whose set bits turn their capacitors off. An earlier run on commit f59d3d9, which read a set bit as a capacitor in inversion and so drew the same sizings at complementary band codes, gave 10 of 10 within 15% and 8 of 10 within 5%, from -6.2% to +0.3%, and ``chaqir prove --seed 7`` on that commit gave 10 of 10 and 9 of 10, from -5.7% to -0.7%.
 
 How the model was chosen
 ------------------------

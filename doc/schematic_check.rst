@@ -120,7 +120,7 @@ The ring runs free for 20 ns at each band code and corner, with the injection in
      - 1.636
      - +1.1
 
-Made by ``PDK_ROOT=/opt/pdk .venv/bin/python benches/schematic_check.py`` from ``designs/ilro.toml`` in 2.4 minutes (25 runs, at most 6 at once).
+Made by ``.venv/bin/python benches/schematic_check.py`` from ``designs/ilro.toml`` in 2.4 minutes (25 runs, at most 6 at once).
 
 .. schematic_check table end
 
