@@ -37,12 +37,6 @@ def _gate_for(table, length, current_per_um, drain_v=None):
     return gate
 
 
-def _trim_finger(stage, finger_a, table, drain_v):
-    """Current of one trim finger (a tail finger mirrored from four of them fed with one finger current)."""
-    one = dict(stage, tail_fingers=1, tail_w=stage["tail_w"] / stage["tail_fingers"])
-    return model.tail_current(one, finger_a / 4, table, drain_v)
-
-
 def bias_levels(sizing, table, corner_res):
     """VBINJ and VBINJC: the replica's gate at one unit finger's current, shifted down by its resistor.
 
@@ -57,11 +51,12 @@ def bias_levels(sizing, table, corner_res):
     levels = {}
     for side, length in sizes["shift_l"].items():
         resistance = kit.rppd_ohm(bias["shift_res_w"], length, corner_res)
-        level, shift_a = 0.3, bias["shift_fingers"] * finger_a
+        shift_a = bias["shift_fingers"] * finger_a
         for _ in range(30):
             on = _gate_for(table, injection["unit_l"], (feed - shift_a) / replica_w)
             level = on - shift_a * resistance
-            shift_a = 4 * bias["shift_fingers"] * _trim_finger(stage, finger_a, table, max(level, 0.05))
+            # the sink is four trim fingers a shift finger, each a tail finger at a quarter of its current
+            shift_a = 4 * bias["shift_fingers"] * _finger_current(stage, finger_a / 4, table, max(level, 0.05))
         levels[side] = level
         levels[f"{side}_on"] = on
     return {"on": levels["true_on"], "true": levels["true"], "complement": levels["complement"]}
