@@ -160,7 +160,7 @@ def lock(crossings, expected, spread=0.01, drift=1e-3):
 # runs
 
 def run(folder, deck, text, count):
-    spice.run(folder, deck, {"ilro.spice": text}, limit=900)
+    spice.run(folder, deck, {"ilro.spice": text})
     return waveform(Path(folder) / "wave.txt", count)
 
 

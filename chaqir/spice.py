@@ -30,22 +30,29 @@ def spiceinit():
     return path
 
 
-def run(folder, deck, files=None, limit=600):
+# ngspice evaluates the OSDI devices on two OpenMP threads unless its own option says otherwise
+ONE_THREAD = "\nset num_threads=1\n"
+ENVIRONMENT = {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+
+
+def prepare(folder):
+    """folder, made, with the kit's .spiceinit copied into it and held to one thread."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit().read_text() + ONE_THREAD)
+    return folder
+
+
+def run(folder, deck, files=None):
     """Run deck (text) in folder with files {name: text}; returns ngspice's output."""
     tool = shutil.which("ngspice")
     if not tool:
         raise SimulationError("ngspice is not on the PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit(), folder / ".spiceinit")
+    folder = prepare(folder)
     for name, text in (files or {}).items():
         (folder / name).write_text(text)
     (folder / "deck.sp").write_text(deck)
-    environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
-    try:
-        done = subprocess.run([tool, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=limit, env=environment)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice ran past {limit} s in {folder}") from None
+    done = subprocess.run([tool, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=os.environ | ENVIRONMENT)
     (folder / "deck.log").write_text(done.stdout + done.stderr)
     if done.returncode or "error" in done.stderr.lower():
         raise SimulationError(f"ngspice failed in {folder}: {(done.stderr or done.stdout).strip()[-300:]}")

@@ -181,7 +181,8 @@ def simulate(corner, length, folder):
     tool, init = _environment()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(init, folder / ".spiceinit")
+    # ngspice runs the OSDI devices on two threads unless told otherwise
+    (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
     (folder / "deck.sp").write_text(deck(corner, length))
     (folder / "sweep.txt").unlink(missing_ok=True)
     done = subprocess.run([tool, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,

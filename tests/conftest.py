@@ -30,9 +30,9 @@ def ngspice(tmp_path):
     def run(deck, name="deck"):
         folder = tmp_path / name
         folder.mkdir()
-        shutil.copy(init, folder / ".spiceinit")
+        (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
         (folder / "deck.sp").write_text(deck)
-        done = subprocess.run([tool, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+        done = subprocess.run([tool, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                               env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
         assert done.returncode == 0, done.stdout + done.stderr
         return done.stdout

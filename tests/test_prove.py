@@ -71,3 +71,8 @@ def test_missing_or_garbled_table_fails(tmp_path, capsys, case):
         shutil.copy(CASES / case, tmp_path / "tt.csv")
     assert prove.main(["--tables", str(tmp_path)]) == 2
     assert "chaqir prove:" in capsys.readouterr().err
+
+
+def test_runs_are_held_to_one_thread(tmp_path):
+    folder = spice.prepare(tmp_path / "run")
+    assert (folder / ".spiceinit").read_text().endswith("set num_threads=1\n")

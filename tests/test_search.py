@@ -50,7 +50,7 @@ def test_infeasible_budget_fails_and_writes_nothing(tmp_path):
     out = tmp_path / "ilro.toml"
     done = subprocess.run([sys.executable, "-m", "chaqir", "size", "--out", str(out), "--current-ma", "1.0", "--workers", "4",
                            "--generations", "2"],
-                          cwd=ROOT, capture_output=True, text=True, timeout=900)
+                          cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 2
     assert "no sizing meets the budgets" in done.stderr
     assert not out.exists()

@@ -276,7 +276,7 @@ def test_missing_tools_are_refused(monkeypatch, tmp_path):
 def test_ngspice_failure_is_refused(monkeypatch, tmp_path, code, output, words):
     def run(command, **options):
         assert options["env"]["OMP_NUM_THREADS"] == "1" and options["env"]["PDK"] == "ihp-sg13g2"
-        assert (options["cwd"] / ".spiceinit").is_file()
+        assert "set num_threads=1" in (options["cwd"] / ".spiceinit").read_text()
         return subprocess.CompletedProcess(command, code, output, "")
 
     monkeypatch.setattr(tables.subprocess, "run", run)
