@@ -66,7 +66,7 @@ The plan was read in two rounds before any design work, and a second reading of 
      - serious
      - The budget is kept in simulated time, and the first layout issue times an extracted transient.
      - ``doc/ci_budget.rst`` and CI's own duration.
-     - partly: the stage's sign-off checks are timed, the extracted transient comes with the ILRO layout
+     - partly: CI is timed on 2 and 6 cores (21.5 and 12.9 minutes, no bench yet), the extracted transient comes with the ILRO layout
    * - DR-10
      - A 20-cycle window at 5 GHz spans unequal parts of the 10 ns ripple period.
      - moderate
