@@ -140,7 +140,7 @@ def lock_window(point):
     """Whole lock window (both sides) as a fraction of the free-running frequency, S1 and S3 injected."""
     second = point["injected"]["true"][1]
     tail = point["tails"]["S2"]
-    exponent = model.gm_exponent(point["ring"]["bias"], table_for(point["corner"]), point["sizing"]["cml_pair"])
+    exponent = model.gm_exponent(point["ring"]["bias"], table_for(point["corner"]))
     return 2 * model.lock_range(point["ring"], second, tail, exponent)
 
 

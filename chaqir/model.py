@@ -163,21 +163,6 @@ def oscillation(conductance, capacitances, gate_drain, gm):
     return found[0] * start / (2 * math.pi), found[1]
 
 
-def frequency(constants):
-    """The frequency at which RC stages of the given time constants add to 180 degrees of phase (Hz)."""
-    phase = lambda omega: sum(math.atan(omega * constant) for constant in constants)
-    low, high = 1e6, 1e14
-    if phase(high) <= math.pi:
-        raise ModelError("the stages cannot reach 180 degrees of phase")
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if phase(middle) < math.pi:
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high) / (2 * math.pi)
-
-
 def ring(sizing, table, vdd=VDD, corner_res="res_typ"):
     """Free-running frequency, stage gain, bias and node capacitance of the four-stage ring.
 
@@ -204,7 +189,7 @@ def quality(result):
     return math.pi * result["frequency"] * result["phase_slope"]
 
 
-def gm_exponent(operating, table, stage):
+def gm_exponent(operating, table):
     """d ln gm / d ln ID of a pair device at its operating point: 1/2 in strong inversion, 1 in weak."""
     point = operating["point"]
     length, drain, bulk = point["L"], point["VDS"], point["VSB"]

@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import spice
+
 DATA = Path(__file__).resolve().parent.parent / "data" / "gmid"
 
 # name: (cornerMOSlv section, temperature in C)
@@ -178,15 +180,11 @@ def columns(length, data, where="sweep"):
 
 def simulate(corner, length, folder):
     """One ngspice run of every VGS, VDS and VSB at one corner and length, in its own folder."""
-    tool, init = _environment()
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    # ngspice runs the OSDI devices on two threads unless told otherwise
-    (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
+    tool, _ = _environment()
+    folder = spice.prepare(folder)
     (folder / "deck.sp").write_text(deck(corner, length))
     (folder / "sweep.txt").unlink(missing_ok=True)
-    done = subprocess.run([tool, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"PDK": KIT, "OMP_NUM_THREADS": "1"})
+    done = subprocess.run([tool, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=os.environ | spice.ENVIRONMENT)
     where = f"{corner} L = {length:g} um"
     output = done.stdout + done.stderr
     if done.returncode != 0 or re.search(r"^\s*error\b|\berror:", output, re.I | re.M):

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from chaqir import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -24,16 +26,12 @@ def ngspice(tmp_path):
     """Run a deck in its own folder with a copy of the kit's .spiceinit; returns its output."""
     tool = shutil.which("ngspice")
     assert tool, "ngspice is not on the PATH"
-    init = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    assert init.is_file(), f"{init} is missing"
 
     def run(deck, name="deck"):
-        folder = tmp_path / name
-        folder.mkdir()
-        (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
+        assert not (tmp_path / name).exists(), f"two decks named {name}"
+        folder = spice.prepare(tmp_path / name)
         (folder / "deck.sp").write_text(deck)
-        done = subprocess.run([tool, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+        done = subprocess.run([tool, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=os.environ | spice.ENVIRONMENT)
         assert done.returncode == 0, done.stdout + done.stderr
         return done.stdout
 

@@ -61,6 +61,21 @@ print mag(v(OUTP,OUTN))
     assert gain == pytest.approx(measured, rel=0.05)
 
 
+def phase_sum_frequency(constants):
+    """The frequency at which RC stages of the given time constants add to 180 degrees of phase (Hz)."""
+    phase = lambda omega: sum(math.atan(omega * constant) for constant in constants)
+    low, high = 1e6, 1e14
+    if phase(high) <= math.pi:
+        raise model.ModelError("the stages cannot reach 180 degrees of phase")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if phase(middle) < math.pi:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high) / (2 * math.pi)
+
+
 def test_four_equal_stages_without_gate_drain_by_hand():
     # four RC stages of 45 degrees each: omega = 1 / RC, and the limit cycle needs gm R = sqrt(2)
     resistance, capacitance, gm = 1000.0, 50e-15, 3e-3
@@ -73,7 +88,7 @@ def test_four_equal_stages_without_gate_drain_by_hand():
 def test_unequal_stages_match_the_phase_sum(loads):
     resistance = 900.0
     found, _ = model.oscillation(1 / resistance, loads, 0.0, 3e-3)
-    assert found == pytest.approx(model.frequency([resistance * load for load in loads]), rel=1e-6)
+    assert found == pytest.approx(phase_sum_frequency([resistance * load for load in loads]), rel=1e-6)
 
 
 def test_gate_drain_capacitance_slows_the_ring():
@@ -106,11 +121,11 @@ def test_lock_range_by_hand(table, stage):
 
 def test_gm_exponent_lies_between_strong_and_weak_inversion(table, stage):
     operating = model.bias(stage, 0.55e-3, table)
-    exponent = model.gm_exponent(operating, table, stage)
+    exponent = model.gm_exponent(operating, table)
     assert 0.5 <= exponent <= 1.0
     # a deeper bias in strong inversion moves towards one half
     strong = model.bias(dict(stage, pair_w=3.0), 0.55e-3, table)
-    assert model.gm_exponent(strong, table, stage) < exponent
+    assert model.gm_exponent(strong, table) < exponent
 
 
 def test_ring_q_by_hand():
