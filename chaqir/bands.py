@@ -6,16 +6,16 @@ import numbers
 import numpy as np
 from scipy.optimize import minimize
 
+from .layout.mos import LEAST_WIDTH as LEAST
+
 CODES = 8
 DRAWING_GRID = 0.005
 STARTS = 5
 GRID_POINTS = 250
+POLISH_MOVES = 500
 
 # bit k of code c, one row per code
 BITS = np.array([[(code >> bit) & 1 for bit in range(3)] for code in range(CODES)], dtype=float)
-
-# narrowest band capacitor, um: the narrowest Activ that holds a contact (Cnt.a + 2 Cnt.c)
-LEAST = 0.3
 
 
 class BandError(ValueError):
@@ -162,13 +162,15 @@ def _polish(corners, span, low_index, high_index, indices):
         return None, math.inf
 
     for stride in (16, 8, 4, 2, 1):
-        for _ in range(500):
+        for _ in range(POLISH_MOVES):
             trial = np.clip(current + stride * moves, low_index, high_index)
             scores = score(trial)
             best = int(np.argmin(scores))
             if scores[best] >= current_score:
                 break
             current, current_score = trial[best], scores[best]
+        else:
+            raise BandError(f"the pattern search still improved after {POLISH_MOVES} moves of {stride} grid steps")
     return current, current_score
 
 

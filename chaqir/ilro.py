@@ -12,6 +12,7 @@ CORNERS = {
 }
 TRIM_NEUTRAL = 4
 SIGMAS = 3.75
+LEVEL_STEPS = 30
 
 
 @functools.lru_cache(maxsize=16)
@@ -27,14 +28,11 @@ def _finger_current(stage, finger_a, table, drain_v):
 
 def _gate_for(table, length, current_per_um, drain_v=None):
     """Gate voltage of a device at a current density, its drain at drain_v or, when None, on its gate."""
-    gate = 0.6
-    for _ in range(60):
+    def update(gate):
         drain = gate if drain_v is None else drain_v
-        new = table.vgs_for(length, current_per_um, min(max(drain, 0.05), 1.2), 0.0)
-        if abs(new - gate) < 1e-6:
-            break
-        gate = new
-    return gate
+        return table.vgs_for(length, current_per_um, min(max(drain, 0.05), 1.2), 0.0), None
+
+    return model.settle(update, 0.6, f"a gate at {current_per_um:g} A/um")[0]
 
 
 def bias_levels(sizing, table, corner_res):
@@ -51,12 +49,22 @@ def bias_levels(sizing, table, corner_res):
     levels = {}
     for side, length in sizes["shift_l"].items():
         resistance = kit.rppd_ohm(bias["shift_res_w"], length, corner_res)
-        shift_a = bias["shift_fingers"] * finger_a
-        for _ in range(30):
-            on = _gate_for(table, injection["unit_l"], (feed - shift_a) / replica_w)
-            level = on - shift_a * resistance
+
+        def update(level):
             # the sink is four trim fingers a shift finger, each a tail finger at a quarter of its current
             shift_a = 4 * bias["shift_fingers"] * _finger_current(stage, finger_a / 4, table, max(level, 0.05))
+            on = _gate_for(table, injection["unit_l"], (feed - shift_a) / replica_w)
+            return on - shift_a * resistance, on
+
+        # a fixed count of plain steps first, then damped ones where the sink swings the level about its root
+        shift_a = bias["shift_fingers"] * finger_a
+        on = _gate_for(table, injection["unit_l"], (feed - shift_a) / replica_w)
+        level = on - shift_a * resistance
+        for _ in range(LEVEL_STEPS - 1):
+            previous = level
+            level, on = update(level)
+        if not abs(level - previous) < model.SETTLED_V:
+            level, on = model.settle(update, level, f"the {side} bias level", first=0.5)
         levels[side] = level
         levels[f"{side}_on"] = on
     return {"on": levels["true_on"], "true": levels["true"], "complement": levels["complement"]}

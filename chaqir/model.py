@@ -8,6 +8,10 @@ from . import kit
 
 VDD = 1.2
 STAGES = 4
+# fixed-point solves of a bias: steps a pass, the damping of each pass, and the change that counts as settled
+ITERATIONS = 60
+DAMPINGS = (1.0, 0.5, 0.125)
+SETTLED_V = 1e-6
 
 
 class ModelError(ValueError):
@@ -26,6 +30,23 @@ def load_capacitance(stage, length):
     return 90e-18 * body * width + 25e-18 * (2 * body + width) / 2
 
 
+def settle(update, start, what, first=1.0):
+    """(x, state) where x = update(x)[0] within SETTLED_V, by iteration from start.
+
+    Each pass starts again from start and moves x by a smaller share of the way to the update, so that
+    a solve which swings about its root near a steep mirror or a triode sink still settles. ModelError
+    when the last pass has not.
+    """
+    for damping in (first * share for share in DAMPINGS):
+        value = start
+        for _ in range(ITERATIONS):
+            new, state = update(value)
+            if abs(new - value) < SETTLED_V:
+                return value, state
+            value = (1 - damping) * value + damping * new
+    raise ModelError(f"{what} did not settle in {len(DAMPINGS) * ITERATIONS} steps (last {value:.4f} V, then {new:.4f} V)")
+
+
 def tail_current(stage, reference_a, table, source_v):
     """Tail current mirrored from a diode-connected copy of one tail finger carrying reference_a (A).
 
@@ -34,12 +55,8 @@ def tail_current(stage, reference_a, table, source_v):
     """
     fingers, length = stage["tail_fingers"], stage["tail_l"]
     density = reference_a / (stage["tail_w"] / fingers)
-    gate = 0.5
-    for _ in range(60):
-        new = table.vgs_for(length, density, min(max(gate, 0.05), 1.2), 0.0)
-        if abs(new - gate) < 1e-6:
-            break
-        gate = new
+    gate, _ = settle(lambda gate: (table.vgs_for(length, density, min(max(gate, 0.05), 1.2), 0.0), None), 0.5,
+                     "the tail reference's gate")
     diode = table.at(length, gate, gate, 0.0)["ID"]
     tail = table.at(length, gate, min(max(source_v, 0.0), 1.2), 0.0)["ID"]
     if diode <= 0:
@@ -56,17 +73,15 @@ def bias(stage, tail_a, table, vdd=VDD, corner_res="res_typ", reference_a=None):
         raise ModelError(f"the loads drop {resistance * half:.2f} V, which leaves no room for the pair")
 
     width, gate_length = stage["pair_w"], stage["pair_l"]
-    source = 0.3
-    for _ in range(60):
-        if reference_a is not None:
-            tail_a = tail_current(stage, reference_a, table, source)
-            half = tail_a / 2
-            output = vdd - resistance * half
+
+    def update(source):
+        tail = tail_a if reference_a is None else tail_current(stage, reference_a, table, source)
+        half = tail / 2
+        output = vdd - resistance * half
         gate = table.vgs_for(gate_length, half / width, max(output - source, 0.05), max(source, 0.0))
-        new = output - gate
-        if abs(new - source) < 1e-6:
-            break
-        source = 0.5 * (source + new)
+        return output - gate, (tail, half, output, gate)
+
+    source, (tail_a, half, output, gate) = settle(update, 0.3, "the common-source node", first=0.5)
     if source <= 0:
         raise ModelError(f"the common-source node sits at {source:.2f} V")
     point = table.at(gate_length, gate, output - source, source)

@@ -2,6 +2,7 @@
 
 import argparse
 import concurrent.futures
+import math
 import os
 import sys
 import tempfile
@@ -22,6 +23,8 @@ AIM = 0.05
 # settling before the frequency is read, and the least number of cycles read
 SETTLE = 8e-9
 CYCLES = 10
+# draws allowed for each sizing kept
+DRAWS_PER_SIZING = 50
 
 
 def draw(seed=SEED, count=COUNT, table=None):
@@ -29,7 +32,9 @@ def draw(seed=SEED, count=COUNT, table=None):
     table = table or tables.load("tt")
     generator = np.random.default_rng(seed)
     found = []
-    while len(found) < count:
+    for _ in range(DRAWS_PER_SIZING * count):
+        if len(found) == count:
+            break
         fingers = int(generator.choice([2, 4]))
         stage = {
             "pair_w": snap(fingers * generator.uniform(1.5, 4.0)),
@@ -48,6 +53,8 @@ def draw(seed=SEED, count=COUNT, table=None):
                   "band_code": int(generator.integers(0, 8)), "load_f": 10e-15, "wiring_f": 0.0}
         if model.ring(sizing, table)["gain"] >= 1.6:
             found.append(sizing)
+    if len(found) < count:
+        raise model.ModelError(f"{DRAWS_PER_SIZING * count} draws gave {len(found)} sizings with a stage gain of 1.6, not {count}")
     return found
 
 
@@ -82,11 +89,19 @@ def simulate(sizing, folder, corner="tt"):
     return frequency(times, volts)
 
 
+def relative_error(predicted, simulated):
+    """abs(predicted / simulated - 1), or infinity when either figure is missing, not finite or not positive."""
+    figures = (predicted, simulated)
+    if any(value is None or not math.isfinite(value) or value <= 0 for value in figures):
+        return math.inf
+    return abs(predicted / simulated - 1)
+
+
 def judge(rows, tolerance=TOLERANCE, least=LEAST):
-    """(passed, misses, worst row): a row is (predicted, simulated); a simulated None is a miss."""
+    """(passed, misses, worst row): a row is (predicted, simulated); a figure that is missing or not finite is a miss."""
     misses, worst, worst_error = [], None, -1.0
     for index, (predicted, simulated) in enumerate(rows):
-        error = abs(predicted / simulated - 1) if simulated else float("inf")
+        error = relative_error(predicted, simulated)
         if error > tolerance:
             misses.append(index)
         if error > worst_error:
@@ -130,15 +145,15 @@ def main(argv=None):
     print(f"{'sizing':>6} {'pair W/L um':>12} {'load ohm':>8} {'tail mA':>7} {'band':>4} {'predicted GHz':>13} {'simulated GHz':>13} {'error':>7}")
     for index, sizing in enumerate(sizings):
         stage = sizing["cml_pair"]
-        shown = f"{simulated[index] / 1e9:13.3f}" if simulated[index] else f"{'none':>13}"
-        error = f"{(predicted[index] / simulated[index] - 1) * 100:+6.1f}%" if simulated[index] else f"{'':>7}"
+        judged = math.isfinite(relative_error(predicted[index], simulated[index]))
+        shown = f"{simulated[index] / 1e9:13.3f}" if simulated[index] is not None else f"{'none':>13}"
+        error = f"{(predicted[index] / simulated[index] - 1) * 100:+6.1f}%" if judged else f"{'':>7}"
         mark = "  miss" if index in misses else ""
         print(f"{index:6d} {stage['pair_w']:6.2f}/{stage['pair_l']:<5.3f} {stage['load_ohm']:8.0f} {tails[index] * 1e3:7.3f} "
               f"{sizing['band_code']:4d} {predicted[index] / 1e9:13.3f} {shown} {error}{mark}")
         if results[index][2]:
             print(f"       {results[index][2]}")
-    errors = [abs(p / s - 1) for p, s in zip(predicted, simulated) if s]
-    within_aim = sum(error <= AIM for error in errors)
+    within_aim = sum(relative_error(p, s) <= AIM for p, s in zip(predicted, simulated))
     print(f"{COUNT - len(misses)} of {COUNT} within {TOLERANCE:.0%} (at least {LEAST} needed); "
           f"{within_aim} of {COUNT} within the team's aim of {AIM:.0%}; worst is sizing {worst}")
     print("PROVE PASS" if passed else "PROVE FAIL")

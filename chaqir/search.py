@@ -24,6 +24,8 @@ FIXED = {"pair_fingers": 4, "pair_l": 0.2, "load_w": 1.0, "tail_finger_w": 1.0, 
          "unit_l": 0.5, "couple_ff": 200.0, "couple_res_w": 0.5, "swing": 0.5, "ibias_ua": 50.0, "shift_fingers": 1,
          "shift_res_w": 0.5, "pmos_w": 10.0, "pmos_l": 1.0, "switch_w": 1.0, "switch_l": 0.13}
 FIRST_BANDS = [0.6, 1.0, 1.8]
+# a sizing that raises one of these is refused, not judged
+REFUSED = (model.ModelError, bands.BandError, tables.TableError, ValueError)
 
 
 class SearchError(RuntimeError):
@@ -77,6 +79,8 @@ def worst(values, higher_is_worse=True):
     """The worst of {name: value}: (name, value), the greatest or, with higher_is_worse False, the least."""
     if not values:
         raise SearchError("nothing to pick the worst of")
+    if undecided := [name for name, value in values.items() if not math.isfinite(value)]:
+        raise SearchError(f"{undecided[0]} = {values[undecided[0]]}, which can't be ranked")
     pick = max if higher_is_worse else min
     name = pick(values, key=lambda key: values[key])
     return name, values[name]
@@ -106,6 +110,7 @@ def evaluate(sizing, limits, band_w=None):
     supply = ilro.corner_point(sizing, "ff_cold", duty=0.6, code=7, wiring_f=wiring)["supply_a"]
     quadrature = {corner: ilro.quadrature_budget(sizing, point, steps[corner][1])[0] for corner, point in points.items()}
     saturation = {corner: ilro.saturation_margin(sizing, points[corner]) for corner in ("ss_hot", "ff_cold")}
+    shortfalls = _shortfalls(points, windows, steps, hot, supply, quadrature, saturation, limits, low, high)
     return {
         "sizing": sizing, "supply_ma": supply * 1e3,
         "gain": worst({"calibration": hot["gain"], "locked": points["ss_hot"]["gain"]}, higher_is_worse=False),
@@ -114,7 +119,7 @@ def evaluate(sizing, limits, band_w=None):
         "windows": windows, "steps": {corner: value[1] for corner, value in steps.items()},
         "spans": {corner: value[0] for corner, value in steps.items()},
         "quadrature": quadrature, "saturation": saturation,
-        "shortfalls": _shortfalls(points, windows, steps, hot, supply, quadrature, saturation, limits, low, high),
+        "shortfalls": shortfalls,
     }
 
 
@@ -131,6 +136,9 @@ def _shortfalls(points, windows, steps, hot, supply, quadrature, saturation, lim
         found[f"quadrature:{corner}"] = quadrature[corner] / limits["quadrature_deg"] - 1
     for corner, margin in saturation.items():
         found[f"saturation:{corner}"] = (limits["saturation_v"] - margin) / limits["saturation_v"]
+    # a figure the equations could not give meets no budget
+    if undecided := [name for name, value in found.items() if not math.isfinite(value)]:
+        raise model.ModelError(f"the model gives no finite figure for {', '.join(undecided)}")
     return {name: value for name, value in found.items() if value > 0}
 
 
@@ -138,7 +146,7 @@ def _cost(vector, limits):
     values = dict(zip(VARIABLES, vector))
     try:
         figures = evaluate(sizing_for(values, FIRST_BANDS, limits), limits)
-    except (model.ModelError, bands.BandError, tables.TableError, ValueError):
+    except REFUSED:
         return 1e3
     return figures["supply_ma"] + 100 * sum(figures["shortfalls"].values())
 
@@ -149,7 +157,10 @@ def search(limits, seed=SEED, generations=30, population=6, workers=1):
     whole = [flag for _, _, flag in VARIABLES.values()]
     found = differential_evolution(_cost, bounds, args=(limits,), seed=seed, maxiter=generations, popsize=population,
                                    integrality=whole, polish=False, tol=0, workers=workers, updating="deferred", init="sobol")
-    figures = evaluate(sizing_for(dict(zip(VARIABLES, found.x)), FIRST_BANDS, limits), limits)
+    try:
+        figures = evaluate(sizing_for(dict(zip(VARIABLES, found.x)), FIRST_BANDS, limits), limits)
+    except REFUSED as error:
+        raise SearchError(f"no sizing meets the budgets: the best found can't be judged ({error})") from None
     if figures["shortfalls"]:
         name, value = worst(figures["shortfalls"])
         raise SearchError(f"no sizing meets the budgets: the best found misses {name} by {value:.1%} "

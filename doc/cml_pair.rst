@@ -45,19 +45,19 @@ Devices
      - size in the committed record
    * - XMA, XMB
      - sg13_lv_nmos pair, XMA drives OUTN from INP
-     - W = 11.84 um in 4 fingers, L = 0.2 um
+     - W = 12.4 um in 4 fingers, L = 0.2 um
    * - XMD1, XMD2
      - end dummies, gate on VSSA, both diffusions on CS
      - one finger of the pair's width and length
    * - XRP, XRN
      - rppd loads
-     - 1231 ohm, W = 1 um, body L = 4.52 um
+     - 1209 ohm, W = 1 um, body L = 4.435 um
    * - XMT
      - tail
      - 7 fingers of 1 um, L = 0.5 um, each mirroring the 50 uA IBIAS diode finger
    * - XCP0 to XCP2, XCN0 to XCN2
      - band capacitors, gate on the output, source and drain on BAND[k]
-     - W = 0.3, 0.63 and 1.335 um, L = 2 um
+     - W = 0.3, 0.63 and 1.33 um, L = 2 um
 
 The load length is found from the kit's rppd model, R = Rsh L / (W + 0.012 um) + 2 x 35 ohm um / W with Rsh = 260 ohm/sq at the typical corner, and is rounded to the 5 nm grid. For the plan's first cut of 700 ohm at W = 1 um that is 2.45 um, and an ngspice operating point of that size gives 699.4 ohm (a test holds both). In the ILRO netlist the S1 and S3 stages are the same cell with 5 and 3 tail fingers (``cml_pair_i`` and ``cml_pair_q``), since their tails share the injection current and the trim. Their layouts come with the layout of the ILRO.
 

@@ -39,7 +39,7 @@ Each tail is a mirror of a diode-connected copy of one tail finger that carries 
 
    I_T = n_T\,I_{ref}\,\frac{I_D(V_{GS,ref},\,V_{DS} = V_{CS})}{I_D(V_{GS,ref},\,V_{DS} = V_{GS,ref})}
 
-The balanced stage has its input common mode equal to its output's, V_out = VDD - R I_T / 2, and the common-source node follows from V_CS = V_out - V_GS, where V_GS carries I_T / 2 in the pair device at V_DS = V_out - V_CS and V_SB = V_CS. The two are solved together by fixed-point iteration. R is the rppd load at the corner, R = R_sh L / (W + 0.012 um) + 2 x 35 ohm um / W, from the kit's rppd model. The small-signal stage gain is gm (R || 1 / gds), and the start-up condition of a four-stage ring is a gain of at least 1 / cos(45 deg) = 1.41 ("Design of Analog CMOS Integrated Circuits", B. Razavi, chapter Oscillators, section Ring Oscillators).
+The balanced stage has its input common mode equal to its output's, V_out = VDD - R I_T / 2, and the common-source node follows from V_CS = V_out - V_GS, where V_GS carries I_T / 2 in the pair device at V_DS = V_out - V_CS and V_SB = V_CS. The two are solved together by fixed-point iteration, in up to three passes of 60 steps, each pass damped more than the last. A solve that has not settled to 1 uV after the last pass raises an error, so a sizing whose bias can't be found is refused by the search, never judged on an unsettled figure. R is the rppd load at the corner, R = R_sh L / (W + 0.012 um) + 2 x 35 ohm um / W, from the kit's rppd model. The small-signal stage gain is gm (R || 1 / gds), and the start-up condition of a four-stage ring is a gain of at least 1 / cos(45 deg) = 1.41 ("Design of Analog CMOS Integrated Circuits", B. Razavi, chapter Oscillators, section Ring Oscillators).
 
 The headroom of a device hanging from CS to VSSA is V_CS - 2 / (gm/ID), the strong-inversion saturation voltage, which tends to about 4 kT/q towards weak inversion.
 

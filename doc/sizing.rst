@@ -50,7 +50,7 @@ The band weights minimise the largest step of the eight codes over the span that
 Result
 ------
 
-The record committed with this page was written by ``chaqir size --seed 2012 --current-ma 4 --wiring-ff 10``. Its sizes are 11.84 um pair devices in 4 fingers, 1231 ohm loads, 7 tail fingers (S2 and S4 at 0.35 mA nominal, S1 and S3 legs of 5 and 3 fingers), injection units of 2 finger currents (100 uA) in 6.845 um of 2 fingers, and band capacitors of 0.3, 0.63 and 1.335 um. The unit's gate takes 12% of the coupled swing from the 200 fF cap_cmim (``gate_share`` = 0.88), and the shift resistors are sized for the swing that reaches the gate. The model gives these figures for it:
+The record committed with this page was written by ``chaqir size --seed 2012 --current-ma 4 --wiring-ff 10``. Its sizes are 12.4 um pair devices in 4 fingers, 1209 ohm loads, 7 tail fingers (S2 and S4 at 0.35 mA nominal, S1 and S3 legs of 5 and 3 fingers), injection units of 2 finger currents (100 uA) in 6.335 um of 2 fingers, and band capacitors of 0.3, 0.63 and 1.33 um. The unit's gate takes 11% of the coupled swing from the 200 fF cap_cmim (``gate_share`` = 0.8879), and the shift resistors are sized for the swing that reaches the gate. The model gives these figures for it:
 
 .. list-table::
    :header-rows: 1
@@ -60,34 +60,36 @@ The record committed with this page was written by ``chaqir size --seed 2012 --c
      - ss_hot
      - ff_cold
    * - top band (GHz)
-     - 2.480
-     - 2.341
-     - 2.621
+     - 2.461
+     - 2.326
+     - 2.599
    * - bottom band (GHz)
-     - 1.338
-     - 1.284
-     - 1.399
+     - 1.345
+     - 1.291
+     - 1.406
    * - largest band step
-     - 11.3%
      - 11.0%
-     - 11.6%
+     - 10.7%
+     - 11.3%
    * - lock window
+     - 22.5%
+     - 17.0%
      - 22.9%
-     - 17.3%
-     - 24.8%
    * - abs(mean) + 3.75 sigma (deg)
-     - 2.66
-     - 2.33
-     - 3.07
+     - 2.60
+     - 2.27
+     - 3.01
    * - injection saturation margin (mV)
      -
-     - 64
-     - 183
+     - 62
+     - 184
    * - S3 minus S1 DC tail current at 50% duty (uA)
-     - -12.8
-     - -7.6
-     - -20.8
+     - -13.0
+     - -7.8
+     - -21.3
 
-The supply current at ff_cold and 60% input duty is 1.84 mA, and the least stage gain at ss_hot is 1.52. The gain budget binds.
+The supply current at ff_cold and 60% input duty is 1.83 mA, and the least stage gain at ss_hot is 1.515. The gain budget binds.
 
-These are model figures. The Schematic check page compares the band frequencies, the supply current, the tail balance, the trim legs and the injection units' saturation with ngspice, and the lock window is compared on the Model validation page, where ngspice finds a window 15% to 19% wide at tt against the model's 22.9%. The search holds the window to the largest step plus 3% at 17.3% at ss_hot, so a window that is 20% to 35% narrower than the model's, as at tt, would leave less than the 3% of margin there. That is measured by the lock bench. The figures after extraction come with the layout of the ILRO.
+These are model figures. The Schematic check page compares the band frequencies, the supply current, the tail balance, the trim legs and the injection units' saturation with ngspice, and the lock window is compared on the Model validation page, where ngspice finds a window 16.2% to 16.9% wide at tt against the model's 22.5%. The search holds the window to the largest step plus 3% at 17.0% at ss_hot, so a window that is 25% to 28% narrower than the model's, as at tt, would leave less than the 3% of margin there. That is measured by the lock bench. The figures after extraction come with the layout of the ILRO.
+
+A sizing for which the model gives a figure that is not finite, or whose bias solve does not settle, is refused by the search and never counted as meeting a budget. The record was searched again when this rule came in, because the earlier search had judged some candidates on its path on bias levels that had not settled. It then ended on 11.84 um pair devices, 1231 ohm loads, a 6.845 um injection unit and 1.836 mA.

@@ -188,3 +188,72 @@ def test_band_capacitance_grows_with_the_code(table, stage):
     assert values[0] > values[1] > values[2] > values[4] > values[7]
     # widths 0.6, 1.0 and 1.8 um: code 3 turns off bits 0 and 1, code 4 only bit 2
     assert values[3] > values[4]
+
+
+# fixed-point solves that never settle
+
+class Alternating:
+    """A table whose VGS answer alternates from one call to the next, whatever it is asked."""
+
+    def __init__(self, value=None):
+        self.calls = 0
+        self.value = value
+
+    def vgs_for(self, L, id_per_um, VDS, VSB):
+        self.calls += 1
+        return self.value if self.value is not None else 0.45 + 0.1 * (self.calls % 2)
+
+    def at(self, L, VGS, VDS, VSB):
+        return {"ID": 1e-4, "gm_ID": 10.0, "gds": 1e-6}
+
+
+class MirrorSwinging:
+    """A settled gate, but a mirror output current that alternates between one and two times the reference."""
+
+    def __init__(self):
+        self.calls = 0
+
+    def vgs_for(self, L, id_per_um, VDS, VSB):
+        return 0.5
+
+    def at(self, L, VGS, VDS, VSB):
+        if VDS == VGS:
+            return {"ID": 1e-4}
+        self.calls += 1
+        return {"ID": 1e-4 * (1 + self.calls % 2)}
+
+
+def test_damped_passes_settle_what_plain_steps_cannot():
+    # x = 1 - 3 x swings away from its root at 0.25 under plain steps
+    value, state = model.settle(lambda x: (1 - 3 * x, "state"), 0.0, "x")
+    assert value == pytest.approx(0.25, abs=1e-5) and state == "state"
+    with pytest.raises(model.ModelError, match="x did not settle in 180 steps"):
+        model.settle(lambda x: (1 - 30 * x, None), 0.0, "x")
+
+
+@pytest.mark.parametrize("table", [Alternating(), Alternating(float("nan"))], ids=["alternating", "nan"])
+def test_tail_reference_that_never_settles_is_refused(stage, table):
+    with pytest.raises(model.ModelError, match="tail reference's gate did not settle in 180 steps"):
+        model.tail_current(stage, 50e-6, table, 0.3)
+
+
+def test_common_source_that_never_settles_is_refused(stage):
+    with pytest.raises(model.ModelError, match="common-source node did not settle"):
+        model.bias(stage, 0.5e-3, Alternating())
+
+
+def test_gate_that_never_settles_is_refused():
+    from chaqir import ilro
+    with pytest.raises(model.ModelError, match="did not settle"):
+        ilro._gate_for(Alternating(), 0.5, 10e-6)
+    assert ilro._gate_for(MirrorSwinging(), 0.5, 10e-6) == 0.5
+
+
+def test_bias_level_that_never_settles_is_refused():
+    from conftest import ROOT
+    from chaqir import ilro
+    sizing = record.load(ROOT / "designs" / "ilro.toml")
+    with pytest.raises(model.ModelError, match="true bias level did not settle in 180 steps"):
+        ilro.bias_levels(sizing, MirrorSwinging(), "res_typ")
+    levels = ilro.bias_levels(sizing, tables.load("tt"), "res_typ")
+    assert levels["true"] < levels["complement"] < levels["on"]

@@ -76,3 +76,24 @@ def test_missing_or_garbled_table_fails(tmp_path, capsys, case):
 def test_runs_are_held_to_one_thread(tmp_path):
     folder = spice.prepare(tmp_path / "run")
     assert (folder / ".spiceinit").read_text().endswith("set num_threads=1\n")
+
+
+@pytest.mark.parametrize("row", [(float("nan"), 1.0), (1.0, float("nan")), (float("inf"), 1.0), (1.0, 0.0), (None, 1.0)])
+def test_a_figure_that_is_not_finite_is_a_miss(row):
+    assert prove.relative_error(*row) == math.inf
+    passed, misses, worst = prove.judge([row] + [(1.0, 1.0)] * 9)
+    assert misses == [0] and worst == 0
+    assert not prove.judge([(float("nan"), float("nan"))] * 10)[0]
+
+
+def test_draws_are_capped(monkeypatch):
+    calls = []
+
+    def weak(sizing, table):
+        calls.append(1)
+        return {"gain": 1.2}
+
+    monkeypatch.setattr(prove.model, "ring", weak)
+    with pytest.raises(prove.model.ModelError, match="draws gave 0 sizings"):
+        prove.draw(table=object())
+    assert len(calls) == prove.DRAWS_PER_SIZING * prove.COUNT

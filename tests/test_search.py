@@ -60,3 +60,82 @@ def test_too_few_tail_fingers_for_the_injection_are_refused():
     with pytest.raises(search.model.ModelError, match="no S3 leg"):
         search.sizing_for({"tail_fingers": 6, "unit_half": 3, "load_ohm": 1000, "pair_finger_w": 2.0, "unit_w": 8.0},
                           search.FIRST_BANDS, search.budgets())
+
+
+# budgets just past the committed record's figures
+
+@pytest.fixture(scope="module")
+def found():
+    from conftest import ROOT
+    sizing = record.load(ROOT / "designs" / "ilro.toml")
+    return sizing, search.evaluate(sizing, search.budgets(), band_w=sizing["cml_pair"]["band_w"])
+
+
+def _edges(figures):
+    upper = {corner: figures["top"][corner] * (1 + figures["windows"][corner] / 2) / 1e9 for corner in figures["top"]}
+    lower = {corner: figures["bottom"][corner] * (1 - figures["windows"][corner] / 2) / 1e9 for corner in figures["bottom"]}
+    return upper, lower
+
+
+def _limits(figures, budget, past):
+    """Budgets with one of them set just past (past True) or just inside the figure that binds it."""
+    scale = 1.001 if past else 0.999
+    upper, lower = _edges(figures)
+    if budget == "gain":
+        return search.budgets(gain=figures["gain"][1] * (1.001 if past else 0.999)), "gain"
+    if budget == "top":
+        corner, edge = search.worst(upper, higher_is_worse=False)
+        return search.budgets(band_ghz=(2.0, edge * scale)), f"top:{corner}"
+    if budget == "bottom":
+        corner, edge = search.worst(lower)
+        return search.budgets(band_ghz=(edge / scale, 2.5)), f"bottom:{corner}"
+    if budget == "step":
+        spare = {corner: figures["windows"][corner] - figures["steps"][corner] for corner in figures["steps"]}
+        corner, room = search.worst(spare, higher_is_worse=False)
+        return search.budgets(margin=room + (0.001 if past else -0.001)), f"step:{corner}"
+    if budget == "quadrature":
+        corner, worst = search.worst(figures["quadrature"])
+        return search.budgets(quadrature_deg=worst / scale), f"quadrature:{corner}"
+    corner, margin = search.worst(figures["saturation"], higher_is_worse=False)
+    return search.budgets(saturation_v=margin * scale), f"saturation:{corner}"
+
+
+@pytest.mark.parametrize("budget", ["gain", "top", "bottom", "step", "quadrature", "saturation"])
+def test_budget_just_past_the_found_figure_is_a_shortfall(found, budget):
+    sizing, figures = found
+    for past in (True, False):
+        limits, name = _limits(figures, budget, past)
+        shortfalls = search.evaluate(sizing, limits, band_w=sizing["cml_pair"]["band_w"])["shortfalls"]
+        kind = [key for key in shortfalls if key.split(":")[0] == budget]
+        assert kind == ([name] if past else []), (past, shortfalls)
+
+
+# figures that are not numbers
+
+def test_worst_refuses_a_figure_that_is_not_finite():
+    for values in ({"a": float("nan"), "b": 1.0}, {"a": 1.0, "b": float("nan")}, {"a": float("inf")}):
+        with pytest.raises(search.SearchError, match="can't be ranked"):
+            search.worst(values)
+
+
+@pytest.mark.parametrize("figure, budget", [("supply", "current"), ("quadrature", "quadrature:tt")])
+def test_a_figure_that_is_not_finite_meets_no_budget(found, monkeypatch, figure, budget):
+    sizing, _ = found
+    nan = float("nan")
+    if figure == "supply":
+        point = search.ilro.corner_point
+        monkeypatch.setattr(search.ilro, "corner_point", lambda *args, **options: dict(point(*args, **options), supply_a=nan))
+    else:
+        monkeypatch.setattr(search.ilro, "quadrature_budget", lambda *args: (nan, nan, nan))
+    with pytest.raises(search.model.ModelError, match=f"no finite figure for .*{budget}"):
+        search.evaluate(sizing, search.budgets(), band_w=sizing["cml_pair"]["band_w"])
+    assert search._cost([8, 1, 1200.0, 3.0, 7.0], search.budgets()) == 1e3
+
+
+def test_a_search_that_finds_nothing_it_can_judge_fails(monkeypatch):
+    def undecided(sizing, limits, band_w=None):
+        raise search.model.ModelError("the model gives no finite figure for current")
+
+    monkeypatch.setattr(search, "evaluate", undecided)
+    with pytest.raises(search.SearchError, match="can't be judged"):
+        search.search(search.budgets(), generations=1, population=1)

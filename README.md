@@ -19,7 +19,7 @@ The engine's own commands run as `.venv/bin/python -m chaqir COMMAND` once `make
 | `size` | the sizing search, which writes the record (`make size`); `make` runs it again into `build/designs/` and signoff holds the two equal |
 | `tables` | the gm/ID and fT tables of sg13_lv_nmos under `data/gmid/`, one ngspice run a corner and length, at most 6 at once |
 | `appendix` | the paper's Appendix A harmonics at 40% and 49% duty, compared with the paper's 25 dB |
-| `prove` | 10 ring sizings drawn with a fixed seed, the model's free-running frequency against ngspice at tt; at least 8 must lie within 15% |
+| `prove` | 10 ring sizings drawn with a fixed seed, the model's free-running frequency against ngspice at tt; at least 8 must lie within 15%, and a figure that is missing or not finite counts as a miss |
 
 `benches/schematic_check.py` runs the ILRO netlist free at every band code at tt, ss_hot and ff_cold against the model, outside CI, and rewrites its table in the schematic check document.
 
