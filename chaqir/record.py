@@ -4,14 +4,21 @@ import math
 import tomllib
 from pathlib import Path
 
+from .layout.mos import LEAST_WIDTH
+from .layout.tech import snap_up
+
 KIT = "ihp-sg13g2"
+
+# The least contactable finger is rounded up onto the drawing grid, because Cnt.a + 2 Cnt.c sums
+# to a hair over 0.3 in floating point and would refuse 0.3 um itself.
+LEAST_FINGER = snap_up(LEAST_WIDTH)
 
 # section: {key: (kind, least value)}; lengths in um, resistance in ohm, capacitance in fF, current in uA
 SCHEMA = {
     "cml_pair": {
         "pair_w": (float, 0.15),
         "pair_l": (float, 0.13),
-        "pair_fingers": (int, 1),
+        "pair_fingers": (int, 2),
         "load_ohm": (float, 50.0),
         "load_w": (float, 0.5),
         "tail_w": (float, 0.15),
@@ -44,17 +51,25 @@ SCHEMA = {
     },
 }
 
+# keys that chaqir size writes under [search]
+SEARCH = ("seed", "supply_ma", "gain_ss_hot",
+          *(f"{name}_{corner}" for name in ("top_ghz", "bottom_ghz", "windows", "steps", "quadrature")
+            for corner in ("tt", "ss_hot", "ff_cold")),
+          "saturation_ss_hot", "saturation_ff_cold")
+
 
 class RecordError(ValueError):
     """A sizing record that can't be built from."""
 
 
-def _number(path, key, value, kind, least):
+def _number(path, key, value, kind, least=-math.inf):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise RecordError(f"{path}: {key} = {value!r} is not a number")
-    if kind is int and (not isinstance(value, int)):
+    if not math.isfinite(value):
+        raise RecordError(f"{path}: {key} = {value!r} is not finite")
+    if kind is int and not isinstance(value, int):
         raise RecordError(f"{path}: {key} = {value!r} must be a whole number")
-    if not math.isfinite(value) or value < least:
+    if value < least:
         raise RecordError(f"{path}: {key} = {value!r} is below its least value {least}")
     return kind(value)
 
@@ -74,9 +89,22 @@ def _section(path, data, name):
         if kind is list:
             if not isinstance(value, list) or len(value) != least:
                 raise RecordError(f"{path}: {name}.{key} must list {least} widths")
-            checked[key] = [_number(path, f"{name}.{key}", one, float, 0.15) for one in value]
+            checked[key] = [_number(path, f"{name}.{key}", one, float, LEAST_FINGER) for one in value]
         else:
             checked[key] = _number(path, f"{name}.{key}", value, kind, least)
+    return checked
+
+
+def _search(path, table):
+    if not isinstance(table, dict):
+        raise RecordError(f"{path}: search = {table!r} is not a table")
+    if unknown := sorted(set(table) - set(SEARCH)):
+        raise RecordError(f"{path}: unknown key search.{unknown[0]}")
+    checked = {}
+    for key in SEARCH:
+        if key not in table:
+            raise RecordError(f"{path}: search.{key} is missing")
+        checked[key] = _number(path, f"search.{key}", table[key], int if key == "seed" else float)
     return checked
 
 
@@ -95,14 +123,22 @@ def load(path):
         raise RecordError(f"{path}: kit = {kit!r}, but Chaqir sizes for {KIT} only")
     if unknown := sorted(set(data) - set(SCHEMA) - {"kit", "made_by", "search"}):
         raise RecordError(f"{path}: unknown table or key {unknown[0]}")
-    sizing = {"kit": kit, "made_by": data.get("made_by", ""), "search": data.get("search", {})}
+    made_by = data.get("made_by", "")
+    if "made_by" in data and (not isinstance(made_by, str) or not made_by.strip()):
+        raise RecordError(f"{path}: made_by = {made_by!r} must name the command that wrote the record")
+    sizing = {"kit": kit, "made_by": made_by, "search": _search(path, data["search"]) if "search" in data else {}}
     for name in SCHEMA:
         sizing[name] = _section(path, data, name)
 
     stage, injection, bias = sizing["cml_pair"], sizing["injection"], sizing["bias"]
-    finger = stage["pair_w"] / stage["pair_fingers"]
-    if finger < 0.15:
-        raise RecordError(f"{path}: cml_pair.pair_w over pair_fingers gives {finger:g} um fingers, under Act.a")
+    for device in ("pair", "tail"):
+        finger = stage[f"{device}_w"] / stage[f"{device}_fingers"]
+        if finger < LEAST_FINGER - 1e-9:
+            raise RecordError(f"{path}: cml_pair.{device}_w over {device}_fingers gives {finger:g} um fingers, under the least"
+                              f" contactable width {LEAST_FINGER:g} um (Cnt.a + 2 Cnt.c)")
+    if stage["pair_fingers"] % 2:
+        raise RecordError(f"{path}: cml_pair.pair_fingers must be even, since neighbouring pair fingers share a drain"
+                          f" and the row ends on CS")
     if injection["gate_share"] > 1:
         raise RecordError(f"{path}: injection.gate_share = {injection['gate_share']} is above 1")
     if injection["unit_fingers"] % 2:

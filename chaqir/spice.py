@@ -1,6 +1,7 @@
 """ngspice runs: each in its own folder, with a copy of the kit's .spiceinit and one thread."""
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -35,6 +36,19 @@ ONE_THREAD = "\nset num_threads=1\n"
 ENVIRONMENT = {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
 
 
+# an error line in either stream, or the word anywhere in ngspice's stderr
+ERROR_LINE = re.compile(r"^\s*error\b|\berror:", re.I | re.M)
+
+
+def failed(stdout, stderr):
+    return bool(ERROR_LINE.search(stdout) or "error" in stderr.lower())
+
+
+def written(deck):
+    """Files that the deck's control script writes with wrdata or write."""
+    return re.findall(r"^\s*(?:wrdata|write)\s+(\S+)", deck, re.I | re.M)
+
+
 def prepare(folder):
     """folder, made, with the kit's .spiceinit copied into it and held to one thread."""
     folder = Path(folder)
@@ -49,13 +63,18 @@ def run(folder, deck, files=None):
     if not tool:
         raise SimulationError("ngspice is not on the PATH")
     folder = prepare(folder)
+    # a reused folder must not hand an earlier run's waveform to the reader
+    for name in written(deck) + ["deck.log"]:
+        (folder / name).unlink(missing_ok=True)
     for name, text in (files or {}).items():
         (folder / name).write_text(text)
     (folder / "deck.sp").write_text(deck)
     done = subprocess.run([tool, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=os.environ | ENVIRONMENT)
     (folder / "deck.log").write_text(done.stdout + done.stderr)
-    if done.returncode or "error" in done.stderr.lower():
-        raise SimulationError(f"ngspice failed in {folder}: {(done.stderr or done.stdout).strip()[-300:]}")
+    if done.returncode or failed(done.stdout, done.stderr):
+        output = done.stderr + done.stdout
+        said = [line.strip() for line in output.splitlines() if "error" in line.lower()] or [output.strip()[-300:]]
+        raise SimulationError(f"ngspice failed in {folder} (exit {done.returncode}): {said[0]}")
     return done.stdout
 
 

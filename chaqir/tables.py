@@ -111,6 +111,7 @@ def parse(text, where="sweep"):
     """The wrdata blocks of one run as an array: VGS, VDS, VSB, then OUTPUTS and PAIRED_OUTPUTS."""
     heading = ["v-sweep", "v(d)", "v(b)"] + [f"{DEVICE}[{name}]" for name in OUTPUTS] + [f"{PAIRED}[{name}]" for name in PAIRED_OUTPUTS]
     rows = []
+    headed = False
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if not fields:
@@ -118,7 +119,10 @@ def parse(text, where="sweep"):
         if fields[0] == "v-sweep":
             if fields != heading:
                 raise TableError(f"{where}:{number}: unexpected vectors {' '.join(fields)}")
+            headed = True
             continue
+        if not headed:
+            raise TableError(f"{where}:{number}: the heading is missing above this row")
         try:
             values = [float(field) for field in fields]
         except ValueError:
@@ -180,16 +184,13 @@ def columns(length, data, where="sweep"):
 
 def simulate(corner, length, folder):
     """One ngspice run of every VGS, VDS and VSB at one corner and length, in its own folder."""
-    tool, _ = _environment()
-    folder = spice.prepare(folder)
-    (folder / "deck.sp").write_text(deck(corner, length))
-    (folder / "sweep.txt").unlink(missing_ok=True)
-    done = subprocess.run([tool, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=os.environ | spice.ENVIRONMENT)
+    _environment()
     where = f"{corner} L = {length:g} um"
-    output = done.stdout + done.stderr
-    if done.returncode != 0 or re.search(r"^\s*error\b|\berror:", output, re.I | re.M):
-        raise TableError(f"{where}: ngspice failed (exit {done.returncode}):\n{output.strip()[-1500:]}")
-    sweep = folder / "sweep.txt"
+    try:
+        spice.run(folder, deck(corner, length))
+    except spice.SimulationError as error:
+        raise TableError(f"{where}: {error}") from None
+    sweep = Path(folder) / "sweep.txt"
     if not sweep.is_file():
         raise TableError(f"{where}: ngspice wrote no sweep.txt")
     return columns(length, parse(sweep.read_text(), f"{where} sweep.txt"), where)

@@ -1,6 +1,3 @@
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -23,16 +20,10 @@ def first_cut_path():
 
 @pytest.fixture
 def ngspice(tmp_path):
-    """Run a deck in its own folder with a copy of the kit's .spiceinit; returns its output."""
-    tool = shutil.which("ngspice")
-    assert tool, "ngspice is not on the PATH"
-
+    """Run a deck in its own folder through chaqir.spice.run; returns its output or raises SimulationError."""
     def run(deck, name="deck"):
-        assert not (tmp_path / name).exists(), f"two decks named {name}"
-        folder = spice.prepare(tmp_path / name)
-        (folder / "deck.sp").write_text(deck)
-        done = subprocess.run([tool, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=os.environ | spice.ENVIRONMENT)
-        assert done.returncode == 0, done.stdout + done.stderr
-        return done.stdout
+        if (tmp_path / name).exists():
+            raise spice.SimulationError(f"two decks named {name}")
+        return spice.run(tmp_path / name, deck)
 
     return run

@@ -227,9 +227,13 @@ def test_incomplete_or_stray_sweep_is_refused():
         tables.columns(0.2, stray)
 
 
+def sweep_heading():
+    return " ".join(["v-sweep", "v(d)", "v(b)"] + [f"{DEVICE}[{name}]" for name in tables.OUTPUTS]
+                    + [f"{tables.PAIRED}[{name}]" for name in tables.PAIRED_OUTPUTS])
+
+
 def test_parse_refuses_garbled_output():
-    heading = " ".join(["v-sweep", "v(d)", "v(b)"] + [f"{DEVICE}[{name}]" for name in tables.OUTPUTS]
-                       + [f"{tables.PAIRED}[{name}]" for name in tables.PAIRED_OUTPUTS])
+    heading = sweep_heading()
     line = " ".join(["1.0e-01"] * (3 + len(tables.OUTPUTS) + len(tables.PAIRED_OUTPUTS)))
     assert tables.parse(f"{heading}\n{line}\n").shape == (1, 20)
     with pytest.raises(tables.TableError, match="unparsed line"):
@@ -242,6 +246,16 @@ def test_parse_refuses_garbled_output():
         tables.parse(heading.replace("[cjd]", "[cjs]") + f"\n{line}\n")
     with pytest.raises(tables.TableError, match="no data"):
         tables.parse(heading + "\n")
+
+
+def test_parse_refuses_rows_without_a_heading():
+    rows = (CASES / "sweep_no_heading.txt").read_text()
+    assert tables.parse(f"{sweep_heading()}\n{rows}").shape == (3, 20)
+    with pytest.raises(tables.TableError, match=r"^sweep_no_heading\.txt:1: the heading is missing"):
+        tables.parse(rows, "sweep_no_heading.txt")
+    first, rest = rows.split("\n", 1)
+    with pytest.raises(tables.TableError, match=r"^sweep:2: the heading is missing"):
+        tables.parse(f"\n{first}\n{sweep_heading()}\n{rest}")
 
 
 def test_number_keeps_four_digits():
