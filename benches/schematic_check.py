@@ -173,13 +173,17 @@ def free_running(folder, text, corner, code, stop=20e-9):
     return 1 / cycle, -window_mean(time_axis, supply, start)
 
 
-def locked_supply(folder, text, corner, output_hz, code=7, stop=30e-9, duty=0.5):
-    """(locked, output frequency, supply current) with the injection at twice output_hz."""
+def locked_supply(folder, text, corner, output_hz, code=7, stop=30e-9, duty=0.5, step=STEP, window=10e-9):
+    """(locked, output frequency, supply current) with the injection at twice output_hz.
+
+    The current is -i(vdd) over whole output periods of the last window, and IB hangs from VDDA, so it
+    holds IBIAS as well as the block's own VDDA pin.
+    """
     deck = transient(f"locked {corner} code {code}", corner, injection_inputs(output_hz, duty),
-                     ["v(ip)", "v(in)", "i(vdd)"], stop, code)
+                     ["v(ip)", "v(in)", "i(vdd)"], stop, code, step)
     time_axis, (positive, negative, supply) = run(folder, deck, text, 3)
     expected = 1 / output_hz
-    start = whole_periods(time_axis[-1], 10e-9, expected)
+    start = whole_periods(time_axis[-1], window, expected)
     _, crossings = period(time_axis, positive - negative, start)
     locked, measured = lock(crossings, expected)
     return locked, 1 / measured, -window_mean(time_axis, supply, start)
@@ -206,7 +210,7 @@ def replace_table(document, text):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--folder", default="/tmp/chaqir-checks/schematic_check", help="run folders go under here")
+    parser.add_argument("--folder", default=str(ROOT / "build" / "schematic_check"), help="run folders go under here")
     parser.add_argument("--no-document", action="store_true", help="print the table only")
     options = parser.parse_args()
 

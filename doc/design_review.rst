@@ -18,7 +18,7 @@ The plan was read in two rounds before any design work, and a second reading of 
      - serious
      - The OR is embedded in the tails, every injection device hangs from CS to VSSA alone, and its gate is AC coupled onto a bias.
      - An ngspice operating point at ss_hot with every injection device saturated, ``tran.cs_min_v`` with a goal, and the lock row.
-     - built in the netlist, and the search holds 50 mV of model margin at ss_hot and ff_cold (64 mV at ss_hot); the ngspice operating point test passes with every unit at its on level; ``cs_min_v`` and the lock row come with the benches
+     - built in the netlist, and the search holds 50 mV of model margin at ss_hot and ff_cold (62 mV at ss_hot); in the ngspice operating point at ss_hot every unit keeps more than 50 mV at its on level (116 mV at least), while the model's margin reads 44.6 mV below the schematic's at the model's levels against the 2 mV allowed, a strict expected failure listed in the pending list; ``cs_min_v`` and the lock row come with the benches
    * - DR-2
      - TRIM code 4 adds 50 uA to Stage-I only, about 1.4 deg at 50% input duty.
      - serious
@@ -36,13 +36,13 @@ The plan was read in two rounds before any design work, and a second reading of 
      - serious
      - The span is cut to about 1.45 and the weights minimise the largest step, with L of at least 2 um.
      - The weight search against a brute-force enumeration, and the lock row.
-     - built and tested against brute force; with the narrowest contactable capacitor of 0.3 um the largest step is 11 to 12%, not the plan's 6%, and the search holds it under the model's window less 3%; the lock row comes with the benches
+     - built and tested against brute force; with the narrowest contactable capacitor of 0.3 um the largest step is 10.7 to 11.3%, not the plan's 6%, and the search holds it under the model's window less 3%; the lock row comes with the benches
    * - DR-5
      - The current budget belongs to a sizing that can't reach the top band.
      - serious
      - Current is budgeted at the top band with every band bit off, with the stage gain held at ss_hot.
      - The current row and a tran run at the top band at ss_hot.
-     - built in the search (1.84 mA by the model at the worst point, 10 fF of wiring a node); the schematic check gives 1.62 mA locked at ss_hot on the top band, within 1.1% of the model; the current row comes with the benches
+     - built in the search (1.83 mA by the model at the worst point, 10 fF of wiring a node); the schematic check gives 1.62 mA locked at ss_hot on the top band, within 1.1% of the model; the current row comes with the benches
    * - DR-6
      - An unlocked run voids itself, so the tap-open fault reads as a crash.
      - serious
@@ -90,7 +90,7 @@ The plan was read in two rounds before any design work, and a second reading of 
      - serious
      - VBINJ and VBINJC come from diode-connected replicas of the injection unit fed by mirror legs.
      - ``tran.tail_diff_ua`` with a goal at every corner, and the quadrature row at ff_cold.
-     - built: replica bias with trim-finger shift sinks, and a schematic transient at tt, ss_hot and ff_cold puts S3 minus S1 within 11 to 13 uA of zero, near the model's figures; ``tail_diff_ua`` with its goal comes with the benches
+     - built: replica bias with trim-finger shift sinks, and a schematic transient at tt, ss_hot and ff_cold (``test_tail_balance``) puts S3 minus S1 at -12.1, -13.3 and -11.3 uA, within the test's limits of the model's -13.0, -7.8 and -21.3 uA; ``tail_diff_ua`` with its goal comes with the benches
    * - DR-14
      - With the injection tap open the ring can't start at ss_hot, and a voided calibration gives no lock figure.
      - serious
@@ -108,13 +108,13 @@ The plan was read in two rounds before any design work, and a second reading of 
      - moderate
      - The time constant is held near 2 to 2.5 ns at every corner, and ``settle`` starts from static levels.
      - The settling stretch row and a test of the time constant at each corner from the record.
-     - still open (listed miss): 2.25 ns at tt, but the kit's cap_cmim and rppd corners spread it to 2.67 ns at ss_hot and 1.87 ns at ff_cold, which no choice of R and C can hold inside 2 to 2.5 ns
+     - still open: 2.25 ns at tt, but the kit's cap_cmim and rppd corners spread it to 2.68 ns at ss_hot and 1.87 ns at ff_cold, which no choice of R and C can hold inside 2 to 2.5 ns; ``test_coupling_constant_corners`` is a strict expected failure, listed in the pending list as ``miss:coupling_constant_corners``
    * - DR-17
      - The mismatch budget ignores the mean and the corners, so one seed set in five reads over 5 deg.
      - moderate
      - abs(mean) + 3.75 sigma at most 5 deg at every corner, and ``make mc`` at ss_hot and ff_cold.
      - The quadrature_mc row and the corner table of ``make mc``.
-     - built in the search with the model's sigma (3.07 deg at worst); not yet compared with a Monte Carlo run, which comes with the Monte Carlo view
+     - built in the search with the model's sigma (3.01 deg at worst); not yet compared with a Monte Carlo run, which comes with the Monte Carlo view
    * - DR-18
      - Under the 100 MHz ripple a deviation of +4.5 deg on the high level and -3.5 deg on the low one averages to 0.5 deg over two ripple periods, which passes the 3 deg row, and the FFT phase over the same window agrees.
      - serious

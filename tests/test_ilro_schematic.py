@@ -15,21 +15,19 @@ TRIM_EXPECTED = {0: -4, 4: 0, 7: 3}
 TRIM_NEUTRAL_UNITS = 0.02
 TRIM_SPAN_UNITS = 0.2
 SATURATION_SPARE_V = 0.05
+MARGIN_AGREEMENT_V = 2e-3
 TAIL_FLOOR_A = 30e-6
 TAIL_UNIT_SHARE = 0.25
 COUPLING_WINDOW_S = (2.0e-9, 2.5e-9)
+SUPPLY_TOLERANCE = 0.10
+SUPPLY_DUTY = 0.6
+SUPPLY_STEP_S = 10e-12
+SUPPLY_STOP_S = 20e-9
+SUPPLY_WINDOW_S = 10e-9
 # rppd sheet (ohm/sq) and cap_cmim factor by corner, as cornerRES.lib and cornerCAP.lib give them
 SHEET = {"tt": 260.0, "ss_hot": 286.0, "ff_cold": 234.0}
 MIM_FACTOR = {"tt": 1.0, "ss_hot": 1.1, "ff_cold": 0.9}
 INJECTION = ("xma", "xmb", "xmab", "xmbb")
-
-
-def simulate(ngspice, deck, name):
-    """Run deck through the fixture; a failed run raises SimulationError, which no expected miss takes for the design's."""
-    try:
-        return ngspice(deck, name)
-    except AssertionError as error:
-        raise spice.SimulationError(f"{name}: {str(error)[-300:]}") from None
 
 
 @pytest.fixture(scope="module")
@@ -59,7 +57,7 @@ def trim_misses(units):
     misses = []
     for code, expected in TRIM_EXPECTED.items():
         limit = TRIM_NEUTRAL_UNITS if expected == 0 else TRIM_SPAN_UNITS
-        if abs(units[code] - expected) > limit:
+        if not abs(units[code] - expected) <= limit:
             misses.append(f"code {code}: {units[code]:+.3f} units, {expected:+d} within {limit}")
     return misses
 
@@ -71,7 +69,7 @@ def trim_run(ngspice, cells):
     deck = (bench.header("trim legs at tt", "tt", cells) + bench.testbench(bench.static_inputs(), code=7, trim=0) +
             f".control\nop\n{show}\nalter @vtrim2[dc] = 1.2\nop\n{show}\n"
             f"alter @vtrim1[dc] = 1.2\nalter @vtrim0[dc] = 1.2\nop\n{show}\n.endc\n.end\n")
-    output = simulate(ngspice, deck, "trim")
+    output = ngspice(deck, "trim")
     found = {leg: bench.printed(output, bench.device(f"xinj.{leg}")) for leg in legs}
     sources = {node: bench.printed(output, f"v(x1.{node})") for node in ("cs1", "cs3")}
     if any(len(values) != 3 for values in list(found.values()) + list(sources.values())):
@@ -97,6 +95,7 @@ def test_trim_neutral_code(ngspice, cells):
 def test_trim_check_limits():
     assert trim_misses({0: -4.19, 4: 0.019, 7: 3.19}) == []
     assert len(trim_misses({0: -4.21, 4: -0.021, 7: 3.21})) == 3
+    assert trim_misses({0: -4.0, 4: float("nan"), 7: 3.0}) == ["code 4: +nan units, +0 within 0.02"]
     with pytest.raises(KeyError):
         trim_misses({0: -4.0, 7: 3.0})
 
@@ -133,13 +132,14 @@ def ideal_gates(cells, sources):
     return "\n".join(lines) + "\n"
 
 
-def saturation_run(ngspice, cells, levels=None):
+def saturation_run(ngspice, cells, sizing, levels=None):
     """Margin VDS - VDSS of each injection unit in the states where it is on, at ss_hot.
 
     Gates sit at the schematic's own VBINJ and VBINJC plus the high or low offset, or, given the
-    model's levels, at those levels plus the offsets.
+    model's levels, at those levels plus the offsets. The offsets take the swing that reaches the
+    gate past the unit's own gate capacitance (gate_share of the input's).
     """
-    offsets = on_levels()
+    offsets = on_levels(swing=bench.SWING * sizing["injection"]["gate_share"])
     bias = {"true": "VBINJ", "complement": "VBINJC"}
     vectors = [bench.device(f"xinj.{unit}", value) for unit in INJECTION for value in ("vds", "vdss")]
     margins, nodes = {}, {}
@@ -151,7 +151,7 @@ def saturation_run(ngspice, cells, levels=None):
         deck = (bench.header(f"injection units at ss_hot, {state}", "ss_hot", ideal_gates(cells, sources)) +
                 bench.testbench(bench.static_inputs()) +
                 ".control\nop\nprint " + " ".join(vectors) + "\nprint v(x1.cs1) v(x1.cs3) v(x1.vbinj) v(x1.vbinjc)\n.endc\n.end\n")
-        output = simulate(ngspice, deck, f"saturation{index}{'model' if levels else ''}")
+        output = ngspice(deck, f"saturation{index}{'model' if levels else ''}")
         nodes[state] = {node: bench.printed(output, f"v(x1.{node})")[0] for node in ("cs1", "cs3", "vbinj", "vbinjc")}
         for gate in high:
             unit = GATES[gate][1]
@@ -161,34 +161,61 @@ def saturation_run(ngspice, cells, levels=None):
 
 
 def saturation_misses(margins, floor):
-    return [f"{unit} {margin * 1e3:.1f} mV" for unit, margin in margins.items() if margin < floor]
+    return [f"{unit} {margin * 1e3:.1f} mV" for unit, margin in margins.items() if not margin >= floor]
+
+
+def margin_agrees(model, simulated):
+    """The model's lesser margin against the lesser simulated one at the model's levels (V)."""
+    return abs(model - simulated) <= MARGIN_AGREEMENT_V
 
 
 def test_injection_units_saturated(ngspice, cells, sizing):
-    margins, nodes = saturation_run(ngspice, cells)
-    point = ilro.corner_point(sizing, "ss_hot")
-    model = ilro.saturation_margin(sizing, point)
-    model_levels = {"true": point["levels"]["true"], "complement": point["levels"]["complement"]}
-    at_model, _ = saturation_run(ngspice, cells, model_levels)
+    margins, nodes = saturation_run(ngspice, cells, sizing)
     print("margins at the schematic's bias (mV):", {unit: round(value * 1e3, 1) for unit, value in margins.items()})
-    print("margins at the model's levels (mV):", {unit: round(value * 1e3, 1) for unit, value in at_model.items()})
     print("nodes (V):", nodes)
-    print(f"model: margin {model * 1e3:.1f} mV, VBINJ {point['levels']['true']:.3f} V, VBINJC {point['levels']['complement']:.3f} V,"
-          f" CS {point['source']:.3f} V")
     assert len(margins) == 4
-    assert (min(margins.values()) > 0) == (model > 0)
     assert not saturation_misses(margins, 0.0)
 
 
-def test_injection_units_have_margin(ngspice, cells):
-    margins, _ = saturation_run(ngspice, cells)
+def test_injection_units_have_margin(ngspice, cells, sizing):
+    margins, _ = saturation_run(ngspice, cells, sizing)
     assert not saturation_misses(margins, SATURATION_SPARE_V)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "the model's lesser margin at ss_hot is 62.4 mV and the simulated one at the model's levels 107.0 mV, 44.6 mV apart"
+    " against 2 mV: the model's saturation voltage 2 / (gm/ID), 0.36 V at the unit's on level, lies about 55 mV above"
+    " PSP's vdss there, so the model's margin is the pessimistic one"))
+def test_saturation_margin_against_model(ngspice, cells, sizing):
+    point = ilro.corner_point(sizing, "ss_hot")
+    model = ilro.saturation_margin(sizing, point)
+    at_model, _ = saturation_run(ngspice, cells, sizing, {"true": point["levels"]["true"], "complement": point["levels"]["complement"]})
+    least = min(at_model.values())
+    print("margins at the model's levels (mV):", {unit: round(value * 1e3, 1) for unit, value in at_model.items()})
+    print(f"model: margin {model * 1e3:.1f} mV, VBINJ {point['levels']['true']:.3f} V, VBINJC {point['levels']['complement']:.3f} V,"
+          f" CS {point['source']:.3f} V; lesser simulated margin {least * 1e3:.2f} mV, apart by {(model - least) * 1e3:+.2f} mV"
+          f" against {MARGIN_AGREEMENT_V * 1e3:g} mV")
+    assert len(at_model) == 4
+    assert margin_agrees(model, least)
 
 
 def test_saturation_check_limits():
     assert saturation_misses({"xma": 0.0501, "xmab": 0.06}, SATURATION_SPARE_V) == []
     assert saturation_misses({"xma": 0.0499, "xmab": 0.06}, SATURATION_SPARE_V) == ["xma 49.9 mV"]
     assert saturation_misses({"xmb": -0.0001}, 0.0) == ["xmb -0.1 mV"]
+    assert saturation_misses({"xmb": float("nan")}, 0.0) == ["xmb nan mV"]
+
+
+def test_margin_agreement_limits():
+    simulated = 0.0654
+    assert margin_agrees(simulated + 0.00199, simulated)
+    assert not margin_agrees(simulated + 0.00201, simulated)
+    assert margin_agrees(simulated - 0.00199, simulated)
+    assert not margin_agrees(simulated - 0.00201, simulated)
+    assert not margin_agrees(0.0639, float("nan"))
+    assert not margin_agrees(float("nan"), simulated)
+    with pytest.raises(TypeError):
+        margin_agrees(0.0639, None)
 
 
 def test_ideal_gates_refuse_a_netlist_without_coupling(cells):
@@ -216,7 +243,7 @@ def tail_tolerance(unit_a):
 
 
 def tail_off(simulated, model, unit_a):
-    return abs(simulated - model) > tail_tolerance(unit_a)
+    return not abs(simulated - model) <= tail_tolerance(unit_a)
 
 
 def tail_run(ngspice, tmp_path, cells, corner, output_hz, stop=30e-9):
@@ -226,7 +253,7 @@ def tail_run(ngspice, tmp_path, cells, corner, output_hz, stop=30e-9):
     extra = ["v(x1.xinj.ga)", bench.device("xinj.xma", "vds"), bench.device("xinj.xma", "vdss")]
     deck = bench.transient(f"tail balance {corner}", corner, bench.injection_inputs(output_hz, DUTY),
                            ["v(ip)", "v(in)"] + currents + extra, stop, cells=cells)
-    simulate(ngspice, deck, f"tail_{corner}")
+    ngspice(deck, f"tail_{corner}")
     time_axis, columns = bench.waveform(tmp_path / f"tail_{corner}" / "wave.txt", 2 + len(currents) + len(extra))
     start = bench.whole_periods(time_axis[-1], 10e-9, 1 / output_hz)
     _, crossings = bench.period(time_axis, columns[0] - columns[1], start)
@@ -269,8 +296,38 @@ def test_tail_check_limits():
     assert tail_off(40.1e-6, 10e-6, 100e-6)
     assert not tail_off(-39.9e-6, 10e-6, 200e-6)
     assert tail_off(-40.1e-6, 10e-6, 200e-6)
+    assert tail_off(float("nan"), 10e-6, 200e-6)
     with pytest.raises(TypeError):
         tail_off(None, 10e-6, 200e-6)
+
+
+# supply current, locked at ff_cold
+
+def supply_agrees(model_a, simulated_a):
+    return abs(model_a - simulated_a) <= SUPPLY_TOLERANCE * simulated_a
+
+
+def test_locked_supply_ff_cold(ngspice, tmp_path, cells, sizing):
+    point = ilro.corner_point(sizing, "ff_cold", duty=SUPPLY_DUTY, code=7)
+    locked, output_hz, simulated = bench.locked_supply(tmp_path / "supply_ff_cold", cells, "ff_cold", point["frequency"],
+                                                       stop=SUPPLY_STOP_S, duty=SUPPLY_DUTY, step=SUPPLY_STEP_S,
+                                                       window=SUPPLY_WINDOW_S)
+    state = "locked" if locked else "not locked"
+    print(f"ff_cold, {SUPPLY_DUTY:.0%} duty, injection {2 * point['frequency'] / 1e9:.4f} GHz: {state} at {output_hz / 1e9:.4f} GHz;"
+          f" supply {simulated * 1e3:.4f} mA, model {point['supply_a'] * 1e3:.4f} mA ({(point['supply_a'] / simulated - 1) * 100:+.2f}%)")
+    assert supply_agrees(point["supply_a"], simulated)
+
+
+def test_supply_check_limits():
+    simulated = 1.8e-3
+    assert supply_agrees(simulated * 1.0999, simulated)
+    assert not supply_agrees(simulated * 1.1001, simulated)
+    assert supply_agrees(simulated * 0.9001, simulated)
+    assert not supply_agrees(simulated * 0.8999, simulated)
+    assert not supply_agrees(1.8e-3, float("nan"))
+    assert not supply_agrees(float("nan"), simulated)
+    with pytest.raises(TypeError):
+        supply_agrees(1.8e-3, None)
 
 
 # decks and measures of the bench
@@ -286,11 +343,11 @@ def test_injection_inputs_and_codes():
         bench.header("title", "sf")
 
 
-def test_failed_run_is_not_an_expected_miss():
-    def broken(deck, name):
-        raise AssertionError("Error: unknown subckt")
-    with pytest.raises(spice.SimulationError, match="unknown subckt"):
-        simulate(broken, "deck", "broken")
+def test_failed_run_is_not_an_expected_miss(ngspice):
+    # the expected misses take AssertionError only, so a broken run must raise something else
+    deck = bench.header("broken", "tt", "") + "X1 a b nosuchcell\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(spice.SimulationError, match="ngspice failed"):
+        ngspice(deck, "broken")
 
 
 def test_period_of_a_known_sine():
@@ -373,7 +430,7 @@ def test_coupling_constant_typical(sizing):
     assert coupling_misses({"tt": ilro.coupling_constant(sizing, "tt")}) == []
 
 
-@pytest.mark.xfail(strict=False, raises=AssertionError, reason="ss_hot 2.674 ns and ff_cold 1.873 ns, outside 2 to 2.5 ns: cap_cmim and rppd corners spread the constant by 1.43x")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="ss_hot 2.677 ns and ff_cold 1.870 ns, outside 2 to 2.5 ns: cap_cmim and rppd corners spread the constant by 1.43x")
 def test_coupling_constant_corners(sizing):
     assert coupling_misses({corner: ilro.coupling_constant(sizing, corner) for corner in ("ss_hot", "ff_cold")}) == []
 

@@ -1,4 +1,6 @@
 import concurrent.futures
+import math
+import numbers
 
 import numpy as np
 import pytest
@@ -6,9 +8,12 @@ import pytest
 from chaqir import ilro, netlist, record, spice
 
 EDGE = 30e-12
+STEP = 10e-12
+STEPS = 6
+FACTOR = 1.5
 
 
-def lock_deck(text, output, duty=0.5):
+def lock_deck(text, output, duty=0.5, step=STEP):
     """The ILRO at tt with injection for an output of output Hz, or held at its mean level when output is None."""
     if output is None:
         sources = "\n".join(f"V{name} {name} 0 0.95" for name in ("INJ_A", "INJ_AB", "INJ_B", "INJ_BB"))
@@ -41,33 +46,194 @@ CQN QN 0 10f
 .ic v(ip)=1.2 v(in)=1.0
 .control
 save v(ip) v(in)
-tran 1p 30n
+tran {step:.3g} 30n
 wrdata ring.txt v(ip,in)
 .endc
 .end
 """
 
 
-def frequency(folder, text, output):
-    spice.run(folder, lock_deck(text, output))
+def frequency(folder, text, output, step=STEP):
+    spice.run(folder, lock_deck(text, output, step=step))
     times, volts = spice.read_columns(folder / "ring.txt")[:2]
     keep = times > 15e-9
     times, volts = times[keep], volts[keep]
     rising = np.where((volts[:-1] < 0) & (volts[1:] >= 0))[0]
+    if len(rising) < 2:
+        raise spice.SimulationError(f"{folder / 'ring.txt'} has {len(rising)} rising crossings after 15 ns, too few for a frequency")
     crossings = times[rising] - volts[rising] * (times[rising + 1] - times[rising]) / (volts[rising + 1] - volts[rising])
     return (len(crossings) - 1) / (crossings[-1] - crossings[0])
 
 
-def locked(folder, text, output):
-    return abs(frequency(folder, text, output) / output - 1) < 2e-4
+def locked(folder, text, output, step=STEP):
+    return abs(frequency(folder, text, output, step) / output - 1) < 2e-4
+
+
+def finite(value):
+    return isinstance(value, numbers.Real) and math.isfinite(value)
+
+
+def window_misses(low, high, window):
+    """How the simulated edges miss the model's whole window, as a list of reasons.
+
+    Each edge is (inside, outside), the last locked and the first slipping offset from the
+    free-running frequency as a signed fraction, with outside None when the ring still locks at the
+    outer end of its range.
+    """
+    if not finite(window) or window <= 0:
+        return [f"the model window {window!r} is not a width"]
+
+    misses = []
+    for name, edge, sign, side in (("low", low, -1, "below"), ("high", high, 1, "above")):
+        inside, outside = edge if edge is not None else (None, None)
+        if not finite(inside):
+            misses.append(f"the {name} edge has no locked point ({inside!r})")
+        elif sign * inside <= 0:
+            misses.append(f"the {name} edge locks no point {side} the free-running frequency ({inside:+.2%})")
+        if outside is None and finite(inside):
+            misses.append(f"the {name} edge is not bracketed, as the ring still locks at the end of its range ({inside:+.2%})")
+        elif not finite(outside):
+            misses.append(f"the {name} edge has no slipping point ({outside!r})")
+        elif finite(inside) and sign * outside <= sign * inside:
+            misses.append(f"the {name} bracket is out of order (locks at {inside:+.2%}, slips at {outside:+.2%})")
+    if misses:
+        return misses
+
+    least, most = high[0] - low[0], high[1] - low[1]
+    if least < window / FACTOR:
+        misses.append(f"ngspice locks over at least {least:.2%}, under the model's {window:.2%} / {FACTOR}")
+    if most > FACTOR * window:
+        misses.append(f"ngspice locks over at most {most:.2%}, over the model's {window:.2%} * {FACTOR}")
+    return misses
+
+
+# judgement alone
+
+def test_window_misses_accepts_a_matching_window():
+    assert window_misses((-0.08, -0.09), (0.08, 0.09), 0.2) == []
+
+
+@pytest.mark.parametrize("least, most, window, missed", [
+    (0.199, 0.22, 0.3, "at least"),
+    (0.201, 0.22, 0.3, None),
+    (0.2, 0.301, 0.2, "at most"),
+    (0.2, 0.299, 0.2, None),
+])
+def test_window_misses_at_each_bound(least, most, window, missed):
+    misses = window_misses((-least / 2, -most / 2), (least / 2, most / 2), window)
+    if missed:
+        assert len(misses) == 1 and missed in misses[0]
+    else:
+        assert misses == []
+
+
+@pytest.mark.parametrize("low, high, side", [
+    ((0.0, -0.12), (0.1, 0.12), "below"),
+    ((0.01, -0.12), (0.1, 0.12), "below"),
+    ((-0.1, -0.12), (0.0, 0.12), "above"),
+    ((-0.1, -0.12), (-0.01, 0.12), "above"),
+])
+def test_window_misses_one_sided(low, high, side):
+    assert any(side in miss for miss in window_misses(low, high, 0.2))
+
+
+@pytest.mark.parametrize("low, high, name", [
+    ((-0.2, None), (0.1, 0.12), "low"),
+    ((-0.1, -0.12), (0.2, None), "high"),
+])
+def test_window_misses_unbracketed(low, high, name):
+    misses = window_misses(low, high, 0.2)
+    assert len(misses) == 1 and f"{name} edge is not bracketed" in misses[0]
+
+
+@pytest.mark.parametrize("low, high", [((-0.1, -0.08), (0.1, 0.12)), ((-0.1, -0.12), (0.1, 0.08))])
+def test_window_misses_bracket_out_of_order(low, high):
+    assert any("out of order" in miss for miss in window_misses(low, high, 0.2))
+
+
+@pytest.mark.parametrize("low, high", [((-0.04, -0.05), (0.14, 0.15)), ((-0.14, -0.15), (0.04, 0.05))])
+def test_window_misses_unequal_edges_pass(low, high):
+    assert window_misses(low, high, 0.229) == []
+
+
+@pytest.mark.parametrize("low, high", [((-0.02, -0.03), (0.12, 0.13)), ((-0.12, -0.13), (0.02, 0.03))])
+def test_window_misses_unequal_edges_too_narrow(low, high):
+    misses = window_misses(low, high, 0.229)
+    assert len(misses) == 1 and "at least 14.00%" in misses[0]
+
+
+@pytest.mark.parametrize("low, high", [((-0.04, -0.05), (0.30, 0.31)), ((-0.30, -0.31), (0.04, 0.05))])
+def test_window_misses_unequal_edges_too_wide(low, high):
+    misses = window_misses(low, high, 0.229)
+    assert len(misses) == 1 and "at most 36.00%" in misses[0]
+
+
+@pytest.mark.parametrize("low, high, window", [
+    ((-0.1, -0.12), (0.1, 0.12), None),
+    ((-0.1, -0.12), (0.1, 0.12), float("nan")),
+    ((-0.1, -0.12), (0.1, 0.12), 0.0),
+    ((-0.1, -0.12), (0.1, 0.12), "0.2"),
+    (None, (0.1, 0.12), 0.2),
+    ((-0.1, -0.12), None, 0.2),
+    ((None, -0.12), (0.1, 0.12), 0.2),
+    ((-0.1, -0.12), (float("nan"), 0.12), 0.2),
+    ((-0.1, float("nan")), (0.1, 0.12), 0.2),
+    ((-0.1, -0.12), (0.1, "0.12"), 0.2),
+])
+def test_window_misses_missing_figure(low, high, window):
+    assert window_misses(low, high, window)
+
+
+def waveform(monkeypatch, volts):
+    times = np.linspace(0, 30e-9, len(volts))
+
+    def run(folder, deck):
+        folder.mkdir(parents=True)
+        np.savetxt(folder / "ring.txt", np.column_stack([times, volts]))
+
+    monkeypatch.setattr(spice, "run", run)
+
+
+def test_frequency_of_a_sine(tmp_path, monkeypatch):
+    waveform(monkeypatch, 0.3 * np.sin(2 * np.pi * 3e9 * np.linspace(0, 30e-9, 3001) + 0.4))
+    assert frequency(tmp_path / "sine", "", None) == pytest.approx(3e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("volts", [[0.0] * 400, [-0.2] * 300 + [0.2] * 100, [float("nan")] * 400])
+def test_frequency_needs_two_crossings(tmp_path, monkeypatch, volts):
+    waveform(monkeypatch, volts)
+    with pytest.raises(spice.SimulationError, match="too few for a frequency"):
+        frequency(tmp_path / "flat", "", None)
+
+
+# against ngspice
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "inside_low misses. At tt on the top band ngspice locks down to -5.63% of its free-running 3.023 GHz and slips at"
+    " -5.99%, against the model's -9.02% (0.8 of its half window). The other three points hold."))
+def test_lock_points_against_ngspice(tmp_path, record_path):
+    """Injection at 0.8 of the model's half window from the simulated free-running frequency must lock,
+    and at twice it must not. The window is centred on the simulated frequency, so that the model's
+    frequency error, which the proof covers, does not enter.
+    """
+    sizing = record.load(record_path)
+    point = ilro.corner_point(sizing, "tt", code=7)
+    half = ilro.lock_window(point) / 2
+    text = netlist.ilro(sizing)
+    free = frequency(tmp_path / "free", text, None)
+    cases = {"inside_low": 1 - 0.8 * half, "inside_high": 1 + 0.8 * half, "outside_low": 1 - 2 * half, "outside_high": 1 + 2 * half}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        found = dict(zip(cases, pool.map(lambda item: locked(tmp_path / item[0], text, free * item[1]), cases.items())))
+    print(f"model window {2 * half:.1%} about {free / 1e9:.3f} GHz; locked: {found}")
+    assert found["inside_low"] and found["inside_high"]
+    assert not found["outside_low"] and not found["outside_high"]
 
 
 def test_lock_window_against_ngspice(tmp_path, record_path):
-    """The model's window at tt, top band, held to ngspice within a factor of 2 either way.
+    """The model's window at tt, top band, held to ngspice within FACTOR either way.
 
-    Each edge of the simulated window is found by bisection from the simulated free-running
-    frequency out to 1.5 times the model's window, in three steps. The window is not centred on the
-    free-running frequency, so its width is what is compared.
+    The window is not centred on the free-running frequency, so each edge is bisected on its own
+    and the width is what is compared.
     """
     sizing = record.load(record_path)
     point = ilro.corner_point(sizing, "tt", code=7)
@@ -76,18 +242,24 @@ def test_lock_window_against_ngspice(tmp_path, record_path):
     free = frequency(tmp_path / "free", text, None)
 
     def edge(sign):
-        inside, outside = 0.0, 1.5 * window
-        for step in range(3):
+        if locked(tmp_path / f"edge{sign:+d}_end", text, free * (1 + sign * window)):
+            return sign * window, None
+        inside, outside = 0.0, window
+        for step in range(STEPS):
             middle = (inside + outside) / 2
             if locked(tmp_path / f"edge{sign:+d}_{step}", text, free * (1 + sign * middle)):
                 inside = middle
             else:
                 outside = middle
-        return inside, outside
+        return sign * inside, sign * outside
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         low, high = pool.map(edge, (-1, 1))
-    least, most = low[0] + high[0], low[1] + high[1]
-    print(f"model window {window:.1%}; ngspice locks from -{low[0]:.1%} (slips at -{low[1]:.1%}) to +{high[0]:.1%}"
-          f" (slips at +{high[1]:.1%}) about {free / 1e9:.4f} GHz")
-    assert most >= window / 2 and least <= 2 * window
+
+    def spans(edge):
+        return " to ".join("none" if value is None else f"{value:+.2%}" for value in edge)
+
+    print(f"model window {window:.2%} about a free-running {free / 1e9:.4f} GHz;"
+          f" ngspice low edge {spans(low)}, high edge {spans(high)}")
+    misses = window_misses(low, high, window)
+    assert not misses, "; ".join(misses)
