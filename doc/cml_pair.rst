@@ -66,7 +66,7 @@ Layout
 
 The cell is drawn from the bottom up as the tail, the pair, three rows of band capacitors and the two loads, mirrored about the vertical axis and surrounded by a closed ptap ring 1 um wide, contacted along its whole length and labelled VSSA. The pair lies on one Activ strip with shared sources, in the finger order A A B B B B A A, which gives both devices the same centroid when the finger count of each is a multiple of 4, with a dummy at each end. Other even counts put an A B unit in the middle and leave the centroids one unit apart. The loads stand 0.82 um apart, poly to poly, so that their SalBlock, pSD and EXTBlock stay separate (Sal.b, pSD.b, EXTB.b).
 
-The run of ``.ci/run`` on commit a4ed5f6 gave these figures for the committed record:
+The run of ``.ci/run`` on commit c69c423 gave these figures for the committed record:
 
 .. list-table::
    :header-rows: 1
@@ -74,10 +74,10 @@ The run of ``.ci/run`` on commit a4ed5f6 gave these figures for the committed re
    * - figure
      - value
    * - bounding box
-     - 9.42 um x 20.09 um, 189.2 um2
+     - 9.42 um x 20.14 um, 189.7 um2
    * - LVS
      - 13 devices and 11 ports match
    * - extracted wiring
-     - 24.56 fF and 239 resistors
+     - 25.11 fF and 239 resistors
 
 A scratch Magic extraction of the plan's first-cut stage gave OUTP 6.34 fF and OUTN 6.43 fF of wiring, and INP 2.66 fF against INN 2.39 fF, because the A fingers sit at both ends of the row. Those per-net values were not read again for the committed record, and CI does not report them.

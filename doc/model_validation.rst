@@ -13,7 +13,7 @@ Each sizing draws the pair finger count (2 or 4), finger width (1.5 to 4 um), pa
 Results
 -------
 
-The run of ``chaqir prove`` in ``.ci/run`` on a clean clone of commit a4ed5f6 printed:
+The runs of ``chaqir prove`` in ``.ci/run`` on clean clones of commits a4ed5f6 and c69c423 printed the same table:
 
 .. list-table::
    :header-rows: 1
