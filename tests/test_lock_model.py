@@ -5,12 +5,14 @@ import numbers
 import numpy as np
 import pytest
 
-from chaqir import ilro, netlist, record, spice
+from chaqir import ilro, netlist, prove, record, spice
 
 EDGE = 30e-12
 STEP = 10e-12
 STEPS = 6
 FACTOR = 1.5
+# the frequency is read from the crossings after this
+SETTLE = 15e-9
 
 
 def lock_deck(text, output, duty=0.5, step=STEP):
@@ -56,13 +58,7 @@ wrdata ring.txt v(ip,in)
 def frequency(folder, text, output, step=STEP):
     spice.run(folder, lock_deck(text, output, step=step))
     times, volts = spice.read_columns(folder / "ring.txt")[:2]
-    keep = times > 15e-9
-    times, volts = times[keep], volts[keep]
-    rising = np.where((volts[:-1] < 0) & (volts[1:] >= 0))[0]
-    if len(rising) < 2:
-        raise spice.SimulationError(f"{folder / 'ring.txt'} has {len(rising)} rising crossings after 15 ns, too few for a frequency")
-    crossings = times[rising] - volts[rising] * (times[rising + 1] - times[rising]) / (volts[rising + 1] - volts[rising])
-    return (len(crossings) - 1) / (crossings[-1] - crossings[0])
+    return prove.frequency(times, volts, settle=SETTLE, cycles=1)
 
 
 def locked(folder, text, output, step=STEP):
@@ -202,7 +198,7 @@ def test_frequency_of_a_sine(tmp_path, monkeypatch):
 @pytest.mark.parametrize("volts", [[0.0] * 400, [-0.2] * 300 + [0.2] * 100, [float("nan")] * 400])
 def test_frequency_needs_two_crossings(tmp_path, monkeypatch, volts):
     waveform(monkeypatch, volts)
-    with pytest.raises(spice.SimulationError, match="too few for a frequency"):
+    with pytest.raises(spice.SimulationError, match="rising crossings after 15 ns"):
         frequency(tmp_path / "flat", "", None)
 
 
