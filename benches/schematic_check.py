@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Free-running frequency of every band code and the supply current of the ILRO schematic, against the model.
+"""Free-running frequency, supply current and tail balance of the ILRO schematic on the tran bench, against the model.
 
 Run from the repository root:  .venv/bin/python benches/schematic_check.py
 """
@@ -11,12 +11,10 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from chaqir import ilro, netlist, record, spice  # noqa: E402
+from chaqir import benches, ilro, netlist, record, spice  # noqa: E402
 
 CORNERS = {
     "tt": ("mos_tt", "res_typ", "cap_typ", 27),
@@ -26,11 +24,11 @@ CORNERS = {
 VDD = 1.2
 SWING = 0.5
 MEAN_LEVEL = VDD - SWING / 2
-EDGE = 30e-12
 LOAD = 10e-15
-STEP = 2e-12
 PARALLEL = 6
 TRIM_NEUTRAL = 4
+TAIL_FLOOR_A = 30e-6
+TAIL_UNIT_SHARE = 0.25
 RECORD = ROOT / "designs" / "ilro.toml"
 DOCUMENT = ROOT / "doc" / "schematic_check.rst"
 # the bench rewrites only the text between these two comments
@@ -42,11 +40,14 @@ class MeasureError(RuntimeError):
     """A run whose output does not hold the figure asked for."""
 
 
+FAILURES = (spice.SimulationError, benches.BenchError, MeasureError)
+
+
 def device(path, value="ids"):
     return f"@n.x1.{path}.nsg13_lv_nmos[{value}]"
 
 
-# decks
+# decks for the DC tests
 
 def header(title, corner, cells=".include ilro.spice"):
     """Title, corner libraries and temperature, and the netlist (included, or given as text)."""
@@ -59,18 +60,6 @@ def static_inputs(level=MEAN_LEVEL):
     return "".join(f"V{name} INJ_{name} 0 {level:g}\n" for name in ("A", "AB", "B", "BB"))
 
 
-def injection_inputs(output_hz, duty=0.5):
-    """CML pulses for an OR duty at output_hz: A and B high for duty / 2 of a period each, half a period apart."""
-    period = 1 / output_hz
-    high = duty / 2 * period - EDGE
-    low_level = VDD - SWING
-    lines = []
-    for name, delay in (("A", 0.0), ("B", period / 2)):
-        lines.append(f"V{name} INJ_{name} 0 pulse({low_level:g} {VDD:g} {delay:.6e} {EDGE:g} {EDGE:g} {high:.6e} {period:.6e})")
-        lines.append(f"V{name}B INJ_{name}B 0 pulse({VDD:g} {low_level:g} {delay:.6e} {EDGE:g} {EDGE:g} {high:.6e} {period:.6e})")
-    return "\n".join(lines) + "\n"
-
-
 def testbench(inputs, code=7, trim=TRIM_NEUTRAL):
     """Supply, IBIAS, band and trim lines, the ILRO and its output loads."""
     lines = [f"VDD VDDA 0 {VDD:g}", "IB VDDA IBIAS 50u"]
@@ -80,16 +69,6 @@ def testbench(inputs, code=7, trim=TRIM_NEUTRAL):
     lines += [f"CL{node} {node} 0 {LOAD:g}" for node in ("IP", "IN", "QP", "QN")]
     return inputs + "\n".join(lines) + "\n"
 
-
-def transient(title, corner, inputs, vectors, stop, code=7, step=STEP, cells=".include ilro.spice"):
-    """A transient from a kicked start that writes vectors to wave.txt and saves nothing else."""
-    listed = " ".join(vectors)
-    return (header(title, corner, cells) + testbench(inputs, code) +
-            ".ic v(ip)=1.2 v(in)=1.0\n.control\n"
-            f"save {listed}\ntran {step:g} {stop:g}\nwrdata wave.txt {listed}\n.endc\n.end\n")
-
-
-# measures
 
 def printed(output, name):
     """Every value ngspice printed for name, in order."""
@@ -102,91 +81,25 @@ def printed(output, name):
         raise MeasureError(f"ngspice printed {name} as {found}") from None
 
 
-def waveform(path, count):
-    """wrdata columns as (time, [count vectors]); wrdata writes a time column before every vector."""
-    columns = spice.read_columns(path)
-    if columns.shape[0] != 2 * count:
-        raise MeasureError(f"{path} holds {columns.shape[0]} columns, not {2 * count}")
-    return columns[0], list(columns[1::2])
+# tail balance limit
+
+def tail_tolerance(unit_a):
+    return max(TAIL_FLOOR_A, TAIL_UNIT_SHARE * unit_a)
 
 
-def rising(time, signal):
-    """Times at which signal rises through zero, interpolated."""
-    below = np.flatnonzero((signal[:-1] < 0) & (signal[1:] >= 0))
-    fraction = -signal[below] / (signal[below + 1] - signal[below])
-    return time[below] + fraction * (time[below + 1] - time[below])
+def tail_off(simulated, model, unit_a):
+    return not abs(simulated - model) <= tail_tolerance(unit_a)
 
 
-def period(time, signal, start, least=4):
-    """Mean period of the rising zero crossings after start."""
-    crossings = rising(time, signal)
-    crossings = crossings[crossings >= start]
-    if len(crossings) < least + 1:
-        raise MeasureError(f"{len(crossings)} rising crossings after {start * 1e9:g} ns, {least + 1} needed")
-    return (crossings[-1] - crossings[0]) / (len(crossings) - 1), crossings
+# tran bench runs
 
-
-def whole_periods(stop, wanted, cycle):
-    """Start of a window ending at stop that holds a whole number of cycles and at most wanted seconds."""
-    count = int(wanted / cycle)
-    if count < 1:
-        raise MeasureError(f"a {wanted * 1e9:g} ns window holds no whole {cycle * 1e12:.1f} ps cycle")
-    return stop - count * cycle
-
-
-def window_mean(time, values, start):
-    """Time average of values from start to the end of the run."""
-    inside = time >= start
-    if inside.sum() < 2:
-        raise MeasureError(f"no samples after {start * 1e9:g} ns")
-    return np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-
-
-def lock(crossings, expected, spread=0.01, drift=1e-3):
-    """(locked, measured period) of crossings against an expected output period.
-
-    A locked ring keeps every crossing on a grid of the expected period, so the residuals of the
-    crossings from that grid must span less than spread of a period.
-    """
-    if len(crossings) < 3:
-        raise MeasureError("too few crossings to judge lock")
-    measured = (crossings[-1] - crossings[0]) / (len(crossings) - 1)
-    residual = (crossings - crossings[0]) / expected
-    residual = residual - np.round(residual)
-    locked = abs(measured / expected - 1) < drift and np.ptp(residual) < spread
-    return bool(locked), measured
-
-
-# runs
-
-def run(folder, deck, text, count):
-    spice.run(folder, deck, {"ilro.spice": text})
-    return waveform(Path(folder) / "wave.txt", count)
-
-
-def free_running(folder, text, corner, code, stop=20e-9):
-    """(frequency, supply current) of the ring with the injection inputs static, over the second half of the run."""
-    deck = transient(f"free-running {corner} code {code}", corner, static_inputs(), ["v(ip)", "v(in)", "i(vdd)"], stop, code)
-    time_axis, (positive, negative, supply) = run(folder, deck, text, 3)
-    cycle, _ = period(time_axis, positive - negative, stop / 2)
-    start = whole_periods(time_axis[-1], stop / 2, cycle)
-    return 1 / cycle, -window_mean(time_axis, supply, start)
-
-
-def locked_supply(folder, text, corner, output_hz, code=7, stop=30e-9, duty=0.5, step=STEP, window=10e-9):
-    """(locked, output frequency, supply current) with the injection at twice output_hz.
-
-    The current is -i(vdd) over whole output periods of the last window, and IB hangs from VDDA, so it
-    holds IBIAS as well as the block's own VDDA pin.
-    """
-    deck = transient(f"locked {corner} code {code}", corner, injection_inputs(output_hz, duty),
-                     ["v(ip)", "v(in)", "i(vdd)"], stop, code, step)
-    time_axis, (positive, negative, supply) = run(folder, deck, text, 3)
-    expected = 1 / output_hz
-    start = whole_periods(time_axis[-1], window, expected)
-    _, crossings = period(time_axis, positive - negative, start)
-    locked, measured = lock(crossings, expected)
-    return locked, 1 / measured, -window_mean(time_axis, supply, start)
+def tran(folder, cells, given, corner, parameters):
+    """{name: value} of the figures that every run of tran.sp prints, in the bench's own units."""
+    found = benches.run(folder, "tran", corner, cells, parameters, given)
+    figures = {name: benches.last(found, name) for name in ("unlocked", "out_ghz", "idd_ma", "tail_diff_ua")}
+    if not figures["out_ghz"] > 0:
+        raise MeasureError(f"the ring gave fewer than two rising crossings at {corner}")
+    return figures
 
 
 # report
@@ -200,12 +113,11 @@ def list_table(title, header_row, rows):
 
 
 def replace_table(document, text):
-    """document with the text between the table comments replaced; fails when they are missing."""
-    before, start, rest = document.partition(TABLE_START)
-    _, end, after = rest.partition(TABLE_END)
-    if not start or not end:
-        raise MeasureError(f"the document has no '{TABLE_START}' ... '{TABLE_END}' block")
-    return f"{before}{TABLE_START}\n\n{text}\n\n{TABLE_END}{after}"
+    try:
+        return benches.replace_block(document, text, TABLE_START, TABLE_END)
+    except benches.BenchError as error:
+        raise MeasureError(str(error)) from None
+
 
 
 def main():
@@ -215,16 +127,21 @@ def main():
     options = parser.parse_args()
 
     sizing = record.load(RECORD)
-    text = netlist.ilro(sizing)
+    cells = netlist.ilro(sizing)
+    given = {"load_ref.spice": netlist.load_reference(sizing)}
     folder = Path(options.folder)
+    points = {corner: ilro.corner_point(sizing, corner) for corner in CORNERS}
     began = time.monotonic()
 
     with ThreadPoolExecutor(PARALLEL) as pool:
-        free = {(corner, code): pool.submit(free_running, folder / f"{corner}_{code}", text, corner, code)
+        free = {(corner, code): pool.submit(tran, folder / f"{corner}_{code}", cells, given, corner, {"code": code, "inject": 0})
                 for corner in CORNERS for code in range(8)}
-        model_locked = ilro.corner_point(sizing, "ss_hot", code=7)
-        locked = pool.submit(locked_supply, folder / "ss_hot_locked", text, "ss_hot", model_locked["frequency"])
+        # the locked supply run at ss_hot is the tail run there, so it is not run twice
+        tails = {corner: pool.submit(tran, folder / f"tail_{corner}", cells, given, corner,
+                                     {"code": 7, "finj": 2 * point["frequency"]})
+                 for corner, point in points.items()}
 
+        # band codes
         model_bands = {corner: ilro.band_frequencies(sizing, corner) for corner in CORNERS}
         frequency_rows = []
         for code in range(8):
@@ -232,47 +149,74 @@ def main():
             for corner in CORNERS:
                 model_hz = model_bands[corner][code]
                 try:
-                    simulated, _ = free[corner, code].result()
+                    simulated = free[corner, code].result()["out_ghz"] * 1e9
                     row += [f"{simulated / 1e9:.3f}", f"{model_hz / 1e9:.3f}", f"{(model_hz / simulated - 1) * 100:+.1f}"]
-                except (spice.SimulationError, MeasureError) as error:
+                except FAILURES as error:
                     print(f"{corner} code {code}: {error}", file=sys.stderr)
                     row += ["failed", f"{model_hz / 1e9:.3f}", "-"]
             frequency_rows.append(row)
 
+        # supply at ss_hot
         supply_rows = []
         model_static = ilro.corner_point(sizing, "ss_hot", code=7, static=True)
         try:
-            _, free_supply = free["ss_hot", 7].result()
+            free_supply = free["ss_hot", 7].result()["idd_ma"] * 1e-3
             supply_rows.append(["free-running, inputs static", f"{free_supply * 1e3:.3f}",
                                 f"{model_static['supply_a'] * 1e3:.3f}", f"{(model_static['supply_a'] / free_supply - 1) * 100:+.1f}"])
-        except (spice.SimulationError, MeasureError) as error:
+        except FAILURES as error:
             supply_rows.append(["free-running, inputs static", "failed", f"{model_static['supply_a'] * 1e3:.3f}", "-"])
             print(f"ss_hot free-running supply: {error}", file=sys.stderr)
+        model_locked = points["ss_hot"]
         try:
-            is_locked, output_hz, locked_current = locked.result()
-            state = "locked" if is_locked else "not locked"
+            locked = tails["ss_hot"].result()
+            state = "not locked" if locked["unlocked"] else "locked"
+            locked_current = locked["idd_ma"] * 1e-3
             supply_rows.append([f"injected at 50% duty, {2 * model_locked['frequency'] / 1e9:.3f} GHz, {state}"
-                                f" at {output_hz / 1e9:.4f} GHz", f"{locked_current * 1e3:.3f}",
+                                f" at {locked['out_ghz']:.4f} GHz", f"{locked_current * 1e3:.3f}",
                                 f"{model_locked['supply_a'] * 1e3:.3f}", f"{(model_locked['supply_a'] / locked_current - 1) * 100:+.1f}"])
-        except (spice.SimulationError, MeasureError) as error:
+        except FAILURES as error:
             supply_rows.append(["injected at 50% duty", "failed", f"{model_locked['supply_a'] * 1e3:.3f}", "-"])
             print(f"ss_hot locked supply: {error}", file=sys.stderr)
+
+        # tail balance
+        tail_rows, outside = [], []
+        for corner, point in points.items():
+            limit = tail_tolerance(point["injected"]["on"])
+            row = [corner, f"{2 * point['frequency'] / 1e9:.3f}"]
+            try:
+                found = tails[corner].result()
+                simulated = found["tail_diff_ua"] * 1e-6
+                off = tail_off(simulated, point["tail_diff"], point["injected"]["on"])
+                row += [f"{found['out_ghz']:.4f}", "no" if found["unlocked"] else "yes", f"{simulated * 1e6:+.1f}"]
+                if off:
+                    outside.append(corner)
+            except FAILURES as error:
+                print(f"{corner} tail balance: {error}", file=sys.stderr)
+                off = None
+                row += ["failed", "-", "failed"]
+            row += [f"{point['tail_diff'] * 1e6:+.1f}", f"{limit * 1e6:.1f}", "-" if off is None else ("no" if off else "yes")]
+            tail_rows.append(row)
 
     elapsed = time.monotonic() - began
     header_row = ["code"] + [f"{corner} {kind}" for corner in CORNERS for kind in ("sim GHz", "model GHz", "model %")]
     frequencies = list_table("Free-running frequency by band code", header_row, frequency_rows)
     supplies = list_table("Supply current at ss_hot, band code 7", ["run", "sim mA", "model mA", "model %"], supply_rows)
-    made = (f"Made by ``.venv/bin/python benches/schematic_check.py`` from ``{RECORD.relative_to(ROOT)}``"
-            f" in {elapsed / 60:.1f} minutes ({len(free) + 1} runs, at most {PARALLEL} at once).")
-    table = f"{frequencies}\n\n{supplies}\n\n{made}"
+    balance = list_table("Tail balance S3 - S1 at band code 7, injected at 50% duty",
+                         ["corner", "injection GHz", "output GHz", "locked", "sim uA", "model uA", "tolerance uA", "model within"],
+                         tail_rows)
+    made = (f"Made by ``.venv/bin/python benches/schematic_check.py`` from ``{RECORD.relative_to(ROOT)}`` with"
+            f" ``benches/tran.sp`` in {elapsed / 60:.1f} minutes ({len(free) + len(tails)} runs, at most {PARALLEL} at once).")
+    table = f"{frequencies}\n\n{supplies}\n\n{balance}\n\n{made}"
     print(table)
 
-    if failed := sum("failed" in row for row in frequency_rows + supply_rows):
+    if failed := sum("failed" in row for row in frequency_rows + supply_rows + tail_rows):
         print(f"{failed} rows hold a failed run", file=sys.stderr)
+    if outside:
+        print(f"the model's tail balance lies outside the tolerance at {', '.join(outside)}", file=sys.stderr)
     if not options.no_document:
         DOCUMENT.write_text(replace_table(DOCUMENT.read_text(), table))
         print(f"wrote {DOCUMENT.relative_to(ROOT)}")
-    return 1 if failed else 0
+    return 1 if failed or outside else 0
 
 
 if __name__ == "__main__":

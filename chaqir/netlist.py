@@ -88,9 +88,19 @@ def ilro(record, source="designs/ilro.toml"):
     return _environment().get_template("ilro.spice.j2").render(record=source, cells=cells)
 
 
+def load_reference(record, source="designs/ilro.toml"):
+    """One stage load on its own, through which the benches read the rppd resistance at their corner."""
+    sizes = cml_pair_sizes(record)
+    return (f"* load_ref: one cml_pair load for the benches, rendered by chaqir build from {source}\n"
+            f".subckt load_ref TOP BOTTOM\n"
+            f"XR TOP BOTTOM 0 rppd w={sizes['s']['load_w']}u l={sizes['load_l']}u\n"
+            f".ends load_ref\n")
+
+
 def all_cells(record, source="designs/ilro.toml"):
     """{file name: text} of every netlist that chaqir build writes."""
-    return {"cml_pair.spice": cml_pair(record, source), "ilro.spice": ilro(record, source)}
+    return {"cml_pair.spice": cml_pair(record, source), "ilro.spice": ilro(record, source),
+            "load_ref.spice": load_reference(record, source)}
 
 
 def write(record, folder, source="designs/ilro.toml"):

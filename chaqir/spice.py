@@ -38,10 +38,19 @@ ENVIRONMENT = {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
 
 # an error line in either stream, or the word anywhere in ngspice's stderr
 ERROR_LINE = re.compile(r"^\s*error\b|\berror:", re.I | re.M)
+# the two lines that ngspice writes for a measure that found nothing
+FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I)
 
 
-def failed(stdout, stderr):
-    return bool(ERROR_LINE.search(stdout) or "error" in stderr.lower())
+def failed(stdout, stderr, may_fail=()):
+    """Whether a run failed; a measure named in may_fail may find nothing."""
+    allowed = {name.lower() for name in may_fail}
+
+    def kept(text):
+        return "\n".join(line for line in text.splitlines()
+                         if not ((found := FAILED_MEASURE.match(line)) and (found[1] or found[2]).lower() in allowed))
+
+    return bool(ERROR_LINE.search(kept(stdout)) or "error" in kept(stderr).lower())
 
 
 def written(deck):
@@ -57,7 +66,7 @@ def prepare(folder):
     return folder
 
 
-def run(folder, deck, files=None):
+def run(folder, deck, files=None, may_fail=()):
     """Run deck (text) in folder with files {name: text}; returns ngspice's output."""
     tool = shutil.which("ngspice")
     if not tool:
@@ -71,7 +80,7 @@ def run(folder, deck, files=None):
     (folder / "deck.sp").write_text(deck)
     done = subprocess.run([tool, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=os.environ | ENVIRONMENT)
     (folder / "deck.log").write_text(done.stdout + done.stderr)
-    if done.returncode or failed(done.stdout, done.stderr):
+    if done.returncode or failed(done.stdout, done.stderr, may_fail):
         output = done.stderr + done.stdout
         said = [line.strip() for line in output.splitlines() if "error" in line.lower()] or [output.strip()[-300:]]
         raise SimulationError(f"ngspice failed in {folder} (exit {done.returncode}): {said[0]}")

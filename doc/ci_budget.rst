@@ -33,4 +33,52 @@ CI installs its Debian packages and the Python environment, then runs ``make tes
 
 The two runs went at the same time on separate cores (``taskset -c 0,1`` and ``taskset -c 2-7``), so each shared the machine's memory and caches with the other. Signoff printed the check times, and pytest its own. The rest of the 2-core run, about 15 minutes, went to ``chaqir prove`` (10 ring transients), the fresh sizing search on 2 workers and the package installs, which were not timed one by one. Most of pytest's time is spent in the tests that simulate the whole ILRO: the lock-window bisection (one free-running run and 14 locked ones, two at a time), the restored four-point lock case (five runs), the tail-balance transients at three corners, the locked supply at ff_cold, and the trim and saturation operating points. The lock tests run at a 10 ps print step, where one 30 ns run of the ILRO takes about 5 to 6 s on one thread against 35 s at 1 ps.
 
-No bench of the specification runs yet, so the plan's estimate of about 20 s for 40 ns of the extracted block (DR-9) is still unmeasured. A schematic transient of 30 ns of the ILRO, saving only the nodes it measures, took about 25 to 45 s on one thread in these runs. The benches at three corners with the Monte Carlo row will need the budget of the plan's simulation table, and the first benches are to be sized against the 60 minutes on 2 cores.
+Benches on the schematic
+------------------------
+
+The tran and lock benches now run on the schematic at every corner and point of the rows, the 40 Monte Carlo samples at tt, and the Stage-Q fault runs the quadrature row again on a patched copy. Each run of ``tran.sp`` simulates 54 ns (three calibration steps of 8 ns and 30 ns locked, 64 ns under ripple), and each run of ``lock.sp`` about 340 ns (five calibration steps and ten points of 30 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - runs
+     - simulated time
+   * - tran, 3 corners
+     - 24
+     - 1.36 us
+   * - tran, Monte Carlo at tt
+     - 40
+     - 2.16 us
+   * - lock, 3 corners
+     - 3
+     - 1.02 us
+   * - Stage-Q fault, quadrature row
+     - 12
+     - 0.65 us
+   * - total
+     - 79
+     - 5.2 us
+
+At tt one run of ``tran.sp`` took 10.9 s and one of ``lock.sp`` 59.6 s on one thread (``benches/step_check.py``), about 0.2 s per simulated ns. The run of ``signoff run signoff/ilro.toml --only spec,goals`` on 6 cores took 4 min 40 s and 22.5 CPU-minutes.
+
+Extracted transients
+--------------------
+
+``benches/ring_timing.py`` runs a ring of four ``cml_pair`` stages, each ring locked by ideal current pulses into CS1 and CS3 at twice its own free-running frequency, for 30 ns at a 10 ps step, once with the schematic stage and once with signoff's R and C extraction of the drawn stage (23 MOS, 243 resistors and 184 capacitors against 11 MOS and 2 resistors). Over four runs on a shared machine the extracted ring took 5.1 to 6.5 times the schematic ring's wall time (26.06 s against 4.04 s in the quietest run, medians of three), and CPU time stayed within 0.1 s of wall time. The ILRO adds the injection and bias cells and the top-level routes, so the whole extracted block can only be slower.
+
+At 6.5 times the benches above would take about 112 CPU-minutes, or 56 minutes on 2 cores on top of about 23 minutes of the rest of CI, against the 60 minutes allowed. The 5.2 us must come down to about 3.7 us before the benches run on the extracted block, and each cut shortens what a run simulates before any point that a row names is dropped:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cut
+     - saves
+   * - calibration steps of 5 ns, read over their last 2.5 ns (five cycles at 2 GHz)
+     - 0.68 us
+   * - the lock bench's second code at each change-over run only when ``every`` is set
+     - 0.36 us
+   * - 6 ns of settling before the locked window instead of 10 ns, once the settle bench shows the coupling bias within 0.1 deg by then
+     - 0.32 us
+
+Together these leave about 3.8 us, at the edge of the budget. They are made with the ILRO layout, where the extracted block is timed whole and its own ratio decides how many are needed.

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was read in two rounds before any design work, and a second reading of the plan and the specification added DR-18. Each finding below is given with its failing case, the fix now in the plan, the test or run that covers it and its state. A finding whose test belongs to a later piece of work names that work by title. No finding is closed until its test runs in CI.
+The plan was read in two rounds before any design work, a second reading of the plan and the specification added DR-18, and a reading of the revised plan added DR-19 to DR-23. Each finding below is given with its failing case, the fix now in the plan, the test or run that covers it and its state. A finding whose test belongs to a later piece of work names that work by title. No finding is closed until its test runs in CI.
 
 .. list-table::
    :header-rows: 1
@@ -18,43 +18,43 @@ The plan was read in two rounds before any design work, and a second reading of 
      - serious
      - The OR is embedded in the tails, every injection device hangs from CS to VSSA alone, and its gate is AC coupled onto a bias.
      - An ngspice operating point at ss_hot with every injection device saturated, ``tran.cs_min_v`` with a goal, and the lock row.
-     - built in the netlist, and the search holds 50 mV of model margin at ss_hot and ff_cold (62 mV at ss_hot); in the ngspice operating point at ss_hot every unit keeps more than 50 mV at its on level (116 mV at least), while the model's margin reads 44.6 mV below the schematic's at the model's levels against the 2 mV allowed, a strict expected failure listed in the pending list; ``cs_min_v`` and the lock row come with the benches
+     - built in the netlist, and the search holds 50 mV of model margin at ss_hot and ff_cold (62 mV at ss_hot); in the ngspice operating point at ss_hot every unit keeps more than 50 mV at its on level (116 mV at least), while the model's margin reads 44.6 mV below the schematic's at the model's levels against the 2 mV allowed, a strict expected failure listed in the pending list. On the schematic the ``cs_headroom`` stretch row and its goal read 0.412 V at worst (ss_hot, 40% input duty) against 0.31 V, and the lock row holds at every corner
    * - DR-2
      - TRIM code 4 adds 50 uA to Stage-I only, about 1.4 deg at 50% input duty.
      - serious
      - A fixed four-unit leg on CS3 makes code 4 neutral, and binding rows run at code 4.
      - Trim leg currents at codes 0, 4 and 7 from an operating point, and a tran run at 50% duty.
-     - built: the operating point test holds code 4 neutral within 2% of one unit; the tran run comes with the benches
+     - built: the operating point test holds code 4 neutral within 2% of one unit, and ``benches/step_check.py`` reads ``quad_dev_deg`` = 0.188 deg at tt, 4.5 GHz and 50% input duty with TRIM at 4
    * - DR-3
      - Choosing the band nearest in frequency leaves 0.3% of margin just above a change-over.
      - serious
      - The code is chosen on the centre of its measured lock window, and the lock bench runs both neighbouring codes at every change-over.
      - The lock row and a test of the code choice with unequal windows in both orders.
-     - open, comes with the benches on the schematic
+     - built: ``benches/pick.inc`` chooses by the centre, ``tests/test_bench_measures.py`` tests it with the nearer centre on each side and where the nearer frequency would choose the other code, and the lock row on the schematic runs both codes 0.2% either side of every change-over, with no chosen point unlocked at any corner; the centre offset of 0.025 is the lock bench's edge run, +1.44 to +3.15%
    * - DR-4
      - Three weights can't give equal steps, so a 1.7 span leaves a 9.5% step.
      - serious
      - The span is cut to about 1.45 and the weights minimise the largest step, with L of at least 2 um.
      - The weight search against a brute-force enumeration, and the lock row.
-     - built and tested against brute force; with the narrowest contactable capacitor of 0.3 um the largest step is 10.7 to 11.3%, not the plan's 6%, and the search holds it under the model's window less 3%; the lock row comes with the benches
+     - built and tested against brute force; with the narrowest contactable capacitor of 0.3 um the largest step is 10.7 to 11.3%, not the plan's 6%, and the search holds it under the model's window less 3%; the lock row is met on the schematic at every corner
    * - DR-5
      - The current budget belongs to a sizing that can't reach the top band.
      - serious
      - Current is budgeted at the top band with every band bit off, with the stage gain held at ss_hot.
      - The current row and a tran run at the top band at ss_hot.
-     - built in the search (1.83 mA by the model at the worst point, 10 fF of wiring a node); the schematic check gives 1.62 mA locked at ss_hot on the top band, within 1.1% of the model; the current row comes with the benches
+     - built in the search (1.83 mA by the model at the worst point, 10 fF of wiring a node); the current row reads 1.805 mA at worst on the schematic (ff_cold, 60% input duty)
    * - DR-6
      - An unlocked run voids itself, so the tap-open fault reads as a crash.
      - serious
      - Every run prints ``unlocked``, and the quadrature, duty and FFT measures are in ``may_fail``.
      - The injection-tap fault failing ``spec:lock`` on a figure, and a bench run with the injection off.
-     - open, comes with the benches on the schematic
+     - built: every run prints ``unlocked`` or ``unlocked_points``, and ``tests/test_benches.py`` runs both benches with the injection off at tt, where every point reads unlocked and no quadrature figure is printed; the tap fault entry comes with the ILRO layout
    * - DR-7
      - Three sigma of a magnitude reads about 40% low.
      - serious
      - The Monte Carlo row takes the signed ``tran.quad_dev_deg`` between -5 and 5 deg.
      - The quadrature_mc row, and a test of the sign convention on a waveform shifted both ways.
-     - fixed in the specification, the sign test comes with the benches on the schematic
+     - built: ``tests/test_bench_measures.py`` reads a known shift of +1.5 and -2.5 deg by both methods within 0.05 deg, and the quadrature_mc row reads -0.340 to 0.798 deg on the schematic at tt
    * - DR-8
      - The intrinsic ``[cgg]`` is a quarter of the gate capacitance, so the model reads 40% fast.
      - serious
@@ -66,13 +66,13 @@ The plan was read in two rounds before any design work, and a second reading of 
      - serious
      - The budget is kept in simulated time, and the first layout issue times an extracted transient.
      - ``doc/ci_budget.rst`` and CI's own duration.
-     - partly: CI is timed on 2 and 6 cores (21.5 and 12.9 minutes, no bench yet), the extracted transient comes with the ILRO layout
+     - partly: ``benches/ring_timing.py`` times a ring of four extracted stage cells at 5.1 to 6.5 times the schematic ring's wall time, so the benches on the extracted block will not fit 2 cores as they stand; ``doc/ci_budget.rst`` sizes the cuts, which come with the ILRO layout
    * - DR-10
      - A 20-cycle window at 5 GHz spans unequal parts of the 10 ns ripple period.
      - moderate
      - Lock is judged by counting output cycles over 20 ns with a bounded phase excursion.
      - The ripple_lock row and a detector test on a phase-modulated and a slipping waveform.
-     - open, comes with the benches on the schematic
+     - built: the lock judgement counts the output's crossings over two ripple periods and bounds their spread about the injection's grid to 0.05 of a period; its tests read a phase-modulated output locked, a slipped cycle unlocked and a drift of 0.049 and 0.051 of a period on both sides of the bound, and the ripple_lock row is met on the schematic at every corner
    * - DR-11
      - A 40-sample sigma has an 11% standard error, so a correct design fails often.
      - moderate
@@ -84,25 +84,25 @@ The plan was read in two rounds before any design work, and a second reading of 
      - moderate
      - None in the design. The fault's figures are measured at every point of the quadrature row and listed when it is not caught.
      - The ``stage_q_half_tail`` fault entry or its listed miss.
-     - open, comes with the benches on the schematic
+     - not caught, listed as ``ilro:faults:stage_q_half_tail``: with S3's mirror leg at half width the quadrature row reads 1.55 deg at worst (ff_cold, 45% input duty, 4.0 GHz), inside 2 deg at all 12 points; the clean design reads 1.865 deg at that point, and the fault moves the deviation by 0.13 to 1.03 deg, so the injection holds quadrature
    * - DR-13
      - The S3 leg cut is a mirror unit while the injection unit follows its gate voltage, so the halves balance only at tt.
      - serious
      - VBINJ and VBINJC come from diode-connected replicas of the injection unit fed by mirror legs.
      - ``tran.tail_diff_ua`` with a goal at every corner, and the quadrature row at ff_cold.
-     - built: replica bias with trim-finger shift sinks, and a schematic transient at tt, ss_hot and ff_cold (``test_tail_balance``) puts S3 minus S1 at -12.1, -13.3 and -11.3 uA, within the test's limits of the model's -13.0, -7.8 and -21.3 uA; ``tail_diff_ua`` with its goal comes with the benches
+     - built: replica bias with trim-finger shift sinks; the ``tail_balance`` stretch row and its goal read -29.0 uA at worst on the schematic (ff_cold, 40% input duty) against 30 uA, and the quadrature row at ff_cold reads 1.865 deg at worst; ``test_tail_difference_against_device_currents`` holds the bench's figure within 2 uA of the device currents (-16.72 against -16.64 uA at tt), and ``benches/schematic_check.py`` compares it with the model at three corners outside CI
    * - DR-14
      - With the injection tap open the ring can't start at ss_hot, and a voided calibration gives no lock figure.
      - serious
      - Calibration measures are in ``may_fail``, and no measured code prints ``unlocked_points`` equal to ``points``.
      - A bench run with the tap-open patch at ss_hot, and the injection-tap fault entry.
-     - open, comes with the benches on the schematic and the ILRO layout
+     - built: ``tests/test_benches.py`` runs both benches at ss_hot with the injection cell cut off CS1 and CS3; the ring still starts there, no point locks and no quadrature figure is printed; the tap fault entry comes with the ILRO layout
    * - DR-15
      - At 60% input duty the injection draws most at ff_cold, 4.2 to 4.4 mA for a sizing set at ss_hot.
      - moderate
      - The 4 mA constraint is held at ff_cold and 60% at the top band.
      - The current row, which runs ff_cold at 60%.
-     - built in the search; the current row comes with the benches
+     - built in the search; the current row reads 1.805 mA on the schematic at ff_cold and 60% input duty, its worst point
    * - DR-16
      - A 9 ns coupling time constant uses up the 20 ns settling row.
      - moderate
@@ -120,4 +120,34 @@ The plan was read in two rounds before any design work, and a second reading of 
      - serious
      - In ripple runs the tran bench takes the deviation over whole output cycles within each 5 ns supply level, prints the greatest magnitude as ``quad_err_deg``, and computes ``quad_fft_deg`` over the same intervals.
      - The ripple_quadrature row, and a post-script test on a waveform whose deviation changes sign with the supply.
-     - not built yet, on the pending list under the ripple_quadrature row
+     - built: ``benches/intervals.inc`` takes each supply level on its own, and ``tests/test_bench_measures.py`` reads +4.5 deg from levels of +4.5 and -3.5 deg, and -4.5 deg from the reverse, by both methods; the ripple_quadrature row reads 0.895 deg at worst on the schematic
+   * - DR-19
+     - The search's 10 fF a node takes code 7 at ss_hot from 2.84 to 2.34 GHz, so 2.5 GHz may lie beyond the top code's upper lock edge once the block is extracted.
+     - serious
+     - The search holds 2.5 GHz times 1.015 under the top code's upper edge at ss_hot with corrected frequency and window equations and with the extracted wiring, and is rerun before the top cell is drawn.
+     - The lock row after extraction, and one schematic lock run at 5.0 GHz, ss_hot, top code, with that wiring added as capacitors.
+     - open: on the schematic the lock bench puts 2.5 GHz on code 6 at ss_hot (free-running 2.416 GHz), and its edge run finds code 5 at ss_hot locking up to +8.30% only; the extracted stage slows a ring of four by 17% at tt (``benches/ring_timing.py``), so code 7 would land near 2.26 GHz and 2.5 GHz would lie 10.7% above it; comes with the ring and lock equations and the ILRO layout
+   * - DR-20
+     - With 21.5 minutes of a 2-core CI gone before any bench, the extracted benches fit only if extraction slows a run by no more than 2.6 times.
+     - serious
+     - An extracted ring of four stage cells is timed before the benches are sized, the tail balance leaves pytest, the lock bench stops at its first unlocked point in CI, and every transient prints at 10 ps or finer.
+     - ``doc/ci_budget.rst`` with the timed ring, ``benches/step_check.py`` for 10 ps against 1 ps, and CI's own duration on 2 cores.
+     - partly: the ring times at 5.1 to 6.5 times the schematic's, more than the 2.6 times that fits, so the cuts of ``doc/ci_budget.rst`` are needed before the benches run on the extracted block; on the schematic the benches and faults fit; at 10 ps every figure at tt lies within 0.04 deg, 0.4 mV, 0.2 uA of tail difference and 1.2 uA of supply of its value at 1 ps
+   * - DR-21
+     - A goal sees only a row's worst value, a cell's area and its wiring, so goals on ``cs_min_v``, ``tail_diff_ua`` and the quadrature agreement would never be judged.
+     - serious
+     - Each such figure gets a stretch row of the project's own configuration that carries the bound, and the goal is put on that row's worst value.
+     - The goals check passing or failing on a figure.
+     - built on the schematic: ``cs_headroom`` 0.412 V against at least 0.31 V and ``tail_balance`` -29.0 uA against 30 uA pass, and ``quad_agreement`` fails at 3.10 deg against 0.2 deg, listed as ``ilro:goals:spec.quad_agreement.schematic`` (the benches document explains it); the goals move to the extracted rows with the ILRO layout
+   * - DR-22
+     - ``make mc`` would compute again the mean and sigma that ``signoff sim`` already prints.
+     - moderate
+     - ``make mc`` reads the command's own statistics and computes only abs(mean) + 3.75 sigma, the model comparison and the histogram.
+     - ``make mc`` and its tests.
+     - open, comes with ``make mc``
+   * - DR-23
+     - The per-net wiring reader and the injection-tap fault were to land one piece of work after the parts that they measure.
+     - moderate
+     - The reader and its tests come with the cell layouts, and the tap patch and its fault entry with the top cell.
+     - The cell layout and top cell work.
+     - open, comes with the layouts of the injection OR and the bias cell, and with the ILRO drawn whole

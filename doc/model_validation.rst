@@ -128,56 +128,42 @@ The proof runs on the schematic at tt only. The other corners, the extracted net
 Lock window
 -----------
 
-The lock window of the ring model (see the Ring model page) is compared with ngspice on the schematic of the committed sizing record, at tt on the top band (code 7), with 10 fF on each output and the injection at 50% duty. The free-running frequency is measured with the four injection inputs held at their mean level of 0.95 V. The output frequency is taken from the rising zero crossings of IP - IN between 15 and 30 ns, and a point counts as locked when it lies within 2e-4 of the injected output frequency. Every offset below is a fraction of the simulated free-running frequency, and the model's window is placed symmetrically about that frequency.
+The lock window of the ring model (see the Ring model page) is compared with ngspice on the schematic of the committed sizing record, at tt on the top band (code 7), with 10 fF on each output and the injection at 50% duty. Every run is one run of the specification's tran bench (``benches/tran.sp``) with the band code set, so the tests judge lock exactly as the lock and ripple rows do: the rising crossings of IP - IN from 10 to 30 ns must number half the injection frequency times 20 ns and keep within 0.05 of a period of the injection's grid (the benches document). The free-running frequency is the same bench's ``out_ghz`` with the injection inputs held at their mean level. Every offset below is a fraction of the simulated free-running frequency, and the model's window is placed symmetrically about that frequency.
 
 ``test_lock_window_against_ngspice`` first simulates the outer end of each side, one whole model window away from the free-running frequency, where the ring must not lock. It then bisects each edge in 6 steps between the free-running frequency and that end. A locked point must be found strictly below and strictly above the free-running frequency, and both the least and the greatest width that the two brackets allow must lie within a factor of 1.5 of the model's window. ``test_lock_points_against_ngspice`` injects at 0.8 of the model's half window on each side, where the ring must lock, and at twice that distance, where it must not. It is a strict expected failure, and its reason gives the measured figures.
 
-Both tests simulate 30 ns with a 10 ps transient step. On the previous record, 1 ps and 10 ps gave the same verdict at the four points and at the points next to each edge, and the bisection took the same path of 14 points at both steps. One run took about 5 to 6 s at 10 ps against 35 s at 1 ps, and the free-running frequency read 0.32% lower at 10 ps (3.0611 against 3.0709 GHz).
-
-The 10 ps column below is from the run of ``tests/test_lock_model.py`` on the committed record. The 1 ps column is from runs of the same two tests on the same record with the step set to 1 ps. The model's window is 22.54% wide, so the four points lie at -9.02%, +9.02%, -22.54% and +22.54%.
+The figures below are from the run of ``tests/test_lock_model.py`` on the committed record, at the benches' 10 ps print step. The model's window is 22.54% wide, so the four points lie at -9.02%, +9.02%, -22.54% and +22.54%.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - 10 ps
-     - 1 ps
+     - value
    * - free-running frequency (GHz)
-     - 3.0233
-     - 3.0327
+     - 3.0258
    * - low edge, last locked
-     - -5.63%
      - -5.99%
    * - low edge, first slipping
-     - -5.99%
      - -6.34%
    * - high edge, last locked
-     - +10.57%
      - +10.21%
    * - high edge, first slipping
-     - +10.92%
      - +10.57%
    * - simulated width
      - 16.20% to 16.91%
-     - 16.20% to 16.91%
    * - centre of the simulated window
-     - +2.5%
      - +2.1%
    * - inside_low (-9.02%)
      - slips
-     - slips
    * - inside_high (+9.02%)
-     - locks
      - locks
    * - outside_low (-22.54%)
      - slips
-     - slips
    * - outside_high (+22.54%)
      - slips
-     - slips
 
-The simulated window is centred about 2.5% above the free-running frequency and is 16.2% to 16.9% wide. The model reads it 33% to 39% wider, which is inside the factor of 1.5, and ``test_lock_window_against_ngspice`` passes. The model does not predict the offset of the window, so its low edge lies well beyond the simulated one. The ring slips at inside_low, and ``test_lock_points_against_ngspice`` remains an expected failure.
+The simulated window is centred about 2.1% above the free-running frequency and is 16.2% to 16.9% wide. The model reads it 33% to 39% wider, which is inside the factor of 1.5, and ``test_lock_window_against_ngspice`` passes. The model does not predict the offset of the window, so its low edge lies well beyond the simulated one. The ring slips at inside_low, and ``test_lock_points_against_ngspice`` remains an expected failure.
 
-At 1 ps the four points give the same verdicts and the width is unchanged, but both edges lie one bisection step (0.35%) lower than at 10 ps. The points next to the edges sit close to the lock criterion. At 10 ps the -5.99% point read an error of 2.3e-4 and the +10.57% point one of 1.2e-4, so the position of each edge at 10 ps holds to one step only. The free-running frequency reads 0.31% lower at 10 ps than at 1 ps.
+Before the tests ran the tran bench, they judged lock from 15 to 30 ns by the output frequency alone (within 2e-4 of the injected one). That judgement put both edges one bisection step (0.35%) higher at 10 ps, and at 1 ps it found the same edges as the bench now finds at 10 ps. The 1 ps runs were not repeated with the bench's judgement, whose own figures at 1 ps and 10 ps are compared in the benches document.
 
 A first form of the lock model took the mixing of the second-harmonic tail current into the differential output as 2/pi of it, the factor for a pair that switches fully. The ring's stages are not switched hard at a stage gain near 1.5, and the mixing then follows how gm moves with the tail current, which gives exponent / 2 with exponent = d ln gm / d ln ID between 1/2 and 1. The first form read the window about twice as wide as that.

@@ -1,10 +1,10 @@
+import math
+import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
-import numpy as np
 import pytest
 
-from chaqir import ilro, kit, netlist, record, spice
+from chaqir import benches, ilro, kit, netlist, record, spice
 from conftest import CASES, ROOT
 
 sys.path.insert(0, str(ROOT / "benches"))
@@ -16,14 +16,13 @@ TRIM_NEUTRAL_UNITS = 0.02
 TRIM_SPAN_UNITS = 0.2
 SATURATION_SPARE_V = 0.05
 MARGIN_AGREEMENT_V = 2e-3
-TAIL_FLOOR_A = 30e-6
-TAIL_UNIT_SHARE = 0.25
 COUPLING_WINDOW_S = (2.0e-9, 2.5e-9)
 SUPPLY_TOLERANCE = 0.10
 SUPPLY_DUTY = 0.6
-SUPPLY_STEP_S = 10e-12
-SUPPLY_STOP_S = 20e-9
-SUPPLY_WINDOW_S = 10e-9
+TAIL_CHECK = {"code": 4, "finj": 4.5e9}
+TAIL_MEASURE_A = 2e-6
+MEAN_WINDOW_S = (10e-9, 30e-9)
+TRAN_LINE = "  tran $&print_step $&stop"
 # rppd sheet (ohm/sq) and cap_cmim factor by corner, as cornerRES.lib and cornerCAP.lib give them
 SHEET = {"tt": 260.0, "ss_hot": 286.0, "ff_cold": 234.0}
 MIM_FACTOR = {"tt": 1.0, "ss_hot": 1.1, "ff_cold": 0.9}
@@ -38,6 +37,11 @@ def sizing():
 @pytest.fixture(scope="module")
 def cells(sizing):
     return netlist.ilro(sizing)
+
+
+@pytest.fixture(scope="module")
+def given(sizing):
+    return {"load_ref.spice": netlist.load_reference(sizing)}
 
 
 # trim legs
@@ -232,73 +236,120 @@ def test_printed_value_missing_or_garbled():
     assert bench.printed("V(X1.CS1) = 3.1e-01\n", "v(x1.cs1)") == [0.31]
 
 
-# tail balance
+# tail balance limit
+
+def test_tail_check_limits():
+    assert not bench.tail_off(39.9e-6, 10e-6, 100e-6)
+    assert bench.tail_off(40.1e-6, 10e-6, 100e-6)
+    assert not bench.tail_off(-39.9e-6, 10e-6, 200e-6)
+    assert bench.tail_off(-40.1e-6, 10e-6, 200e-6)
+    assert bench.tail_off(float("nan"), 10e-6, 200e-6)
+    with pytest.raises(TypeError):
+        bench.tail_off(None, 10e-6, 200e-6)
+
+
+# tail measure of the tran bench against the device currents
 
 S1_DEVICES = ("xs1.xmt", "xinj.xma", "xinj.xmb", "xinj.xms0", "xinj.xms1", "xinj.xms2")
 S3_DEVICES = ("xs3.xmt", "xinj.xmab", "xinj.xmbb", "xinj.xmsf")
 
 
-def tail_tolerance(unit_a):
-    return max(TAIL_FLOOR_A, TAIL_UNIT_SHARE * unit_a)
+def mean_name(path):
+    return "mean_" + path.replace(".", "_")
 
 
-def tail_off(simulated, model, unit_a):
-    return not abs(simulated - model) <= tail_tolerance(unit_a)
+def with_device_means(text, paths):
+    """A tran.sp deck that also saves the channel current of each device in paths and measures its mean."""
+    lines = text.split("\n")
+    found = [index for index, line in enumerate(lines) if line == TRAN_LINE]
+    if len(found) != 1:
+        raise ValueError(f"the deck holds {len(found)} lines '{TRAN_LINE.strip()}', not one")
+    low, high = MEAN_WINDOW_S
+    # a save list replaces the default one, so all keeps the vectors that the deck reads itself
+    save = "  save all " + " ".join(bench.device(path) for path in paths)
+    means = [f"  meas tran {mean_name(path)} avg {bench.device(path)} from={low:g} to={high:g}" for path in paths]
+    lines[found[0]:found[0] + 1] = [save, TRAN_LINE, *means]
+    return "\n".join(lines)
 
 
-def tail_run(ngspice, tmp_path, cells, corner, output_hz, stop=30e-9):
-    """(S3 - S1 tail current, locked, output frequency) over the last whole output periods within 10 ns."""
-    currents = [bench.device(path) for path in S1_DEVICES + S3_DEVICES]
-    # MA's own headroom and gate, printed for the record only
-    extra = ["v(x1.xinj.ga)", bench.device("xinj.xma", "vds"), bench.device("xinj.xma", "vdss")]
-    deck = bench.transient(f"tail balance {corner}", corner, bench.injection_inputs(output_hz, DUTY),
-                           ["v(ip)", "v(in)"] + currents + extra, stop, cells=cells)
-    ngspice(deck, f"tail_{corner}")
-    time_axis, columns = bench.waveform(tmp_path / f"tail_{corner}" / "wave.txt", 2 + len(currents) + len(extra))
-    start = bench.whole_periods(time_axis[-1], 10e-9, 1 / output_hz)
-    _, crossings = bench.period(time_axis, columns[0] - columns[1], start)
-    locked, measured = bench.lock(crossings, 1 / output_hz)
-    means = [bench.window_mean(time_axis, column, start) for column in columns[2:2 + len(currents)]]
-    first = sum(means[:len(S1_DEVICES)])
-    third = sum(means[len(S1_DEVICES):])
-
-    inside = time_axis >= start
-    gate, drain, saturation = (column[inside] for column in columns[-3:])
-    unit = columns[3][inside]
-    conducting = unit > 0.5 * unit.max()
-    print(f"{corner}: MA gate {gate.min():.3f} to {gate.max():.3f} V, least VDS - VDSS while on"
-          f" {(drain - saturation)[conducting].min() * 1e3:.1f} mV, mean MA {means[1] * 1e6:.1f} uA, MAB {means[7] * 1e6:.1f} uA")
-    return third - first, locked, 1 / measured
+def device_means(output, paths):
+    """{path: mean channel current (A)} from the meas lines of with_device_means."""
+    low, high = MEAN_WINDOW_S
+    means = {}
+    for path in paths:
+        found = re.findall(rf"^{mean_name(path)}\s*=\s*(\S+)\s+from=\s*(\S+)\s+to=\s*(\S+)", output, re.I | re.M)
+        if len(found) != 1:
+            raise bench.MeasureError(f"ngspice printed {len(found)} means of {path}")
+        try:
+            value, start, stop = (float(text) for text in found[0])
+        except ValueError:
+            raise bench.MeasureError(f"ngspice printed the mean of {path} as {found[0]}") from None
+        # ngspice measures a vector that was never saved as zero over a window ending at 0, so the window is read back
+        if not (math.isfinite(value) and math.isclose(start, low, rel_tol=1e-6) and math.isclose(stop, high, rel_tol=1e-6)):
+            raise bench.MeasureError(f"the mean of {path} is {value} from {start} to {stop} s")
+        means[path] = value
+    return means
 
 
-def test_tail_balance(ngspice, tmp_path, cells, sizing):
-    points = {corner: ilro.corner_point(sizing, corner) for corner in bench.CORNERS}
-    with ThreadPoolExecutor(3) as pool:
-        runs = {corner: pool.submit(tail_run, ngspice, tmp_path, cells, corner, point["frequency"])
-                for corner, point in points.items()}
-        results = {corner: future.result() for corner, future in runs.items()}
-
-    misses = []
-    for corner, (difference, locked, output_hz) in results.items():
-        point = points[corner]
-        limit = tail_tolerance(point["injected"]["on"])
-        state = "locked" if locked else "not locked"
-        print(f"{corner}: S3 - S1 {difference * 1e6:+.1f} uA, model {point['tail_diff'] * 1e6:+.1f} uA, limit"
-              f" {limit * 1e6:.1f} uA; output {output_hz / 1e9:.4f} GHz against {point['frequency'] / 1e9:.4f} GHz"
-              f" (half the injection), {state}")
-        if tail_off(difference, point["tail_diff"], point["injected"]["on"]):
-            misses.append(corner)
-    assert not misses
+def tail_measure_agrees(bench_a, devices_a):
+    return abs(bench_a - devices_a) <= TAIL_MEASURE_A
 
 
-def test_tail_check_limits():
-    assert not tail_off(39.9e-6, 10e-6, 100e-6)
-    assert tail_off(40.1e-6, 10e-6, 100e-6)
-    assert not tail_off(-39.9e-6, 10e-6, 200e-6)
-    assert tail_off(-40.1e-6, 10e-6, 200e-6)
-    assert tail_off(float("nan"), 10e-6, 200e-6)
+def test_tail_difference_against_device_currents(tmp_path, cells, given):
+    text = benches.deck("tran", "tt", TAIL_CHECK, given).replace("\n.control", "\n.include cells.spice\n.control", 1)
+    paths = S1_DEVICES + S3_DEVICES
+    output = spice.run(tmp_path / "tail_devices", with_device_means(text, paths), {"cells.spice": cells}, benches.MAY_FAIL)
+    found = benches.values(output)
+    measured = benches.last(found, "tail_diff_ua") * 1e-6
+    means = device_means(output, paths)
+    first = sum(means[path] for path in S1_DEVICES)
+    third = sum(means[path] for path in S3_DEVICES)
+    state = "not locked" if benches.last(found, "unlocked") else "locked"
+    print("device means (uA):", {path: round(value * 1e6, 3) for path, value in means.items()})
+    print(f"tt, code 4, injection 4.5 GHz, {state} at {benches.last(found, 'out_ghz'):.4f} GHz: bench tail_diff_ua"
+          f" {measured * 1e6:+.2f} uA, devices S3 {third * 1e6:.2f} - S1 {first * 1e6:.2f} = {(third - first) * 1e6:+.2f} uA,"
+          f" apart by {(measured - third + first) * 1e6:+.2f} uA against {TAIL_MEASURE_A * 1e6:g} uA")
+    assert tail_measure_agrees(measured, third - first)
+
+
+def test_tail_measure_limits():
+    devices = -16.0e-6
+    assert tail_measure_agrees(devices + 1.99e-6, devices)
+    assert not tail_measure_agrees(devices + 2.01e-6, devices)
+    assert tail_measure_agrees(devices - 1.99e-6, devices)
+    assert not tail_measure_agrees(devices - 2.01e-6, devices)
+    assert not tail_measure_agrees(float("nan"), devices)
+    assert not tail_measure_agrees(devices, float("nan"))
     with pytest.raises(TypeError):
-        tail_off(None, 10e-6, 200e-6)
+        tail_measure_agrees(None, devices)
+
+
+def test_device_means_go_in_once(given):
+    text = benches.deck("tran", "tt", TAIL_CHECK, given)
+    lines = with_device_means(text, ("xs1.xmt",)).split("\n")
+    at = lines.index(TRAN_LINE)
+    assert lines[at - 1] == "  save all @n.x1.xs1.xmt.nsg13_lv_nmos[ids]"
+    assert lines[at + 1] == "  meas tran mean_xs1_xmt avg @n.x1.xs1.xmt.nsg13_lv_nmos[ids] from=1e-08 to=3e-08"
+    with pytest.raises(ValueError, match="0 lines"):
+        with_device_means(text.replace(TRAN_LINE, "  tran 10p 30n"), ("xs1.xmt",))
+    with pytest.raises(ValueError, match="2 lines"):
+        with_device_means(text.replace(TRAN_LINE, f"{TRAN_LINE}\n{TRAN_LINE}"), ("xs1.xmt",))
+
+
+def test_device_means_missing_or_garbled():
+    good = "mean_xs1_xmt        =  2.376884e-04 from=  1.000000e-08 to=  3.000000e-08\n"
+    assert device_means(good, ("xs1.xmt",)) == {"xs1.xmt": pytest.approx(2.376884e-4)}
+    with pytest.raises(bench.MeasureError, match="printed 0 means"):
+        device_means(good, ("xs3.xmt",))
+    with pytest.raises(bench.MeasureError, match="printed 2 means"):
+        device_means(good + good, ("xs1.xmt",))
+    with pytest.raises(bench.MeasureError, match="mean of xs1.xmt as"):
+        device_means(good.replace("2.376884e-04", "2.37e-04x"), ("xs1.xmt",))
+    # an unsaved vector
+    with pytest.raises(bench.MeasureError, match="is 0.0 from 1e-08 to 0.0 s"):
+        device_means("mean_xs1_xmt        =  0.000000e+00 from=  1.000000e-08 to=  0.000000e+00\n", ("xs1.xmt",))
+    with pytest.raises(bench.MeasureError, match="is nan from"):
+        device_means(good.replace("2.376884e-04", "nan"), ("xs1.xmt",))
 
 
 # supply current, locked at ff_cold
@@ -307,14 +358,15 @@ def supply_agrees(model_a, simulated_a):
     return abs(model_a - simulated_a) <= SUPPLY_TOLERANCE * simulated_a
 
 
-def test_locked_supply_ff_cold(ngspice, tmp_path, cells, sizing):
+def test_locked_supply_ff_cold(tmp_path, cells, given, sizing):
     point = ilro.corner_point(sizing, "ff_cold", duty=SUPPLY_DUTY, code=7)
-    locked, output_hz, simulated = bench.locked_supply(tmp_path / "supply_ff_cold", cells, "ff_cold", point["frequency"],
-                                                       stop=SUPPLY_STOP_S, duty=SUPPLY_DUTY, step=SUPPLY_STEP_S,
-                                                       window=SUPPLY_WINDOW_S)
-    state = "locked" if locked else "not locked"
-    print(f"ff_cold, {SUPPLY_DUTY:.0%} duty, injection {2 * point['frequency'] / 1e9:.4f} GHz: {state} at {output_hz / 1e9:.4f} GHz;"
-          f" supply {simulated * 1e3:.4f} mA, model {point['supply_a'] * 1e3:.4f} mA ({(point['supply_a'] / simulated - 1) * 100:+.2f}%)")
+    found = benches.run(tmp_path / "supply_ff_cold", "tran", "ff_cold", cells,
+                        {"code": 7, "finj": 2 * point["frequency"], "duty": SUPPLY_DUTY}, given)
+    simulated = benches.last(found, "idd_ma") * 1e-3
+    state = "not locked" if benches.last(found, "unlocked") else "locked"
+    print(f"ff_cold, {SUPPLY_DUTY:.0%} duty, injection {2 * point['frequency'] / 1e9:.4f} GHz: {state} at"
+          f" {benches.last(found, 'out_ghz'):.4f} GHz; supply {simulated * 1e3:.4f} mA, model {point['supply_a'] * 1e3:.4f} mA"
+          f" ({(point['supply_a'] / simulated - 1) * 100:+.2f}%)")
     assert supply_agrees(point["supply_a"], simulated)
 
 
@@ -330,12 +382,9 @@ def test_supply_check_limits():
         supply_agrees(1.8e-3, None)
 
 
-# decks and measures of the bench
+# decks and report of the bench
 
-def test_injection_inputs_and_codes():
-    text = bench.injection_inputs(2.5e9, 0.5)
-    assert "VA INJ_A 0 pulse(0.7 1.2 0.000000e+00 3e-11 3e-11 7.000000e-11 4.000000e-10)" in text
-    assert "VBB INJ_BB 0 pulse(1.2 0.7 2.000000e-10 3e-11 3e-11 7.000000e-11 4.000000e-10)" in text
+def test_testbench_codes():
     bench_text = bench.testbench("", code=6, trim=4)
     assert "VBAND0 BAND0 0 0\n" in bench_text and "VBAND2 BAND2 0 1.2\n" in bench_text
     assert "VTRIM2 TRIM2 0 1.2\n" in bench_text and "VTRIM0 TRIM0 0 0\n" in bench_text
@@ -348,53 +397,6 @@ def test_failed_run_is_not_an_expected_miss(ngspice):
     deck = bench.header("broken", "tt", "") + "X1 a b nosuchcell\n.control\nop\n.endc\n.end\n"
     with pytest.raises(spice.SimulationError, match="ngspice failed"):
         ngspice(deck, "broken")
-
-
-def test_period_of_a_known_sine():
-    time_axis = np.linspace(0, 10e-9, 20001)
-    cycle, crossings = bench.period(time_axis, np.sin(2 * np.pi * 2.5e9 * time_axis + 0.3), 2e-9)
-    assert cycle == pytest.approx(400e-12, rel=1e-5)
-    assert len(crossings) == 20
-
-
-def test_period_of_a_ring_that_stopped():
-    time_axis = np.linspace(0, 10e-9, 1001)
-    with pytest.raises(bench.MeasureError, match="rising crossings"):
-        bench.period(time_axis, np.exp(-time_axis / 1e-9) * np.sin(2 * np.pi * 2.5e9 * time_axis) - 0.01, 5e-9)
-
-
-def test_lock_against_a_slipping_ring():
-    expected = 400e-12
-    grid = np.arange(25) * expected
-    assert bench.lock(grid + 1e-12 * np.sin(np.arange(25)), expected)[0]
-    # 0.2% fast
-    assert not bench.lock(grid * 0.998, expected)[0]
-    # right on average, but wandering by 2% of a period
-    assert not bench.lock(grid + 8e-12 * np.sin(np.arange(25) / 4), expected)[0]
-    with pytest.raises(bench.MeasureError):
-        bench.lock(grid[:2], expected)
-
-
-def test_window_mean_and_whole_periods():
-    time_axis = np.linspace(0, 10e-9, 10001)
-    start = bench.whole_periods(time_axis[-1], 4.1e-9, 1e-9)
-    assert start == pytest.approx(6e-9)
-    assert bench.window_mean(time_axis, 1 + np.sin(2 * np.pi * 1e9 * time_axis), start) == pytest.approx(1.0, abs=1e-6)
-    with pytest.raises(bench.MeasureError, match="no whole"):
-        bench.whole_periods(10e-9, 0.9e-9, 1e-9)
-
-
-def test_waveform_missing_or_short(tmp_path):
-    short = tmp_path / "short.txt"
-    short.write_text("0 1 0 2\n")
-    with pytest.raises(spice.SimulationError, match="no waveform"):
-        bench.waveform(short, 2)
-    wide = tmp_path / "wide.txt"
-    wide.write_text("0 1 0 2\n1 1 1 2\n")
-    with pytest.raises(bench.MeasureError, match="4 columns, not 6"):
-        bench.waveform(wide, 3)
-    with pytest.raises(spice.SimulationError, match="not readable"):
-        bench.waveform(tmp_path / "absent.txt", 2)
 
 
 def test_document_without_table_block():

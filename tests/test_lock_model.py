@@ -2,67 +2,26 @@ import concurrent.futures
 import math
 import numbers
 
-import numpy as np
 import pytest
 
-from chaqir import ilro, netlist, prove, record, spice
+from chaqir import benches, ilro, netlist, record
 
-EDGE = 30e-12
-STEP = 10e-12
 STEPS = 6
 FACTOR = 1.5
-# the frequency is read from the crossings after this
-SETTLE = 15e-9
 
 
-def lock_deck(text, output, duty=0.5, step=STEP):
-    """The ILRO at tt with injection for an output of output Hz, or held at its mean level when output is None."""
-    if output is None:
-        sources = "\n".join(f"V{name} {name} 0 0.95" for name in ("INJ_A", "INJ_AB", "INJ_B", "INJ_BB"))
-        output = 1e9
-    else:
-        period = 1 / output
-        width = duty / 2 * period
-        pulses = {"INJ_A": (0.7, 1.2, 0), "INJ_AB": (1.2, 0.7, 0), "INJ_B": (0.7, 1.2, period / 2), "INJ_BB": (1.2, 0.7, period / 2)}
-        sources = "\n".join(f"V{name} {name} 0 pulse({low} {high} {delay:.6g} {EDGE} {EDGE} {width - EDGE:.6g} {period:.6g})"
-                            for name, (low, high, delay) in pulses.items())
-    return f"""ilro locked at {output:.6g} Hz
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-{text}
-VDD VDDA 0 1.2
-IB VDDA IBIAS 50u
-{sources}
-VB2 B2 0 1.2
-VB1 B1 0 1.2
-VB0 B0 0 1.2
-VT2 T2 0 1.2
-VT1 T1 0 0
-VT0 T0 0 0
-X1 VDDA 0 IBIAS INJ_A INJ_AB INJ_B INJ_BB B2 B1 B0 T2 T1 T0 IP IN QP QN ilro
-CIP IP 0 10f
-CIN IN 0 10f
-CQP QP 0 10f
-CQN QN 0 10f
-.ic v(ip)=1.2 v(in)=1.0
-.control
-save v(ip) v(in)
-tran {step:.3g} 30n
-wrdata ring.txt v(ip,in)
-.endc
-.end
-"""
+def bench_run(folder, sizing, output):
+    """The tran bench at tt on the top code, injected for an output of output Hz, or free-running when output is None."""
+    parameters = {"code": 7, "inject": 0} if output is None else {"code": 7, "finj": 2 * output}
+    return benches.run(folder, "tran", "tt", netlist.ilro(sizing), parameters, {"load_ref.spice": netlist.load_reference(sizing)})
 
 
-def frequency(folder, text, output, step=STEP):
-    spice.run(folder, lock_deck(text, output, step=step))
-    times, volts = spice.read_columns(folder / "ring.txt")[:2]
-    return prove.frequency(times, volts, settle=SETTLE, cycles=1)
+def frequency(folder, sizing):
+    return benches.last(bench_run(folder, sizing, None), "out_ghz") * 1e9
 
 
-def locked(folder, text, output, step=STEP):
-    return abs(frequency(folder, text, output, step) / output - 1) < 2e-4
+def locked(folder, sizing, output):
+    return benches.last(bench_run(folder, sizing, output), "unlocked") == 0
 
 
 def finite(value):
@@ -180,33 +139,11 @@ def test_window_misses_missing_figure(low, high, window):
     assert window_misses(low, high, window)
 
 
-def waveform(monkeypatch, volts):
-    times = np.linspace(0, 30e-9, len(volts))
-
-    def run(folder, deck):
-        folder.mkdir(parents=True)
-        np.savetxt(folder / "ring.txt", np.column_stack([times, volts]))
-
-    monkeypatch.setattr(spice, "run", run)
-
-
-def test_frequency_of_a_sine(tmp_path, monkeypatch):
-    waveform(monkeypatch, 0.3 * np.sin(2 * np.pi * 3e9 * np.linspace(0, 30e-9, 3001) + 0.4))
-    assert frequency(tmp_path / "sine", "", None) == pytest.approx(3e9, rel=1e-4)
-
-
-@pytest.mark.parametrize("volts", [[0.0] * 400, [-0.2] * 300 + [0.2] * 100, [float("nan")] * 400])
-def test_frequency_needs_two_crossings(tmp_path, monkeypatch, volts):
-    waveform(monkeypatch, volts)
-    with pytest.raises(spice.SimulationError, match="rising crossings after 15 ns"):
-        frequency(tmp_path / "flat", "", None)
-
-
 # against ngspice
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "inside_low misses. At tt on the top band ngspice locks down to -5.63% of its free-running 3.023 GHz and slips at"
-    " -5.99%, against the model's -9.02% (0.8 of its half window). The other three points hold."))
+    "inside_low misses. At tt on the top band the tran bench locks down to -5.99% of its free-running 3.026 GHz and"
+    " slips at -6.34%, against the model's -9.02% (0.8 of its half window). The other three points hold."))
 def test_lock_points_against_ngspice(tmp_path, record_path):
     """Injection at 0.8 of the model's half window from the simulated free-running frequency must lock,
     and at twice it must not. The window is centred on the simulated frequency, so that the model's
@@ -215,11 +152,10 @@ def test_lock_points_against_ngspice(tmp_path, record_path):
     sizing = record.load(record_path)
     point = ilro.corner_point(sizing, "tt", code=7)
     half = ilro.lock_window(point) / 2
-    text = netlist.ilro(sizing)
-    free = frequency(tmp_path / "free", text, None)
+    free = frequency(tmp_path / "free", sizing)
     cases = {"inside_low": 1 - 0.8 * half, "inside_high": 1 + 0.8 * half, "outside_low": 1 - 2 * half, "outside_high": 1 + 2 * half}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        found = dict(zip(cases, pool.map(lambda item: locked(tmp_path / item[0], text, free * item[1]), cases.items())))
+        found = dict(zip(cases, pool.map(lambda item: locked(tmp_path / item[0], sizing, free * item[1]), cases.items())))
     print(f"model window {2 * half:.1%} about {free / 1e9:.3f} GHz; locked: {found}")
     assert found["inside_low"] and found["inside_high"]
     assert not found["outside_low"] and not found["outside_high"]
@@ -234,16 +170,15 @@ def test_lock_window_against_ngspice(tmp_path, record_path):
     sizing = record.load(record_path)
     point = ilro.corner_point(sizing, "tt", code=7)
     window = ilro.lock_window(point)
-    text = netlist.ilro(sizing)
-    free = frequency(tmp_path / "free", text, None)
+    free = frequency(tmp_path / "free", sizing)
 
     def edge(sign):
-        if locked(tmp_path / f"edge{sign:+d}_end", text, free * (1 + sign * window)):
+        if locked(tmp_path / f"edge{sign:+d}_end", sizing, free * (1 + sign * window)):
             return sign * window, None
         inside, outside = 0.0, window
         for step in range(STEPS):
             middle = (inside + outside) / 2
-            if locked(tmp_path / f"edge{sign:+d}_{step}", text, free * (1 + sign * middle)):
+            if locked(tmp_path / f"edge{sign:+d}_{step}", sizing, free * (1 + sign * middle)):
                 inside = middle
             else:
                 outside = middle

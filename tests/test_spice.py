@@ -60,3 +60,20 @@ def test_missing_ngspice_is_refused(monkeypatch, tmp_path):
     monkeypatch.setattr(spice.shutil, "which", lambda name: None)
     with pytest.raises(spice.SimulationError, match="not on the PATH"):
         spice.run(tmp_path / "run", DECK)
+
+
+FAILED_CROSSING = ("Error: measure  crossing_time  when(WHEN) : out of interval\n",
+                   " meas tran crossing_time when out_i=0 rise=4 from=1e-08 to=3e-08 failed!\n")
+
+
+def test_a_listed_measure_may_find_nothing():
+    stderr, stdout = FAILED_CROSSING
+    assert not spice.failed(stdout, stderr, may_fail=("crossing_time",))
+    assert spice.failed(stdout, stderr)
+    assert spice.failed(stdout, stderr, may_fail=("other",))
+
+
+def test_a_listed_measure_hides_no_other_error():
+    stderr, stdout = FAILED_CROSSING
+    assert spice.failed(stdout, stderr + "Error: no such vector v(ip)\n", may_fail=("crossing_time",))
+    assert spice.failed(stdout + "Error: unknown subckt\n", stderr, may_fail=("crossing_time",))

@@ -1,0 +1,20 @@
+* lock over the last window of a run that ends at stop: the output's rising crossings must number
+* window / period, give or take the one that a window's ends can add, and keep within spread_limit
+* of a period of the injection's grid; gives unlocked, lock_spread and out_ghz
+let period = 2 / run_finj
+let span_to = stop
+let span_from = stop - window
+set signal = out_i
+set sense = rise
+.include crossings.inc
+let lock_spread = spread
+let unlocked = 1
+if abs(crossings - window / period) < 1
+  if spread <= spread_limit
+    let unlocked = 0
+  end
+end
+let out_ghz = 0
+if crossings > 1
+  let out_ghz = 1e-9 * (crossings - 1) / (last_time - first_time)
+end

@@ -1,0 +1,27 @@
+* one locked run at injection run_finj on band code run_code; gives run_unlocked, and run_deviation
+* over the whole output cycles of the window when it locks
+let bit2 = floor(run_code / 4)
+let bit1 = floor(run_code / 2) - 2 * bit2
+let bit0 = run_code - 2 * floor(run_code / 2)
+alterparam finj = $&run_finj
+alterparam b2 = $&bit2
+alterparam b1 = $&bit1
+alterparam b0 = $&bit0
+alterparam drive = 1
+reset
+tran $&print_step $&stop
+let out_i = v(ip) - v(in)
+let out_q = v(qp) - v(qn)
+.include lock_check.inc
+let run_unlocked = unlocked
+let run_deviation = 0
+if unlocked eq 0
+  let span_from = stop - period * floor(window / period)
+  .include quadrature.inc
+  let run_deviation = deviation
+end
+let point_ghz = run_finj * 1e-9
+let point_band = run_code
+let point_unlocked = run_unlocked
+let point_dev_deg = run_deviation
+print point_ghz point_band point_unlocked point_dev_deg lock_spread out_ghz

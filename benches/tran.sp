@@ -1,0 +1,106 @@
+ILRO locked transient: band calibration, lock, quadrature, output duty, supply current and headroom
+
+.param finj=4.5e9 duty=0.5 ripple=0 code=-1 inject=1 centre=0.025 print_step=10e-12
+.csparam finj={finj}
+.csparam ripple={ripple}
+.csparam code={code}
+.csparam centre={centre}
+.csparam print_step={print_step}
+
+.include testbench.inc
+
+.control
+let free_stop = 8e-9
+let least_cycles = 4
+let window = 20e-9
+let settle = 10e-9
+let level = 5e-9
+let ripple_edge = 100e-12
+let spread_limit = 0.05
+let reference_drop = 0.3
+let target = finj / 2
+
+* a vector made after a tran lives in that run's plot and is gone after the next tran,
+* so everything that outlives a run is made here, in the constants plot
+let frequencies = vector(8) * 0
+let steps = 0
+let lower = 0
+let upper = 0
+let bit = 0
+let trial = 0
+let bit2 = 0
+let bit1 = 0
+let bit0 = 0
+let stop = 0
+let window_from = 0
+let run_finj = finj
+
+* band code
+let chosen = code
+if code < 0
+  .include calibrate.inc
+end
+let band_code = chosen
+let calibration_steps = steps
+let injection_ghz = finj * 1e-9
+print injection_ghz band_code calibration_steps
+
+if chosen < 0
+  let unlocked = 1
+  print unlocked
+else
+  let bit2 = floor(chosen / 4)
+  let bit1 = floor(chosen / 2) - 2 * bit2
+  let bit0 = chosen - 2 * floor(chosen / 2)
+  alterparam b2 = $&bit2
+  alterparam b1 = $&bit1
+  alterparam b0 = $&bit0
+  alterparam drive = 1
+  reset
+  let stop = settle + window
+  if ripple > 0
+    let stop = stop + 10e-9
+  end
+  tran $&print_step $&stop
+  let out_i = v(ip) - v(in)
+  let out_q = v(qp) - v(qn)
+
+  * lock: whole output cycles over whole ripple periods
+  let window_from = stop - window
+  .include lock_check.inc
+  print unlocked out_ghz lock_spread
+
+  * supply current, headroom and the DC tail currents of S1 and S3
+  meas tran supply avg i(vdd) from=$&window_from to=$&stop
+  let idd_ma = -1e3 * supply
+  meas tran cs1_low min v(x1.cs1) from=$&window_from to=$&stop
+  meas tran cs3_low min v(x1.cs3) from=$&window_from to=$&stop
+  let cs_min_v = cs1_low
+  if cs3_low < cs1_low
+    let cs_min_v = cs3_low
+  end
+  let drop_i = 2 * v(vdda) - v(ip) - v(in)
+  let drop_q = 2 * v(vdda) - v(qp) - v(qn)
+  meas tran mean_drop_i avg drop_i from=$&window_from to=$&stop
+  meas tran mean_drop_q avg drop_q from=$&window_from to=$&stop
+  meas tran reference_current avg i(vrefbottom) from=$&window_from to=$&stop
+  let tail_diff_ua = 1e6 * (mean_drop_q - mean_drop_i) * abs(reference_current) / reference_drop
+  print idd_ma cs_min_v tail_diff_ua
+
+  wrdata tran_wave.txt out_i out_q
+
+  if unlocked eq 0
+    .include intervals.inc
+
+    * output duty over the whole window
+    let span_to = stop
+    let span_from = stop - period * floor(window / period)
+    .include quadrature.inc
+    let out_duty_pct = duty_i
+    print out_duty_pct
+    let out_duty_pct = duty_q
+    print out_duty_pct
+  end
+end
+.endc
+.end

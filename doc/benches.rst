@@ -1,0 +1,256 @@
+Benches
+=======
+
+Two ngspice decks judge the specification's rows: ``benches/tran.sp`` measures one locked operating point, and ``benches/lock.sp`` walks the injection band. Both instantiate ``ilro`` by name, feed it from ``{vdd}``, and print their figures as ``name = value``. Signoff runs them at every corner and point that a row names, first on the schematic (the ``ROW/schematic`` items) and, once the ILRO is laid out, on the extracted netlist. ``chaqir.benches`` runs the same decks outside signoff for the tests and for ``benches/schematic_check.py``.
+
+Testbench
+---------
+
+``benches/testbench.inc`` places the ILRO between its sources and loads, and both decks include it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - source or load
+   * - VDDA
+     - ``{vdd}``, or with ``ripple`` set a 100 MHz square of ``ripple`` peak to peak about it, 100 ps edges, high from 0 to 5 ns of each period
+   * - IBIAS
+     - 50 uA from VDDA, so the VDDA source carries IBIAS as well
+   * - INJ_A, INJ_B
+     - CML pulses from VDDA - 0.5 V to VDDA, 30 ps edges, each high for ``duty`` / 2 of an output period and half a period apart, so that their OR has a duty of ``duty`` at ``finj``
+   * - INJ_AB, INJ_BB
+     - the complements of INJ_A and INJ_B
+   * - BAND[2:0]
+     - set by the control script, a bit at VDDA being a band capacitor off
+   * - TRIM[2:0]
+     - code 4, the neutral code
+   * - IP, IN, QP, QN
+     - 10 fF to ground each
+   * - (reference)
+     - one stage load (``build/spice/load_ref.spice``, from the record) held at 0.3 V, through which the bench reads the rppd resistance at its corner
+
+Every transient starts with IP at 1.2 V and IN at 1.0 V and prints at a 10 ps step, which also bounds ngspice's internal step.
+
+Calibration
+-----------
+
+Each run first chooses a band code with the injection inputs held at their mean level (``drive`` = 0). The three band bits are set by successive approximation, each step a free-running transient of 8 ns whose frequency is read from the rising crossings of IP - IN over its second half. A step with fewer than four whole cycles there is unmeasured. The search keeps a bit when the code's lock window centre, its frequency times 1 + ``centre``, lies at or below half the injection frequency. The chosen code is the code so found or the next measured code above it, whichever centre lies nearer the target in ratio. Code 0 is never tried by the search, so a fourth step measures it when the search ends there. When no code is measured, the tran bench prints ``unlocked = 1`` and the lock bench counts every point unlocked without running it.
+
+``centre`` is 0.025. The lock bench's edge mode (``edges`` = 1) bisects both lock edges of the code that it chooses at the middle of the band, six steps each between the free-running frequency and a fifth away from it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code, free-running
+     - low edge
+     - high edge
+     - centre
+   * - tt
+     - 4, 2.145 GHz
+     - -6.08%
+     - +10.80%
+     - +2.36%
+   * - ss_hot
+     - 5, 2.158 GHz
+     - -5.43%
+     - +8.30%
+     - +1.44%
+   * - ff_cold
+     - 4, 2.279 GHz
+     - -6.41%
+     - +12.71%
+     - +3.15%
+
+These come from one run of ``lock.sp`` with ``edges`` = 1 at each corner through ``chaqir.benches.run`` on the committed record. Each edge is known to 0.31%.
+
+tran
+----
+
+After calibration one transient runs for 30 ns, or 40 ns under ripple, and the window is its last 20 ns, which is two ripple periods. The run is locked when the rising crossings of IP - IN in the window number 20 ns times ``finj`` / 2, within the one crossing that the window's ends can add, and when their spread about the injection's grid of output periods stays within 0.05 of a period. Every run prints ``unlocked``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``unlocked``
+     - 0 or 1
+   * - ``quad_dev_deg``
+     - deviation from 90 deg of QP - QN behind IP - IN, Q late positive, from the mean phase of the rising and the falling zero crossings over whole output cycles
+   * - ``quad_err_deg``
+     - its magnitude
+   * - ``out_duty_pct``
+     - duty of IP - IN, then of QP - QN, over the whole output cycles of the window
+   * - ``idd_ma``
+     - mean VDDA current over the window, IBIAS included
+   * - ``cs_min_v``
+     - lowest CS1 or CS3 voltage in the window
+   * - ``tail_diff_ua``
+     - S3 minus S1 mean tail current, from the mean drop across each pair's two loads divided by the reference load's resistance
+   * - ``quad_fft_deg``
+     - from ``benches/fft.py``: the same deviation from the phase of the outputs' fundamentals over the same intervals
+   * - ``quad_diff_deg``
+     - from ``benches/fft.py``: the greatest difference between the two deviations in any interval
+
+Under ripple the deviation is taken over the whole output cycles within each 5 ns supply level, less the 100 ps edge that opens it, and the level of greatest magnitude is printed. An average over whole ripple periods would cancel a deviation that changes sign with the supply. On an unlocked run the quadrature, duty and FFT figures are not printed, so every row on that point fails for want of a figure while the lock rows read theirs.
+
+Parameters: ``finj`` (4.5 GHz), ``duty`` (0.5), ``ripple`` (0), ``code`` (-1 calibrates, 0 to 7 sets the code), ``inject`` (1, and 0 holds the inputs at their mean level throughout), ``centre`` and ``print_step`` (10 ps).
+
+lock
+----
+
+The lock bench measures the frequency of every code from the one chosen at 4.0 GHz injection up to the first whose centre lies above the 5.0 GHz target. It then runs the code chosen at each end of the band and, at every injection frequency at which the chosen code changes, the code chosen 0.2% below it and the code chosen 0.2% above it. These are the ``points``, and a point counts as unlocked when its chosen code does not lock. The other code of each change-over then runs at the same two frequencies, and its failures are counted apart as ``neighbour_unlocked``, which no row judges. ``quad_err_deg`` is the greatest deviation over the chosen codes' locked points.
+
+A lock row's limit of 0 is decided by its first unlocked point, so the bench stops there unless ``every`` is 1, which ``signoff sim`` can ask for to count every point. Parameters: ``duty`` (0.5), ``inject``, ``centre``, ``print_step``, ``finj_low`` and ``finj_high`` (4.0 and 5.0 GHz), ``every`` (0) and ``edges`` (0).
+
+Figures on the schematic
+------------------------
+
+.. bench_table start
+
+.. list-table:: Figures on the schematic, in the order of each row's points
+   :header-rows: 1
+
+   * - row
+     - points
+     - unit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - lock
+     - one run
+     - points
+     - 0
+     - 0
+     - 0
+   * - quadrature
+     - duty=0.45 finj=4G / duty=0.45 finj=5G / duty=0.55 finj=4G / duty=0.55 finj=5G
+     - deg
+     - 0.51579 / 0.29781 / 0.82953 / 0.70182
+     - 0.67347 / 0.35028 / 0.66519 / 0.52785
+     - 1.8649 / 1.5943 / 0.23283 / 0.16866
+   * - quadrature_band
+     - one run
+     - deg
+     - 0.93782
+     - 0.46863
+     - 1.3795
+   * - quadrature_mc
+     - duty=0.5 finj=4.5G / duty=0.5 finj=4.5G
+     - deg
+     - -0.34028 / 0.79847
+     - not run
+     - not run
+   * - duty
+     - duty=0.4 finj=4.5G / duty=0.4 finj=4.5G / duty=0.6 finj=4.5G / duty=0.6 finj=4.5G
+     - %
+     - 50 / 50 / 50.001 / 50
+     - 50 / 50 / 50 / 50
+     - 49.998 / 49.999 / 49.999 / 50
+   * - current
+     - duty=0.4 finj=4.5G / duty=0.6 finj=4.5G
+     - mA
+     - 1.6745 / 1.718
+     - 1.6041 / 1.6334
+     - 1.7474 / 1.8054
+   * - ripple_lock
+     - duty=0.5 finj=4G ripple=0.05 / duty=0.5 finj=5G ripple=0.05
+     - runs
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - ripple_quadrature
+     - duty=0.5 finj=4G ripple=0.05 / duty=0.5 finj=5G ripple=0.05
+     - deg
+     - 0.17 / 0.21863
+     - 0.0048 / 0.084375
+     - 0.8952 / 0.68812
+   * - quad_agreement
+     - duty=0.45 finj=4G / duty=0.45 finj=5G / duty=0.55 finj=4G / duty=0.55 finj=5G
+     - deg
+     - 1.8882 / 1.5402 / 0.058886 / 0.17225
+     - 1.4638 / 1.035 / 0.2803 / 0.058301
+     - 3.1002 / 2.932 / 0.69442 / 0.33197
+   * - cs_headroom
+     - duty=0.4 finj=4.5G / duty=0.6 finj=4.5G
+     - V
+     - 0.43561 / 0.43548
+     - 0.41191 / 0.41711
+     - 0.47972 / 0.4806
+   * - tail_balance
+     - duty=0.4 finj=4.5G / duty=0.6 finj=4.5G
+     - uA
+     - -24.831 / -6.0603
+     - -20.833 / -13.837
+     - -28.975 / 0.87569
+
+Made by ``.venv/bin/python benches/bench_table.py`` from the values of ``signoff run signoff/ilro.toml --only spec,goals`` on the tree of this change, the run whose table the pending list quotes.
+
+.. bench_table end
+
+Each cell lists the row's figure at the row's points in the order of the points column. The quadrature_mc row gives mean minus and plus three sigma of its 40 samples at tt. The rows under the spec's own are the project's stretch rows with their goals (DR-21): ``quad_agreement`` at most 0.2 deg, ``cs_headroom`` at least 0.31 V, the greatest saturation voltage of an injection unit while on over the corners (0.26, 0.31 and 0.24 V at tt, ss_hot and ff_cold, read from PSP's ``vdss`` in a probe run of ``tran.sp`` at 4.5 GHz and 60% duty), and ``tail_balance`` within 30 uA, about 0.8 deg at the 1.4 deg per 50 uA of DR-2.
+
+Zero crossings against fundamentals
+-----------------------------------
+
+The two quadrature figures agree within 0.05 deg on a pair of outputs whose Q is a delayed copy of I (``tests/test_bench_measures.py``), but on the ILRO they differ by up to 3.10 deg, against the 0.2 deg that the plan expected. At ff_cold, 45% input duty and 4.0 GHz the zero crossings put Q 1.865 deg early and the fundamentals put it 1.235 deg late. IP - IN is no delayed copy of QP - QN there: its peaks are -0.441 and +0.395 V against +-0.333 V for Q, and its third harmonic, taken against three times its fundamental's phase, lies about 100 deg away from Q's, as read from that run's ``tran_wave.txt``. The likely cause is that S1's tail takes the narrow current pulses of MA and MB while S3's takes the wide ones of MAB and MBB, so that the two outputs carry different distortion. The gap is widest at 45% input duty, where those pulses are narrowest (1.89 against 0.06 deg at 55% at tt). The specification's rows take the zero crossings, which are the instants at which a switching mixer turns, so the fundamental figure is kept as a check and the ``quad_agreement`` goal stands open in the pending list with its figure.
+
+Run time and print step
+-----------------------
+
+At tt on one thread, from ``benches/step_check.py``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - transients
+     - 10 ps
+     - 1 ps
+   * - tran, 4.5 GHz, 50%
+     - 3 calibration steps and one locked run of 30 ns
+     - 10.9 s
+     - 55.6 s
+   * - tran, 5.0 GHz under ripple
+     - 3 calibration steps and one locked run of 40 ns
+     - 13.7 s
+     - 67.9 s
+   * - lock
+     - 5 calibration steps and 10 locked runs of 30 ns
+     - 59.6 s
+     - 373.6 s
+
+The same script compares every figure at the two steps. At 10 ps the quadrature moves by +0.020 deg (tran), +0.023 deg (ripple) and -0.036 deg (lock), the FFT figure by +0.004 deg, ``idd_ma`` by +1.2 uA, ``cs_min_v`` by -0.4 mV, ``tail_diff_ua`` by -0.16 uA and the output duty by less than 0.0001%, and no lock decision or band code changes.
+
+Stage-Q fault
+-------------
+
+``tests/faults/stage_q_half_tail.patch`` draws S3's mirror leg at half its width, and its fault entry runs the quadrature row again on a patched copy. It is not caught. Signoff's run of the faults check gave these deviations (deg, Q late positive) against the clean design's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 45%, 4.0 GHz
+     - 45%, 5.0 GHz
+     - 55%, 4.0 GHz
+     - 55%, 5.0 GHz
+   * - tt
+     - -0.714 (clean -0.516)
+     - -0.465 (-0.298)
+     - +0.701 (+0.830)
+     - +0.532 (+0.702)
+   * - ss_hot
+     - -0.402 (-0.674)
+     - -0.135 (-0.350)
+     - +0.985 (+0.665)
+     - +0.718 (+0.528)
+   * - ff_cold
+     - -1.551 (-1.865)
+     - -1.297 (-1.594)
+     - +0.798 (-0.233)
+     - +0.888 (+0.169)
+
+The fault moves the deviation by 0.13 to 1.03 deg and never past 1.6 deg, because the injection into CS1 and CS3 sets the phase of the two halves whatever their tail. The design is not weakened to catch it, and the pending list carries it as ``ilro:faults:stage_q_half_tail``.

@@ -1,0 +1,261 @@
+"""The benches' own measures on synthetic waveforms: lock, quadrature by both methods, and the band code."""
+
+import importlib.util
+import math
+
+import numpy as np
+import pytest
+
+from chaqir import benches, spice
+
+FINJ = 4.5e9
+PERIOD = 2 / FINJ
+WINDOW = 20e-9
+STOP = 30e-9
+SPREAD_LIMIT = 0.05
+FIRST_CROSSING = 0.25
+
+_spec = importlib.util.spec_from_file_location("fft", benches.BENCHES / "fft.py")
+fft = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(fft)
+
+
+def synthetic(tmp_path, name, sources, control, stop=STOP, parameters=""):
+    """Values that a control script prints over sources (netlist lines) after a tran to stop."""
+    deck = "\n".join([f"synthetic {name}", parameters, sources, ".control",
+                      f"let print_step = 10e-12\nlet stop = {stop}\nlet window = {WINDOW}\nlet spread_limit = {SPREAD_LIMIT}",
+                      control, ".endc", ".end"])
+    output = spice.run(tmp_path / name, "\n".join(benches.expand(deck)) + "\n", may_fail=benches.MAY_FAIL)
+    return benches.values(output)
+
+
+def outputs(phase_i, phase_q, amplitude=0.3):
+    """B sources for out_i and out_q, sines with the given phase expressions in radians, and a third harmonic."""
+    def wave(phase):
+        return f"{amplitude}*(sin({phase})+0.1*sin(3*({phase})))"
+    return f"BI oi 0 V={wave(phase_i)}\nBQ oq 0 V={wave(phase_q)}\nRI oi 0 1k\nRQ oq 0 1k"
+
+
+def lock_values(tmp_path, name, phase):
+    control = (f"tran 10p {STOP}\nlet out_i = v(oi)\nlet out_q = v(oq)\nlet run_finj = {FINJ}\n"
+               ".include lock_check.inc\nprint unlocked lock_spread")
+    return synthetic(tmp_path, name, outputs(phase, phase + " - pi/2"), control)
+
+
+def grid_phase(frequency):
+    """Phase of a sine at frequency whose rising crossings fall a quarter period after each multiple of its period."""
+    return f"2*pi*{frequency}*time - 2*pi*{FIRST_CROSSING}"
+
+
+def drift_frequency(spread):
+    """Output frequency whose rising crossings in the window drift by spread of a period from the injection's grid."""
+    frequency = 1 / PERIOD
+    for _ in range(3):
+        count = sum(1 for k in range(200) if STOP - WINDOW <= (k + FIRST_CROSSING) / frequency <= STOP)
+        frequency = 1 / (PERIOD * (1 - spread / (count - 1)))
+    return frequency
+
+
+# lock
+
+def test_lock_holds_under_phase_modulation(tmp_path):
+    found = lock_values(tmp_path, "modulated", f"{grid_phase(1 / PERIOD)} + 0.1*sin(2*pi*100e6*time)")
+    assert found["unlocked"] == [0.0]
+    assert 0.02 < found["lock_spread"][0] < SPREAD_LIMIT
+
+
+def test_lock_fails_on_a_slipped_cycle(tmp_path):
+    slipping = (1 + PERIOD / WINDOW) / PERIOD
+    found = lock_values(tmp_path, "slipping", grid_phase(slipping))
+    assert found["unlocked"] == [1.0]
+
+
+@pytest.mark.parametrize("spread, unlocked", [(SPREAD_LIMIT - 0.001, 0.0), (SPREAD_LIMIT + 0.001, 1.0)])
+def test_lock_at_the_spread_limit(tmp_path, spread, unlocked):
+    found = lock_values(tmp_path, f"drift{spread}", grid_phase(drift_frequency(spread)))
+    assert found["lock_spread"][0] == pytest.approx(spread, abs=2e-4)
+    assert found["unlocked"] == [unlocked]
+
+
+def test_lock_fails_on_a_flat_output(tmp_path):
+    control = (f"tran 10p {STOP}\nlet out_i = v(oi)\nlet out_q = v(oq)\nlet run_finj = {FINJ}\n"
+               ".include lock_check.inc\nprint unlocked")
+    found = synthetic(tmp_path, "flat", "VI oi 0 0.1\nVQ oq 0 -0.1\nRI oi 0 1k\nRQ oq 0 1k", control)
+    assert found["unlocked"] == [1.0]
+
+
+# quadrature, zero crossings in the deck and the fundamental in fft.py
+
+def quadrature_run(tmp_path, name, lag_deg, ripple=0.0, stop=STOP):
+    """Run intervals.inc on a pair whose Q lags I by lag_deg, an expression of v(dev) in degrees; returns (values, folder)."""
+    phase = grid_phase(1 / PERIOD)
+    sources = outputs(phase, f"{phase} - pi/180*({lag_deg})")
+    control = "\n".join([
+        f"let ripple = {ripple}", "let level = 5e-9", "let ripple_edge = 100e-12",
+        f"tran 10p {stop}", "let out_i = v(oi)", "let out_q = v(oq)", f"let period = {PERIOD}",
+        f"let window_from = {stop - WINDOW}", "let unlocked = 0", f"let injection_ghz = {FINJ * 1e-9}",
+        "print unlocked injection_ghz", ".include intervals.inc", "wrdata tran_wave.txt out_i out_q"])
+    # the deviation steps within the 100 ps that opens each level, as a ripple's edge does
+    levels = "VDEV dev 0 pulse({low} {high} 0 100p 100p 4.9n 10n)\nRDEV dev 0 1k"
+    found = synthetic(tmp_path, name, sources + "\n" + levels.format(**LEVELS[name.split("_")[0]]), control, stop)
+    folder = tmp_path / name
+    (folder / "run.log").write_text((folder / "deck.log").read_text())
+    return found, folder
+
+
+LEVELS = {"steady": {"low": 0, "high": 0}, "plus": {"low": -3.5, "high": 4.5}, "minus": {"low": 3.5, "high": -4.5}}
+
+
+@pytest.mark.parametrize("deviation", [1.5, -2.5])
+def test_quadrature_by_both_methods(tmp_path, deviation):
+    found, folder = quadrature_run(tmp_path, f"steady_{deviation}", f"90 + {deviation}")
+    assert found["quad_dev_deg"][0] == pytest.approx(deviation, abs=0.05)
+    assert found["quad_err_deg"][0] == pytest.approx(abs(deviation), abs=0.05)
+    figures = fft.figures(folder)
+    assert figures["quad_fft_deg"] == pytest.approx(deviation, abs=0.05)
+    assert figures["quad_diff_deg"] < 0.05
+
+
+@pytest.mark.parametrize("levels, greatest", [("plus", 4.5), ("minus", -4.5)])
+def test_quadrature_under_ripple_reads_the_greater_level(tmp_path, levels, greatest):
+    found, folder = quadrature_run(tmp_path, f"{levels}_ripple", "90 + v(dev)", ripple=0.05, stop=40e-9)
+    assert len(found["interval_dev_deg"]) == 4
+    assert found["quad_dev_deg"][0] == pytest.approx(greatest, abs=0.05)
+    assert found["quad_err_deg"][0] == pytest.approx(abs(greatest), abs=0.05)
+    assert fft.figures(folder)["quad_fft_deg"] == pytest.approx(greatest, abs=0.05)
+
+
+def test_duty_of_each_output(tmp_path):
+    phase = grid_phase(1 / PERIOD)
+    # a 0.06 V offset on a 0.3 V sine holds it high for asin(0.2) / pi more of each period
+    sources = f"BI oi 0 V=0.06+0.3*sin({phase})\nBQ oq 0 V=0.3*sin({phase} - pi/2)\nRI oi 0 1k\nRQ oq 0 1k"
+    control = (f"tran 10p {STOP}\nlet out_i = v(oi)\nlet out_q = v(oq)\nlet period = {PERIOD}\n"
+               f"let span_to = {STOP}\nlet span_from = {STOP - 45 * PERIOD}\n.include quadrature.inc\nprint duty_i duty_q")
+    found = synthetic(tmp_path, "duty", sources, control)
+    assert found["duty_i"][0] == pytest.approx(50 + 100 * math.asin(0.2) / math.pi, abs=0.02)
+    assert found["duty_q"][0] == pytest.approx(50, abs=0.02)
+
+
+# fft.py on what a run leaves
+
+def run_folder(tmp_path, log, rows=None):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "run.log").write_text(log)
+    if rows is not None:
+        (folder / "tran_wave.txt").write_text(rows)
+    return folder
+
+
+def sine_rows(deviation=1.0):
+    time = np.linspace(0, STOP, 6001)
+    phase = 2 * np.pi * time / PERIOD
+    return "\n".join(f"{t:.6e} {math.sin(p):.6e} {t:.6e} {math.sin(p - math.radians(90 + deviation)):.6e}"
+                     for t, p in zip(time, phase)) + "\n"
+
+
+LOCKED_LOG = (f"injection_ghz = 4.5\nunlocked = 0\ninterval_start = {STOP - 45 * PERIOD:.6e}\n"
+              f"interval_stop = {STOP:.6e}\ninterval_dev_deg = 1.0\n")
+
+
+def test_fft_of_a_written_pair(tmp_path):
+    figures = fft.figures(run_folder(tmp_path, LOCKED_LOG, sine_rows(1.0)))
+    assert figures["quad_fft_deg"] == pytest.approx(1.0, abs=0.01)
+    assert figures["quad_diff_deg"] < 0.01
+
+
+def test_fft_reads_values_named_by_their_plot(tmp_path):
+    log = LOCKED_LOG.replace("unlocked", "tran3.unlocked").replace("injection_ghz", "const.injection_ghz")
+    assert fft.figures(run_folder(tmp_path, log, sine_rows(1.0)))["quad_fft_deg"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_fft_prints_nothing_for_an_unlocked_run(tmp_path):
+    assert fft.figures(run_folder(tmp_path, "injection_ghz = 4.5\nunlocked = 1\n")) == {}
+
+
+@pytest.mark.parametrize("log, rows, complaint", [
+    (LOCKED_LOG, None, "can't be read"),
+    (LOCKED_LOG, "0 1 0\n1 2 1\n2 3 2\n", "columns"),
+    (LOCKED_LOG, "0 x 0 1\n1 2 1 2\n2 3 2 3\n", "can't be read"),
+    (LOCKED_LOG, "0 1 0 1\n1 nan 1 2\n2 3 2 3\n", "not finite"),
+    (LOCKED_LOG.replace("unlocked = 0", "unlocked = garbled"), "", "unlocked"),
+    (LOCKED_LOG.replace("unlocked = 0\n", ""), "", "unlocked"),
+    (LOCKED_LOG.replace("interval_dev_deg = 1.0\n", ""), "", "deviations"),
+    (LOCKED_LOG.replace("injection_ghz = 4.5\n", ""), "", "injection_ghz"),
+    (LOCKED_LOG.replace("interval_stop = ", "interval_stop = 1e-6\ninterval_start = 0\ninterval_stop = "), "", "interval starts"),
+])
+def test_fft_refuses_a_missing_or_garbled_run(tmp_path, log, rows, complaint):
+    with pytest.raises(fft.PostError, match=complaint):
+        fft.figures(run_folder(tmp_path, log, rows))
+
+
+def test_fft_refuses_an_interval_outside_the_waveform(tmp_path):
+    log = LOCKED_LOG.replace(f"interval_stop = {STOP:.6e}", "interval_stop = 4e-08")
+    with pytest.raises(fft.PostError, match="not inside"):
+        fft.figures(run_folder(tmp_path, log, sine_rows()))
+
+
+def test_fft_command_fails_without_a_log(tmp_path):
+    assert fft.main(["fft.py", str(tmp_path)]) == 1
+
+
+# band code
+
+def pick(tmp_path, name, frequencies, target, centre=0.025):
+    control = "\n".join(["op", "let frequencies = vector(8) * 0"] +
+                        [f"let frequencies[{code}] = {hz}" for code, hz in frequencies.items()] +
+                        [f"let target = {target}", f"let centre = {centre}", ".include pick.inc", "print chosen"])
+    return synthetic(tmp_path, name, "R1 a 0 1k\nV1 a 0 1", control)["chosen"][0]
+
+
+# centres 2.05 and 2.255 GHz, whose geometric mean is 2.150 GHz
+TWO = {3: 2.0e9, 4: 2.2e9}
+
+
+@pytest.mark.parametrize("target, chosen", [(2.148e9, 3), (2.152e9, 4)])
+def test_pick_takes_the_nearer_centre_in_both_orders(tmp_path, target, chosen):
+    assert pick(tmp_path, f"near{chosen}", TWO, target) == chosen
+
+
+def test_pick_goes_by_the_centre_not_the_frequency(tmp_path):
+    # 2.11 GHz lies nearer code 4's frequency but nearer code 3's lock window centre
+    assert pick(tmp_path, "centre", TWO, 2.11e9) == 3
+
+
+@pytest.mark.parametrize("frequencies, target, chosen", [
+    ({2: 1.8e9, 5: 2.4e9}, 2.3e9, 5),
+    ({3: 2.0e9, 4: 2.2e9}, 1.0e9, 3),
+    ({3: 2.0e9, 4: 2.2e9}, 3.0e9, 4),
+    ({}, 2.2e9, -1),
+])
+def test_pick_over_gaps_and_ends(tmp_path, frequencies, target, chosen):
+    assert pick(tmp_path, f"gap{target}{len(frequencies)}", frequencies, target) == chosen
+
+
+def calibrate(tmp_path, name, target, amplitude=0.3):
+    """calibrate.inc on a ring stand-in whose frequency is 1.5 GHz plus 0.1 GHz a code."""
+    parameters = ".param b2=0 b1=0 b0=0 drive=0"
+    sources = (f"BIP ip 0 V={amplitude}*sin(2*pi*(1.5e9+1e8*(4*{{b2}}+2*{{b1}}+{{b0}}))*time)\nRIP ip 0 1k\n"
+               "VIN in 0 0\nVQP qp 0 0\nVQN qn 0 0")
+    control = "\n".join(["let free_stop = 8e-9", "let least_cycles = 4", "let centre = 0.025", f"let target = {target}",
+                         "let frequencies = vector(8) * 0", "let steps = 0", "let lower = 0", "let upper = 0", "let bit = 0",
+                         "let trial = 0", "let bit2 = 0", "let bit1 = 0", "let bit0 = 0", "let chosen = -1",
+                         ".include calibrate.inc", "print chosen steps"])
+    return synthetic(tmp_path, name, sources, control, parameters=parameters)
+
+
+@pytest.mark.parametrize("target, chosen", [
+    (1.5e9 * 1.025 * 1.001, 0),
+    (1.8e9 * 1.025 * 1.02, 3),
+    (1.8e9 * 1.025 * 1.04, 4),
+    (2.2e9 * 1.025 * 1.01, 7),
+])
+def test_calibration_in_three_steps(tmp_path, target, chosen):
+    found = calibrate(tmp_path, f"calibrate{chosen}", target)
+    assert found["chosen"] == [chosen]
+    assert found["steps"][0] == (4 if chosen == 0 else 3)
+
+
+def test_calibration_of_a_ring_that_does_not_start(tmp_path):
+    found = calibrate(tmp_path, "dead", 2.0e9, amplitude=0)
+    assert found["chosen"] == [-1]

@@ -1,0 +1,45 @@
+import math
+
+import pytest
+
+from chaqir import benches
+
+
+def test_includes_are_written_in(tmp_path):
+    (tmp_path / "inner.inc").write_text("echo inner\n")
+    (tmp_path / "outer.inc").write_text(".include inner.inc\necho outer\n")
+    lines = list(benches.expand("title\n.include outer.inc\n.include ../build/spice/load_ref.spice\n", tmp_path,
+                                {"load_ref.spice": ".subckt load_ref A B\n.ends load_ref"}))
+    assert lines == ["title", "echo inner", "echo outer", ".subckt load_ref A B", ".ends load_ref"]
+
+
+def test_a_missing_include_fails(tmp_path):
+    with pytest.raises(benches.BenchError, match="absent.inc"):
+        list(benches.expand(".include absent.inc\n", tmp_path))
+
+
+def test_deck_sets_parameters_after_its_own():
+    text = benches.deck("tran", "ss_hot", {"finj": 4e9}, {"load_ref.spice": "* reference"})
+    assert ".lib cornerMOSlv.lib mos_ss\n.lib cornerRES.lib res_wcs\n.lib cornerCAP.lib cap_wcs\n.temp 125\n" in text
+    assert text.index(".param finj=4.5e9") < text.index(".param finj=4000000000.0") < text.index(".control")
+    assert ".include" not in text
+
+
+def test_deck_refuses_an_unknown_corner():
+    with pytest.raises(benches.BenchError, match="no corner sf"):
+        benches.deck("tran", "sf")
+
+
+def test_values_of_a_log():
+    found = benches.values("unlocked = 0\ntran3.quad_dev_deg = -1.5e+00\nconst.points = 6\nout_ghz = failed\nDoing analysis at TEMP = 27\n")
+    assert found["unlocked"] == [0.0] and found["quad_dev_deg"] == [-1.5] and found["points"] == [6.0]
+    assert math.isnan(found["out_ghz"][0])
+    assert "temp" not in found and "doing" not in found
+
+
+def test_last_value_missing_or_garbled():
+    assert benches.last({"a": [1.0, 2.0]}, "a") == 2.0
+    with pytest.raises(benches.BenchError, match="printed no b"):
+        benches.last({"a": [1.0]}, "b")
+    with pytest.raises(benches.BenchError, match="nan"):
+        benches.last({"a": [math.nan]}, "a")

@@ -21,7 +21,13 @@ The engine's own commands run as `.venv/bin/python -m chaqir COMMAND` once `make
 | `appendix` | the paper's Appendix A harmonics at 40% and 49% duty, compared with the paper's 25 dB |
 | `prove` | 10 ring sizings drawn with a fixed seed, the model's free-running frequency against ngspice at tt; at least 8 must lie within 15%, and a figure that is missing or not finite counts as a miss |
 
-`benches/schematic_check.py` runs the ILRO netlist free at every band code at tt, ss_hot and ff_cold against the model, outside CI, and rewrites its table in the schematic check document.
+The specification's benches are `benches/tran.sp` and `benches/lock.sp`, ngspice decks that signoff runs at every corner and point of the rows (the benches document). `signoff sim signoff/ilro.toml tran --schematic --corner tt` prints everything one bench measures while designing, and `--at every=1` makes the lock bench count every point instead of stopping at the first unlocked one. Three scripts run outside CI, and the first and the last rewrite their tables in the schematic check and benches documents:
+
+| script | what it does |
+|---|---|
+| `benches/schematic_check.py` | the ILRO free at every band code, the locked supply and the tail balance at tt, ss_hot and ff_cold, against the model |
+| `benches/step_check.py` | every figure of both benches at tt at a 10 ps print step against 1 ps |
+| `benches/bench_table.py` | the schematic figures of a signoff run's `spec/values.csv` as a table by corner |
 
 ## Tools
 
@@ -45,5 +51,6 @@ The plan names optuna for the search; none is used yet, and the search of a late
 | `designs/` | sizing records |
 | `data/gmid/` | gm/ID and fT tables by corner, written by `chaqir tables` |
 | `signoff/` | sign-off configuration, the specification's limits (copied unchanged from the locked set) and the pending list |
-| `doc/` | stage cell, ring model, model validation, Appendix A comparison, design review table, CI budget |
+| `benches/` | the specification's bench decks, their control-script parts (`.inc`), the post script `fft.py` and the scripts above |
+| `doc/` | stage cell, benches, ring model, model validation, Appendix A comparison, design review table, CI budget |
 | `tests/` | pytest, own inputs in `tests/cases/`, fault patches in `tests/faults/` |
