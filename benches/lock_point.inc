@@ -23,5 +23,8 @@ end
 let point_ghz = run_finj * 1e-9
 let point_band = run_code
 let point_unlocked = run_unlocked
-let point_dev_deg = run_deviation
-print point_ghz point_band point_unlocked point_dev_deg lock_spread out_ghz
+print point_ghz point_band point_unlocked lock_spread out_ghz
+if unlocked eq 0
+  let point_dev_deg = run_deviation
+  print point_dev_deg
+end

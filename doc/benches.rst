@@ -63,7 +63,7 @@ Each run first chooses a band code with the injection inputs held at their mean 
      - +12.71%
      - +3.15%
 
-These come from one run of ``lock.sp`` with ``edges`` = 1 at each corner through ``chaqir.benches.run`` on the committed record. Each edge is known to 0.31%.
+These come from one run of ``lock.sp`` with ``edges`` = 1 at each corner through ``chaqir.benches.run`` on the committed record, outside CI. Each edge is known to 0.31%.
 
 tran
 ----
@@ -94,7 +94,7 @@ After calibration one transient runs for 30 ns, or 40 ns under ripple, and the w
    * - ``quad_diff_deg``
      - from ``benches/fft.py``: the greatest difference between the two deviations in any interval
 
-Under ripple the deviation is taken over the whole output cycles within each 5 ns supply level, less the 100 ps edge that opens it, and the level of greatest magnitude is printed. An average over whole ripple periods would cancel a deviation that changes sign with the supply. On an unlocked run the quadrature, duty and FFT figures are not printed, so every row on that point fails for want of a figure while the lock rows read theirs.
+Under ripple the deviation is taken over the whole output cycles within each 5 ns supply level, less the 100 ps edge that opens it, and the level of greatest magnitude is printed. An average over whole ripple periods would cancel a deviation that changes sign with the supply. On an unlocked run the quadrature, duty and FFT figures are not printed, and the bench's ``may_fail`` lists them, so every row on that point fails for want of a figure while the lock rows read theirs. ``may_fail`` also lists ``crossing_time``, the measure that each crossing loop repeats until it finds no more crossings.
 
 Parameters: ``finj`` (4.5 GHz), ``duty`` (0.5), ``ripple`` (0), ``code`` (-1 calibrates, 0 to 7 sets the code), ``inject`` (1, and 0 holds the inputs at their mean level throughout), ``centre`` and ``print_step`` (10 ps).
 
@@ -186,7 +186,7 @@ Figures on the schematic
      - -20.833 / -13.837
      - -28.975 / 0.87569
 
-Made by ``.venv/bin/python benches/bench_table.py`` from the values of ``signoff run signoff/ilro.toml --only spec,goals`` on the tree of this change, the run whose table the pending list quotes.
+Made by ``.venv/bin/python benches/bench_table.py`` from the values of the ``.ci/run`` of commit 627ac2b on 2 cores.
 
 .. bench_table end
 

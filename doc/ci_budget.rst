@@ -9,29 +9,37 @@ CI installs its Debian packages and the Python environment, then runs ``make tes
    * - step
      - 2 cores (commit c69c423)
      - 6 cores (commit c69c423)
-   * - pytest, 371 tests and 3 expected misses
-     - 378 s
+     - 2 cores (commit 627ac2b)
+   * - pytest
+     - 378 s (371 tests, 3 expected misses)
      - 403 s
+     - 279 s (425 tests, 3 expected misses)
    * - signoff drc
      - 42 s
      - 22 s
+     - 107 s
    * - signoff lvs
      - 2 s
+     - 1 s
      - 1 s
    * - signoff pex
      - 4 s
      - 2 s
-   * - signoff faults (``rppd_spacing_cut``, drc on a copy)
-     - 28 s
+     - 2 s
+   * - signoff spec (the benches on the schematic)
+     - no bench
+     - no bench
+     - 592 s
+   * - signoff faults
+     - 28 s (``rppd_spacing_cut``)
      - 26 s
-   * - signoff lock, rebuilt and spec
-     - 0 s
-     - 0 s
+     - 146 s (``rppd_spacing_cut`` and ``stage_q_half_tail``)
    * - whole ``.ci/run``
      - 23 min 6 s
      - 14 min 47 s
+     - 23 min 7 s
 
-The two runs went at the same time on separate cores (``taskset -c 0,1`` and ``taskset -c 2-7``), so each shared the machine's memory and caches with the other. Signoff printed the check times, and pytest its own. The rest of the 2-core run, about 15 minutes, went to ``chaqir prove`` (10 ring transients), the fresh sizing search on 2 workers and the package installs, which were not timed one by one. Most of pytest's time is spent in the tests that simulate the whole ILRO: the lock-window bisection (one free-running run and 14 locked ones, two at a time), the restored four-point lock case (five runs), the tail-balance transients at three corners, the locked supply at ff_cold, and the trim and saturation operating points. The lock tests run at a 10 ps print step, where one 30 ns run of the ILRO takes about 5 to 6 s on one thread against 35 s at 1 ps.
+The two runs of commit c69c423 went at the same time on separate cores (``taskset -c 0,1`` and ``taskset -c 2-7``), so each shared the machine's memory and caches with the other. The run of commit 627ac2b had cores 0 and 1 to itself while other work ran on the rest. Signoff printed the check times, and pytest its own. The rest of each run went to ``chaqir prove`` (10 ring transients), the fresh sizing search on 2 workers and the package installs, which were not timed one by one. The tail-balance transients left pytest with the benches, which measure the tail balance at every corner, so pytest's largest remaining parts are the lock-window bisection, the four-point lock case and the bench runs of ``tests/test_benches.py`` (the lock bench at every point with the injection off and with the tap open), all at the benches' 10 ps step.
 
 Benches on the schematic
 ------------------------
