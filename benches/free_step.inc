@@ -1,11 +1,7 @@
 * one short free-running run at band code trial, with the injection inputs held at their mean level;
 * sets frequencies[trial], or leaves it 0 when the ring gives too few cycles to count
-let bit2 = floor(trial / 4)
-let bit1 = floor(trial / 2) - 2 * bit2
-let bit0 = trial - 2 * floor(trial / 2)
-alterparam b2 = $&bit2
-alterparam b1 = $&bit1
-alterparam b0 = $&bit0
+let band_set = trial
+.include band.inc
 alterparam drive = 0
 reset
 tran $&print_step $&free_stop

@@ -32,6 +32,7 @@ let trial = 0
 let bit2 = 0
 let bit1 = 0
 let bit0 = 0
+let band_set = 0
 let chosen = -1
 let plan_finj = vector(64) * 0
 let plan_code = vector(64) * 0

@@ -1,12 +1,8 @@
 * one locked run at injection run_finj on band code run_code; gives run_unlocked, and run_deviation
 * over the whole output cycles of the window when it locks
-let bit2 = floor(run_code / 4)
-let bit1 = floor(run_code / 2) - 2 * bit2
-let bit0 = run_code - 2 * floor(run_code / 2)
+let band_set = run_code
+.include band.inc
 alterparam finj = $&run_finj
-alterparam b2 = $&bit2
-alterparam b1 = $&bit1
-alterparam b0 = $&bit0
 alterparam drive = 1
 reset
 tran $&print_step $&stop

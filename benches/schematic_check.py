@@ -16,12 +16,8 @@ sys.path.insert(0, str(ROOT))
 
 from chaqir import benches, ilro, netlist, record, spice  # noqa: E402
 
-CORNERS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ", 27),
-    "ss_hot": ("mos_ss", "res_wcs", "cap_wcs", 125),
-    "ff_cold": ("mos_ff", "res_bcs", "cap_bcs", -40),
-}
-VDD = 1.2
+CORNERS = benches.CORNERS
+VDD = benches.VDD
 SWING = 0.5
 MEAN_LEVEL = VDD - SWING / 2
 LOAD = 10e-15

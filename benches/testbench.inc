@@ -1,6 +1,7 @@
 * the ILRO between its sources and loads, shared by the benches
 .param b2=1 b1=1 b0=1 drive=1
 .param swing=0.5 edge=30p ripple_edge=100p
+.csparam ripple_edge={ripple_edge}
 .param output_period={2/finj}
 .param amplitude={swing*inject*drive}
 .param input_high={vdd-swing/2+amplitude/2}

@@ -15,7 +15,6 @@ let least_cycles = 4
 let window = 20e-9
 let settle = 10e-9
 let level = 5e-9
-let ripple_edge = 100e-12
 let spread_limit = 0.05
 let reference_drop = 0.3
 let target = finj / 2
@@ -31,6 +30,7 @@ let trial = 0
 let bit2 = 0
 let bit1 = 0
 let bit0 = 0
+let band_set = 0
 let stop = 0
 let window_from = 0
 let run_finj = finj
@@ -49,12 +49,8 @@ if chosen < 0
   let unlocked = 1
   print unlocked
 else
-  let bit2 = floor(chosen / 4)
-  let bit1 = floor(chosen / 2) - 2 * bit2
-  let bit0 = chosen - 2 * floor(chosen / 2)
-  alterparam b2 = $&bit2
-  alterparam b1 = $&bit1
-  alterparam b0 = $&bit0
+  let band_set = chosen
+  .include band.inc
   alterparam drive = 1
   reset
   let stop = settle + window
