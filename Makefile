@@ -33,6 +33,7 @@ unit: $(VENV)/installed
 
 prove: $(VENV)/installed
 	$(PYTHON) -m chaqir prove
+	$(PYTHON) -m chaqir prove --space wide
 
 test: unit prove
 	$(MAKE) signoff

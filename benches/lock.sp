@@ -16,7 +16,7 @@ let free_stop = 8e-9
 let least_cycles = 4
 let window = 20e-9
 let settle = 10e-9
-let spread_limit = 0.05
+let spread_limit = 0.025
 let apart = 0.002
 let bisections = 6
 
@@ -61,9 +61,13 @@ let window_low_pct = 0
 let window_high_pct = 0
 let side = 0
 
-* codes from the low end of the band up to the first whose centre lies above its high end
+* codes from the low end of the band up to the first whose centre lies above its high end; pick.inc
+* leaves lower at -1 when even code 0 centres above the low end
 .include calibrate.inc
 let trial = lower
+if trial < 0
+  let trial = 0
+end
 while trial < 8
   if frequencies[$&trial] eq 0
     .include free_step.inc

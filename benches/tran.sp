@@ -15,7 +15,7 @@ let least_cycles = 4
 let window = 20e-9
 let settle = 10e-9
 let level = 5e-9
-let spread_limit = 0.05
+let spread_limit = 0.025
 let reference_drop = 0.3
 let target = finj / 2
 

@@ -1,6 +1,8 @@
 """The whole ILRO at one corner: bias, injection, tails, supply current, bands, lock window and quadrature budget."""
 
 import functools
+import json
+import math
 
 from . import kit, model, netlist, record as records, tables
 
@@ -70,6 +72,17 @@ def bias_levels(sizing, table, corner_res):
     return {"on": levels["true_on"], "true": levels["true"], "complement": levels["complement"]}
 
 
+@functools.lru_cache(maxsize=64)
+def _cached_levels(sections, corner, corner_res, tables_folder):
+    return bias_levels(json.loads(sections), table_for(corner, tables_folder), corner_res)
+
+
+def _levels(sizing, corner, corner_res, tables_folder):
+    """bias_levels, solved once for each sizing and corner, since the search asks for them at every code and duty."""
+    sections = json.dumps({name: sizing[name] for name in ("cml_pair", "injection", "bias")}, sort_keys=True)
+    return dict(_cached_levels(sections, corner, corner_res, tables_folder))
+
+
 def gate_capacitance(sizing, table, gate_v=0.4, drain_v=0.4):
     """Gate capacitance of one injection unit (F), which divides the coupled swing with cap_cmim."""
     injection = sizing["injection"]
@@ -103,19 +116,18 @@ def injection_currents(sizing, table, levels, duty, source_v, static=False):
     }
 
 
-def corner_point(sizing, corner, duty=0.5, code=7, wiring_f=0.0, load_f=10e-15, static=False, tables_folder=None):
-    """Every figure of the ILRO at one corner, input duty and band code, with TRIM at its neutral code."""
+def stage_tails(sizing, corner, duty=0.5, static=False, tables_folder=None):
+    """(tails {stage: A}, injected currents, tail finger current, CS level, bias levels) at one corner and
+    input duty, with TRIM at its neutral code; the ring's band code does not enter."""
     _, corner_res, _ = CORNERS[corner]
     table = table_for(corner, tables_folder)
-    stage, bias = sizing["cml_pair"], sizing["bias"]
-    finger_a = bias["ibias_ua"] * 1e-6
+    stage = sizing["cml_pair"]
+    finger_a = sizing["bias"]["ibias_ua"] * 1e-6
     first, third = records.legs(sizing)
-    levels = bias_levels(sizing, table, corner_res)
+    levels = _levels(sizing, corner, corner_res, tables_folder)
 
     # S2 and S4 set the common-source level that every tail sees
-    ring_sizing = {"cml_pair": stage, "reference_a": finger_a, "band_code": code, "load_f": load_f, "wiring_f": wiring_f}
-    result = model.ring(ring_sizing, table, corner_res=corner_res)
-    source = result["bias"]["source"]
+    source = model.bias(stage, 0.0, table, corner_res=corner_res, reference_a=finger_a)["source"]
     finger = _finger_current(stage, finger_a, table, source)
     # trim legs of quarter fingers at code 4 and the fixed leg: one finger each on CS1 and CS3
     trim = finger * TRIM_NEUTRAL / 4
@@ -126,11 +138,26 @@ def corner_point(sizing, corner, duty=0.5, code=7, wiring_f=0.0, load_f=10e-15, 
         "S3": third * finger + injected["complement"][0] + trim,
         "S4": stage["tail_fingers"] * finger,
     }
+    return tails, injected, finger, source, levels
+
+
+def corner_point(sizing, corner, duty=0.5, code=7, wiring_f=0.0, load_f=10e-15, static=False, tables_folder=None):
+    """Every figure of the ILRO at one corner, input duty and band code, with TRIM at its neutral code."""
+    _, corner_res, _ = CORNERS[corner]
+    table = table_for(corner, tables_folder)
+    stage, bias = sizing["cml_pair"], sizing["bias"]
+    finger_a = bias["ibias_ua"] * 1e-6
+    tails, injected, finger, source, levels = stage_tails(sizing, corner, duty, static, tables_folder)
     replica_fingers = sizing["injection"]["unit_fingers"] // bias["replica_ratio"]
     # PMOS diode, two replicas with their shifts, trim reference, and IBIAS itself
     bias_a = finger_a * (1 + 2 * (replica_fingers + bias["shift_fingers"]) + 1) + finger_a
-    gains = [model.bias(stage, tail, table, corner_res=corner_res) for tail in tails.values()]
+    # S2 and S4 carry the same tail, so three solves cover the four stages
+    gains = [model.bias(stage, tails[name], table, corner_res=corner_res) for name in ("S1", "S2", "S3")]
     gain = min(point["gm"] / (1 / point["resistance"] + point["gds"]) for point in gains)
+    # the ring runs at the mean of its four tails, which the injection raises above the calibration's
+    ring_sizing = {"cml_pair": stage, "tail_a": sum(tails.values()) / len(tails), "band_code": code, "load_f": load_f,
+                   "wiring_f": wiring_f}
+    result = model.ring(ring_sizing, table, corner_res=corner_res)
     return {
         "corner": corner, "duty": duty, "code": code, "levels": levels, "source": source, "sizing": sizing,
         "finger_a": finger, "tails": tails, "tail_diff": tails["S3"] - tails["S1"],
@@ -140,16 +167,49 @@ def corner_point(sizing, corner, duty=0.5, code=7, wiring_f=0.0, load_f=10e-15, 
 
 
 def band_frequencies(sizing, corner, wiring_f=0.0, tables_folder=None):
-    """Free-running frequency of every band code (Hz), index = code."""
-    return [corner_point(sizing, corner, code=code, wiring_f=wiring_f, tables_folder=tables_folder)["frequency"] for code in range(8)]
+    """Calibrated free-running frequency of every band code (Hz), index = code: the injection inputs at their mean level."""
+    return [corner_point(sizing, corner, code=code, wiring_f=wiring_f, static=True, tables_folder=tables_folder)["frequency"]
+            for code in range(8)]
+
+
+def source_share(sizing, point):
+    """Share of the injected current at twice the frequency that reaches the pair, not CS's capacitance.
+
+    CS carries both pair devices' gate-source capacitance and drain junctions (the source junctions
+    taken alike), the tail's and the two injection units' drain junctions, and is held by both
+    devices' gm (their gmb is left out, so the share is the lower bound).
+    """
+    table = table_for(point["corner"])
+    stage, injection = sizing["cml_pair"], sizing["injection"]
+    operating = point["ring"]["bias"]
+    gate_source, _, junction, _ = model.device_capacitances(stage, operating)
+    drain = min(max(point["source"], 0.0), 1.2)
+    per_um = table.at(stage["tail_l"], 0.5, drain, 0.0)["Cdb"]
+    capacitance = 2 * (gate_source + junction) + per_um * (stage["tail_w"] + 2 * injection["unit_w"])
+    admittance = 2 * math.pi * 2 * point["frequency"] * capacitance / (2 * operating["gm"])
+    return 1 / math.hypot(1, admittance)
 
 
 def lock_window(point):
-    """Whole lock window (both sides) as a fraction of the free-running frequency, S1 and S3 injected."""
-    second = point["injected"]["true"][1]
-    tail = point["tails"]["S2"]
-    exponent = model.gm_exponent(point["ring"]["bias"], table_for(point["corner"]))
-    return 2 * model.lock_range(point["ring"], second, tail, exponent)
+    """Whole lock window (both sides) as a fraction of the locked ring's free-running frequency, S1 and
+    S3 injected, each by its second-harmonic current over its own tail."""
+    injected, tails, ring = point["injected"], point["tails"], point["ring"]
+    if ring["cycle"] is None:
+        raise model.ModelError(f"the ring does not start at {point['corner']}, so it has no lock window")
+    shares = injected["true"][1] / tails["S1"] + injected["complement"][1] / tails["S3"]
+    return shares * model.injection_coupling(ring["cycle"], ring["exponent"]) * source_share(point["sizing"], point)
+
+
+def lock_edges(calibrated, locked):
+    """(low, high) lock edges of a code as fractions of its calibrated free-running frequency.
+
+    calibrated is the corner point with the injection inputs at their mean level, locked the one
+    with the injection switching. The window is centred on the locked ring's frequency, which the
+    injection's mean current moves away from the calibration's.
+    """
+    centre = locked["frequency"] / calibrated["frequency"] - 1
+    half = lock_window(locked) / 2
+    return centre - half, centre + half
 
 
 def saturation_margin(sizing, point, tables_folder=None):

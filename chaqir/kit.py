@@ -1,5 +1,6 @@
 """Values read from the SG13G2 kit's own model files."""
 
+import functools
 import os
 import re
 from pathlib import Path
@@ -22,9 +23,14 @@ def models_dir():
 
 
 def _read(name):
-    path = models_dir() / name
+    return _text(str(models_dir() / name))
+
+
+# the search reads the same two files for every sizing it judges
+@functools.lru_cache(maxsize=16)
+def _text(path):
     try:
-        return path.read_text()
+        return Path(path).read_text()
     except OSError as error:
         raise KitError(f"{path}: {error.strerror}") from None
 

@@ -53,7 +53,8 @@ SCHEMA = {
 
 # keys that chaqir size writes under [search]
 SEARCH = ("seed", "supply_ma", "gain_ss_hot",
-          *(f"{name}_{corner}" for name in ("top_ghz", "bottom_ghz", "windows", "steps", "quadrature")
+          *(f"{name}_{corner}" for name in ("top_ghz", "bottom_ghz", "upper_ghz", "lower_ghz", "windows", "centres",
+                                            "steps", "quadrature", "windows_schematic", "steps_schematic")
             for corner in ("tt", "ss_hot", "ff_cold")),
           "saturation_ss_hot", "saturation_ff_cold")
 

@@ -24,6 +24,10 @@ FIXED = {"pair_fingers": 4, "pair_l": 0.2, "load_w": 1.0, "tail_finger_w": 1.0, 
          "unit_l": 0.5, "couple_ff": 200.0, "couple_res_w": 0.5, "swing": 0.5, "ibias_ua": 50.0, "shift_fingers": 1,
          "shift_res_w": 0.5, "pmos_w": 10.0, "pmos_l": 1.0, "switch_w": 1.0, "switch_l": 0.13}
 FIRST_BANDS = [0.6, 1.0, 1.8]
+# wiring on every ring node: what Magic extracts on one cml_pair's output and the next stage's input
+# (OUTP 10.7 fF and INP 4.3 fF for the committed record, 10.6 and 4.5 fF for the one before it), and
+# 5 fF for the routes between cells
+WIRING_FF = 20.0
 # a sizing that raises one of these is refused, not judged
 REFUSED = (model.ModelError, bands.BandError, tables.TableError, ValueError)
 
@@ -32,10 +36,11 @@ class SearchError(RuntimeError):
     """No sizing meets the budgets."""
 
 
-def budgets(current_ma=4.0, gain=1.5, band_ghz=(2.0, 2.5), margin=0.03, quadrature_deg=5.0, saturation_v=0.05,
-            wiring_ff=10.0, coupling_ns=2.25):
-    return {"current_ma": current_ma, "gain": gain, "band_ghz": band_ghz, "margin": margin, "quadrature_deg": quadrature_deg,
-            "saturation_v": saturation_v, "wiring_ff": wiring_ff, "coupling_ns": coupling_ns}
+def budgets(current_ma=4.0, gain=1.5, band_ghz=(2.0, 2.5), margin=0.03, edge_margin=0.015, quadrature_deg=5.0,
+            saturation_v=0.05, wiring_ff=WIRING_FF, coupling_ns=2.25):
+    return {"current_ma": current_ma, "gain": gain, "band_ghz": band_ghz, "margin": margin, "edge_margin": edge_margin,
+            "quadrature_deg": quadrature_deg, "saturation_v": saturation_v, "wiring_ff": wiring_ff,
+            "coupling_ns": coupling_ns}
 
 
 def sizing_for(values, band_w, limits):
@@ -88,52 +93,66 @@ def worst(values, higher_is_worse=True):
 
 def evaluate(sizing, limits, band_w=None):
     """Every figure the budgets bound, with the band weights band_w or, when None, those with the least
-    largest step over the span that the corners need (bands.best_weights on a 0.2 um first grid)."""
-    wiring = limits["wiring_ff"] * 1e-15
-    low, high = (value * 1e9 for value in limits["band_ghz"])
-    points = {corner: ilro.corner_point(sizing, corner, code=7, wiring_f=wiring) for corner in ilro.CORNERS}
-    windows = {corner: ilro.lock_window(point) for corner, point in points.items()}
+    largest step over the span that the corners need (bands.best_weights on a 0.2 um first grid).
 
+    Each code's frequency is its calibration, with the injection inputs at their mean level, and
+    its lock edges are taken from the injection at 50% duty. The band must be covered both without
+    wiring, as the schematic is, and with the wiring allowance, as the extracted block will be.
+    """
+    low, high = (value * 1e9 for value in limits["band_ghz"])
+    wirings = {"": limits["wiring_ff"] * 1e-15, "/schematic": 0.0}
+
+    def top_code(sizing):
+        found = {}
+        for suffix, wiring in wirings.items():
+            for corner in ilro.CORNERS:
+                point = ilro.corner_point(sizing, corner, code=7, wiring_f=wiring, static=True)
+                locked = ilro.corner_point(sizing, corner, code=7, wiring_f=wiring)
+                found[corner + suffix] = point, locked, ilro.lock_edges(point, locked)
+        return found
+
+    cases = top_code(sizing)
     if band_w is None:
-        corners = [band_terms(sizing, point) for point in points.values()]
-        span = max(1.05, max(point["frequency"] * (1 - windows[corner] / 2) / low for corner, point in points.items()))
+        corners = [band_terms(sizing, point) for point, _, _ in cases.values()]
+        span = max(1.05, max(point["frequency"] * (1 + edges[0]) / low for point, _, edges in cases.values()))
         band_w = bands.best_weights(corners, span, grid=0.2)[0]
         sizing = dict(sizing, cml_pair=dict(sizing["cml_pair"], band_w=[snap(width) for width in band_w]))
-        points = {corner: ilro.corner_point(sizing, corner, code=7, wiring_f=wiring) for corner in ilro.CORNERS}
-        windows = {corner: ilro.lock_window(point) for corner, point in points.items()}
+        cases = top_code(sizing)
+    windows = {name: edges[1] - edges[0] for name, (_, _, edges) in cases.items()}
+    steps = {name: bands.steps(*band_terms(sizing, point), sizing["cml_pair"]["band_w"]) for name, (point, _, _) in cases.items()}
 
-    steps = {}
-    for corner, point in points.items():
-        base, on, off = band_terms(sizing, point)
-        steps[corner] = bands.steps(base, on, off, sizing["cml_pair"]["band_w"])
-    hot = ilro.corner_point(sizing, "ss_hot", static=True, wiring_f=wiring)
-    supply = ilro.corner_point(sizing, "ff_cold", duty=0.6, code=7, wiring_f=wiring)["supply_a"]
-    quadrature = {corner: ilro.quadrature_budget(sizing, point, steps[corner][1])[0] for corner, point in points.items()}
-    saturation = {corner: ilro.saturation_margin(sizing, points[corner]) for corner in ("ss_hot", "ff_cold")}
-    shortfalls = _shortfalls(points, windows, steps, hot, supply, quadrature, saturation, limits, low, high)
+    wired = {corner: cases[corner] for corner in ilro.CORNERS}
+    supply = ilro.corner_point(sizing, "ff_cold", duty=0.6, code=7, wiring_f=wirings[""])["supply_a"]
+    # the larger step of the two wirings sets how far from a window's centre the ring may lock
+    largest = {corner: max(steps[corner + suffix][1] for suffix in wirings) for corner in ilro.CORNERS}
+    quadrature = {corner: ilro.quadrature_budget(sizing, locked, largest[corner])[0] for corner, (_, locked, _) in wired.items()}
+    saturation = {corner: ilro.saturation_margin(sizing, wired[corner][1]) for corner in ("ss_hot", "ff_cold")}
+    upper = {name: point["frequency"] * (1 + edges[1]) for name, (point, _, edges) in cases.items()}
+    lower = {name: point["frequency"] / steps[name][0] * (1 + edges[0]) for name, (point, _, edges) in cases.items()}
+    gain = worst({"calibration": wired["ss_hot"][0]["gain"], "locked": wired["ss_hot"][1]["gain"]}, higher_is_worse=False)
+    shortfalls = _shortfalls(upper, lower, windows, steps, gain[1], supply, quadrature, saturation, limits, low, high)
     return {
-        "sizing": sizing, "supply_ma": supply * 1e3,
-        "gain": worst({"calibration": hot["gain"], "locked": points["ss_hot"]["gain"]}, higher_is_worse=False),
-        "top": {corner: point["frequency"] for corner, point in points.items()},
-        "bottom": {corner: point["frequency"] / steps[corner][0] for corner, point in points.items()},
-        "windows": windows, "steps": {corner: value[1] for corner, value in steps.items()},
-        "spans": {corner: value[0] for corner, value in steps.items()},
+        "sizing": sizing, "supply_ma": supply * 1e3, "gain": gain,
+        "top": {corner: point["frequency"] for corner, (point, _, _) in wired.items()},
+        "bottom": {corner: point["frequency"] / steps[corner][0] for corner, (point, _, _) in wired.items()},
+        "upper": upper, "lower": lower, "windows": windows,
+        "centres": {name: (edges[0] + edges[1]) / 2 for name, (_, _, edges) in cases.items()},
+        "steps": {name: value[1] for name, value in steps.items()},
+        "spans": {name: value[0] for name, value in steps.items()},
         "quadrature": quadrature, "saturation": saturation,
         "shortfalls": shortfalls,
     }
 
 
-def _shortfalls(points, windows, steps, hot, supply, quadrature, saturation, limits, low, high):
+def _shortfalls(upper, lower, windows, steps, gain, supply, quadrature, saturation, limits, low, high):
     """{budget: how far it is missed, as a positive fraction}; empty when every budget holds."""
-    found = {"current": supply * 1e3 / limits["current_ma"] - 1,
-             "gain": 1 - min(hot["gain"], points["ss_hot"]["gain"]) / limits["gain"]}
-    for corner, point in points.items():
-        top = point["frequency"] * (1 + windows[corner] / 2)
-        bottom = point["frequency"] / steps[corner][0] * (1 - windows[corner] / 2)
-        found[f"top:{corner}"] = 1 - top / high
-        found[f"bottom:{corner}"] = bottom / low - 1
-        found[f"step:{corner}"] = steps[corner][1] + limits["margin"] - windows[corner]
-        found[f"quadrature:{corner}"] = quadrature[corner] / limits["quadrature_deg"] - 1
+    found = {"current": supply * 1e3 / limits["current_ma"] - 1, "gain": 1 - gain / limits["gain"]}
+    for name in upper:
+        found[f"top:{name}"] = 1 - upper[name] / (high * (1 + limits["edge_margin"]))
+        found[f"bottom:{name}"] = lower[name] * (1 + limits["edge_margin"]) / low - 1
+        found[f"step:{name}"] = steps[name][1] + limits["margin"] - windows[name]
+    for corner, value in quadrature.items():
+        found[f"quadrature:{corner}"] = value / limits["quadrature_deg"] - 1
     for corner, margin in saturation.items():
         found[f"saturation:{corner}"] = (limits["saturation_v"] - margin) / limits["saturation_v"]
     # a figure the equations could not give meets no budget
@@ -193,10 +212,13 @@ def render(figures, command, seed):
     lines.append(f"seed = {seed}")
     lines.append(f"supply_ma = {_toml_value(figures['supply_ma'])}")
     lines.append(f"gain_ss_hot = {_toml_value(figures['gain'][1])}")
-    for key in ("top", "bottom"):
-        lines += [f"{key}_ghz_{corner} = {_toml_value(value / 1e9)}" for corner, value in figures[key].items()]
-    for key, scale in (("windows", 100), ("steps", 100), ("quadrature", 1), ("saturation", 1)):
-        lines += [f"{key}_{corner} = {_toml_value(value * scale)}" for corner, value in figures[key].items()]
+    for key in ("top", "bottom", "upper", "lower"):
+        lines += [f"{key}_ghz_{corner} = {_toml_value(figures[key][corner] / 1e9)}" for corner in ilro.CORNERS]
+    for key, scale in (("windows", 100), ("centres", 100), ("steps", 100), ("quadrature", 1)):
+        lines += [f"{key}_{corner} = {_toml_value(figures[key][corner] * scale)}" for corner in ilro.CORNERS]
+    for key in ("windows", "steps"):
+        lines += [f"{key}_schematic_{corner} = {_toml_value(figures[key][corner + '/schematic'] * 100)}" for corner in ilro.CORNERS]
+    lines += [f"saturation_{corner} = {_toml_value(value)}" for corner, value in figures["saturation"].items()]
     return "\n".join(lines) + "\n"
 
 
@@ -206,7 +228,7 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--workers", type=int, default=1)
     parser.add_argument("--current-ma", type=float, default=4.0, help="the supply budget (default: the specification's 4 mA)")
-    parser.add_argument("--wiring-ff", type=float, default=10.0, help="wiring allowance on every ring node")
+    parser.add_argument("--wiring-ff", type=float, default=WIRING_FF, help="wiring allowance on every ring node")
     parser.add_argument("--generations", type=int, default=30)
     arguments = parser.parse_args(argv)
 

@@ -33,14 +33,18 @@ GATE = tuple(round(-0.2 + 0.05 * step, 2) for step in range(29))
 DRAIN = (0, 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0, 1.2)
 BULK = (0, 0.2, 0.4, 0.6, 1.2)
 
-COLUMNS = ("L", "VGS", "VDS", "VSB", "ID", "gm_ID", "gds", "Cgg", "Cgs", "Cgd", "Cdb", "fT", "Cgs2", "Cgd2", "Cdb2")
+COLUMNS = ("L", "VGS", "VDS", "VSB", "ID", "gm_ID", "gds", "Cgg", "Cgs", "Cgd", "Cdb", "fT", "Cgs2", "Cgd2", "Cdb2", "Cdg", "Cdg2",
+           "Cgs4", "Cgd4", "Cdb4", "Cdg4")
 AXES = COLUMNS[:4]
 
 DEVICE = "@n.xm1.nsg13_lv_nmos"
-OUTPUTS = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "cgs", "cgd", "cdb", "cjd", "fug")
+OUTPUTS = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "cgs", "cgd", "cdb", "cjd", "fug", "cdg")
 # a second device of two 1 um fingers on a shared drain, for the share of overlap and junction that a finger adds
 PAIRED = "@n.xm2.nsg13_lv_nmos"
-PAIRED_OUTPUTS = ("cgsol", "cgdol", "cgs", "cgd", "cdb", "cjd")
+PAIRED_OUTPUTS = ("cgsol", "cgdol", "cgs", "cgd", "cdb", "cjd", "cdg")
+# a third device of one 4 um finger, for the share of overlap and junction at a finger's two sides
+WIDE = "@n.xm3.nsg13_lv_nmos"
+WIDE_WIDTH = 4.0
 
 LEAST_CURRENT = 1e-12
 MAX_JOBS = 6
@@ -51,9 +55,14 @@ class TableError(RuntimeError):
     """A table that can't be made or read."""
 
 
+def _vectors():
+    return ([f"{DEVICE}[{name}]" for name in OUTPUTS] + [f"{PAIRED}[{name}]" for name in PAIRED_OUTPUTS]
+            + [f"{WIDE}[{name}]" for name in PAIRED_OUTPUTS])
+
+
 def deck(corner, length):
     section, temperature = CORNERS[corner]
-    vectors = " ".join([f"{DEVICE}[{name}]" for name in OUTPUTS] + [f"{PAIRED}[{name}]" for name in PAIRED_OUTPUTS])
+    vectors = " ".join(_vectors())
     drains = " ".join(f"{value:g}" for value in DRAIN)
     bulks = " ".join(f"{value:g}" for value in BULK)
     return f"""sg13_lv_nmos dc sweep, {corner}, L = {length:g} um
@@ -61,6 +70,7 @@ def deck(corner, length):
 .temp {temperature}
 XM1 d g s b sg13_lv_nmos w=1u l={length:g}u ng=1
 XM2 d g s b sg13_lv_nmos w=2u l={length:g}u ng=2
+XM3 d g s b sg13_lv_nmos w={WIDE_WIDTH:g}u l={length:g}u ng=1
 vd d 0 0
 vg g 0 0
 vs s 0 0
@@ -108,8 +118,8 @@ def ngspice_version():
 
 
 def parse(text, where="sweep"):
-    """The wrdata blocks of one run as an array: VGS, VDS, VSB, then OUTPUTS and PAIRED_OUTPUTS."""
-    heading = ["v-sweep", "v(d)", "v(b)"] + [f"{DEVICE}[{name}]" for name in OUTPUTS] + [f"{PAIRED}[{name}]" for name in PAIRED_OUTPUTS]
+    """The wrdata blocks of one run as an array: VGS, VDS, VSB, then OUTPUTS and PAIRED_OUTPUTS of the paired and the wide device."""
+    heading = ["v-sweep", "v(d)", "v(b)"] + _vectors()
     rows = []
     headed = False
     for number, line in enumerate(text.splitlines(), 1):
@@ -157,7 +167,8 @@ def columns(length, data, where="sweep"):
         raise TableError(f"{where}: {len(data)} rows on {len(points)} grid points, expected {expected}")
 
     out = dict(zip(OUTPUTS, data[:, 3:3 + len(OUTPUTS)].T))
-    paired = dict(zip(PAIRED_OUTPUTS, data[:, 3 + len(OUTPUTS):].T / 2))
+    paired = dict(zip(PAIRED_OUTPUTS, data[:, 3 + len(OUTPUTS):3 + len(OUTPUTS) + len(PAIRED_OUTPUTS)].T / 2))
+    wide = dict(zip(PAIRED_OUTPUTS, data[:, 3 + len(OUTPUTS) + len(PAIRED_OUTPUTS):].T / WIDE_WIDTH))
     current = out["ids"]
     gate_total = out["cgg"] + out["cgsol"] + out["cgdol"]
     transit = out["gm"] / (2 * math.pi * gate_total)
@@ -177,6 +188,8 @@ def columns(length, data, where="sweep"):
         gate_total, out["cgs"] + out["cgsol"], out["cgd"] + out["cgdol"], out["cdb"] + out["cjd"],
         transit,
         paired["cgs"] + paired["cgsol"], paired["cgd"] + paired["cgdol"], paired["cdb"] + paired["cjd"],
+        out["cdg"] + out["cgdol"], paired["cdg"] + paired["cgdol"],
+        wide["cgs"] + wide["cgsol"], wide["cgd"] + wide["cgdol"], wide["cdb"] + wide["cjd"], wide["cdg"] + wide["cgdol"],
     ])
     order = np.lexsort((table[:, 1], table[:, 2], table[:, 3]))
     return table[order]
@@ -276,8 +289,8 @@ class Table:
         values = sum(weight * self._values[index] for index, weight in self._corners(point))
         return dict(zip(AXES, point)) | dict(zip(self.names, (float(value) for value in values)))
 
-    def vgs_for(self, L, id_per_um, VDS, VSB):
-        """The VGS that gives id_per_um (A per um), on the rising part of ID against VGS."""
+    def gate_curve(self, L, VDS, VSB):
+        """(VGS, ID per um) over the rising part of ID against VGS, at one L, VDS and VSB; one point where ID does not rise."""
         gates = self.axes[1]
         point = self._point(L, gates[0], VDS, VSB)
         column = self.names.index("ID")
@@ -286,11 +299,15 @@ class Table:
         start = len(current) - 1
         while start > 0 and current[start - 1] < current[start]:
             start -= 1
-        low, high = current[start], current[-1]
-        if start == len(current) - 1 or not low <= id_per_um <= high:
-            raise TableError(f"{self.path}: ID = {id_per_um:g} A/um is outside {low:g} to {high:g}"
+        return gates[start:], current[start:]
+
+    def vgs_for(self, L, id_per_um, VDS, VSB):
+        """The VGS that gives id_per_um (A per um), on the rising part of ID against VGS."""
+        gates, current = self.gate_curve(L, VDS, VSB)
+        if len(current) < 2 or not current[0] <= id_per_um <= current[-1]:
+            raise TableError(f"{self.path}: ID = {id_per_um:g} A/um is outside {current[0]:g} to {current[-1]:g}"
                              f" at L = {L:g}, VDS = {VDS:g}, VSB = {VSB:g}")
-        return float(np.interp(id_per_um, current[start:], gates[start:]))
+        return float(np.interp(id_per_um, current, gates))
 
 
 def load(corner, folder=None):

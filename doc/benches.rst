@@ -48,27 +48,27 @@ Each run first chooses a band code with the injection inputs held at their mean 
      - high edge
      - centre
    * - tt
-     - 4, 2.145 GHz
-     - -6.08%
-     - +10.80%
-     - +2.36%
+     - 2, 2.125 GHz
+     - -8.67%
+     - +15.31%
+     - +3.32%
    * - ss_hot
-     - 5, 2.158 GHz
-     - -5.43%
-     - +8.30%
-     - +1.44%
+     - 3, 2.103 GHz
+     - -7.71%
+     - +11.75%
+     - +2.02%
    * - ff_cold
-     - 4, 2.279 GHz
-     - -6.41%
-     - +12.71%
-     - +3.15%
+     - 2, 2.249 GHz
+     - -8.98%
+     - +17.30%
+     - +4.16%
 
-These come from one run of ``lock.sp`` with ``edges`` = 1 at each corner through ``chaqir.benches.run`` on the committed record, outside CI. Each edge is known to 0.31%.
+These come from one run of ``lock.sp`` with ``edges`` = 1 at each corner through ``chaqir.benches.run`` on the committed record: at tt and ss_hot the runs of ``tests/test_lock_model.py``, at ff_cold a run outside CI. Each edge is the last locked point, known to 0.31%. The model's windows for the same codes are compared on the Model validation page.
 
 tran
 ----
 
-After calibration one transient runs for 30 ns, or 40 ns under ripple, and the window is its last 20 ns, which is two ripple periods. The run is locked when the rising crossings of IP - IN in the window number 20 ns times ``finj`` / 2, within the one crossing that the window's ends can add, and when their spread about the injection's grid of output periods stays within 0.05 of a period. Every run prints ``unlocked``.
+After calibration one transient runs for 30 ns, or 40 ns under ripple, and the window is its last 20 ns, which is two ripple periods. The run is locked when the rising crossings of IP - IN in the window number 20 ns times ``finj`` / 2, within the one crossing that the window's ends can add, and when their spread about the injection's grid of output periods stays within 0.025 of a period. Every run prints ``unlocked``. A locked run spreads by at most 0.0015 of a period on the schematic, and by up to 0.0098 under the supply ripple. A free-running ring within about 0.1% of half the injection frequency drifts by only a few hundredths of a period over the window, so a bound of 0.05 read such a ring locked (DR-24), and 0.025 leaves 2.5 times the ripple's spread.
 
 .. list-table::
    :header-rows: 1
@@ -128,33 +128,33 @@ Figures on the schematic
    * - quadrature
      - duty=0.45 finj=4G / duty=0.45 finj=5G / duty=0.55 finj=4G / duty=0.55 finj=5G
      - deg
-     - 0.51579 / 0.29781 / 0.82953 / 0.70182
-     - 0.67347 / 0.35028 / 0.66519 / 0.52785
-     - 1.8649 / 1.5943 / 0.23283 / 0.16866
+     - 1.0352 / 1.6199 / 1.234 / 0.5724
+     - 0.64422 / 0.07209 / 1.0599 / 0.81369
+     - 0.87624 / 0.75735 / 1.4854 / 1.2988
    * - quadrature_band
      - one run
      - deg
-     - 0.93782
-     - 0.46863
-     - 1.3795
+     - 0.68307
+     - 0.50215
+     - 0.73828
    * - quadrature_mc
      - duty=0.5 finj=4.5G / duty=0.5 finj=4.5G
      - deg
-     - -0.34028 / 0.79847
+     - -0.60057 / 1.3903
      - not run
      - not run
    * - duty
      - duty=0.4 finj=4.5G / duty=0.4 finj=4.5G / duty=0.6 finj=4.5G / duty=0.6 finj=4.5G
      - %
      - 50 / 50 / 50.001 / 50
-     - 50 / 50 / 50 / 50
-     - 49.998 / 49.999 / 49.999 / 50
+     - 50 / 49.999 / 50.001 / 49.999
+     - 49.999 / 49.999 / 50 / 50
    * - current
      - duty=0.4 finj=4.5G / duty=0.6 finj=4.5G
      - mA
-     - 1.6745 / 1.718
-     - 1.6041 / 1.6334
-     - 1.7474 / 1.8054
+     - 2.2594 / 2.3487
+     - 2.1429 / 2.2017
+     - 2.3705 / 2.4871
    * - ripple_lock
      - duty=0.5 finj=4G ripple=0.05 / duty=0.5 finj=5G ripple=0.05
      - runs
@@ -164,29 +164,29 @@ Figures on the schematic
    * - ripple_quadrature
      - duty=0.5 finj=4G ripple=0.05 / duty=0.5 finj=5G ripple=0.05
      - deg
-     - 0.17 / 0.21863
-     - 0.0048 / 0.084375
-     - 0.8952 / 0.68812
+     - 0.0932 / 0.47625
+     - 0.1776 / 0.39337
+     - 0.3188 / 0.26175
    * - quad_agreement
      - duty=0.45 finj=4G / duty=0.45 finj=5G / duty=0.55 finj=4G / duty=0.55 finj=5G
      - deg
-     - 1.8882 / 1.5402 / 0.058886 / 0.17225
-     - 1.4638 / 1.035 / 0.2803 / 0.058301
-     - 3.1002 / 2.932 / 0.69442 / 0.33197
+     - 2.8285 / 2.9615 / 0.44192 / 0.16351
+     - 1.8328 / 0.94872 / 0.42323 / 0.12137
+     - 3.3144 / 3.0733 / 0.23123 / 0.072739
    * - cs_headroom
      - duty=0.4 finj=4.5G / duty=0.6 finj=4.5G
      - V
-     - 0.43561 / 0.43548
-     - 0.41191 / 0.41711
-     - 0.47972 / 0.4806
+     - 0.37132 / 0.37872
+     - 0.33648 / 0.35233
+     - 0.41367 / 0.4214
    * - tail_balance
      - duty=0.4 finj=4.5G / duty=0.6 finj=4.5G
      - uA
-     - -24.831 / -6.0603
-     - -20.833 / -13.837
-     - -28.975 / 0.87569
+     - -35.954 / -3.7394
+     - -29.494 / -18.536
+     - -40.18 / 10.941
 
-Made by ``.venv/bin/python benches/bench_table.py`` from the values of the ``.ci/run`` of commit 627ac2b on 2 cores.
+Made by ``.venv/bin/python benches/bench_table.py`` from the values of signoff run signoff/ilro.toml --only spec,goals on the tree of this commit.
 
 .. bench_table end
 
@@ -195,12 +195,12 @@ Each cell lists the row's figure at the row's points in the order of the points 
 Zero crossings against fundamentals
 -----------------------------------
 
-The two quadrature figures agree within 0.05 deg on a pair of outputs whose Q is a delayed copy of I (``tests/test_bench_measures.py``), but on the ILRO they differ by up to 3.10 deg, against the 0.2 deg that the plan expected. At ff_cold, 45% input duty and 4.0 GHz the zero crossings put Q 1.865 deg early and the fundamentals put it 1.235 deg late. IP - IN is no delayed copy of QP - QN there: its peaks are -0.441 and +0.395 V against +-0.333 V for Q, and its third harmonic, taken against three times its fundamental's phase, lies about 100 deg away from Q's, as read from that run's ``tran_wave.txt``. The likely cause is that S1's tail takes the narrow current pulses of MA and MB while S3's takes the wide ones of MAB and MBB, so that the two outputs carry different distortion. The gap is widest at 45% input duty, where those pulses are narrowest (1.89 against 0.06 deg at 55% at tt). The specification's rows take the zero crossings, which are the instants at which a switching mixer turns, so the fundamental figure is kept as a check and the ``quad_agreement`` goal stands open in the pending list with its figure.
+The two quadrature figures agree within 0.05 deg on a pair of outputs whose Q is a delayed copy of I (``tests/test_bench_measures.py``), but on the ILRO they differ by up to 3.31 deg on the present record (ff_cold, 45% input duty, 4.0 GHz), against the 0.2 deg that the plan expected. On the record before this one, at the same point, the zero crossings put Q 1.865 deg early and the fundamentals put it 1.235 deg late. IP - IN was no delayed copy of QP - QN there: its peaks were -0.441 and +0.395 V against +-0.333 V for Q, and its third harmonic, taken against three times its fundamental's phase, lay about 100 deg away from Q's, as read from that run's ``tran_wave.txt``. That reading was not repeated on the present record. The likely cause is that S1's tail takes the narrow current pulses of MA and MB while S3's takes the wide ones of MAB and MBB, so that the two outputs carry different distortion. The gap is widest at 45% input duty, where those pulses are narrowest. The specification's rows take the zero crossings, which are the instants at which a switching mixer turns, so the fundamental figure is kept as a check and the ``quad_agreement`` goal stands open in the pending list with its figure.
 
 Run time and print step
 -----------------------
 
-At tt on one thread, from ``benches/step_check.py``:
+At tt on one thread, from ``benches/step_check.py`` on the record before this one, which was not run again on the present record:
 
 .. list-table::
    :header-rows: 1
@@ -227,7 +227,7 @@ The same script compares every figure at the two steps. At 10 ps the quadrature 
 Stage-Q fault
 -------------
 
-``tests/faults/stage_q_half_tail.patch`` draws S3's mirror leg at half its width, and its fault entry runs the quadrature row again on a patched copy. It is not caught. Signoff's run of the faults check gave these deviations (deg, Q late positive) against the clean design's:
+``tests/faults/stage_q_half_tail.patch`` draws S3's mirror leg at half its width, and its fault entry runs the quadrature row again on a patched copy. It is not caught. The fault's runs in signoff's faults check on the tree of this commit gave these deviations (deg, Q late positive) against the clean design's:
 
 .. list-table::
    :header-rows: 1
@@ -238,19 +238,19 @@ Stage-Q fault
      - 55%, 4.0 GHz
      - 55%, 5.0 GHz
    * - tt
-     - -0.714 (clean -0.516)
-     - -0.465 (-0.298)
-     - +0.701 (+0.830)
-     - +0.532 (+0.702)
+     - -0.769 (clean -1.035)
+     - -0.972 (-1.620)
+     - +1.596 (+1.234)
+     - +1.395 (+0.572)
    * - ss_hot
-     - -0.402 (-0.674)
-     - -0.135 (-0.350)
-     - +0.985 (+0.665)
-     - +0.718 (+0.528)
+     - -0.334 (-0.644)
+     - -0.539 (+0.072)
+     - +1.478 (+1.060)
+     - +1.521 (+0.814)
    * - ff_cold
-     - -1.551 (-1.865)
-     - -1.297 (-1.594)
-     - +0.798 (-0.233)
-     - +0.888 (+0.169)
+     - -0.699 (-0.876)
+     - -0.528 (-0.757)
+     - +1.783 (+1.485)
+     - +1.616 (+1.299)
 
-The fault moves the deviation by 0.13 to 1.03 deg and never past 1.6 deg, because the injection into CS1 and CS3 sets the phase of the two halves whatever their tail. The design is not weakened to catch it, and the pending list carries it as ``ilro:faults:stage_q_half_tail``.
+The fault moves the deviation by 0.18 to 0.82 deg and never past 1.8 deg, because the injection into CS1 and CS3 sets the phase of the two halves whatever their tail. The design is not weakened to catch it, and the pending list carries it as ``ilro:faults:stage_q_half_tail``.

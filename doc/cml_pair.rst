@@ -45,28 +45,28 @@ Devices
      - size in the committed record
    * - XMA, XMB
      - sg13_lv_nmos pair, XMA drives OUTN from INP
-     - W = 12.4 um in 4 fingers, L = 0.2 um
+     - W = 13.28 um in 4 fingers, L = 0.2 um
    * - XMD1, XMD2
      - end dummies, gate on VSSA, both diffusions on CS
      - one finger of the pair's width and length
    * - XRP, XRN
      - rppd loads
-     - 1209 ohm, W = 1 um, body L = 4.435 um
+     - 962.3 ohm, W = 1 um, body L = 3.475 um
    * - XMT
      - tail
-     - 7 fingers of 1 um, L = 0.5 um, each mirroring the 50 uA IBIAS diode finger
+     - 10 fingers of 1 um, L = 0.5 um, each mirroring the 50 uA IBIAS diode finger
    * - XCP0 to XCP2, XCN0 to XCN2
      - band capacitors, gate on the output, source and drain on BAND[k]
-     - W = 0.3, 0.63 and 1.33 um, L = 2 um
+     - W = 0.3, 0.635 and 1.35 um, L = 2 um
 
-The load length is found from the kit's rppd model, R = Rsh L / (W + 0.012 um) + 2 x 35 ohm um / W with Rsh = 260 ohm/sq at the typical corner, and is rounded to the 5 nm grid. For the plan's first cut of 700 ohm at W = 1 um that is 2.45 um, and an ngspice operating point of that size gives 699.4 ohm (a test holds both). In the ILRO netlist the S1 and S3 stages are the same cell with 5 and 3 tail fingers (``cml_pair_i`` and ``cml_pair_q``), since their tails share the injection current and the trim. Their layouts come with the layout of the ILRO.
+The load length is found from the kit's rppd model, R = Rsh L / (W + 0.012 um) + 2 x 35 ohm um / W with Rsh = 260 ohm/sq at the typical corner, and is rounded to the 5 nm grid. For the plan's first cut of 700 ohm at W = 1 um that is 2.45 um, and an ngspice operating point of that size gives 699.4 ohm (a test holds both). In the ILRO netlist the S1 and S3 stages are the same cell with 7 and 3 tail fingers (``cml_pair_i`` and ``cml_pair_q``), since their tails share the injection current and the trim. Their layouts come with the layout of the ILRO.
 
 Layout
 ------
 
 The cell is drawn from the bottom up as the tail, the pair, three rows of band capacitors and the two loads, mirrored about the vertical axis and surrounded by a closed ptap ring 1 um wide, contacted along its whole length and labelled VSSA. The pair lies on one Activ strip with shared sources, in the finger order A A B B B B A A, which gives both devices the same centroid when the finger count of each is a multiple of 4, with a dummy at each end. Other even counts put an A B unit in the middle and leave the centroids one unit apart. The loads stand 0.82 um apart, poly to poly, so that their SalBlock, pSD and EXTBlock stay separate (Sal.b, pSD.b, EXTB.b).
 
-The run of ``.ci/run`` on commit c69c423 gave these figures for the committed record:
+Signoff's drc, lvs and pex of the committed record, run on the tree of the commit that brought it in, gave:
 
 .. list-table::
    :header-rows: 1
@@ -74,10 +74,10 @@ The run of ``.ci/run`` on commit c69c423 gave these figures for the committed re
    * - figure
      - value
    * - bounding box
-     - 9.42 um x 20.14 um, 189.7 um2
+     - 11.96 um x 19.43 um, 232.3 um2
    * - LVS
      - 13 devices and 11 ports match
    * - extracted wiring
-     - 25.11 fF and 239 resistors
+     - 25.96 fF and 262 resistors
 
-A scratch Magic extraction of the plan's first-cut stage gave OUTP 6.34 fF and OUTN 6.43 fF of wiring, and INP 2.66 fF against INN 2.39 fF, because the A fingers sit at both ends of the row. Those per-net values were not read again for the committed record, and CI does not report them.
+Summed by net from the same extracted netlist, OUTP carries 10.67 fF and OUTN 10.81 fF of wiring, and INP 4.29 fF against INN 3.91 fF, because the A fingers sit at both ends of the row. The sizing search takes its wiring allowance from OUTP and INP. CI does not report the per-net values yet (DR-23).

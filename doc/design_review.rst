@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was read in two rounds before any design work, a second reading of the plan and the specification added DR-18, and a reading of the revised plan added DR-19 to DR-23. Each finding below is given with its failing case, the fix now in the plan, the test or run that covers it and its state. A finding whose test belongs to a later piece of work names that work by title. No finding is closed until its test runs in CI.
+The plan was read in two rounds before any design work, a second reading of the plan and the specification added DR-18, and a reading of the revised plan added DR-19 to DR-23. DR-24 came from a bench test that failed when the ring and lock equations changed the sizing. Each finding below is given with its failing case, the fix now in the plan, the test or run that covers it and its state. A finding whose test belongs to a later piece of work names that work by title. No finding is closed until its test runs in CI.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The plan was read in two rounds before any design work, a second reading of the 
      - serious
      - The OR is embedded in the tails, every injection device hangs from CS to VSSA alone, and its gate is AC coupled onto a bias.
      - An ngspice operating point at ss_hot with every injection device saturated, ``tran.cs_min_v`` with a goal, and the lock row.
-     - built in the netlist, and the search holds 50 mV of model margin at ss_hot and ff_cold (62 mV at ss_hot); in the ngspice operating point at ss_hot every unit keeps more than 50 mV at its on level (116 mV at least), while the model's margin reads 44.6 mV below the schematic's at the model's levels against the 2 mV allowed, a strict expected failure listed in the pending list. On the schematic the ``cs_headroom`` stretch row and its goal read 0.412 V at worst (ss_hot, 40% input duty) against 0.31 V, and the lock row holds at every corner
+     - built in the netlist, and the search holds 50 mV of model margin at ss_hot and ff_cold (51.6 mV at ss_hot, where it binds); in the ngspice operating point at ss_hot every unit keeps more than 50 mV at its on level (86.2 mV at least), while the model's margin reads 21.3 mV below the schematic's at the model's levels against the 2 mV allowed, a strict expected failure listed in the pending list. On the schematic the ``cs_headroom`` stretch row and its goal read 0.336 V at worst (ss_hot, 40% input duty) against 0.31 V, and the lock row holds at every corner
    * - DR-2
      - TRIM code 4 adds 50 uA to Stage-I only, about 1.4 deg at 50% input duty.
      - serious
@@ -30,19 +30,19 @@ The plan was read in two rounds before any design work, a second reading of the 
      - serious
      - The code is chosen on the centre of its measured lock window, and the lock bench runs both neighbouring codes at every change-over.
      - The lock row and a test of the code choice with unequal windows in both orders.
-     - built: ``benches/pick.inc`` chooses by the centre, ``tests/test_bench_measures.py`` tests it with the nearer centre on each side and where the nearer frequency would choose the other code, and the lock row on the schematic runs both codes 0.2% either side of every change-over, with no chosen point unlocked at any corner; the centre offset of 0.025 is the lock bench's edge run, +1.44 to +3.15%
+     - built: ``benches/pick.inc`` chooses by the centre, ``tests/test_bench_measures.py`` tests it with the nearer centre on each side and where the nearer frequency would choose the other code, and the lock row on the schematic runs both codes 0.2% either side of every change-over, with no chosen point unlocked at any corner; the centre offset of 0.025 lies within the lock bench's edge runs on the record before this one, +1.44 to +3.15%; on the present record the edge runs read +3.32% at tt and +2.02% at ss_hot, and the model centres each window where the injection's mean current moves the ring (+3.1%, +2.3% and +6.3% on the top code with the wiring)
    * - DR-4
      - Three weights can't give equal steps, so a 1.7 span leaves a 9.5% step.
      - serious
      - The span is cut to about 1.45 and the weights minimise the largest step, with L of at least 2 um.
      - The weight search against a brute-force enumeration, and the lock row.
-     - built and tested against brute force; with the narrowest contactable capacitor of 0.3 um the largest step is 10.7 to 11.3%, not the plan's 6%, and the search holds it under the model's window less 3%; the lock row is met on the schematic at every corner
+     - built and tested against brute force; with the narrowest contactable capacitor of 0.3 um the largest step is 9.2 to 10.0% with the wiring allowance and 11.6 to 12.7% without, not the plan's 6%, and the search holds both under the model's window less 3%; the lock row is met on the schematic at every corner
    * - DR-5
      - The current budget belongs to a sizing that can't reach the top band.
      - serious
      - Current is budgeted at the top band with every band bit off, with the stage gain held at ss_hot.
      - The current row and a tran run at the top band at ss_hot.
-     - built in the search (1.83 mA by the model at the worst point, 10 fF of wiring a node); the current row reads 1.805 mA at worst on the schematic (ff_cold, 60% input duty)
+     - built in the search (2.57 mA by the model at the worst point, 20 fF of wiring a node); the current row reads 2.487 mA at worst on the schematic (ff_cold, 60% input duty)
    * - DR-6
      - An unlocked run voids itself, so the tap-open fault reads as a crash.
      - serious
@@ -54,7 +54,7 @@ The plan was read in two rounds before any design work, a second reading of the 
      - serious
      - The Monte Carlo row takes the signed ``tran.quad_dev_deg`` between -5 and 5 deg.
      - The quadrature_mc row, and a test of the sign convention on a waveform shifted both ways.
-     - built: ``tests/test_bench_measures.py`` reads a known shift of +1.5 and -2.5 deg by both methods within 0.05 deg, and the quadrature_mc row reads -0.340 to 0.798 deg on the schematic at tt
+     - built: ``tests/test_bench_measures.py`` reads a known shift of +1.5 and -2.5 deg by both methods within 0.05 deg, and the quadrature_mc row reads -0.601 to 1.390 deg on the schematic at tt
    * - DR-8
      - The intrinsic ``[cgg]`` is a quarter of the gate capacitance, so the model reads 40% fast.
      - serious
@@ -72,7 +72,7 @@ The plan was read in two rounds before any design work, a second reading of the 
      - moderate
      - Lock is judged by counting output cycles over 20 ns with a bounded phase excursion.
      - The ripple_lock row and a detector test on a phase-modulated and a slipping waveform.
-     - built: the lock judgement counts the output's crossings over two ripple periods and bounds their spread about the injection's grid to 0.05 of a period; its tests read a phase-modulated output locked, a slipped cycle unlocked and a drift of 0.049 and 0.051 of a period on both sides of the bound, and the ripple_lock row is met on the schematic at every corner
+     - built: the lock judgement counts the output's crossings over two ripple periods and bounds their spread about the injection's grid to 0.025 of a period (DR-24); its tests read a phase-modulated output locked, a slipped cycle unlocked and a drift of 0.024 and 0.026 of a period on both sides of the bound, and the ripple_lock row is met on the schematic at every corner, with spreads of at most 0.0098 of a period
    * - DR-11
      - A 40-sample sigma has an 11% standard error, so a correct design fails often.
      - moderate
@@ -84,13 +84,13 @@ The plan was read in two rounds before any design work, a second reading of the 
      - moderate
      - None in the design. The fault's figures are measured at every point of the quadrature row and listed when it is not caught.
      - The ``stage_q_half_tail`` fault entry or its listed miss.
-     - not caught, listed as ``ilro:faults:stage_q_half_tail``: with S3's mirror leg at half width the quadrature row reads 1.55 deg at worst (ff_cold, 45% input duty, 4.0 GHz), inside 2 deg at all 12 points; the clean design reads 1.865 deg at that point, and the fault moves the deviation by 0.13 to 1.03 deg, so the injection holds quadrature
+     - not caught, listed as ``ilro:faults:stage_q_half_tail``: with S3's mirror leg at half width the quadrature row reads 1.783 deg at worst (ff_cold, 55% input duty, 4.0 GHz), inside 2 deg at all 12 points; the clean design reads 1.485 deg at that point, and the fault moves the deviation by 0.18 to 0.82 deg, so the injection holds quadrature
    * - DR-13
      - The S3 leg cut is a mirror unit while the injection unit follows its gate voltage, so the halves balance only at tt.
      - serious
      - VBINJ and VBINJC come from diode-connected replicas of the injection unit fed by mirror legs.
      - ``tran.tail_diff_ua`` with a goal at every corner, and the quadrature row at ff_cold.
-     - built: replica bias with trim-finger shift sinks; the ``tail_balance`` stretch row and its goal read -29.0 uA at worst on the schematic (ff_cold, 40% input duty) against 30 uA, and the quadrature row at ff_cold reads 1.865 deg at worst; ``test_tail_difference_against_device_currents`` holds the bench's figure within 2 uA of the device currents (-16.72 against -16.64 uA at tt), and ``benches/schematic_check.py`` compares it with the model at three corners outside CI
+     - built: replica bias with trim-finger shift sinks; the ``tail_balance`` stretch row reads -40.2 uA at worst on the schematic (ff_cold, 40% input duty) against 30 uA, so its goal is listed as unmet, because the present sizing's units of 4 finger currents move the halves further apart at that duty (the Sizing search page); the quadrature row reads 1.620 deg at worst; ``test_tail_difference_against_device_currents`` holds the bench's figure within 2 uA of the device currents (-21.79 against -20.65 uA at tt), and ``benches/schematic_check.py`` compares it with the model at three corners outside CI
    * - DR-14
      - With the injection tap open the ring can't start at ss_hot, and a voided calibration gives no lock figure.
      - serious
@@ -102,31 +102,31 @@ The plan was read in two rounds before any design work, a second reading of the 
      - moderate
      - The 4 mA constraint is held at ff_cold and 60% at the top band.
      - The current row, which runs ff_cold at 60%.
-     - built in the search; the current row reads 1.805 mA on the schematic at ff_cold and 60% input duty, its worst point
+     - built in the search; the current row reads 2.487 mA on the schematic at ff_cold and 60% input duty, its worst point
    * - DR-16
      - A 9 ns coupling time constant uses up the 20 ns settling row.
      - moderate
      - The time constant is held near 2 to 2.5 ns at every corner, and ``settle`` starts from static levels.
      - The settling stretch row and a test of the time constant at each corner from the record.
-     - still open: 2.25 ns at tt, but the kit's cap_cmim and rppd corners spread it to 2.68 ns at ss_hot and 1.87 ns at ff_cold, which no choice of R and C can hold inside 2 to 2.5 ns; ``test_coupling_constant_corners`` is a strict expected failure, listed in the pending list as ``miss:coupling_constant_corners``
+     - still open: 2.25 ns at tt, but the kit's cap_cmim and rppd corners spread it to 2.62 ns at ss_hot and 1.93 ns at ff_cold, which no choice of R and C can hold inside 2 to 2.5 ns; ``test_coupling_constant_corners`` is a strict expected failure, listed in the pending list as ``miss:coupling_constant_corners``
    * - DR-17
      - The mismatch budget ignores the mean and the corners, so one seed set in five reads over 5 deg.
      - moderate
      - abs(mean) + 3.75 sigma at most 5 deg at every corner, and ``make mc`` at ss_hot and ff_cold.
      - The quadrature_mc row and the corner table of ``make mc``.
-     - built in the search with the model's sigma (3.01 deg at worst); not yet compared with a Monte Carlo run, which comes with the Monte Carlo view
+     - built in the search with the model's sigma (3.02 deg at worst); not yet compared with a Monte Carlo run, which comes with the Monte Carlo view
    * - DR-18
      - Under the 100 MHz ripple a deviation of +4.5 deg on the high level and -3.5 deg on the low one averages to 0.5 deg over two ripple periods, which passes the 3 deg row, and the FFT phase over the same window agrees.
      - serious
      - In ripple runs the tran bench takes the deviation over whole output cycles within each 5 ns supply level, prints the greatest magnitude as ``quad_err_deg``, and computes ``quad_fft_deg`` over the same intervals.
      - The ripple_quadrature row, and a post-script test on a waveform whose deviation changes sign with the supply.
-     - built: ``benches/intervals.inc`` takes each supply level on its own, and ``tests/test_bench_measures.py`` reads +4.5 deg from levels of +4.5 and -3.5 deg, and -4.5 deg from the reverse, by both methods; the ripple_quadrature row reads 0.895 deg at worst on the schematic
+     - built: ``benches/intervals.inc`` takes each supply level on its own, and ``tests/test_bench_measures.py`` reads +4.5 deg from levels of +4.5 and -3.5 deg, and -4.5 deg from the reverse, by both methods; the ripple_quadrature row reads 0.476 deg at worst on the schematic
    * - DR-19
      - The search's 10 fF a node takes code 7 at ss_hot from 2.84 to 2.34 GHz, so 2.5 GHz may lie beyond the top code's upper lock edge once the block is extracted.
      - serious
      - The search holds 2.5 GHz times 1.015 under the top code's upper edge at ss_hot with corrected frequency and window equations and with the extracted wiring, and is rerun before the top cell is drawn.
      - The lock row after extraction, and one schematic lock run at 5.0 GHz, ss_hot, top code, with that wiring added as capacitors.
-     - open: on the schematic the lock bench puts 2.5 GHz on code 6 at ss_hot (free-running 2.416 GHz), and its edge run finds code 5 at ss_hot locking up to +8.30% only; the extracted stage slows a ring of four by 17% at tt (``benches/ring_timing.py``), so code 7 would land near 2.26 GHz and 2.5 GHz would lie 10.7% above it; comes with the ring and lock equations and the ILRO layout
+     - built in the search: the top code's upper edge at ss_hot lies at 2.552 GHz by the model with 20 fF of wiring a node (OUTP and INP of the extracted stage, 15.0 fF, and 5 fF of routes), against the 2.5375 GHz held; ``benches/wired_lock.py`` adds that wiring on the schematic and locks code 7 at ss_hot from 5.0 up to 5.15 GHz injection, 3.0% of margin; the lock row after extraction comes with the ILRO layout, whose routes will show whether 5 fF holds
    * - DR-20
      - With 21.5 minutes of a 2-core CI gone before any bench, the extracted benches fit only if extraction slows a run by no more than 2.6 times.
      - serious
@@ -138,7 +138,7 @@ The plan was read in two rounds before any design work, a second reading of the 
      - serious
      - Each such figure gets a stretch row of the project's own configuration that carries the bound, and the goal is put on that row's worst value.
      - The goals check passing or failing on a figure.
-     - built on the schematic: ``cs_headroom`` 0.412 V against at least 0.31 V and ``tail_balance`` -29.0 uA against 30 uA pass, and ``quad_agreement`` fails at 3.10 deg against 0.2 deg, listed as ``ilro:goals:spec.quad_agreement.schematic`` (the benches document explains it); the goals move to the extracted rows with the ILRO layout
+     - built on the schematic: ``cs_headroom`` 0.336 V against at least 0.31 V passes, ``tail_balance`` -40.2 uA against 30 uA and ``quad_agreement`` 3.31 deg against 0.2 deg fail and are listed as ``ilro:goals:spec.tail_balance.schematic`` and ``ilro:goals:spec.quad_agreement.schematic`` (the sizing and benches documents explain them); the goals move to the extracted rows with the ILRO layout
    * - DR-22
      - ``make mc`` would compute again the mean and sigma that ``signoff sim`` already prints.
      - moderate
@@ -151,3 +151,9 @@ The plan was read in two rounds before any design work, a second reading of the 
      - The reader and its tests come with the cell layouts, and the tap patch and its fault entry with the top cell.
      - The cell layout and top cell work.
      - open, comes with the layouts of the injection OR and the bias cell, and with the ILRO drawn whole
+   * - DR-24
+     - A free-running ring within about 0.1% of the injection's half frequency drifts too little over the 20 ns window to exceed a spread of 0.05 of a period, so it reads locked. With the injection cut off at ss_hot, code 3 ran free at 2.00225 GHz against the 2.0 GHz end point and drifted 0.044 of a period.
+     - serious
+     - The spread bound is 0.025 of a period, 2.5 times the greatest spread of a locked run on the schematic (0.0098, under the supply ripple at ss_hot), so a free ring must lie within about 0.06% of the target to pass.
+     - ``tests/test_bench_measures.py``, which reads that drift unlocked, and ``tests/test_benches.py`` with the tap open at ss_hot.
+     - built on the schematic; a locked run after extraction whose spread under ripple comes near 0.025 would read unlocked, which the extracted ripple rows will show

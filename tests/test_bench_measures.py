@@ -2,6 +2,7 @@
 
 import importlib.util
 import math
+import re
 
 import numpy as np
 import pytest
@@ -12,7 +13,7 @@ FINJ = 4.5e9
 PERIOD = 2 / FINJ
 WINDOW = 20e-9
 STOP = 30e-9
-SPREAD_LIMIT = 0.05
+SPREAD_LIMIT = 0.025
 FIRST_CROSSING = 0.25
 
 _spec = importlib.util.spec_from_file_location("fft", benches.BENCHES / "fft.py")
@@ -58,10 +59,24 @@ def drift_frequency(spread):
 
 # lock
 
+def test_spread_limit_is_the_benches_own():
+    for deck in ("tran.sp", "lock.sp"):
+        found = re.search(r"^let spread_limit = (\S+)$", (benches.BENCHES / deck).read_text(), re.M)
+        assert found and float(found[1]) == SPREAD_LIMIT
+
+
 def test_lock_holds_under_phase_modulation(tmp_path):
-    found = lock_values(tmp_path, "modulated", f"{grid_phase(1 / PERIOD)} + 0.1*sin(2*pi*100e6*time)")
+    # 0.05 rad of 100 MHz wander, about what a locked ring shows under the supply ripple
+    found = lock_values(tmp_path, "modulated", f"{grid_phase(1 / PERIOD)} + 0.05*sin(2*pi*100e6*time)")
     assert found["unlocked"] == [0.0]
-    assert 0.02 < found["lock_spread"][0] < SPREAD_LIMIT
+    assert 0.01 < found["lock_spread"][0] < SPREAD_LIMIT
+
+
+def test_free_running_ring_near_the_target_is_unlocked(tmp_path):
+    # the tap-open lock run at ss_hot had a code free-running 0.11% above the 2.0 GHz end point,
+    # whose crossings drifted 0.044 of a period over the window
+    found = lock_values(tmp_path, "near", grid_phase(drift_frequency(0.044)))
+    assert found["unlocked"] == [1.0]
 
 
 def test_lock_fails_on_a_slipped_cycle(tmp_path):

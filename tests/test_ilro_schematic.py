@@ -19,7 +19,7 @@ MARGIN_AGREEMENT_V = 2e-3
 COUPLING_WINDOW_S = (2.0e-9, 2.5e-9)
 SUPPLY_TOLERANCE = 0.10
 SUPPLY_DUTY = 0.6
-TAIL_CHECK = {"code": 4, "finj": 4.5e9}
+TAIL_CHECK = {"code": 4}
 TAIL_MEASURE_A = 2e-6
 MEAN_WINDOW_S = (10e-9, 30e-9)
 TRAN_LINE = "  tran $&print_step $&stop"
@@ -187,9 +187,9 @@ def test_injection_units_have_margin(ngspice, cells, sizing):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "the model's lesser margin at ss_hot is 62.4 mV and the simulated one at the model's levels 107.0 mV, 44.6 mV apart"
-    " against 2 mV: the model's saturation voltage 2 / (gm/ID), 0.36 V at the unit's on level, lies about 55 mV above"
-    " PSP's vdss there, so the model's margin is the pessimistic one"))
+    "the model's lesser margin at ss_hot is 51.6 mV and the simulated one at the model's levels 72.8 mV, 21.3 mV apart"
+    " against 2 mV: the model's saturation voltage 2 / (gm/ID) lies above PSP's vdss at the unit's on level, so the"
+    " model's margin is the pessimistic one"))
 def test_saturation_margin_against_model(ngspice, cells, sizing):
     point = ilro.corner_point(sizing, "ss_hot")
     model = ilro.saturation_margin(sizing, point)
@@ -295,8 +295,11 @@ def tail_measure_agrees(bench_a, devices_a):
     return abs(bench_a - devices_a) <= TAIL_MEASURE_A
 
 
-def test_tail_difference_against_device_currents(tmp_path, cells, given):
-    text = benches.deck("tran", "tt", TAIL_CHECK, given).replace("\n.control", "\n.include cells.spice\n.control", 1)
+def test_tail_difference_against_device_currents(tmp_path, sizing, cells, given):
+    # injected at twice the model's free-running frequency of the code, so that the run locks
+    finj = 2 * ilro.corner_point(sizing, "tt", code=TAIL_CHECK["code"], static=True)["frequency"]
+    parameters = dict(TAIL_CHECK, finj=finj)
+    text = benches.deck("tran", "tt", parameters, given).replace("\n.control", "\n.include cells.spice\n.control", 1)
     paths = S1_DEVICES + S3_DEVICES
     output = spice.run(tmp_path / "tail_devices", with_device_means(text, paths), {"cells.spice": cells}, benches.MAY_FAIL)
     found = benches.values(output)
@@ -306,7 +309,8 @@ def test_tail_difference_against_device_currents(tmp_path, cells, given):
     third = sum(means[path] for path in S3_DEVICES)
     state = "not locked" if benches.last(found, "unlocked") else "locked"
     print("device means (uA):", {path: round(value * 1e6, 3) for path, value in means.items()})
-    print(f"tt, code 4, injection 4.5 GHz, {state} at {benches.last(found, 'out_ghz'):.4f} GHz: bench tail_diff_ua"
+    print(f"tt, code {TAIL_CHECK['code']}, injection {finj / 1e9:.4f} GHz, {state} at {benches.last(found, 'out_ghz'):.4f} GHz:"
+          f" bench tail_diff_ua"
           f" {measured * 1e6:+.2f} uA, devices S3 {third * 1e6:.2f} - S1 {first * 1e6:.2f} = {(third - first) * 1e6:+.2f} uA,"
           f" apart by {(measured - third + first) * 1e6:+.2f} uA against {TAIL_MEASURE_A * 1e6:g} uA")
     assert tail_measure_agrees(measured, third - first)
@@ -432,7 +436,7 @@ def test_coupling_constant_typical(sizing):
     assert coupling_misses({"tt": ilro.coupling_constant(sizing, "tt")}) == []
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="ss_hot 2.677 ns and ff_cold 1.870 ns, outside 2 to 2.5 ns: cap_cmim and rppd corners spread the constant by 1.43x")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="ss_hot 2.624 ns and ff_cold 1.927 ns, outside 2 to 2.5 ns: cap_cmim and rppd corners spread the constant by 1.36x")
 def test_coupling_constant_corners(sizing):
     assert coupling_misses({corner: ilro.coupling_constant(sizing, corner) for corner in ("ss_hot", "ff_cold")}) == []
 

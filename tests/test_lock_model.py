@@ -5,9 +5,120 @@ import numbers
 import pytest
 
 from chaqir import benches, ilro, netlist, record
+from conftest import ROOT
 
-STEPS = 6
-FACTOR = 1.5
+WIDTH_AIM = 0.15
+CENTRE_AIM = 0.015
+CORNERS = ("tt", "ss_hot")
+
+
+def finite(value):
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def edge_misses(predicted, simulated, width_aim=WIDTH_AIM, centre_aim=CENTRE_AIM):
+    """How the model's lock edges miss the bench's, as a list of reasons.
+
+    Each is (low, high), the edges as signed fractions of the code's calibrated frequency. The widths
+    must agree within width_aim of the bench's and the centres within centre_aim.
+    """
+    misses = []
+    for name, edges in (("model", predicted), ("bench", simulated)):
+        if not isinstance(edges, tuple) or len(edges) != 2 or not all(map(finite, edges)):
+            misses.append(f"the {name} edges {edges!r} are not two numbers")
+        elif edges[0] >= edges[1]:
+            misses.append(f"the {name} edges {edges[0]:+.2%} and {edges[1]:+.2%} hold no window")
+    if misses:
+        return misses
+
+    width = predicted[1] - predicted[0], simulated[1] - simulated[0]
+    centre = sum(predicted) / 2, sum(simulated) / 2
+    if abs(width[0] / width[1] - 1) > width_aim:
+        misses.append(f"the model's window is {width[0]:.2%} against the bench's {width[1]:.2%}, "
+                      f"{width[0] / width[1] - 1:+.1%} apart")
+    if abs(centre[0] - centre[1]) > centre_aim:
+        misses.append(f"the model's centre is {centre[0]:+.2%} against the bench's {centre[1]:+.2%}")
+    return misses
+
+
+# judgement alone
+
+def test_edge_misses_accepts_matching_edges():
+    assert edge_misses((-0.06, 0.10), (-0.06, 0.10)) == []
+
+
+@pytest.mark.parametrize("predicted, missed", [
+    ((-0.08 * 1.151, 0.08 * 1.151), "window"),
+    ((-0.08 * 1.149, 0.08 * 1.149), None),
+    ((-0.08 * 0.849, 0.08 * 0.849), "window"),
+    ((-0.08 * 0.851, 0.08 * 0.851), None),
+    ((-0.08 + 0.0151, 0.08 + 0.0151), "centre"),
+    ((-0.08 + 0.0149, 0.08 + 0.0149), None),
+    ((-0.08 - 0.0151, 0.08 - 0.0151), "centre"),
+    ((-0.08 - 0.0149, 0.08 - 0.0149), None),
+])
+def test_edge_misses_at_each_bound(predicted, missed):
+    misses = edge_misses(predicted, (-0.08, 0.08))
+    if missed:
+        assert len(misses) == 1 and missed in misses[0]
+    else:
+        assert misses == []
+
+
+@pytest.mark.parametrize("predicted, simulated", [((-0.06, 0.12), (-0.08, 0.08)), ((-0.08, 0.08), (-0.06, 0.12))])
+def test_edge_misses_either_way_round(predicted, simulated):
+    # the same 2% of centre apart, whichever side is the model
+    misses = edge_misses(predicted, simulated)
+    assert len(misses) == 1 and "centre" in misses[0]
+
+
+@pytest.mark.parametrize("predicted, simulated", [
+    (None, (-0.08, 0.08)),
+    ((-0.08, 0.08), None),
+    ((-0.08, float("nan")), (-0.08, 0.08)),
+    ((-0.08, 0.08), ("-0.08", 0.08)),
+    ((-0.08,), (-0.08, 0.08)),
+    ((0.08, -0.08), (-0.08, 0.08)),
+    ((-0.08, 0.08), (0.0, 0.0)),
+    ((True, 0.08), (-0.08, 0.08)),
+])
+def test_edge_misses_missing_or_garbled(predicted, simulated):
+    assert edge_misses(predicted, simulated)
+
+
+# against the lock bench
+
+@pytest.fixture(scope="module")
+def bench_edges(tmp_path_factory):
+    """{corner: (code, low, high)} from the lock bench's edge run, both corners at once."""
+    sizing = record.load(ROOT / "designs" / "ilro.toml")
+    cells = netlist.ilro(sizing)
+    given = {"load_ref.spice": netlist.load_reference(sizing)}
+
+    def edges(corner):
+        found = benches.run(tmp_path_factory.mktemp(f"edges_{corner}"), "lock", corner, cells, {"edges": 1}, given)
+        return (int(benches.last(found, "edges_code")), benches.last(found, "window_low_pct") / 100,
+                benches.last(found, "window_high_pct") / 100)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+        return dict(zip(CORNERS, pool.map(edges, CORNERS)))
+
+
+def model_edges(sizing, corner, code):
+    calibrated = ilro.corner_point(sizing, corner, code=code, static=True)
+    return ilro.lock_edges(calibrated, ilro.corner_point(sizing, corner, code=code))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_lock_edges_against_the_lock_bench(bench_edges, record_path, corner):
+    """The model's edges of the code that the lock bench picks for the band's middle, against the
+    bench's last locked points, each edge bisected six times over a fifth of the frequency."""
+    sizing = record.load(record_path)
+    code, low, high = bench_edges[corner]
+    predicted = model_edges(sizing, corner, code)
+    print(f"{corner} code {code}: model {predicted[0]:+.2%} to {predicted[1]:+.2%}, bench {low:+.2%} to {high:+.2%}")
+    misses = edge_misses(predicted, (low, high))
+    assert not misses, "; ".join(misses)
 
 
 def bench_run(folder, sizing, output):
@@ -16,181 +127,25 @@ def bench_run(folder, sizing, output):
     return benches.run(folder, "tran", "tt", netlist.ilro(sizing), parameters, {"load_ref.spice": netlist.load_reference(sizing)})
 
 
-def frequency(folder, sizing):
-    return benches.last(bench_run(folder, sizing, None), "out_ghz") * 1e9
-
-
-def locked(folder, sizing, output):
-    return benches.last(bench_run(folder, sizing, output), "unlocked") == 0
-
-
-def finite(value):
-    return isinstance(value, numbers.Real) and math.isfinite(value)
-
-
-def window_misses(low, high, window):
-    """How the simulated edges miss the model's whole window, as a list of reasons.
-
-    Each edge is (inside, outside), the last locked and the first slipping offset from the
-    free-running frequency as a signed fraction, with outside None when the ring still locks at the
-    outer end of its range.
-    """
-    if not finite(window) or window <= 0:
-        return [f"the model window {window!r} is not a width"]
-
-    misses = []
-    for name, edge, sign, side in (("low", low, -1, "below"), ("high", high, 1, "above")):
-        inside, outside = edge if edge is not None else (None, None)
-        if not finite(inside):
-            misses.append(f"the {name} edge has no locked point ({inside!r})")
-        elif sign * inside <= 0:
-            misses.append(f"the {name} edge locks no point {side} the free-running frequency ({inside:+.2%})")
-        if outside is None and finite(inside):
-            misses.append(f"the {name} edge is not bracketed, as the ring still locks at the end of its range ({inside:+.2%})")
-        elif not finite(outside):
-            misses.append(f"the {name} edge has no slipping point ({outside!r})")
-        elif finite(inside) and sign * outside <= sign * inside:
-            misses.append(f"the {name} bracket is out of order (locks at {inside:+.2%}, slips at {outside:+.2%})")
-    if misses:
-        return misses
-
-    least, most = high[0] - low[0], high[1] - low[1]
-    if least < window / FACTOR:
-        misses.append(f"ngspice locks over at least {least:.2%}, under the model's {window:.2%} / {FACTOR}")
-    if most > FACTOR * window:
-        misses.append(f"ngspice locks over at most {most:.2%}, over the model's {window:.2%} * {FACTOR}")
-    return misses
-
-
-# judgement alone
-
-def test_window_misses_accepts_a_matching_window():
-    assert window_misses((-0.08, -0.09), (0.08, 0.09), 0.2) == []
-
-
-@pytest.mark.parametrize("least, most, window, missed", [
-    (0.199, 0.22, 0.3, "at least"),
-    (0.201, 0.22, 0.3, None),
-    (0.2, 0.301, 0.2, "at most"),
-    (0.2, 0.299, 0.2, None),
-])
-def test_window_misses_at_each_bound(least, most, window, missed):
-    misses = window_misses((-least / 2, -most / 2), (least / 2, most / 2), window)
-    if missed:
-        assert len(misses) == 1 and missed in misses[0]
-    else:
-        assert misses == []
-
-
-@pytest.mark.parametrize("low, high, side", [
-    ((0.0, -0.12), (0.1, 0.12), "below"),
-    ((0.01, -0.12), (0.1, 0.12), "below"),
-    ((-0.1, -0.12), (0.0, 0.12), "above"),
-    ((-0.1, -0.12), (-0.01, 0.12), "above"),
-])
-def test_window_misses_one_sided(low, high, side):
-    assert any(side in miss for miss in window_misses(low, high, 0.2))
-
-
-@pytest.mark.parametrize("low, high, name", [
-    ((-0.2, None), (0.1, 0.12), "low"),
-    ((-0.1, -0.12), (0.2, None), "high"),
-])
-def test_window_misses_unbracketed(low, high, name):
-    misses = window_misses(low, high, 0.2)
-    assert len(misses) == 1 and f"{name} edge is not bracketed" in misses[0]
-
-
-@pytest.mark.parametrize("low, high", [((-0.1, -0.08), (0.1, 0.12)), ((-0.1, -0.12), (0.1, 0.08))])
-def test_window_misses_bracket_out_of_order(low, high):
-    assert any("out of order" in miss for miss in window_misses(low, high, 0.2))
-
-
-@pytest.mark.parametrize("low, high", [((-0.04, -0.05), (0.14, 0.15)), ((-0.14, -0.15), (0.04, 0.05))])
-def test_window_misses_unequal_edges_pass(low, high):
-    assert window_misses(low, high, 0.229) == []
-
-
-@pytest.mark.parametrize("low, high", [((-0.02, -0.03), (0.12, 0.13)), ((-0.12, -0.13), (0.02, 0.03))])
-def test_window_misses_unequal_edges_too_narrow(low, high):
-    misses = window_misses(low, high, 0.229)
-    assert len(misses) == 1 and "at least 14.00%" in misses[0]
-
-
-@pytest.mark.parametrize("low, high", [((-0.04, -0.05), (0.30, 0.31)), ((-0.30, -0.31), (0.04, 0.05))])
-def test_window_misses_unequal_edges_too_wide(low, high):
-    misses = window_misses(low, high, 0.229)
-    assert len(misses) == 1 and "at most 36.00%" in misses[0]
-
-
-@pytest.mark.parametrize("low, high, window", [
-    ((-0.1, -0.12), (0.1, 0.12), None),
-    ((-0.1, -0.12), (0.1, 0.12), float("nan")),
-    ((-0.1, -0.12), (0.1, 0.12), 0.0),
-    ((-0.1, -0.12), (0.1, 0.12), "0.2"),
-    (None, (0.1, 0.12), 0.2),
-    ((-0.1, -0.12), None, 0.2),
-    ((None, -0.12), (0.1, 0.12), 0.2),
-    ((-0.1, -0.12), (float("nan"), 0.12), 0.2),
-    ((-0.1, float("nan")), (0.1, 0.12), 0.2),
-    ((-0.1, -0.12), (0.1, "0.12"), 0.2),
-])
-def test_window_misses_missing_figure(low, high, window):
-    assert window_misses(low, high, window)
-
-
-# against ngspice
-
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "inside_low misses. At tt on the top band the tran bench locks down to -5.99% of its free-running 3.026 GHz and"
-    " slips at -6.34%, against the model's -9.02% (0.8 of its half window). The other three points hold."))
 def test_lock_points_against_ngspice(tmp_path, record_path):
-    """Injection at 0.8 of the model's half window from the simulated free-running frequency must lock,
-    and at twice it must not. The window is centred on the simulated frequency, so that the model's
-    frequency error, which the proof covers, does not enter.
+    """Injection at 0.8 of the model's half window from its centre must lock, and at twice it must not.
+
+    Both are taken from the simulated free-running frequency of the top code at tt, so that the
+    model's frequency error, which the proofs cover, does not enter.
     """
     sizing = record.load(record_path)
-    point = ilro.corner_point(sizing, "tt", code=7)
-    half = ilro.lock_window(point) / 2
-    free = frequency(tmp_path / "free", sizing)
-    cases = {"inside_low": 1 - 0.8 * half, "inside_high": 1 + 0.8 * half, "outside_low": 1 - 2 * half, "outside_high": 1 + 2 * half}
+    low, high = model_edges(sizing, "tt", 7)
+    centre, half = (low + high) / 2, (high - low) / 2
+    free = benches.last(bench_run(tmp_path / "free", sizing, None), "out_ghz") * 1e9
+    cases = {"inside_low": centre - 0.8 * half, "inside_high": centre + 0.8 * half,
+             "outside_low": centre - 2 * half, "outside_high": centre + 2 * half}
+
+    def locked(item):
+        name, offset = item
+        return benches.last(bench_run(tmp_path / name, sizing, free * (1 + offset)), "unlocked") == 0
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        found = dict(zip(cases, pool.map(lambda item: locked(tmp_path / item[0], sizing, free * item[1]), cases.items())))
-    print(f"model window {2 * half:.1%} about {free / 1e9:.3f} GHz; locked: {found}")
+        found = dict(zip(cases, pool.map(locked, cases.items())))
+    print(f"model edges {low:+.2%} to {high:+.2%} about {free / 1e9:.3f} GHz; locked: {found}")
     assert found["inside_low"] and found["inside_high"]
     assert not found["outside_low"] and not found["outside_high"]
-
-
-def test_lock_window_against_ngspice(tmp_path, record_path):
-    """The model's window at tt, top band, held to ngspice within FACTOR either way.
-
-    The window is not centred on the free-running frequency, so each edge is bisected on its own
-    and the width is what is compared.
-    """
-    sizing = record.load(record_path)
-    point = ilro.corner_point(sizing, "tt", code=7)
-    window = ilro.lock_window(point)
-    free = frequency(tmp_path / "free", sizing)
-
-    def edge(sign):
-        if locked(tmp_path / f"edge{sign:+d}_end", sizing, free * (1 + sign * window)):
-            return sign * window, None
-        inside, outside = 0.0, window
-        for step in range(STEPS):
-            middle = (inside + outside) / 2
-            if locked(tmp_path / f"edge{sign:+d}_{step}", sizing, free * (1 + sign * middle)):
-                inside = middle
-            else:
-                outside = middle
-        return sign * inside, sign * outside
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        low, high = pool.map(edge, (-1, 1))
-
-    def spans(edge):
-        return " to ".join("none" if value is None else f"{value:+.2%}" for value in edge)
-
-    print(f"model window {window:.2%} about a free-running {free / 1e9:.4f} GHz;"
-          f" ngspice low edge {spans(low)}, high edge {spans(high)}")
-    misses = window_misses(low, high, window)
-    assert not misses, "; ".join(misses)

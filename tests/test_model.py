@@ -107,16 +107,61 @@ def test_fingered_capacitance_by_hand():
     assert model.fingered(point, "Cdb", 3) == pytest.approx((0.5e-15 + 2 * 0.3e-15) / 3)
 
 
-def test_lock_range_by_hand(table, stage):
-    result = model.ring(first_cut(stage), table)
-    q = model.quality(result)
-    # 236 uA on at 50% duty: 2/pi of it at twice f0, times 0.7 / 2 of the tail after the pair, two stages
-    second = 2 / math.pi * 236e-6
-    ratio = 0.7 * second / (2 * 0.55e-3)
-    assert model.lock_range(result, second, 0.55e-3, 0.7) == pytest.approx(2 * math.asin(ratio) / (2 * q), rel=1e-9)
-    assert model.pulse_second(236e-6, 0.5) == pytest.approx(second)
-    with pytest.raises(model.ModelError):
-        model.lock_range(result, 2.0e-3, 0.55e-3, 0.7)
+def test_pulse_second_by_hand():
+    assert model.pulse_second(236e-6, 0.5) == pytest.approx(2 / math.pi * 236e-6)
+    assert model.pulse_second(236e-6, 0.2) == pytest.approx(2 / math.pi * 236e-6 * math.sin(0.2 * math.pi))
+
+
+def tanh_transfer(steepness=1.0):
+    drive = np.linspace(-8, 8, 4001) / steepness
+    return drive, np.tanh(steepness * drive)
+
+
+def hard_switch_speed():
+    """omega tau of four switches into RC loads: each output starts at -x R I_T, crosses zero after
+    tau ln(1 + x), and after four such delays must have reached +x R I_T, so x = 1 - (1 + x)^-3."""
+    settled = 0.8
+    for _ in range(200):
+        settled = 1 - (1 + settled) ** -3
+    return 2 * math.pi / (8 * math.log(1 + settled))
+
+
+def test_limit_cycle_linear_end_by_hand():
+    # just over the threshold the ring is linear: 45 deg a stage, omega tau = 1, and a small amplitude
+    cycle = model.limit_cycle(tanh_transfer(), model.THRESHOLD * 1.0001)
+    assert cycle["speed"] == pytest.approx(1.0, abs=1e-4)
+    assert cycle["amplitude"] < 0.05
+
+
+def test_limit_cycle_hard_switch_end_by_hand():
+    assert hard_switch_speed() == pytest.approx(1.2888, abs=1e-3)
+    cycle = model.limit_cycle(tanh_transfer(200.0), 400.0, samples=256)
+    assert cycle["speed"] == pytest.approx(hard_switch_speed(), rel=0.01)
+
+
+@pytest.mark.parametrize("gain", [model.THRESHOLD, 1.2, 0.0])
+def test_limit_cycle_at_or_below_the_threshold_is_none(gain):
+    assert model.limit_cycle(tanh_transfer(), gain) is None
+
+
+def test_phase_response_against_a_gain_step():
+    # raising every stage's output current by a share d is the gain times (1 + d), whose new limit cycle
+    # must move omega tau by what the phase response gives
+    cycle = model.limit_cycle(tanh_transfer(), 2.0)
+    step = 1e-4
+    moved = (model.limit_cycle(tanh_transfer(), 2.0 * (1 + step))["speed"] - cycle["speed"]) / step
+    predicted = model.STAGES * np.mean(cycle["response"] * cycle["share"])
+    assert predicted == pytest.approx(moved, rel=0.01)
+    assert predicted > 0.1
+
+
+def test_injection_coupling_linear_end_is_adler():
+    # near the threshold, with the output current following the tail (exponent 1), Adler's equation
+    # for two injected stages of a ring of Q = 1 gives a whole window of m for m on each: 0.5 per unit
+    cycle = model.limit_cycle(tanh_transfer(), model.THRESHOLD * 1.01)
+    assert model.injection_coupling(cycle, 1.0) == pytest.approx(0.5, rel=0.01)
+    # a small-signal pair in strong inversion pulls by half as much
+    assert model.injection_coupling(cycle, 0.5) == pytest.approx(0.25, rel=0.02)
 
 
 def test_gm_exponent_lies_between_strong_and_weak_inversion(table, stage):
@@ -257,3 +302,48 @@ def test_bias_level_that_never_settles_is_refused():
         ilro.bias_levels(sizing, MirrorSwinging(), "res_typ")
     levels = ilro.bias_levels(sizing, tables.load("tt"), "res_typ")
     assert levels["true"] < levels["complement"] < levels["on"]
+
+
+def test_small_signal_ring_against_an_ac_analysis(tmp_path, table):
+    """The model's small-signal frequency and loop gain against ngspice's AC analysis of the broken ring,
+    for one ring of the wide space whose pair is long enough that its transcapacitance matters."""
+    from chaqir import prove
+    stage = {"pair_w": 16.25, "pair_l": 0.47, "pair_fingers": 5, "load_ohm": 614.0, "load_w": 1.2, "tail_w": 1.0,
+             "tail_l": 0.5, "tail_fingers": 1, "band_l": 2.0, "band_w": []}
+    sizing = {"cml_pair": stage, "tail_a": 0.9e-3, "band_code": 0, "load_f": 0.0, "wiring_f": 40e-15}
+    result = model.ring(sizing, table)
+    frequency, loop = prove.open_loop(sizing, tmp_path)
+    print(f"model {result['linear_frequency'] / 1e9:.3f} GHz at a loop gain of {result['loop_gain']:.3f},"
+          f" ngspice {frequency / 1e9:.3f} GHz at {loop:.3f}")
+    assert result["linear_frequency"] == pytest.approx(frequency, rel=0.02)
+    assert result["loop_gain"] == pytest.approx(loop, rel=0.1)
+    # without the transcapacitance the model reads this ring 16% fast
+    plain = model.small_signal(1 / result["resistance"], result["capacitances"], result["gate_drain"],
+                               result["bias"]["gm"], result["gate_drain"], result["linear_frequency"])[0]
+    assert plain > 1.08 * frequency
+
+
+@pytest.mark.parametrize("change, kind, words", [
+    ({"pair_l": 0.1}, tables.TableError, "outside the grid"),
+    ({"pair_l": 3.0}, tables.TableError, "outside the grid"),
+    ({"pair_w": "wide"}, model.ModelError, "pair_w = 'wide' is not a positive number"),
+    ({"load_ohm": float("nan")}, model.ModelError, "load_ohm = nan is not a positive number"),
+    ({"pair_w": -4.0}, model.ModelError, "pair_w = -4.0 is not a positive number"),
+])
+def test_ring_refuses_a_garbled_or_out_of_table_sizing(table, change, kind, words):
+    stage = {"pair_w": 14.0, "pair_l": 0.16, "pair_fingers": 4, "load_ohm": 750.0, "load_w": 1.0, "tail_w": 1.0,
+             "tail_l": 0.5, "tail_fingers": 1, "band_l": 2.0, "band_w": []}
+    sizing = {"cml_pair": dict(stage, **change), "tail_a": 0.5e-3, "band_code": 0, "load_f": 0.0, "wiring_f": 20e-15}
+    with pytest.raises(kind, match=words):
+        model.ring(sizing, table)
+
+
+def test_ring_starts_where_its_loop_gain_passes_one(table):
+    # the start-up call and the limit cycle come from the same small-signal loop
+    stage = {"pair_w": 14.0, "pair_l": 0.16, "pair_fingers": 4, "load_ohm": 750.0, "load_w": 1.0, "tail_w": 1.0,
+             "tail_l": 0.5, "tail_fingers": 1, "band_l": 2.0, "band_w": []}
+    for tail, starts in ((0.2e-3, False), (0.8e-3, True)):
+        result = model.ring({"cml_pair": stage, "tail_a": tail, "band_code": 0, "load_f": 0.0, "wiring_f": 20e-15}, table)
+        assert result["starts"] == starts == (result["loop_gain"] > 1)
+        assert (result["cycle"] is not None) == starts
+        assert result["speedup"] >= 1.0

@@ -4,7 +4,7 @@ import shutil
 import numpy as np
 import pytest
 
-from chaqir import prove, spice, tables
+from chaqir import model, prove, spice, tables
 from conftest import CASES
 
 
@@ -58,6 +58,24 @@ def test_garbled_waveform_fails(tmp_path):
         spice.read_columns(tmp_path / "missing.txt")
 
 
+def test_wide_draw_is_fixed_by_its_seed_and_fills_every_gain_bin():
+    table = tables.load("tt")
+    first = prove.draw_wide(table=table)
+    assert first == prove.draw_wide(table=table)
+    assert prove.draw_wide(seed=7, table=table) != first
+    edges = np.linspace(*prove.WIDE_GAINS, prove.COUNT + 1)
+    gains = [model.ring(sizing, table)["gain"] for sizing in first]
+    assert all(low <= gain < high for gain, low, high in zip(gains, edges, edges[1:]))
+    assert all(sizing["cml_pair"]["band_w"] == [] and sizing["tail_a"] > 0 for sizing in first)
+
+
+def test_wide_draw_that_cannot_fill_its_bins_fails(monkeypatch):
+    monkeypatch.setattr(prove, "WIDE_GAINS", (8.0, 9.0))
+    monkeypatch.setattr(prove, "WIDE_DRAWS", 50)
+    with pytest.raises(model.ModelError, match="left stage gains of 8.00 to 8.10"):
+        prove.draw_wide(table=tables.load("tt"))
+
+
 def test_draw_is_fixed_by_its_seed():
     table = tables.load("tt")
     first, again = prove.draw(table=table), prove.draw(table=table)
@@ -97,3 +115,46 @@ def test_draws_are_capped(monkeypatch):
     with pytest.raises(prove.model.ModelError, match="draws gave 0 sizings"):
         prove.draw(table=object())
     assert len(calls) == prove.DRAWS_PER_SIZING * prove.COUNT
+
+
+# the start-up call on both sides of its boundary, on a ring of the wide space
+
+BOUNDARY_STAGE = {"pair_w": 14.0, "pair_l": 0.16, "pair_fingers": 4, "load_ohm": 750.0, "load_w": 1.0, "tail_w": 1.0,
+                  "tail_l": 0.5, "tail_fingers": 1, "band_l": 2.0, "band_w": []}
+
+
+def boundary_sizing(table, loop):
+    """The boundary stage with the ideal tail at which the model's small-signal loop gain is loop."""
+    low, high = 0.1e-3, 1.0e-3
+    for _ in range(30):
+        middle = (low + high) / 2
+        sizing = {"cml_pair": BOUNDARY_STAGE, "tail_a": middle, "band_code": 0, "load_f": 0.0, "wiring_f": 20e-15}
+        if model.ring(sizing, table)["loop_gain"] < loop:
+            low = middle
+        else:
+            high = middle
+    return dict(sizing, tail_a=round((low + high) / 2, 8))
+
+
+def envelope(times, volts, start, stop):
+    keep = (times >= start) & (times < stop)
+    return float(np.max(np.abs(volts[keep])))
+
+
+@pytest.mark.parametrize("loop", [1.1, 0.9])
+def test_start_up_call_on_both_sides_of_the_boundary(tmp_path, loop):
+    table = tables.load("tt")
+    sizing = boundary_sizing(table, loop)
+    result = model.ring(sizing, table)
+    assert result["starts"] == (loop > 1)
+    spice.run(tmp_path, prove.deck(sizing, stop=30e-9), {"cml_pair.spice": prove.netlist.cml_pair(
+        {"kit": "ihp-sg13g2", "cml_pair": sizing["cml_pair"]}, "tests/test_prove.py")})
+    times, volts = spice.read_columns(tmp_path / "ring.txt")[:2]
+    middle, late = envelope(times, volts, 10e-9, 20e-9), envelope(times, volts, 20e-9, 30e-9)
+    print(f"tail {sizing['tail_a'] * 1e3:.4f} mA, model loop gain {result['loop_gain']:.3f}, amplitude {middle * 1e3:.2f}"
+          f" then {late * 1e3:.2f} mV, model {result['amplitude'] * 1e3:.2f} mV")
+    if loop > 1:
+        # a ring that runs holds its limit cycle
+        assert late > 0.9 * middle and late > 5e-3
+    else:
+        assert late < max(0.2 * middle, 1e-4)

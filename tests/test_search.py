@@ -72,8 +72,10 @@ def found():
 
 
 def _edges(figures):
-    upper = {corner: figures["top"][corner] * (1 + figures["windows"][corner] / 2) / 1e9 for corner in figures["top"]}
-    lower = {corner: figures["bottom"][corner] * (1 - figures["windows"][corner] / 2) / 1e9 for corner in figures["bottom"]}
+    """The band edges (GHz) that the top code's upper and the bottom code's lower lock edge just reach."""
+    margin = 1 + search.budgets()["edge_margin"]
+    upper = {corner: value / margin / 1e9 for corner, value in figures["upper"].items()}
+    lower = {corner: value * margin / 1e9 for corner, value in figures["lower"].items()}
     return upper, lower
 
 

@@ -173,16 +173,18 @@ def synthetic_sweep():
                 gm = current / 0.06
                 cgg, cgsol, cgdol = 4e-16, 6e-16, 6e-16
                 fug = gm / (2 * math.pi * (cgg + cgsol + cgdol))
-                # the paired device's outputs are for its whole 2 um
-                paired = [1e-15, 1e-15, 6e-16, 2e-17, 4e-17, 4e-16]
-                rows.append([gate, drain, bulk, current, gm, 1e-6, cgg, cgsol, cgdol, 3e-16, 1e-17, 2e-17, 3e-16, fug, *paired])
+                # the paired device's outputs are for its whole 2 um, the wide device's for its 4 um
+                paired = [1e-15, 1e-15, 6e-16, 2e-17, 4e-17, 4e-16, 5e-16]
+                wide = [2e-15, 2e-15, 1.2e-15, 4e-17, 8e-17, 6e-16, 1e-15]
+                rows.append([gate, drain, bulk, current, gm, 1e-6, cgg, cgsol, cgdol, 3e-16, 1e-17, 2e-17, 3e-16, fug, 4e-16,
+                             *paired, *wide])
     return np.array(rows)
 
 
 def test_columns_sum_the_psp_outputs():
     data = synthetic_sweep()
     table = tables.columns(0.2, data)
-    assert table.shape == (1450, 15)
+    assert table.shape == (1450, 21)
     row = table[(table[:, 1] == 0.7) & (table[:, 2] == 0.6) & (table[:, 3] == 0)][0]
     assert row[0] == 0.2
     assert row[7] == pytest.approx(1.6e-15)
@@ -193,6 +195,12 @@ def test_columns_sum_the_psp_outputs():
     assert row[12] == pytest.approx(8e-16)
     assert row[13] == pytest.approx(5.1e-16)
     assert row[14] == pytest.approx(2.2e-16)
+    assert row[15] == pytest.approx(1.0e-15)
+    assert row[16] == pytest.approx(7.5e-16)
+    assert row[17] == pytest.approx(8e-16)
+    assert row[18] == pytest.approx(5.1e-16)
+    assert row[19] == pytest.approx(1.7e-16)
+    assert row[20] == pytest.approx(7.5e-16)
 
 
 def test_gm_id_is_zero_under_one_picoampere():
@@ -229,13 +237,14 @@ def test_incomplete_or_stray_sweep_is_refused():
 
 def sweep_heading():
     return " ".join(["v-sweep", "v(d)", "v(b)"] + [f"{DEVICE}[{name}]" for name in tables.OUTPUTS]
-                    + [f"{tables.PAIRED}[{name}]" for name in tables.PAIRED_OUTPUTS])
+                    + [f"{tables.PAIRED}[{name}]" for name in tables.PAIRED_OUTPUTS]
+                    + [f"{tables.WIDE}[{name}]" for name in tables.PAIRED_OUTPUTS])
 
 
 def test_parse_refuses_garbled_output():
     heading = sweep_heading()
-    line = " ".join(["1.0e-01"] * (3 + len(tables.OUTPUTS) + len(tables.PAIRED_OUTPUTS)))
-    assert tables.parse(f"{heading}\n{line}\n").shape == (1, 20)
+    line = " ".join(["1.0e-01"] * (3 + len(tables.OUTPUTS) + 2 * len(tables.PAIRED_OUTPUTS)))
+    assert tables.parse(f"{heading}\n{line}\n").shape == (1, 29)
     with pytest.raises(tables.TableError, match="unparsed line"):
         tables.parse(f"{heading}\n{line.replace('1.0e-01', 'nan', 1)}\n")
     with pytest.raises(tables.TableError, match="unparsed line"):
@@ -250,7 +259,7 @@ def test_parse_refuses_garbled_output():
 
 def test_parse_refuses_rows_without_a_heading():
     rows = (CASES / "sweep_no_heading.txt").read_text()
-    assert tables.parse(f"{sweep_heading()}\n{rows}").shape == (3, 20)
+    assert tables.parse(f"{sweep_heading()}\n{rows}").shape == (3, 29)
     with pytest.raises(tables.TableError, match=r"^sweep_no_heading\.txt:1: the heading is missing"):
         tables.parse(rows, "sweep_no_heading.txt")
     first, rest = rows.split("\n", 1)
@@ -365,3 +374,35 @@ op
     assert row["Cdb2"] == pytest.approx((value["cdb"] + value["cjd"]) / 2, rel=0.01)
     # a shared drain has less junction a um than a single finger's
     assert row["Cdb2"] < row["Cdb"]
+
+
+def test_transcapacitance_and_wide_columns_match_the_devices(ngspice):
+    names = ("cgs", "cgsol", "cgd", "cgdol", "cdb", "cjd", "cdg")
+    prints = "\n".join(f"print {device}[{name}]" for device in (DEVICE, tables.WIDE) for name in names)
+    text = ngspice(f"""one 1 um and one 4 um finger
+.lib cornerMOSlv.lib mos_tt
+XM1 d g s b sg13_lv_nmos w=1u l=0.5u ng=1
+XM3 d g s b sg13_lv_nmos w=4u l=0.5u ng=1
+vd d 0 0.6
+vg g 0 0.6
+vs s 0 0
+vb b 0 0
+.control
+op
+{prints}
+.endc
+.end
+""", "wide")
+
+    def value(device, name):
+        return float(re.search(rf"^{re.escape(device)}\[{name}\] = (\S+)", text, re.M)[1])
+
+    row = tables.load("tt").at(0.5, 0.6, 0.6, 0)
+    assert row["Cdg"] == pytest.approx(value(DEVICE, "cdg") + value(DEVICE, "cgdol"), rel=0.01)
+    assert row["Cgs4"] == pytest.approx((value(tables.WIDE, "cgs") + value(tables.WIDE, "cgsol")) / 4, rel=0.01)
+    assert row["Cdb4"] == pytest.approx((value(tables.WIDE, "cdb") + value(tables.WIDE, "cjd")) / 4, rel=0.01)
+    assert row["Cdg4"] == pytest.approx((value(tables.WIDE, "cdg") + value(tables.WIDE, "cgdol")) / 4, rel=0.01)
+    # in saturation the channel's drain charge follows the gate far more than the gate charge follows the drain
+    assert row["Cdg"] > 1.5 * row["Cgd"]
+    # a wider finger has less junction perimeter a um
+    assert row["Cdb4"] < row["Cdb"]

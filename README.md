@@ -9,7 +9,7 @@ Chaqir sizes the source-injected differential injection-locked ring oscillator (
 | `make` | makes the Python environment in `.venv`, builds every netlist and layout from the record into `build/`, and runs `signoff run signoff/ilro.toml` |
 | `make test` | the same environment, the unit tests (pytest), then the same build and `signoff run` |
 
-Both need `PDK_ROOT` to point at a folder holding `ihp-sg13g2`, and the tools below on the PATH. `.ci/run` installs the Debian packages it uses and calls `make test`, which also runs `chaqir prove`.
+Both need `PDK_ROOT` to point at a folder holding `ihp-sg13g2`, and the tools below on the PATH. `.ci/run` installs the Debian packages it uses and calls `make test`, which also runs both draws of `chaqir prove`.
 
 The engine's own commands run as `.venv/bin/python -m chaqir COMMAND` once `make` has made the environment:
 
@@ -19,15 +19,18 @@ The engine's own commands run as `.venv/bin/python -m chaqir COMMAND` once `make
 | `size` | the sizing search, which writes the record (`make size`); `make` runs it again into `build/designs/` and signoff holds the two equal |
 | `tables` | the gm/ID and fT tables of sg13_lv_nmos under `data/gmid/`, one ngspice run a corner and length, at most 6 at once |
 | `appendix` | the paper's Appendix A harmonics at 40% and 49% duty, compared with the paper's 25 dB |
-| `prove` | 10 ring sizings drawn with a fixed seed, the model's free-running frequency against ngspice at tt; at least 8 must lie within 15%, and a figure that is missing or not finite counts as a miss |
+| `prove` | 10 ring sizings drawn with a fixed seed over the search's space (`--space wide`: ideal tails, wiring, no band capacitors, stage gains from the threshold to hard limiting), the model's free-running frequency against ngspice at tt; at least 8 must lie within 15%, and a figure that is missing or not finite counts as a miss |
 
-The specification's benches are `benches/tran.sp` and `benches/lock.sp`, ngspice decks that signoff runs at every corner and point of the rows (the benches document). `signoff sim signoff/ilro.toml tran --schematic --corner tt` prints everything one bench measures while designing, and `--at every=1` makes the lock bench count every point instead of stopping at the first unlocked one. Three scripts run outside CI, and the first and the last rewrite their tables in the schematic check and benches documents:
+The specification's benches are `benches/tran.sp` and `benches/lock.sp`, ngspice decks that signoff runs at every corner and point of the rows (the benches document). `signoff sim signoff/ilro.toml tran --schematic --corner tt` prints everything one bench measures while designing, and `--at every=1` makes the lock bench count every point instead of stopping at the first unlocked one. These scripts run outside CI, and the first and the third rewrite their tables in the schematic check and benches documents:
 
 | script | what it does |
 |---|---|
 | `benches/schematic_check.py` | the ILRO free at every band code, the locked supply and the tail balance at tt, ss_hot and ff_cold, against the model |
 | `benches/step_check.py` | every figure of both benches at tt at a 10 ps print step against 1 ps |
 | `benches/bench_table.py` | the schematic figures of a signoff run's `spec/values.csv` as a table by corner |
+| `benches/ring_ac.py` | wide ring draws of chosen seeds: the model's small-signal frequency and loop gain against an AC analysis of the broken ring, and its free-running frequency against the transient |
+| `benches/wired_lock.py` | the top band code at ss_hot with the search's wiring allowance on every ring node: calibration, lock at 5.0 GHz and the margin to the window's upper edge |
+| `benches/ring_timing.py` | wall time of a locked ring transient with the schematic stage against the extracted one |
 
 ## Tools
 
