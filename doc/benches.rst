@@ -63,7 +63,7 @@ Each run first chooses a band code with the injection inputs held at their mean 
      - +17.30%
      - +4.16%
 
-These come from one run of ``lock.sp`` with ``edges`` = 1 at each corner through ``chaqir.benches.run`` on the committed record: at tt and ss_hot the runs of ``tests/test_lock_model.py``, at ff_cold a run outside CI. Each edge is the last locked point, known to 0.31%. The model's windows for the same codes are compared on the Model validation page.
+These come from one run of ``lock.sp`` with ``edges`` = 1 at each corner through ``chaqir.benches.run`` on the committed record, in the runs of ``tests/test_lock_model.py``. Each edge is the last locked point, known to 0.31%. The model's windows for the same codes are compared on the Model validation page.
 
 tran
 ----
@@ -186,7 +186,7 @@ Figures on the schematic
      - -29.494 / -18.536
      - -40.18 / 10.941
 
-Made by ``.venv/bin/python benches/bench_table.py`` from the values of signoff run signoff/ilro.toml --only spec,goals on the tree of this commit.
+Made by ``.venv/bin/python benches/bench_table.py`` from the values of the run of .ci/run on a clean clone of commit f5a9c11.
 
 .. bench_table end
 
@@ -227,7 +227,7 @@ The same script compares every figure at the two steps. At 10 ps the quadrature 
 Stage-Q fault
 -------------
 
-``tests/faults/stage_q_half_tail.patch`` draws S3's mirror leg at half its width, and its fault entry runs the quadrature row again on a patched copy. It is not caught. The fault's runs in signoff's faults check on the tree of this commit gave these deviations (deg, Q late positive) against the clean design's:
+``tests/faults/stage_q_half_tail.patch`` draws S3's mirror leg at half its width, and its fault entry runs the quadrature row again on a patched copy. It is not caught. The fault's runs in the faults check of ``.ci/run`` on a clean clone of commit f5a9c11 gave these deviations (deg, Q late positive) against the clean design's:
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI installs its Debian packages and the Python environment, then runs ``make test``: pytest, ``chaqir prove``, the build of every netlist and layout, a fresh ``chaqir size`` into ``build/designs/``, and ``signoff run signoff/ilro.toml``. Every ngspice run is held to one thread through its ``.spiceinit`` (``set num_threads=1``), because ngspice otherwise evaluates the OSDI devices on two OpenMP threads, which doubled the load and stalled runs past ten minutes on two cores. The times below were measured on clean clones with an empty HOME, pinned to a set of cores with ``taskset``.
+CI installs its Debian packages and the Python environment, then runs ``make test``: pytest, both draws of ``chaqir prove``, the build of every netlist and layout, a fresh ``chaqir size`` into ``build/designs/``, and ``signoff run signoff/ilro.toml``. Every ngspice run is held to one thread through its ``.spiceinit`` (``set num_threads=1``), because ngspice otherwise evaluates the OSDI devices on two OpenMP threads, which doubled the load and stalled runs past ten minutes on two cores. The times below were measured on clean clones with an empty HOME, pinned to a set of cores with ``taskset``.
 
 .. list-table::
    :header-rows: 1
@@ -10,36 +10,44 @@ CI installs its Debian packages and the Python environment, then runs ``make tes
      - 2 cores (commit c69c423)
      - 6 cores (commit c69c423)
      - 2 cores (commit 627ac2b)
+     - 2 cores (commit f5a9c11)
    * - pytest
      - 378 s (371 tests, 3 expected misses)
      - 403 s
      - 279 s (425 tests, 3 expected misses)
+     - 307 s (438 tests, 2 expected misses)
    * - signoff drc
      - 42 s
      - 22 s
      - 107 s
+     - 103 s
    * - signoff lvs
      - 2 s
+     - 1 s
      - 1 s
      - 1 s
    * - signoff pex
      - 4 s
      - 2 s
      - 2 s
+     - 2 s
    * - signoff spec (the benches on the schematic)
      - no bench
      - no bench
      - 592 s
+     - 570 s
    * - signoff faults
      - 28 s (``rppd_spacing_cut``)
      - 26 s
      - 146 s (``rppd_spacing_cut`` and ``stage_q_half_tail``)
+     - 120 s
    * - whole ``.ci/run``
      - 23 min 6 s
      - 14 min 47 s
      - 23 min 7 s
+     - 24 min 3 s
 
-The two runs of commit c69c423 went at the same time on separate cores (``taskset -c 0,1`` and ``taskset -c 2-7``), so each shared the machine's memory and caches with the other. The run of commit 627ac2b had cores 0 and 1 to itself while other work ran on the rest. Signoff printed the check times, and pytest its own. The rest of each run went to ``chaqir prove`` (10 ring transients), the fresh sizing search on 2 workers and the package installs, which were not timed one by one. The tail-balance transients left pytest with the benches, which measure the tail balance at every corner, so pytest's largest remaining parts are the lock-window bisection, the four-point lock case and the bench runs of ``tests/test_benches.py`` (the lock bench at every point with the injection off and with the tap open), all at the benches' 10 ps step.
+The run of commit f5a9c11 failed only on a pending row named without the ``/min`` of its goal item, which the commit after it corrects. Outside CI, on the same two cores, the sizing search took 4 min 4 s on 2 workers (25 corner points an evaluation, against 8 before, because the band is held with and without the wiring allowance and each code's window needs its calibrated and its switching point, while the bias levels are solved once a corner), the search's proof 63 s and the wide proof 32 s. The two runs of commit c69c423 went at the same time on separate cores (``taskset -c 0,1`` and ``taskset -c 2-7``), so each shared the machine's memory and caches with the other. The run of commit 627ac2b had cores 0 and 1 to itself while other work ran on the rest. Signoff printed the check times, and pytest its own. The rest of each run went to ``chaqir prove`` (10 ring transients), the fresh sizing search on 2 workers and the package installs, which were not timed one by one. The tail-balance transients left pytest with the benches, which measure the tail balance at every corner, so pytest's largest remaining parts are the lock bench's edge runs at three corners (``tests/test_lock_model.py``, which from the commit after f5a9c11 runs ff_cold as well), the four-point lock case, the start-up pair of ring transients and the bench runs of ``tests/test_benches.py`` (the lock bench at every point with the injection off and with the tap open), all at the benches' 10 ps step.
 
 Benches on the schematic
 ------------------------

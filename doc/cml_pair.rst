@@ -66,7 +66,7 @@ Layout
 
 The cell is drawn from the bottom up as the tail, the pair, three rows of band capacitors and the two loads, mirrored about the vertical axis and surrounded by a closed ptap ring 1 um wide, contacted along its whole length and labelled VSSA. The pair lies on one Activ strip with shared sources, in the finger order A A B B B B A A, which gives both devices the same centroid when the finger count of each is a multiple of 4, with a dummy at each end. Other even counts put an A B unit in the middle and leave the centroids one unit apart. The loads stand 0.82 um apart, poly to poly, so that their SalBlock, pSD and EXTBlock stay separate (Sal.b, pSD.b, EXTB.b).
 
-Signoff's drc, lvs and pex of the committed record, run on the tree of the commit that brought it in, gave:
+The run of ``.ci/run`` on a clean clone of commit f5a9c11 gave these figures for the committed record:
 
 .. list-table::
    :header-rows: 1

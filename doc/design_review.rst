@@ -138,7 +138,7 @@ The plan was read in two rounds before any design work, a second reading of the 
      - serious
      - Each such figure gets a stretch row of the project's own configuration that carries the bound, and the goal is put on that row's worst value.
      - The goals check passing or failing on a figure.
-     - built on the schematic: ``cs_headroom`` 0.336 V against at least 0.31 V passes, ``tail_balance`` -40.2 uA against 30 uA and ``quad_agreement`` 3.31 deg against 0.2 deg fail and are listed as ``ilro:goals:spec.tail_balance.schematic`` and ``ilro:goals:spec.quad_agreement.schematic`` (the sizing and benches documents explain them); the goals move to the extracted rows with the ILRO layout
+     - built on the schematic: ``cs_headroom`` 0.336 V against at least 0.31 V passes, ``tail_balance`` -40.2 uA against 30 uA and ``quad_agreement`` 3.31 deg against 0.2 deg fail and are listed as ``ilro:goals:spec.tail_balance.schematic/min`` and ``ilro:goals:spec.quad_agreement.schematic`` (the sizing and benches documents explain them); the goals move to the extracted rows with the ILRO layout
    * - DR-22
      - ``make mc`` would compute again the mean and sigma that ``signoff sim`` already prints.
      - moderate

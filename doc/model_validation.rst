@@ -15,7 +15,7 @@ The wide draw (``chaqir prove --space wide``, seed 2024) covers rings far from t
 Results
 -------
 
-The runs of ``chaqir prove`` and ``chaqir prove --space wide`` on the tree of the commit that brought in the present equations printed the tables below. The last column is the error of the model as it stood at commit 29a77d7, before the limit cycle, the transcapacitance and the 4 um finger columns, taken on the same sizings against the same simulations. That model refused a ring whose common-source node sits below VSSA under an ideal tail.
+The runs of ``chaqir prove`` and ``chaqir prove --space wide`` in ``.ci/run`` on a clean clone of commit f5a9c11 printed the tables below. The last column is the error of the model as it stood at commit 29a77d7, before the limit cycle, the transcapacitance and the 4 um finger columns, taken on the same sizings against the same simulations. That model refused a ring whose common-source node sits below VSSA under an ideal tail.
 
 Search's draw, seed 2012:
 
@@ -832,7 +832,7 @@ The model reads wide fingers low. Every ring outside 5% on any draw has fingers 
 Lock window
 -----------
 
-The model's lock edges (see the Ring model page) are compared with the lock bench's edge run on the schematic of the committed sizing record at tt and ss_hot. The bench picks the code for the middle of the band, calibrates it with the injection inputs at their mean level, and bisects each edge six times between that frequency and a fifth away from it, judging lock as the lock row does. The model's edges are taken for the same code, relative to its calibrated frequency. ``test_lock_edges_against_the_lock_bench`` holds the model's window within 15% of the bench's and its centre within 1.5% of the frequency. The runs of ``tests/test_lock_model.py`` on the committed record gave:
+The model's lock edges (see the Ring model page) are compared with the lock bench's edge run on the schematic of the committed sizing record. The bench picks the code for the middle of the band, calibrates it with the injection inputs at their mean level, and bisects each edge six times between that frequency and a fifth away from it, judging lock as the lock row does. The model's edges are taken for the same code, relative to its calibrated frequency. ``test_lock_edges_against_the_lock_bench`` holds the model's window within 15% of the bench's and its centre within 1.5% of the frequency, at tt, ss_hot and ff_cold. The runs of ``tests/test_lock_model.py`` on the committed record gave:
 
 .. list-table::
    :header-rows: 1
@@ -861,8 +861,16 @@ The model's lock edges (see the Ring model page) are compared with the lock benc
      - 19.46%
      - +2.44%
      - +2.02%
+   * - ff_cold
+     - 2
+     - -9.50% / +22.13%
+     - -8.98% / +17.30%
+     - 31.63%
+     - 26.28%
+     - +6.31%
+     - +4.16%
 
-Both corners meet the aim: the widths lie 1.7% and 4.7% apart and the centres 0.14 and 0.42 of a point. A run of the same edge mode at ff_cold outside CI chose code 2 and found -8.98% to +17.30% (centre +4.16%), where the model gives -9.50% to +22.13% (centre +6.31%), 20% too wide and 2.2 points too high. The aim is not met there, and the search, which takes each corner's window from the model, reads the window at ff_cold wider than it is. The bench reads each edge at its last locked point, which lies up to 0.3% inside the true edge. ``test_lock_points_against_ngspice`` injects the top code at tt at 0.8 of the model's half window from its centre, where the ring must lock, and at twice that, where it must not. With the window from -8.06% to +14.47% of the simulated free-running 3.539 GHz, the two inner points lock and the two outer ones slip.
+tt and ss_hot meet the aim: the widths lie 1.7% and 4.7% apart and the centres 0.14 and 0.42 of a point. At ff_cold the same test chose code 2 and found -8.98% to +17.30% (centre +4.16%), where the model gives -9.50% to +22.13% (centre +6.31%), 20% too wide and 2.2 points too high. The aim is not met there, the case is a strict expected failure listed in the pending list, and the search, which takes each corner's window from the model, reads the window at ff_cold wider than it is. The bench reads each edge at its last locked point, which lies up to 0.3% inside the true edge. ``test_lock_points_against_ngspice`` injects the top code at tt at 0.8 of the model's half window from its centre, where the ring must lock, and at twice that, where it must not. With the window from -8.06% to +14.47% of the simulated free-running 3.539 GHz, the two inner points lock and the two outer ones slip.
 
 The model before this one centred its window on the calibrated frequency and read it as Adler's equation from the ring's Q, which put it 33% to 39% wider than the tran bench found at tt on the top band and its low edge 5 points below the bench's. The window is now the phase response of the limit cycle, with a share of the current at 2 f0 lost into the CS node's capacitance, and its centre is the rise of the mean tails of S1 and S3 from calibration to switching. On an earlier candidate of the present search (2.45 mA, with injection units of 12.6 um), that rise put the centre 1.55 points above the bench's at tt (+3.44% against +1.89%), just outside the aim, while an ngspice run showed the switching adding 190 uA to the supply against the model's 233 uA.
 

@@ -9,7 +9,7 @@ from conftest import ROOT
 
 WIDTH_AIM = 0.15
 CENTRE_AIM = 0.015
-CORNERS = ("tt", "ss_hot")
+CORNERS = ("tt", "ss_hot", "ff_cold")
 
 
 def finite(value):
@@ -109,7 +109,13 @@ def model_edges(sizing, corner, code):
     return ilro.lock_edges(calibrated, ilro.corner_point(sizing, corner, code=code))
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", [
+    "tt",
+    "ss_hot",
+    pytest.param("ff_cold", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        "at ff_cold the lock bench finds -8.98% to +17.30% on code 2 (centre +4.16%) and the model -9.50% to +22.13%"
+        " (centre +6.31%), 20% too wide and 2.2 points too high"))),
+])
 def test_lock_edges_against_the_lock_bench(bench_edges, record_path, corner):
     """The model's edges of the code that the lock bench picks for the band's middle, against the
     bench's last locked points, each edge bisected six times over a fifth of the frequency."""
