@@ -106,20 +106,31 @@ def draw_wide(seed=WIDE_SEED, count=COUNT, table=None):
     return found
 
 
-def deck(sizing, corner="tt", stop=STOP, step=1e-12):
+def _render(template, sizing, corner, **values):
+    """A ring deck from template at corner, with the sizing's band lines and wiring."""
     mos, res, temp = spice.CORNERS[corner]
-    stage = sizing["cml_pair"]
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "templates"), undefined=jinja2.StrictUndefined)
     # bit k of the code is BAND[k], which holds its band line at VDDA and turns its capacitors off
     band = [1.2 if sizing["band_code"] >> bit & 1 else 0.0 for bit in range(3)]
     tail = sizing.get("tail_a")
-    return environment.get_template("ring_free.sp.j2").render(
-        name=f"band code {sizing['band_code']}", mos=mos, res=res, temp=temp, vdd=1.2,
-        tail_a=f"{tail:.6g}" if tail else "", iref=f"{sizing.get('reference_a', 0.0):.6g}",
-        ref_w=snap(stage["tail_w"] / stage["tail_fingers"]), tail_l=stage["tail_l"], band=band,
-        load_f=f"{sizing['load_f']:g}" if sizing["load_f"] else "",
-        wiring_f=f"{sizing['wiring_f']:g}" if sizing.get("wiring_f") else "",
-        kick_high=1.2, kick_low=1.0, step=f"{step:g}", stop=f"{stop:g}")
+    return environment.get_template(template).render(
+        name=f"band code {sizing['band_code']}", mos=mos, res=res, temp=temp, vdd=1.2, band=band,
+        tail_a=f"{tail:.6g}" if tail else "", wiring_f=f"{sizing['wiring_f']:g}" if sizing.get("wiring_f") else "",
+        **values)
+
+
+def _run(folder, text, sizing):
+    """ngspice's output for a ring deck, with the sizing's stage netlist beside it."""
+    record = {"kit": "ihp-sg13g2", "cml_pair": sizing["cml_pair"]}
+    return spice.run(folder, text, {"cml_pair.spice": netlist.cml_pair(record, "chaqir prove")})
+
+
+def deck(sizing, corner="tt", stop=STOP, step=1e-12):
+    stage = sizing["cml_pair"]
+    return _render("ring_free.sp.j2", sizing, corner, iref=f"{sizing.get('reference_a', 0.0):.6g}",
+                   ref_w=snap(stage["tail_w"] / stage["tail_fingers"]), tail_l=stage["tail_l"],
+                   load_f=f"{sizing['load_f']:g}" if sizing["load_f"] else "",
+                   kick_high=1.2, kick_low=1.0, step=f"{step:g}", stop=f"{stop:g}")
 
 
 def frequency(times, volts, settle=SETTLE, cycles=CYCLES):
@@ -142,8 +153,7 @@ def simulate(sizing, folder, corner="tt", predicted=None):
     stop = STOP
     if predicted:
         stop = max(stop, math.ceil((SETTLE + (CYCLES + 2) / (0.7 * predicted)) * 1e9) * 1e-9)
-    record = {"kit": "ihp-sg13g2", "cml_pair": sizing["cml_pair"]}
-    spice.run(folder, deck(sizing, corner, stop=stop), {"cml_pair.spice": netlist.cml_pair(record, "chaqir prove")})
+    _run(folder, deck(sizing, corner, stop=stop), sizing)
     times, volts = spice.read_columns(Path(folder) / "ring.txt")[:2]
     return frequency(times, volts)
 
@@ -155,15 +165,7 @@ def open_loop(sizing, folder, corner="tt"):
     """
     if not sizing.get("tail_a"):
         raise spice.SimulationError("the broken ring needs an ideal tail (tail_a)")
-    mos, res, temp = spice.CORNERS[corner]
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "templates"), undefined=jinja2.StrictUndefined)
-    band = [1.2 if sizing["band_code"] >> bit & 1 else 0.0 for bit in range(3)]
-    text = environment.get_template("ring_open.sp.j2").render(
-        name=f"band code {sizing['band_code']}", mos=mos, res=res, temp=temp, vdd=1.2, band=band,
-        tail_a=f"{sizing['tail_a']:.6g}", wiring_f=f"{sizing['wiring_f']:g}" if sizing.get("wiring_f") else "",
-        low="1e8", high="3e10")
-    record = {"kit": "ihp-sg13g2", "cml_pair": sizing["cml_pair"]}
-    output = spice.run(folder, text, {"cml_pair.spice": netlist.cml_pair(record, "chaqir prove")})
+    output = _run(folder, _render("ring_open.sp.j2", sizing, corner, low="1e8", high="3e10"), sizing)
     found = {name: re.search(rf"^{name}\s*=\s*(\S+)", output, re.M) for name in ("loop_hz", "loop_gain")}
     if not all(found.values()):
         raise spice.SimulationError(f"the broken ring's AC analysis printed no {', '.join(k for k, v in found.items() if not v)}")

@@ -18,6 +18,11 @@ def stage(record_path=None):
     return record.load(ROOT / "designs" / "ilro.toml")["cml_pair"]
 
 
+# a stage of the wide proof's kind, its own tail device held off beside an ideal tail
+IDEAL_TAIL_STAGE = {"pair_w": 14.0, "pair_l": 0.16, "pair_fingers": 4, "load_ohm": 750.0, "load_w": 1.0, "tail_w": 1.0,
+                    "tail_l": 0.5, "tail_fingers": 1, "band_l": 2.0, "band_w": []}
+
+
 def first_cut(stage, code=7):
     return {"cml_pair": stage, "reference_a": 0.55e-3 / stage["tail_fingers"], "band_code": code, "load_f": 10e-15}
 
@@ -331,19 +336,15 @@ def test_small_signal_ring_against_an_ac_analysis(tmp_path, table):
     ({"pair_w": -4.0}, model.ModelError, "pair_w = -4.0 is not a positive number"),
 ])
 def test_ring_refuses_a_garbled_or_out_of_table_sizing(table, change, kind, words):
-    stage = {"pair_w": 14.0, "pair_l": 0.16, "pair_fingers": 4, "load_ohm": 750.0, "load_w": 1.0, "tail_w": 1.0,
-             "tail_l": 0.5, "tail_fingers": 1, "band_l": 2.0, "band_w": []}
-    sizing = {"cml_pair": dict(stage, **change), "tail_a": 0.5e-3, "band_code": 0, "load_f": 0.0, "wiring_f": 20e-15}
+    sizing = {"cml_pair": dict(IDEAL_TAIL_STAGE, **change), "tail_a": 0.5e-3, "band_code": 0, "load_f": 0.0, "wiring_f": 20e-15}
     with pytest.raises(kind, match=words):
         model.ring(sizing, table)
 
 
 def test_ring_starts_where_its_loop_gain_passes_one(table):
     # the start-up call and the limit cycle come from the same small-signal loop
-    stage = {"pair_w": 14.0, "pair_l": 0.16, "pair_fingers": 4, "load_ohm": 750.0, "load_w": 1.0, "tail_w": 1.0,
-             "tail_l": 0.5, "tail_fingers": 1, "band_l": 2.0, "band_w": []}
     for tail, starts in ((0.2e-3, False), (0.8e-3, True)):
-        result = model.ring({"cml_pair": stage, "tail_a": tail, "band_code": 0, "load_f": 0.0, "wiring_f": 20e-15}, table)
+        result = model.ring({"cml_pair": IDEAL_TAIL_STAGE, "tail_a": tail, "band_code": 0, "load_f": 0.0, "wiring_f": 20e-15}, table)
         assert result["starts"] == starts == (result["loop_gain"] > 1)
         assert (result["cycle"] is not None) == starts
         assert result["speedup"] >= 1.0
