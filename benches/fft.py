@@ -53,7 +53,8 @@ def deviation(time, out_i, out_q, start, stop, period):
 
 
 def figures(folder):
-    """{name: value} to print for the run in folder; empty when the deck found the run unlocked."""
+    """{name: value} to print for the run in folder; empty when the deck found the run unlocked or
+    printed no deviation, because a set of crossings was irregular."""
     folder = Path(folder)
     try:
         log = (folder / "run.log").read_text()
@@ -63,6 +64,11 @@ def figures(folder):
     if values.get("unlocked") not in ([0.0], [1.0]):
         raise PostError(f"the log holds unlocked = {values.get('unlocked')}, not one 0 or 1")
     if values["unlocked"] == [1.0]:
+        return {}
+    irregular = values.get("irregular_sets", [])
+    if len(irregular) != 1 or not math.isfinite(irregular[0]) or irregular[0] < 0 or irregular[0] % 1:
+        raise PostError(f"the log holds irregular_sets = {irregular}, not one count")
+    if irregular[0] > 0:
         return {}
 
     starts, stops, zero_crossing = (values.get(name, []) for name in ("interval_start", "interval_stop", "interval_dev_deg"))

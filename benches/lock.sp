@@ -44,14 +44,17 @@ let points_run = 0
 let unlocked_points = 0
 let neighbour_unlocked = 0
 let worst = 0
-let measured = 0
+let unmeasured = 0
 let stopped = 0
 let next = 0
 let stop = settle + window
 let run_finj = 0
 let run_code = 0
 let run_unlocked = 0
+let run_measured = 0
 let run_deviation = 0
+let free_unlocked = 0
+let outer_unlocked = 0
 let high_code = 0
 let free_hz = 0
 let good = 0
@@ -60,6 +63,7 @@ let bisection = 0
 let window_low_pct = 0
 let window_high_pct = 0
 let side = 0
+let bracketed = 0
 
 * codes from the low end of the band up to the first whose centre lies above its high end; pick.inc
 * leaves lower at -1 when even code 0 centres above the low end
@@ -90,38 +94,58 @@ while index < 8
 end
 
 if edges > 0
-  * lock window of the code chosen at the middle of the band, each edge bisected between the
-  * free-running frequency, which locks, and a fifth away from it
+  * lock window of the code chosen at the middle of the band; each edge is bisected between the
+  * free-running frequency and a fifth away from it, and only where the first locks and the
+  * second does not, so both ends of each bracket run first
   let target = sqrt(finj_low * finj_high) / 2
   .include pick.inc
   if chosen >= 0
     let run_code = chosen
     let free_hz = frequencies[$&chosen]
+    let edges_code = chosen
+    print edges_code
+    let run_finj = 2 * free_hz
+    .include lock_point.inc
+    let free_unlocked = run_unlocked
+    let bracketed = 0
     let side = -1
     while side <= 1
       let good = free_hz
       let bad = free_hz * (1 + 0.2 * side)
-      let bisection = 0
-      while bisection < bisections
-        let run_finj = 2 * sqrt(good * bad)
-        .include lock_point.inc
-        if run_unlocked eq 0
-          let good = run_finj / 2
-        else
-          let bad = run_finj / 2
+      let run_finj = 2 * bad
+      .include lock_point.inc
+      let outer_unlocked = run_unlocked
+      let bracket_side = side
+      print bracket_side free_unlocked outer_unlocked
+      if free_unlocked eq 0
+        if outer_unlocked > 0
+          let bisection = 0
+          while bisection < bisections
+            let run_finj = 2 * sqrt(good * bad)
+            .include lock_point.inc
+            if run_unlocked eq 0
+              let good = run_finj / 2
+            else
+              let bad = run_finj / 2
+            end
+            let bisection = bisection + 1
+          end
+          if side < 0
+            let window_low_pct = 100 * (good / free_hz - 1)
+            print window_low_pct
+          else
+            let window_high_pct = 100 * (good / free_hz - 1)
+            print window_high_pct
+          end
+          let bracketed = bracketed + 1
         end
-        let bisection = bisection + 1
-      end
-      if side < 0
-        let window_low_pct = 100 * (good / free_hz - 1)
-      else
-        let window_high_pct = 100 * (good / free_hz - 1)
       end
       let side = side + 2
     end
-    let window_centre_pct = (window_low_pct + window_high_pct) / 2
-    let edges_code = chosen
-    print edges_code window_low_pct window_high_pct window_centre_pct
+    if bracketed eq 2
+      let window_centre_pct = (window_low_pct + window_high_pct) / 2
+      print window_centre_pct
+    end
   end
 else
   * both ends, then the chosen code on each side of every change-over between neighbouring codes
@@ -195,10 +219,13 @@ else
             end
           end
         else
-          if abs(run_deviation) > worst
-            let worst = abs(run_deviation)
+          if run_measured > 0
+            if abs(run_deviation) > worst
+              let worst = abs(run_deviation)
+            end
+          else
+            let unmeasured = unmeasured + 1
           end
-          let measured = 1
         end
       else
         if run_unlocked > 0
@@ -208,10 +235,16 @@ else
     end
     let point = point + 1
   end
-  print points points_run unlocked_points neighbour_unlocked
-  if measured > 0
-    let quad_err_deg = worst
-    print quad_err_deg
+  print points points_run unlocked_points neighbour_unlocked unmeasured
+
+  * the band's quadrature only from a sweep that ran every point, each locked and measured
+  if points_run eq points
+    if unlocked_points eq 0
+      if unmeasured eq 0
+        let quad_err_deg = worst
+        print quad_err_deg
+      end
+    end
   end
 end
 .endc

@@ -92,10 +92,14 @@ else
     let span_to = stop
     let span_from = stop - period * floor(window / period)
     .include quadrature.inc
-    let out_duty_pct = duty_i
-    print out_duty_pct
-    let out_duty_pct = duty_q
-    print out_duty_pct
+    let duty_irregular = irregular
+    print duty_irregular
+    if irregular eq 0
+      let out_duty_pct = duty_i
+      print out_duty_pct
+      let out_duty_pct = duty_q
+      print out_duty_pct
+    end
   end
 end
 .endc

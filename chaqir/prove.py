@@ -27,6 +27,11 @@ AIM = 0.05
 SETTLE = 8e-9
 CYCLES = 10
 STOP = 20e-9
+# a ring that rings down after the kick can still cross CYCLES times, so the end of the run must
+# hold a crossing within DEAD_PERIODS and, over its last TAIL, at least LEAST_SWING of the swing
+DEAD_PERIODS = 2
+TAIL = 1e-9
+LEAST_SWING = 0.5
 # draws allowed for each sizing kept
 DRAWS_PER_SIZING = 50
 # the wide draw's stage gains, one sizing in each of COUNT equal bins from the start-up threshold to hard limiting
@@ -134,14 +139,29 @@ def deck(sizing, corner="tt", stop=STOP, step=1e-12):
 
 
 def frequency(times, volts, settle=SETTLE, cycles=CYCLES):
-    """Mean frequency from rising zero crossings after settle; SimulationError with fewer than cycles."""
+    """Mean frequency from rising zero crossings after settle.
+
+    SimulationError with fewer than cycles, or for a ring that has stopped: its last crossing more
+    than DEAD_PERIODS before the end, or its swing over the last TAIL under LEAST_SWING of its
+    swing after settle.
+    """
     keep = times > settle
     times, volts = times[keep], volts[keep]
     rising = np.where((volts[:-1] < 0) & (volts[1:] >= 0))[0]
     if len(rising) < cycles + 1:
         raise spice.SimulationError(f"{len(rising)} rising crossings after {settle * 1e9:g} ns, fewer than {cycles + 1}")
     at = times[rising] - volts[rising] * (times[rising + 1] - times[rising]) / (volts[rising + 1] - volts[rising])
-    return (len(at) - 1) / (at[-1] - at[0])
+    found = (len(at) - 1) / (at[-1] - at[0])
+
+    quiet = (times[-1] - at[-1]) * found
+    if quiet > DEAD_PERIODS:
+        raise spice.SimulationError(f"the last rising crossing lies {quiet:.2f} periods before the end, more than {DEAD_PERIODS}")
+    tail = volts[times >= times[-1] - TAIL]
+    settled, late = np.ptp(volts), np.ptp(tail)
+    if late < LEAST_SWING * settled:
+        raise spice.SimulationError(f"the swing over the last {TAIL * 1e9:g} ns is {late * 1e3:.1f} mV, under {LEAST_SWING:g}"
+                                    f" of the {settled * 1e3:.1f} mV after {settle * 1e9:g} ns")
+    return found
 
 
 def simulate(sizing, folder, corner="tt", predicted=None):

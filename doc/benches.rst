@@ -37,7 +37,7 @@ Calibration
 
 Each run first chooses a band code with the injection inputs held at their mean level (``drive`` = 0). The three band bits are set by successive approximation, each step a free-running transient of 8 ns whose frequency is read from the rising crossings of IP - IN over its second half. A step with fewer than four whole cycles there is unmeasured. The search keeps a bit when the code's lock window centre, its frequency times 1 + ``centre``, lies at or below half the injection frequency. The chosen code is the code so found or the next measured code above it, whichever centre lies nearer the target in ratio. Code 0 is never tried by the search, so a fourth step measures it when the search ends there. When no code is measured, the tran bench prints ``unlocked = 1`` and the lock bench counts every point unlocked without running it.
 
-``centre`` is 0.025. The lock bench's edge mode (``edges`` = 1) bisects both lock edges of the code that it chooses at the middle of the band, six steps each between the free-running frequency and a fifth away from it:
+``centre`` is 0.025. The lock bench's edge mode (``edges`` = 1) finds both lock edges of the code that it chooses at the middle of the band. It first runs that code injected at its free-running frequency and at a fifth below and above it. An edge is bisected in six steps between the free-running frequency and the end a fifth away, and printed, only where the first locks and the second does not. Otherwise the edge is not printed and its reader fails, because a window wider than the bracket, or one that misses the free-running frequency, has no edge inside it:
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +68,9 @@ These come from one run of ``lock.sp`` with ``edges`` = 1 at each corner through
 tran
 ----
 
-After calibration one transient runs for 30 ns, or 40 ns under ripple, and the window is its last 20 ns, which is two ripple periods. The run is locked when the rising crossings of IP - IN in the window number 20 ns times ``finj`` / 2, within the one crossing that the window's ends can add, and when their spread about the injection's grid of output periods stays within 0.025 of a period. Every run prints ``unlocked``. A locked run spreads by at most 0.0015 of a period on the schematic, and by up to 0.0098 under the supply ripple. A free-running ring within about 0.1% of half the injection frequency drifts by only a few hundredths of a period over the window, so a bound of 0.05 read such a ring locked (DR-24), and 0.025 leaves 2.5 times the ripple's spread.
+After calibration one transient runs for 30 ns, or 40 ns under ripple, and the window is its last 20 ns, which is two ripple periods. The run is locked when the rising crossings of IP - IN in the window number 20 ns times ``finj`` / 2, give or take one, and when their spread about the injection's grid of output periods stays within 0.025 of a period. One crossing either way is allowed because phase wander within that spread can move a crossing across either end of the window. Every run prints ``unlocked``.
+
+Every set of crossings (``benches/crossings.inc``) is searched from two print steps before its span and cut to the span afterwards. ngspice's ``meas ... when ... from=`` misses a crossing that lies between ``from`` and the next time point, so a locked sine whose first crossing fell 2 ps into the window counted 44 crossings of 45 and read unlocked. Two print steps are at least one internal step, which the print step bounds. A locked run spreads by at most 0.0015 of a period on the schematic, and by up to 0.0098 under the supply ripple. A free-running ring within about 0.1% of half the injection frequency drifts by only a few hundredths of a period over the window, so a bound of 0.05 read such a ring locked (DR-24), and 0.025 leaves 2.5 times the ripple's spread.
 
 .. list-table::
    :header-rows: 1
@@ -90,9 +92,11 @@ After calibration one transient runs for 30 ns, or 40 ns under ripple, and the w
    * - ``tail_diff_ua``
      - S3 minus S1 mean tail current, from the mean drop across each pair's two loads divided by the reference load's resistance
    * - ``quad_fft_deg``
-     - from ``benches/fft.py``: the same deviation from the phase of the outputs' fundamentals over the same intervals
+     - from ``benches/fft.py``: the same deviation from the phase of the outputs' fundamentals over the same intervals, where the deck printed its own
    * - ``quad_diff_deg``
      - from ``benches/fft.py``: the greatest difference between the two deviations in any interval
+
+The deviation and the duty come from four sets of crossings, the rising and the falling ones of each output, over whole output cycles. Each set must be regular in the same sense as the lock test: it numbers the periods of its span give or take one and spreads by at most 0.025 of a period about its own grid. Otherwise the deck prints no deviation (``irregular_sets`` counts the sets that failed) or no duty (``duty_irregular``), so the rows fail for want of a figure. The lock test reads IP - IN alone, and without this a flat QP - QN read 1.80 deg and one at twice the frequency 46.8 deg.
 
 Under ripple the deviation is taken over the whole output cycles within each 5 ns supply level, less the 100 ps edge that opens it, and the level of greatest magnitude is printed. An average over whole ripple periods would cancel a deviation that changes sign with the supply. On an unlocked run the quadrature, duty and FFT figures are not printed, and the bench's ``may_fail`` lists them, so every row on that point fails for want of a figure while the lock rows read theirs. ``may_fail`` also lists ``crossing_time``, the measure that each crossing loop repeats until it finds no more crossings.
 
@@ -101,7 +105,7 @@ Parameters: ``finj`` (4.5 GHz), ``duty`` (0.5), ``ripple`` (0), ``code`` (-1 cal
 lock
 ----
 
-The lock bench measures the frequency of every code from the one chosen at 4.0 GHz injection up to the first whose centre lies above the 5.0 GHz target. It then runs the code chosen at each end of the band and, at every injection frequency at which the chosen code changes, the code chosen 0.2% below it and the code chosen 0.2% above it. These are the ``points``, and a point counts as unlocked when its chosen code does not lock. The other code of each change-over then runs at the same two frequencies, and its failures are counted apart as ``neighbour_unlocked``, which no row judges. ``quad_err_deg`` is the greatest deviation over the chosen codes' locked points.
+The lock bench measures the frequency of every code from the one chosen at 4.0 GHz injection up to the first whose centre lies above the 5.0 GHz target. It then runs the code chosen at each end of the band and, at every injection frequency at which the chosen code changes, the code chosen 0.2% below it and the code chosen 0.2% above it. These are the ``points``, and a point counts as unlocked when its chosen code does not lock. The other code of each change-over then runs at the same two frequencies, and its failures are counted apart as ``neighbour_unlocked``, which no row judges. ``quad_err_deg`` is the greatest deviation over the chosen codes' points. It is printed only when every point ran and locked with regular crossings, so the quadrature_band row is never read from part of the band.
 
 A lock row's limit of 0 is decided by its first unlocked point, so the bench stops there unless ``every`` is 1, which ``signoff sim`` can ask for to count every point. Parameters: ``duty`` (0.5), ``inject``, ``centre``, ``print_step``, ``finj_low`` and ``finj_high`` (4.0 and 5.0 GHz), ``every`` (0) and ``edges`` (0).
 

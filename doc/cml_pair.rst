@@ -80,4 +80,4 @@ The run of ``.ci/run`` on a clean clone of commit f5a9c11 gave these figures for
    * - extracted wiring
      - 25.96 fF and 262 resistors
 
-Summed by net from the same extracted netlist, OUTP carries 10.67 fF and OUTN 10.81 fF of wiring, and INP 4.29 fF against INN 3.91 fF, because the A fingers sit at both ends of the row. The sizing search takes its wiring allowance from OUTP and INP. CI does not report the per-net values yet (DR-23).
+Summed by net from the netlist that signoff's pex extracted on commit f5a9c11, OUTP carries 10.67 fF and OUTN 10.81 fF of wiring, and INP 4.29 fF against INN 3.91 fF, because the A fingers sit at both ends of the row. The sizing search takes its wiring allowance from OUTP and INP. CI does not report the per-net values yet (DR-23).

@@ -18,31 +18,31 @@ The plan was read in two rounds before any design work, a second reading of the 
      - serious
      - The OR is embedded in the tails, every injection device hangs from CS to VSSA alone, and its gate is AC coupled onto a bias.
      - An ngspice operating point at ss_hot with every injection device saturated, ``tran.cs_min_v`` with a goal, and the lock row.
-     - built in the netlist, and the search holds 50 mV of model margin at ss_hot and ff_cold (51.6 mV at ss_hot, where it binds); in the ngspice operating point at ss_hot every unit keeps more than 50 mV at its on level (86.2 mV at least), while the model's margin reads 21.3 mV below the schematic's at the model's levels against the 2 mV allowed, a strict expected failure listed in the pending list. On the schematic the ``cs_headroom`` stretch row and its goal read 0.336 V at worst (ss_hot, 40% input duty) against 0.31 V, and the lock row holds at every corner
+     - built in the netlist, and the search holds 50 mV of model margin at ss_hot and ff_cold (51.6 mV at ss_hot, where it binds); in the ngspice operating point at ss_hot every unit keeps more than 50 mV at its on level (86.2 mV at least), while the model's margin reads 21.3 mV below the schematic's at the model's levels against the 2 mV allowed, a strict expected failure listed in the pending list. In the run of ``.ci/run`` on a clean clone of commit f5a9c11 the ``cs_headroom`` stretch row and its goal read 0.336 V at worst on the schematic (ss_hot, 40% input duty) against 0.31 V, and the lock row holds at every corner
    * - DR-2
      - TRIM code 4 adds 50 uA to Stage-I only, about 1.4 deg at 50% input duty.
      - serious
      - A fixed four-unit leg on CS3 makes code 4 neutral, and binding rows run at code 4.
      - Trim leg currents at codes 0, 4 and 7 from an operating point, and a tran run at 50% duty.
-     - built: the operating point test holds code 4 neutral within 2% of one unit, and ``benches/step_check.py`` reads ``quad_dev_deg`` = 0.188 deg at tt, 4.5 GHz and 50% input duty with TRIM at 4
+     - built: the operating point test holds code 4 neutral within 2% of one unit, and ``benches/step_check.py`` read ``quad_dev_deg`` = 0.188 deg at tt, 4.5 GHz and 50% input duty with TRIM at 4 on the record before this one, as did a run of the tran bench at that point on commit 29a77d7
    * - DR-3
      - Choosing the band nearest in frequency leaves 0.3% of margin just above a change-over.
      - serious
      - The code is chosen on the centre of its measured lock window, and the lock bench runs both neighbouring codes at every change-over.
      - The lock row and a test of the code choice with unequal windows in both orders.
-     - built: ``benches/pick.inc`` chooses by the centre, ``tests/test_bench_measures.py`` tests it with the nearer centre on each side and where the nearer frequency would choose the other code, and the lock row on the schematic runs both codes 0.2% either side of every change-over, with no chosen point unlocked at any corner; the centre offset of 0.025 lies within the lock bench's edge runs on the record before this one, +1.44 to +3.15%; on the present record the edge runs read +3.32% at tt and +2.02% at ss_hot, and the model centres each window where the injection's mean current moves the ring (+3.1%, +2.3% and +6.3% on the top code with the wiring)
+     - built: ``benches/pick.inc`` chooses by the centre, ``tests/test_bench_measures.py`` tests it with the nearer centre on each side and where the nearer frequency would choose the other code, and the lock row on the schematic runs both codes 0.2% either side of every change-over, with no chosen point unlocked at any corner in the run of ``.ci/run`` on a clean clone of commit f5a9c11; the centre offset of 0.025 lies within the lock bench's edge runs on the record before this one, +1.44 to +3.15%; on the present record the edge runs read +3.32% at tt and +2.02% at ss_hot, and the model centres each window where the injection's mean current moves the ring (+3.1%, +2.3% and +6.3% on the top code with the wiring)
    * - DR-4
      - Three weights can't give equal steps, so a 1.7 span leaves a 9.5% step.
      - serious
      - The span is cut to about 1.45 and the weights minimise the largest step, with L of at least 2 um.
      - The weight search against a brute-force enumeration, and the lock row.
-     - built and tested against brute force; with the narrowest contactable capacitor of 0.3 um the largest step is 9.2 to 10.0% with the wiring allowance and 11.6 to 12.7% without, not the plan's 6%, and the search holds both under the model's window less 3%; the lock row is met on the schematic at every corner
+     - built and tested against brute force; with the narrowest contactable capacitor of 0.3 um the largest step is 9.2 to 10.0% with the wiring allowance and 11.6 to 12.7% without, not the plan's 6%, and the search holds both under the model's window less 3%; the lock row is met on the schematic at every corner in the run of ``.ci/run`` on a clean clone of commit f5a9c11
    * - DR-5
      - The current budget belongs to a sizing that can't reach the top band.
      - serious
      - Current is budgeted at the top band with every band bit off, with the stage gain held at ss_hot.
      - The current row and a tran run at the top band at ss_hot.
-     - built in the search (2.57 mA by the model at the worst point, 20 fF of wiring a node); the current row reads 2.487 mA at worst on the schematic (ff_cold, 60% input duty)
+     - built in the search (2.57 mA by the model at the worst point, 20 fF of wiring a node); the current row reads 2.487 mA at worst on the schematic (ff_cold, 60% input duty) in the run of ``.ci/run`` on a clean clone of commit f5a9c11
    * - DR-6
      - An unlocked run voids itself, so the tap-open fault reads as a crash.
      - serious
@@ -54,7 +54,7 @@ The plan was read in two rounds before any design work, a second reading of the 
      - serious
      - The Monte Carlo row takes the signed ``tran.quad_dev_deg`` between -5 and 5 deg.
      - The quadrature_mc row, and a test of the sign convention on a waveform shifted both ways.
-     - built: ``tests/test_bench_measures.py`` reads a known shift of +1.5 and -2.5 deg by both methods within 0.05 deg, and the quadrature_mc row reads -0.601 to 1.390 deg on the schematic at tt
+     - built: ``tests/test_bench_measures.py`` reads a known shift of +1.5 and -2.5 deg by both methods within 0.05 deg, and the quadrature_mc row reads -0.601 to 1.390 deg on the schematic at tt in the run of ``.ci/run`` on a clean clone of commit f5a9c11
    * - DR-8
      - The intrinsic ``[cgg]`` is a quarter of the gate capacitance, so the model reads 40% fast.
      - serious
@@ -72,7 +72,7 @@ The plan was read in two rounds before any design work, a second reading of the 
      - moderate
      - Lock is judged by counting output cycles over 20 ns with a bounded phase excursion.
      - The ripple_lock row and a detector test on a phase-modulated and a slipping waveform.
-     - built: the lock judgement counts the output's crossings over two ripple periods and bounds their spread about the injection's grid to 0.025 of a period (DR-24); its tests read a phase-modulated output locked, a slipped cycle unlocked and a drift of 0.024 and 0.026 of a period on both sides of the bound, and the ripple_lock row is met on the schematic at every corner, with spreads of at most 0.0098 of a period
+     - built: the lock judgement counts the output's crossings over two ripple periods and bounds their spread about the injection's grid to 0.025 of a period (DR-24); its tests read a phase-modulated output locked, a slipped cycle unlocked and a drift of 0.024 and 0.026 of a period on both sides of the bound, and the ripple_lock row is met on the schematic at every corner in the run of ``.ci/run`` on a clean clone of commit f5a9c11, while locked runs on the schematic spread by at most 0.0098 of a period
    * - DR-11
      - A 40-sample sigma has an 11% standard error, so a correct design fails often.
      - moderate
@@ -84,13 +84,13 @@ The plan was read in two rounds before any design work, a second reading of the 
      - moderate
      - None in the design. The fault's figures are measured at every point of the quadrature row and listed when it is not caught.
      - The ``stage_q_half_tail`` fault entry or its listed miss.
-     - not caught, listed as ``ilro:faults:stage_q_half_tail``: with S3's mirror leg at half width the quadrature row reads 1.783 deg at worst (ff_cold, 55% input duty, 4.0 GHz), inside 2 deg at all 12 points; the clean design reads 1.485 deg at that point, and the fault moves the deviation by 0.18 to 0.82 deg, so the injection holds quadrature
+     - not caught, listed as ``ilro:faults:stage_q_half_tail``: in the faults check of the run of ``.ci/run`` on a clean clone of commit f5a9c11, with S3's mirror leg at half width the quadrature row reads 1.783 deg at worst (ff_cold, 55% input duty, 4.0 GHz), inside 2 deg at all 12 points; the clean design reads 1.485 deg at that point in the spec check of the same run, and the fault moves the deviation by 0.18 to 0.82 deg, so the injection holds quadrature
    * - DR-13
      - The S3 leg cut is a mirror unit while the injection unit follows its gate voltage, so the halves balance only at tt.
      - serious
      - VBINJ and VBINJC come from diode-connected replicas of the injection unit fed by mirror legs.
      - ``tran.tail_diff_ua`` with a goal at every corner, and the quadrature row at ff_cold.
-     - built: replica bias with trim-finger shift sinks; the ``tail_balance`` stretch row reads -40.2 uA at worst on the schematic (ff_cold, 40% input duty) against 30 uA, so its goal is listed as unmet, because the present sizing's units of 4 finger currents move the halves further apart at that duty (the Sizing search page); the quadrature row reads 1.620 deg at worst; ``test_tail_difference_against_device_currents`` holds the bench's figure within 2 uA of the device currents (-21.79 against -20.65 uA at tt), and ``benches/schematic_check.py`` compares it with the model at three corners outside CI
+     - built: replica bias with trim-finger shift sinks; the ``tail_balance`` stretch row reads -40.2 uA at worst on the schematic (ff_cold, 40% input duty) in the run of ``.ci/run`` on a clean clone of commit f5a9c11 against 30 uA, so its goal is listed as unmet, because the present sizing's units of 4 finger currents move the halves further apart at that duty (the Sizing search page); the quadrature row reads 1.620 deg at worst in the same run; ``test_tail_difference_against_device_currents`` holds the bench's figure within 2 uA of the device currents (-21.79 against -20.65 uA at tt), and ``benches/schematic_check.py`` compares it with the model at three corners outside CI
    * - DR-14
      - With the injection tap open the ring can't start at ss_hot, and a voided calibration gives no lock figure.
      - serious
@@ -102,7 +102,7 @@ The plan was read in two rounds before any design work, a second reading of the 
      - moderate
      - The 4 mA constraint is held at ff_cold and 60% at the top band.
      - The current row, which runs ff_cold at 60%.
-     - built in the search; the current row reads 2.487 mA on the schematic at ff_cold and 60% input duty, its worst point
+     - built in the search; the current row reads 2.487 mA on the schematic at ff_cold and 60% input duty, its worst point, in the run of ``.ci/run`` on a clean clone of commit f5a9c11
    * - DR-16
      - A 9 ns coupling time constant uses up the 20 ns settling row.
      - moderate
@@ -120,25 +120,25 @@ The plan was read in two rounds before any design work, a second reading of the 
      - serious
      - In ripple runs the tran bench takes the deviation over whole output cycles within each 5 ns supply level, prints the greatest magnitude as ``quad_err_deg``, and computes ``quad_fft_deg`` over the same intervals.
      - The ripple_quadrature row, and a post-script test on a waveform whose deviation changes sign with the supply.
-     - built: ``benches/intervals.inc`` takes each supply level on its own, and ``tests/test_bench_measures.py`` reads +4.5 deg from levels of +4.5 and -3.5 deg, and -4.5 deg from the reverse, by both methods; the ripple_quadrature row reads 0.476 deg at worst on the schematic
+     - built: ``benches/intervals.inc`` takes each supply level on its own, and ``tests/test_bench_measures.py`` reads +4.5 deg from levels of +4.5 and -3.5 deg, and -4.5 deg from the reverse, by both methods; the ripple_quadrature row reads 0.476 deg at worst on the schematic in the run of ``.ci/run`` on a clean clone of commit f5a9c11
    * - DR-19
      - The search's 10 fF a node takes code 7 at ss_hot from 2.84 to 2.34 GHz, so 2.5 GHz may lie beyond the top code's upper lock edge once the block is extracted.
      - serious
      - The search holds 2.5 GHz times 1.015 under the top code's upper edge at ss_hot with corrected frequency and window equations and with the extracted wiring, and is rerun before the top cell is drawn.
      - The lock row after extraction, and one schematic lock run at 5.0 GHz, ss_hot, top code, with that wiring added as capacitors.
-     - built in the search: the top code's upper edge at ss_hot lies at 2.552 GHz by the model with 20 fF of wiring a node (OUTP and INP of the extracted stage, 15.0 fF, and 5 fF of routes), against the 2.5375 GHz held; ``benches/wired_lock.py`` adds that wiring on the schematic and locks code 7 at ss_hot from 5.0 up to 5.15 GHz injection, 3.0% of margin; the lock row after extraction comes with the ILRO layout, whose routes will show whether 5 fF holds
+     - built in the search: the top code's upper edge at ss_hot lies at 2.552 GHz by the model with 20 fF of wiring a node (OUTP and INP of the stage as signoff extracted it on commit f5a9c11, 15.0 fF, and 5 fF of routes), against the 2.5375 GHz held; ``benches/wired_lock.py`` adds that wiring on the schematic and locks code 7 at ss_hot from 5.0 up to 5.15 GHz injection, 3.0% of margin; the lock row after extraction comes with the ILRO layout, whose routes will show whether 5 fF holds
    * - DR-20
-     - With 21.5 minutes of a 2-core CI gone before any bench, the extracted benches fit only if extraction slows a run by no more than 2.6 times.
+     - With 21.5 minutes of a 2-core CI gone before any bench (the run of ``.ci/run`` on a clean clone of commit ec8c8f6), the extracted benches fit only if extraction slows a run by no more than 2.6 times.
      - serious
      - An extracted ring of four stage cells is timed before the benches are sized, the tail balance leaves pytest, the lock bench stops at its first unlocked point in CI, and every transient prints at 10 ps or finer.
      - ``doc/ci_budget.rst`` with the timed ring, ``benches/step_check.py`` for 10 ps against 1 ps, and CI's own duration on 2 cores.
-     - partly: the ring times at 5.1 to 6.5 times the schematic's, more than the 2.6 times that fits, so the cuts of ``doc/ci_budget.rst`` are needed before the benches run on the extracted block; on the schematic the benches and faults fit; at 10 ps every figure at tt lies within 0.04 deg, 0.4 mV, 0.2 uA of tail difference and 1.2 uA of supply of its value at 1 ps
+     - partly: the ring times at 5.1 to 6.5 times the schematic's, more than the 2.6 times that fits, so the cuts of ``doc/ci_budget.rst`` are needed before the benches run on the extracted block; on the schematic the benches and faults fit, as the run of ``.ci/run`` on a clean clone of commit f5a9c11 on 2 cores shows; at 10 ps every figure at tt lies within 0.04 deg, 0.4 mV, 0.2 uA of tail difference and 1.2 uA of supply of its value at 1 ps
    * - DR-21
      - A goal sees only a row's worst value, a cell's area and its wiring, so goals on ``cs_min_v``, ``tail_diff_ua`` and the quadrature agreement would never be judged.
      - serious
      - Each such figure gets a stretch row of the project's own configuration that carries the bound, and the goal is put on that row's worst value.
      - The goals check passing or failing on a figure.
-     - built on the schematic: ``cs_headroom`` 0.336 V against at least 0.31 V passes, ``tail_balance`` -40.2 uA against 30 uA and ``quad_agreement`` 3.31 deg against 0.2 deg fail and are listed as ``ilro:goals:spec.tail_balance.schematic/min`` and ``ilro:goals:spec.quad_agreement.schematic`` (the sizing and benches documents explain them); the goals move to the extracted rows with the ILRO layout
+     - built on the schematic: in the run of ``.ci/run`` on a clean clone of commit f5a9c11, ``cs_headroom`` 0.336 V against at least 0.31 V passes, ``tail_balance`` -40.2 uA against 30 uA and ``quad_agreement`` 3.31 deg against 0.2 deg fail and are listed as ``ilro:goals:spec.tail_balance.schematic/min`` and ``ilro:goals:spec.quad_agreement.schematic`` (the sizing and benches documents explain them); the goals move to the extracted rows with the ILRO layout
    * - DR-22
      - ``make mc`` would compute again the mean and sigma that ``signoff sim`` already prints.
      - moderate

@@ -45,7 +45,7 @@ Budgets
    * - every injection unit saturated at its on level with 50 mV to spare
      - ss_hot and ff_cold (DR-1)
 
-Each code's frequency is its calibration, with the injection inputs at their mean level, and its lock edges are those of the Ring model page, centred where the switching injection's mean current moves the ring. The wiring allowance of 20 fF is what Magic extracts on one ``cml_pair``'s output and the next stage's input (OUTP 10.7 fF and INP 4.3 fF on the committed record, from signoff's extraction of the stage), and 5 fF for the routes between cells, which the layout of the whole block will measure. The schematic has no wiring, so its steps are larger: the band must be covered in both states, because the schematic benches of CI judge the one and the specification the other.
+Each code's frequency is its calibration, with the injection inputs at their mean level, and its lock edges are those of the Ring model page, centred where the switching injection's mean current moves the ring. The wiring allowance of 20 fF is what Magic extracts on one ``cml_pair``'s output and the next stage's input (OUTP 10.7 fF and INP 4.3 fF on the committed record, from signoff's extraction of the stage on commit f5a9c11), and 5 fF for the routes between cells, which the layout of the whole block will measure. The schematic has no wiring, so its steps are larger: the band must be covered in both states, because the schematic benches of CI judge the one and the specification the other.
 
 The band weights minimise the largest step of the eight codes over the span that the corners need, with the frequency taken as 1 / (R C) of a node, over the six cases of corner and wiring. The narrowest band capacitor is 0.3 um, the narrowest Activ that holds a contact (Cnt.a + 2 Cnt.c). With that floor the best weights give a larger span than needed and a largest step near 12%. For the plan's node of about 60 fF, weights down to 0.18 um would give about 6%, the plan's figure, and the floor of 0.3 um gives 9.8% there (the band search's tests hold both).
 
@@ -108,7 +108,7 @@ The record committed with this page was written by ``chaqir size --seed 2012 --c
 
 The supply current at ff_cold and 60% input duty is 2.57 mA, and the least stage gain at ss_hot is 1.510. The gain and the saturation margin bind.
 
-The record before this one (1.83 mA, 12.4 um pair devices, 7 tail fingers, units of 2 finger currents in 6.335 um) was searched with 10 fF of wiring, with the earlier equations and with the band held only with the wiring. Three things moved it. The allowance is now taken from the extracted stage (20 fF), which lowers every code further at the same sizes, so the search raised the tail from 7 to 10 fingers and lowered the loads from 1209 to 962 ohm. The new window equation reads a sizing's window narrower than the old one did, as ngspice does (18.1% against 22.5% at tt for the record before), and the band must now also be covered without wiring, where the steps reach 12.7%. The search met both by doubling the injection unit to 4 finger currents, which widens the window to 18.6% at ss_hot without wiring. The larger units move the tails further apart at 40% input duty, and the ``tail_balance`` row reads -40.2 uA on the schematic at ff_cold against its 30 uA goal (the Benches page). Three searches with a further budget on the model's tail balance at 40% and 60% input duty (30 and 35 uA over 30 generations, 40 uA over 50) found no sizing that met every budget, the nearest missing the window at ss_hot by 0.3% to 0.8%.
+The record before this one (1.83 mA, 12.4 um pair devices, 7 tail fingers, units of 2 finger currents in 6.335 um) was searched with 10 fF of wiring, with the earlier equations and with the band held only with the wiring. Three things moved it. The allowance is now taken from the extracted stage (20 fF), which lowers every code further at the same sizes, so the search raised the tail from 7 to 10 fingers and lowered the loads from 1209 to 962 ohm. The new window equation reads a sizing's window narrower than the old one did, as ngspice does (18.1% against 22.5% at tt for the record before), and the band must now also be covered without wiring, where the steps reach 12.7%. The search met both by doubling the injection unit to 4 finger currents, which widens the window to 18.6% at ss_hot without wiring. The larger units move the tails further apart at 40% input duty, and the ``tail_balance`` row reads -40.2 uA on the schematic at ff_cold in the run of ``.ci/run`` on a clean clone of commit f5a9c11, against its 30 uA goal (the Benches page). Three searches with a further budget on the model's tail balance at 40% and 60% input duty (30 and 35 uA over 30 generations, 40 uA over 50) found no sizing that met every budget, the nearest missing the window at ss_hot by 0.3% to 0.8%.
 
 These are model figures. The Schematic check page compares the band frequencies, the supply current, the tail balance, the trim legs and the injection units' saturation with ngspice, and the Model validation page compares the lock window and runs the top code with the wiring allowance at ss_hot. The figures after extraction come with the layout of the ILRO.
 

@@ -37,10 +37,12 @@ def outputs(phase_i, phase_q, amplitude=0.3):
     return f"BI oi 0 V={wave(phase_i)}\nBQ oq 0 V={wave(phase_q)}\nRI oi 0 1k\nRQ oq 0 1k"
 
 
+LOCK_CONTROL = (f"tran 10p {STOP}\nlet out_i = v(oi)\nlet out_q = v(oq)\nlet run_finj = {FINJ}\n"
+                ".include lock_check.inc\nprint unlocked lock_spread crossings")
+
+
 def lock_values(tmp_path, name, phase):
-    control = (f"tran 10p {STOP}\nlet out_i = v(oi)\nlet out_q = v(oq)\nlet run_finj = {FINJ}\n"
-               ".include lock_check.inc\nprint unlocked lock_spread")
-    return synthetic(tmp_path, name, outputs(phase, phase + " - pi/2"), control)
+    return synthetic(tmp_path, name, outputs(phase, phase + " - pi/2"), LOCK_CONTROL)
 
 
 def grid_phase(frequency):
@@ -92,6 +94,32 @@ def test_lock_at_the_spread_limit(tmp_path, spread, unlocked):
     assert found["unlocked"] == [unlocked]
 
 
+@pytest.mark.parametrize("offset", [0.5e-12, 2e-12, 4e-12])
+def test_lock_counts_a_crossing_just_after_the_window_opens(tmp_path, offset):
+    # meas when ... from= used to drop a crossing between from and the next time point, 44 of 45
+    found = lock_values(tmp_path, f"edge{offset}", f"2*pi*{1 / PERIOD}*(time - {STOP - WINDOW + offset})")
+    assert found["crossings"] == [45.0]
+    assert found["unlocked"] == [0.0]
+
+
+def held(periods_short):
+    """A locked output whose last periods_short rising crossings in the window are missing: it holds at 0.05 V
+    from the peak before the first of them, so that the crossings it does make keep to the grid."""
+    end = STOP - periods_short * PERIOD
+    phase = grid_phase(1 / PERIOD)
+    return (f"BI oi 0 V=(time < {end}) ? 0.3*sin({phase}) : 0.05\nBQ oq 0 V=(time < {end}) ? 0.3*sin({phase} - pi/2) : 0.05\n"
+            "RI oi 0 1k\nRQ oq 0 1k")
+
+
+@pytest.mark.parametrize("short, unlocked", [(1, 0.0), (2, 1.0)])
+def test_lock_at_the_count_limit(tmp_path, short, unlocked):
+    # 45 periods in the window, and one crossing either way is allowed
+    found = synthetic(tmp_path, f"short{short}", held(short), LOCK_CONTROL)
+    assert found["crossings"] == [45.0 - short]
+    assert found["lock_spread"][0] < SPREAD_LIMIT / 10
+    assert found["unlocked"] == [unlocked]
+
+
 def test_lock_fails_on_a_flat_output(tmp_path):
     control = (f"tran 10p {STOP}\nlet out_i = v(oi)\nlet out_q = v(oq)\nlet run_finj = {FINJ}\n"
                ".include lock_check.inc\nprint unlocked")
@@ -118,7 +146,9 @@ def quadrature_run(tmp_path, name, lag_deg, ripple=0.0, stop=STOP):
     return found, folder
 
 
-LEVELS = {"steady": {"low": 0, "high": 0}, "plus": {"low": -3.5, "high": 4.5}, "minus": {"low": 3.5, "high": -4.5}}
+# the high level holds the first and third intervals of the window, the low level the second and fourth
+LEVELS = {"steady": {"low": 0, "high": 0}, "plus": {"low": -3.5, "high": 4.5}, "minus": {"low": 3.5, "high": -4.5},
+          "later": {"low": 4.5, "high": -3.5}, "laterminus": {"low": -4.5, "high": 3.5}}
 
 
 @pytest.mark.parametrize("deviation", [1.5, -2.5])
@@ -131,13 +161,76 @@ def test_quadrature_by_both_methods(tmp_path, deviation):
     assert figures["quad_diff_deg"] < 0.05
 
 
-@pytest.mark.parametrize("levels, greatest", [("plus", 4.5), ("minus", -4.5)])
+@pytest.mark.parametrize("levels, greatest", [("plus", 4.5), ("minus", -4.5), ("later", 4.5), ("laterminus", -4.5)])
 def test_quadrature_under_ripple_reads_the_greater_level(tmp_path, levels, greatest):
     found, folder = quadrature_run(tmp_path, f"{levels}_ripple", "90 + v(dev)", ripple=0.05, stop=40e-9)
     assert len(found["interval_dev_deg"]) == 4
     assert found["quad_dev_deg"][0] == pytest.approx(greatest, abs=0.05)
     assert found["quad_err_deg"][0] == pytest.approx(abs(greatest), abs=0.05)
     assert fft.figures(folder)["quad_fft_deg"] == pytest.approx(greatest, abs=0.05)
+
+
+def pair_run(tmp_path, name, q_source, extra=""):
+    """lock_check.inc and intervals.inc, as the tran bench runs them, on I locked to the grid and Q from q_source."""
+    phase = grid_phase(1 / PERIOD)
+    sources = f"BI oi 0 V=0.3*(sin({phase})+0.1*sin(3*({phase})))\nRI oi 0 1k\n{q_source.format(phase=phase)}\nRQ oq 0 1k"
+    control = "\n".join([
+        "let ripple = 0", "let level = 5e-9", "let ripple_edge = 100e-12",
+        f"tran 10p {STOP}", "let out_i = v(oi)", "let out_q = v(oq)", f"let run_finj = {FINJ}", ".include lock_check.inc",
+        f"let window_from = {STOP - WINDOW}", f"let injection_ghz = {FINJ * 1e-9}", "print unlocked injection_ghz",
+        ".include intervals.inc", "let q_fall_spread = spread", "print q_fall_spread", "wrdata tran_wave.txt out_i out_q", extra])
+    found = synthetic(tmp_path, name, sources, control)
+    folder = tmp_path / name
+    (folder / "run.log").write_text((folder / "deck.log").read_text())
+    return found, folder
+
+
+QUADRATURE_FIGURES = ("quad_dev_deg", "quad_err_deg", "interval_dev_deg")
+
+
+@pytest.mark.parametrize("name, q_source", [
+    # a flat Q used to read 1.80 deg, and one at twice the frequency 46.8 deg
+    ("flat", "VQ oq 0 0.05"),
+    ("twice", "BQ oq 0 V=0.3*sin(2*({phase}) - pi/2)"),
+    ("halfway", "BQ oq 0 V=(time < 20e-9) ? 0.3*sin({phase} - pi/2) : 0.05"),
+])
+def test_no_quadrature_from_a_broken_q(tmp_path, name, q_source):
+    found, folder = pair_run(tmp_path, name, q_source)
+    assert found["unlocked"] == [0.0]
+    assert found["irregular_sets"][0] >= 1
+    assert not set(QUADRATURE_FIGURES) & set(found)
+    assert fft.figures(folder) == {}
+
+
+def wander(spread):
+    """Q 1.5 deg late whose phase wanders at 100 MHz, its crossings spread over spread of a period."""
+    return f"BQ oq 0 V=0.3*sin({{phase}} - pi/2 - pi/180*1.5 + {math.pi * spread}*sin(2*pi*100e6*time))"
+
+
+@pytest.mark.parametrize("spread, measured", [(SPREAD_LIMIT - 0.001, True), (SPREAD_LIMIT + 0.001, False)])
+def test_quadrature_at_the_spread_limit_of_q(tmp_path, spread, measured):
+    found, folder = pair_run(tmp_path, f"wander{spread}", wander(spread))
+    assert found["q_fall_spread"][0] == pytest.approx(spread, abs=5e-4)
+    if measured:
+        assert found["irregular_sets"] == [0.0]
+        assert found["quad_dev_deg"][0] == pytest.approx(1.5, abs=0.1)
+        assert fft.figures(folder)["quad_fft_deg"] == pytest.approx(1.5, abs=0.1)
+    else:
+        assert found["irregular_sets"][0] >= 1
+        assert not set(QUADRATURE_FIGURES) & set(found)
+
+
+@pytest.mark.parametrize("short, measured", [(1, True), (2, False)])
+def test_quadrature_at_the_count_limit_of_q(tmp_path, short, measured):
+    # Q 1.5 deg late holds at its trough after short of its falls and rises in the window are missing
+    end = STOP - (short + 0.25 - 1.5 / 360) * PERIOD
+    q_source = f"BQ oq 0 V=(time < {end}) ? 0.3*sin({{phase}} - pi/2 - pi/180*1.5) : -0.3"
+    found, _ = pair_run(tmp_path, f"qshort{short}", q_source)
+    assert found["unlocked"] == [0.0]
+    assert found["irregular_sets"] == [0.0 if measured else 2.0]
+    assert ("quad_dev_deg" in found) == measured
+    if measured:
+        assert found["quad_dev_deg"][0] == pytest.approx(1.5, abs=0.05)
 
 
 def test_duty_of_each_output(tmp_path):
@@ -170,7 +263,7 @@ def sine_rows(deviation=1.0):
 
 
 LOCKED_LOG = (f"injection_ghz = 4.5\nunlocked = 0\ninterval_start = {STOP - 45 * PERIOD:.6e}\n"
-              f"interval_stop = {STOP:.6e}\ninterval_dev_deg = 1.0\n")
+              f"interval_stop = {STOP:.6e}\ninterval_dev_deg = 1.0\nirregular_sets = 0\n")
 
 
 def test_fft_of_a_written_pair(tmp_path):
@@ -188,6 +281,27 @@ def test_fft_prints_nothing_for_an_unlocked_run(tmp_path):
     assert fft.figures(run_folder(tmp_path, "injection_ghz = 4.5\nunlocked = 1\n")) == {}
 
 
+def test_fft_prints_nothing_where_the_deck_found_irregular_crossings(tmp_path):
+    log = LOCKED_LOG.replace("irregular_sets = 0", "irregular_sets = 2").replace("interval_dev_deg = 1.0\n", "")
+    assert fft.figures(run_folder(tmp_path, log, sine_rows(1.0))) == {}
+
+
+def two_intervals(first, second):
+    """A locked run's log of two intervals with the given zero-crossing deviations."""
+    edges = [STOP - 44 * PERIOD, STOP - 22 * PERIOD, STOP]
+    return (f"injection_ghz = 4.5\nunlocked = 0\n"
+            f"interval_start = {edges[0]:.6e}\ninterval_stop = {edges[1]:.6e}\ninterval_dev_deg = {first}\n"
+            f"interval_start = {edges[1]:.6e}\ninterval_stop = {edges[2]:.6e}\ninterval_dev_deg = {second}\n"
+            "irregular_sets = 0\n")
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 1.6), (1.6, 1.0)])
+def test_fft_greatest_difference_in_either_order(tmp_path, first, second):
+    figures = fft.figures(run_folder(tmp_path, two_intervals(first, second), sine_rows(1.0)))
+    assert figures["quad_fft_deg"] == pytest.approx(1.0, abs=0.01)
+    assert figures["quad_diff_deg"] == pytest.approx(0.6, abs=0.01)
+
+
 @pytest.mark.parametrize("log, rows, complaint", [
     (LOCKED_LOG, None, "can't be read"),
     (LOCKED_LOG, "0 1 0\n1 2 1\n2 3 2\n", "columns"),
@@ -198,6 +312,11 @@ def test_fft_prints_nothing_for_an_unlocked_run(tmp_path):
     (LOCKED_LOG.replace("interval_dev_deg = 1.0\n", ""), "", "deviations"),
     (LOCKED_LOG.replace("injection_ghz = 4.5\n", ""), "", "injection_ghz"),
     (LOCKED_LOG.replace("interval_stop = ", "interval_stop = 1e-6\ninterval_start = 0\ninterval_stop = "), "", "interval starts"),
+    (LOCKED_LOG.replace("irregular_sets = 0\n", ""), "", "irregular_sets"),
+    (LOCKED_LOG.replace("irregular_sets = 0", "irregular_sets = x"), "", "irregular_sets"),
+    (LOCKED_LOG.replace("irregular_sets = 0", "irregular_sets = 0.5"), "", "irregular_sets"),
+    (LOCKED_LOG.replace("irregular_sets = 0", "irregular_sets = -1"), "", "irregular_sets"),
+    (LOCKED_LOG + "irregular_sets = 0\n", "", "irregular_sets"),
 ])
 def test_fft_refuses_a_missing_or_garbled_run(tmp_path, log, rows, complaint):
     with pytest.raises(fft.PostError, match=complaint):

@@ -42,6 +42,48 @@ def test_frequency_of_a_known_waveform():
     assert prove.frequency(times, volts) == pytest.approx(2.345e9, rel=1e-4)
 
 
+def test_a_ring_that_rings_down_is_refused():
+    # about the start-up threshold a kicked ring can cross eleven times after the settling time and still die
+    times = np.arange(0, 20e-9, 1e-12)
+    volts = 0.3 * np.exp(-times / 4e-9) * np.sin(2 * math.pi * 2.345e9 * times)
+    with pytest.raises(spice.SimulationError, match="swing over the last 1 ns"):
+        prove.frequency(times, volts)
+
+
+RING_HZ = 2.345e9
+
+
+def stopped_at(periods_before_end):
+    """A ring held at its peak from a quarter period after its last rising crossing, periods_before_end before 20 ns."""
+    times = np.arange(0, 20e-9, 1e-12)
+    period = 1 / RING_HZ
+    last = 20e-9 - periods_before_end * period
+    phase = 2 * math.pi * RING_HZ * (np.minimum(times, last + period / 4) - last)
+    return times, 0.3 * np.sin(phase)
+
+
+@pytest.mark.parametrize("periods, refused", [(prove.DEAD_PERIODS - 0.05, False), (prove.DEAD_PERIODS + 0.05, True)])
+def test_last_crossing_at_the_end_limit(periods, refused):
+    times, volts = stopped_at(periods)
+    if refused:
+        with pytest.raises(spice.SimulationError, match="periods before the end"):
+            prove.frequency(times, volts)
+    else:
+        assert prove.frequency(times, volts) == pytest.approx(RING_HZ, rel=1e-4)
+
+
+@pytest.mark.parametrize("share, refused", [(prove.LEAST_SWING - 0.01, True), (prove.LEAST_SWING + 0.01, False)])
+def test_last_swing_at_its_limit(share, refused):
+    times = np.arange(0, 20e-9, 1e-12)
+    amplitude = np.where(times < 18.9e-9, 0.3, 0.3 * share)
+    volts = amplitude * np.sin(2 * math.pi * RING_HZ * times)
+    if refused:
+        with pytest.raises(spice.SimulationError, match="swing over the last"):
+            prove.frequency(times, volts)
+    else:
+        assert prove.frequency(times, volts) == pytest.approx(RING_HZ, rel=1e-4)
+
+
 def test_too_few_cycles_fail():
     times = np.arange(0, 20e-9, 1e-12)
     volts = 0.3 * np.sin(2 * math.pi * 0.5e9 * times)
