@@ -63,14 +63,14 @@ Each run first chooses a band code with the injection inputs held at their mean 
      - +17.30%
      - +4.16%
 
-These come from one run of ``lock.sp`` with ``edges`` = 1 at each corner through ``chaqir.benches.run`` on the committed record, in the runs of ``tests/test_lock_model.py``. Each edge is the last locked point, known to 0.31%. The model's windows for the same codes are compared on the Model validation page.
+These come from one run of ``lock.sp`` with ``edges`` = 1 at each corner through ``chaqir.benches.run`` on the committed record, in the run of ``tests/test_lock_model.py`` on commit c91e47b. At each corner the free-running point locked and both ends a fifth away did not. Each edge is the last locked point, known to 0.31%. The model's windows for the same codes are compared on the Model validation page.
 
 tran
 ----
 
 After calibration one transient runs for 30 ns, or 40 ns under ripple, and the window is its last 20 ns, which is two ripple periods. The run is locked when the rising crossings of IP - IN in the window number 20 ns times ``finj`` / 2, give or take one, and when their spread about the injection's grid of output periods stays within 0.025 of a period. One crossing either way is allowed because phase wander within that spread can move a crossing across either end of the window. Every run prints ``unlocked``.
 
-Every set of crossings (``benches/crossings.inc``) is searched from two print steps before its span and cut to the span afterwards. ngspice's ``meas ... when ... from=`` misses a crossing that lies between ``from`` and the next time point, so a locked sine whose first crossing fell 2 ps into the window counted 44 crossings of 45 and read unlocked. Two print steps are at least one internal step, which the print step bounds. A locked run spreads by at most 0.0015 of a period on the schematic, and by up to 0.0098 under the supply ripple. A free-running ring within about 0.1% of half the injection frequency drifts by only a few hundredths of a period over the window, so a bound of 0.05 read such a ring locked (DR-24), and 0.025 leaves 2.5 times the ripple's spread.
+Every set of crossings (``benches/crossings.inc``) is searched from two print steps before its span and cut to the span afterwards. ngspice's ``meas ... when ... from=`` misses a crossing that lies between ``from`` and the next time point, so a locked sine whose first crossing fell 2 ps into the window counted 44 crossings of 45 and read unlocked. Two print steps are at least one internal step, which the print step bounds. In the run of ``.ci/run`` on a clean clone of commit c91e47b a locked run spread by at most 0.0015 of a period on the schematic (a point of the lock bench), and by up to 0.0098 under the supply ripple (ss_hot, 5.0 GHz). A free-running ring within about 0.1% of half the injection frequency drifts by only a few hundredths of a period over the window, so a bound of 0.05 read such a ring locked (DR-24), and 0.025 leaves 2.5 times the ripple's spread.
 
 .. list-table::
    :header-rows: 1
@@ -190,21 +190,21 @@ Figures on the schematic
      - -29.494 / -18.536
      - -40.18 / 10.941
 
-Made by ``.venv/bin/python benches/bench_table.py`` from the values of the run of .ci/run on a clean clone of commit f5a9c11.
+Made by ``.venv/bin/python benches/bench_table.py`` from the values of the run of .ci/run on a clean clone of commit c91e47b on 2 cores.
 
 .. bench_table end
 
-Each cell lists the row's figure at the row's points in the order of the points column. The quadrature_mc row gives mean minus and plus three sigma of its 40 samples at tt. The rows under the spec's own are the project's stretch rows with their goals (DR-21): ``quad_agreement`` at most 0.2 deg, ``cs_headroom`` at least 0.31 V, the greatest saturation voltage of an injection unit while on over the corners (0.26, 0.31 and 0.24 V at tt, ss_hot and ff_cold, read from PSP's ``vdss`` in a probe run of ``tran.sp`` at 4.5 GHz and 60% duty), and ``tail_balance`` within 30 uA, about 0.8 deg at the 1.4 deg per 50 uA of DR-2.
+Each cell lists the row's figure at the row's points in the order of the points column. The quadrature_mc row gives mean minus and plus three sigma of its 40 samples at tt. The rows under the spec's own are the project's stretch rows with their goals (DR-21): ``quad_agreement`` at most 0.2 deg, ``cs_headroom`` at least 0.31 V, the greatest saturation voltage of an injection unit while on over the corners (0.26, 0.31 and 0.24 V at tt, ss_hot and ff_cold, read from PSP's ``vdss`` in a probe run of ``tran.sp`` at 4.5 GHz and 60% duty on the record before this one, whose commit was not recorded and which was not run again), and ``tail_balance`` within 30 uA, about 0.8 deg at the 1.4 deg per 50 uA of DR-2.
 
 Zero crossings against fundamentals
 -----------------------------------
 
-The two quadrature figures agree within 0.05 deg on a pair of outputs whose Q is a delayed copy of I (``tests/test_bench_measures.py``), but on the ILRO they differ by up to 3.31 deg on the present record (ff_cold, 45% input duty, 4.0 GHz), against the 0.2 deg that the plan expected. On the record before this one, at the same point, the zero crossings put Q 1.865 deg early and the fundamentals put it 1.235 deg late. IP - IN was no delayed copy of QP - QN there: its peaks were -0.441 and +0.395 V against +-0.333 V for Q, and its third harmonic, taken against three times its fundamental's phase, lay about 100 deg away from Q's, as read from that run's ``tran_wave.txt``. That reading was not repeated on the present record. The likely cause is that S1's tail takes the narrow current pulses of MA and MB while S3's takes the wide ones of MAB and MBB, so that the two outputs carry different distortion. The gap is widest at 45% input duty, where those pulses are narrowest. The specification's rows take the zero crossings, which are the instants at which a switching mixer turns, so the fundamental figure is kept as a check and the ``quad_agreement`` goal stands open in the pending list with its figure.
+The two quadrature figures agree within 0.05 deg on a pair of outputs whose Q is a delayed copy of I (``tests/test_bench_measures.py``), but on the ILRO they differ by up to 3.31 deg on the present record (ff_cold, 45% input duty, 4.0 GHz, in the run of ``.ci/run`` on a clean clone of commit c91e47b), against the 0.2 deg that the plan expected. On the record before this one, at the same point, the zero crossings put Q 1.865 deg early and the fundamentals put it 1.235 deg late (the run of ``.ci/run`` on commit 627ac2b). IP - IN was no delayed copy of QP - QN there: its peaks were -0.441 and +0.395 V against +-0.333 V for Q, and its third harmonic, taken against three times its fundamental's phase, lay about 100 deg away from Q's, as read from that run's ``tran_wave.txt``. That reading was not repeated on the present record. The likely cause is that S1's tail takes the narrow current pulses of MA and MB while S3's takes the wide ones of MAB and MBB, so that the two outputs carry different distortion. The gap is widest at 45% input duty, where those pulses are narrowest. The specification's rows take the zero crossings, which are the instants at which a switching mixer turns, so the fundamental figure is kept as a check and the ``quad_agreement`` goal stands open in the pending list with its figure.
 
 Run time and print step
 -----------------------
 
-At tt on one thread, from ``benches/step_check.py`` on the record before this one, which was not run again on the present record:
+At tt on one thread, from the run of ``benches/step_check.py`` on commit c91e47b, its six runs each on a core of its own with the machine otherwise idle:
 
 .. list-table::
    :header-rows: 1
@@ -215,23 +215,23 @@ At tt on one thread, from ``benches/step_check.py`` on the record before this on
      - 1 ps
    * - tran, 4.5 GHz, 50%
      - 3 calibration steps and one locked run of 30 ns
-     - 10.9 s
-     - 55.6 s
+     - 24.1 s
+     - 131.2 s
    * - tran, 5.0 GHz under ripple
      - 3 calibration steps and one locked run of 40 ns
-     - 13.7 s
-     - 67.9 s
+     - 33.8 s
+     - 147.8 s
    * - lock
-     - 5 calibration steps and 10 locked runs of 30 ns
-     - 59.6 s
-     - 373.6 s
+     - 5 calibration steps, 8 points and the other code at each of the 6 change-over points, each run 30 ns
+     - 190.5 s
+     - 986.4 s
 
-The same script compares every figure at the two steps. At 10 ps the quadrature moves by +0.020 deg (tran), +0.023 deg (ripple) and -0.036 deg (lock), the FFT figure by +0.004 deg, ``idd_ma`` by +1.2 uA, ``cs_min_v`` by -0.4 mV, ``tail_diff_ua`` by -0.16 uA and the output duty by less than 0.0001%, and no lock decision or band code changes.
+The same run compares every figure at the two steps. At 10 ps the quadrature moves by +0.018 deg (tran), +0.055 deg (ripple) and -0.001 deg (lock), the FFT figure by +0.004 deg (tran) and +0.011 deg (ripple), their difference by -0.013 deg, ``idd_ma`` by +2.3 uA, ``cs_min_v`` by -0.9 mV, ``tail_diff_ua`` by -0.27 uA and the output duty by at most 0.0003%, and no lock decision or band code changes. The times are about twice those that the same script gave on the record before this one on another day (10.9 s and 59.6 s for tran and lock at 10 ps), which the CI budget document discusses.
 
 Stage-Q fault
 -------------
 
-``tests/faults/stage_q_half_tail.patch`` draws S3's mirror leg at half its width, and its fault entry runs the quadrature row again on a patched copy. It is not caught. The fault's runs in the faults check of ``.ci/run`` on a clean clone of commit f5a9c11 gave these deviations (deg, Q late positive) against the clean design's:
+``tests/faults/stage_q_half_tail.patch`` draws S3's mirror leg at half its width, and its fault entry runs the quadrature row again on a patched copy. It is not caught. The fault's runs in the faults check of ``.ci/run`` on a clean clone of commit c91e47b gave these deviations (deg, Q late positive) against the clean design's in the spec check of the same run:
 
 .. list-table::
    :header-rows: 1

@@ -154,6 +154,6 @@ The plan was read in two rounds before any design work, a second reading of the 
    * - DR-24
      - A free-running ring within about 0.1% of the injection's half frequency drifts too little over the 20 ns window to exceed a spread of 0.05 of a period, so it reads locked. With the injection cut off at ss_hot, code 3 ran free at 2.00225 GHz against the 2.0 GHz end point and drifted 0.044 of a period.
      - serious
-     - The spread bound is 0.025 of a period, 2.5 times the greatest spread of a locked run on the schematic (0.0098, under the supply ripple at ss_hot), so a free ring must lie within about 0.06% of the target to pass.
+     - The spread bound is 0.025 of a period, 2.5 times the greatest spread of a locked run on the schematic (0.0098, under the supply ripple at ss_hot, in the run of ``.ci/run`` on a clean clone of commit c91e47b), so a free ring must lie within about 0.06% of the target to pass.
      - ``tests/test_bench_measures.py``, which reads that drift unlocked, and ``tests/test_benches.py`` with the tap open at ss_hot.
      - built on the schematic; a locked run after extraction whose spread under ripple comes near 0.025 would read unlocked, which the extracted ripple rows will show

@@ -32,7 +32,7 @@ Device tables
    * - Cgs4, Cgd4, Cdb4, Cdg4
      - the same four, per um, of a third device of one 4 um finger
 
-The two-finger and 4 um columns exist because the kit's model does not scale overlap and junction capacitance with width alone. At L = 0.27 um the gate-drain overlap of a four-finger device is 0.46 fF per um against 0.61 fF per um for one finger, and a shared drain has about half the junction. A device of n fingers is given, per um, the part that every finger brings plus 1/n of the part at its ends, found from the one- and two-finger columns as C(n) = (2 C2 - C1) + 2 (C1 - C2) / n. The drain junction of an even finger count takes C2, since every drain is then shared. The sides of each finger add a fixed fringe and perimeter, so the value per um of a finger of width W_f is taken between the 1 um and the 4 um finger as C4 + (C1 - C4) (1/W_f - 1/4) / (3/4), and scaled onto the fingered value in that proportion. The current per um at W = 1 um holds the narrow-width effect of a 1 um finger, which raises the drain current of a 3 um finger by about 15% at equal bias. The model does not correct for it, because the bias it solves for is set by the current, and gm/ID and the capacitances per um barely move with it.
+The two-finger and 4 um columns exist because the kit's model does not scale overlap and junction capacitance with width alone. At L = 0.27 um the gate-drain overlap of a four-finger device is 0.46 fF per um against 0.61 fF per um for one finger, and a shared drain has about half the junction. The two overlap figures are a plain calculation from the tt table of ``data/gmid/`` at VGS = 0.5 V, VDS = 0.6 V and VSB = 0, with the finger rule that follows. A device of n fingers is given, per um, the part that every finger brings plus 1/n of the part at its ends, found from the one- and two-finger columns as C(n) = (2 C2 - C1) + 2 (C1 - C2) / n. The drain junction of an even finger count takes C2, since every drain is then shared. The sides of each finger add a fixed fringe and perimeter, so the value per um of a finger of width W_f is taken between the 1 um and the 4 um finger as C4 + (C1 - C4) (1/W_f - 1/4) / (3/4), and scaled onto the fingered value in that proportion. The current per um at W = 1 um holds the narrow-width effect of a 1 um finger, which raises the drain current of a 3 um finger by about 15% at equal bias in a run whose commit was not recorded. The model does not correct for it, because the bias it solves for is set by the current, and gm/ID and the capacitances per um barely move with it.
 
 Bias
 ----
@@ -55,7 +55,7 @@ Each output node carries, to AC ground, the drain junction of its own pair devic
 Small-signal ring
 -----------------
 
-The gate-drain capacitances are not lumped to ground. The half circuit of the ring is written as a nodal matrix, one row a stage output, with the wrap-around from S4 into S1 inverted. Each pair device drives its drain with (gm - s C_m) times its gate voltage, where C_m = C_dg - C_gd is the channel's transcapacitance, and couples gate and drain through C_gd. In saturation the channel gives C_dg about 4/15 of W L C_ox and C_gd almost nothing, so at L = 0.5 um C_m is twice the overlap. The term delays each stage's current by about C_m / gm, and leaving it out read rings with a 0.47 um pair 14% to 16% fast against ngspice's AC analysis of the same rings.
+The gate-drain capacitances are not lumped to ground. The half circuit of the ring is written as a nodal matrix, one row a stage output, with the wrap-around from S4 into S1 inverted. Each pair device drives its drain with (gm - s C_m) times its gate voltage, where C_m = C_dg - C_gd is the channel's transcapacitance, and couples gate and drain through C_gd. In saturation the channel gives C_dg about 4/15 of W L C_ox and C_gd almost nothing, so at L = 0.5 um C_m is twice the overlap (1.95 times C_gd in the tt table at VGS = VDS = 0.6 V). The term delays each stage's current by about C_m / gm, and leaving it out read rings with a 0.47 um pair 14% to 16% fast against ngspice's AC analysis of the same rings, in runs whose commit was not recorded. The run of ``test_small_signal_ring_against_an_ac_analysis`` on commit c91e47b found one such ring (L = 0.47 um) more than 8% fast without the term, the bound that the test holds.
 
 The small-signal frequency f_lin is where the loop gain, found with the loop broken at S1's input, is real and positive. The ring starts when that loop gain exceeds one. Without the capacitive couplings and with equal nodes this is omega = 1 / RC and gm R = 1 / cos(45 deg) = 1.41 ("Design of Analog CMOS Integrated Circuits", B. Razavi, chapter Oscillators, section Ring Oscillators). With them the threshold moves, and the start-up call is taken from the loop gain itself, not from the stage gain. The same matrix, with gm and C_m both scaled by a factor k and solved for the omega and k at which it is singular, gives the factor by which the stages' gain must fall at the limit cycle.
 
@@ -88,7 +88,7 @@ The OR injects a pulse train at twice the output frequency at CS1 and, complemen
 
 Near the threshold, with e = 1 and m on each stage, this is a window of m, which is Adler's equation for two injected stages of a ring of Q = 1 ("A Study of Injection Locking and Pulling in Oscillators", B. Razavi, IEEE JSSC 2004, section on lock range).
 
-The window is not centred on the calibrated frequency. Calibration holds each injection input at its mean level, so each AC-coupled gate sits at its bias. Switching, the units' current follows their convex I_D(V_GS), and the mean tails of S1 and S3 rise by a quarter to a third on the committed record. The ring is solved again at the mean of its four tails in each state, and the window is centred on the switching one:
+The window is not centred on the calibrated frequency. Calibration holds each injection input at its mean level, so each AC-coupled gate sits at its bias. Switching, the units' current follows their convex I_D(V_GS), and the mean tails of S1 and S3 rise by 31% to 76% on the committed record, and the mean of all four tails by 15% to 30% (``ilro.stage_tails`` switching against static at tt, ss_hot and ff_cold, computed on commit c91e47b). The ring is solved again at the mean of its four tails in each state, and the window is centred on the switching one:
 
 .. math::
 

@@ -278,7 +278,7 @@ All 10 lie within 5%, from -3.8% to +1.0% with a mean of -1.1%. The model before
 Further seeds, as a score
 -------------------------
 
-Each draw was run once more with a seed that no one had run before, after the equations were fixed. These runs are a score and gate nothing.
+Each draw was run once more with a seed that no one had run before, after the equations were fixed. These runs are a score and gate nothing. The runs of ``chaqir prove --seed 99`` and ``chaqir prove --space wide --seed 77`` on commit c91e47b printed the tables below, and every figure equals that of the first runs, whose commit was not recorded. The last column does not come from these runs. It is the error of the model at commit 29a77d7 on the same sizings, as in Results, and was not run again.
 
 Search's draw, ``chaqir prove --seed 99``:
 
@@ -541,7 +541,7 @@ All 10 lie within 15% and 9 of 10 within 5%, from -5.1% to +1.1% (the model befo
 Small-signal ring against an AC analysis
 ----------------------------------------
 
-``benches/ring_ac.py`` breaks the ring at S1's input, drives S1 differentially about the ring's own common mode, loads S4 with two further stages as S1 and S2 would, and finds in an AC analysis where the loop gain turns through 180 deg (``templates/ring_open.sp.j2``). That frequency and loop gain are what the model's small-signal matrix must reproduce before any large-signal term enters. Its run on the wide draws of seeds 101 and 102 gave:
+``benches/ring_ac.py`` breaks the ring at S1's input, drives S1 differentially about the ring's own common mode, loads S4 with two further stages as S1 and S2 would, and finds in an AC analysis where the loop gain turns through 180 deg (``templates/ring_open.sp.j2``). That frequency and loop gain are what the model's small-signal matrix must reproduce before any large-signal term enters. The run of ``benches/ring_ac.py --seeds 101 102`` on commit c91e47b gave, on the wide draws of those two seeds:
 
 .. list-table::
    :header-rows: 1
@@ -798,41 +798,30 @@ Small-signal ring against an AC analysis
      - -4.4%
      - 1.174
      - 1.221
-   * - 19
-     - of
-     - 20
-     - free-running
-     - frequencies
-     - within
-     - 5%,
-     - from
-     - -6.1%
-     - to
-     - +1.5%
 
-The small-signal frequency lies within 1.2% of the AC analysis on all 20 rings and the loop gain within 7.1%. The speed-up S of the limit cycle, taken in ngspice as the transient's frequency over the AC frequency, follows the model's from 1.00 at the threshold to 1.18, and the two part where the fingers are widest (sizings 101_2, 101_4, 101_8 and 102_9, 4 to 7 points). ``test_small_signal_ring_against_an_ac_analysis`` holds one ring of this kind (L = 0.47 um) to the AC analysis in CI, within 2% of frequency and 10% of loop gain.
+The same run put 19 of the 20 free-running frequencies within 5%, from -6.1% to +1.5%. The small-signal frequency lies within 1.2% of the AC analysis on all 20 rings and the loop gain within 7.1%. The speed-up S of the limit cycle, taken in ngspice as the transient's frequency over the AC frequency, follows the model's from 1.00 at the threshold to 1.18, and the two part where the fingers are widest (sizings 101_2, 101_4, 101_8 and 102_9, 4 to 7 points). ``test_small_signal_ring_against_an_ac_analysis`` holds one ring of this kind (L = 0.47 um) to the AC analysis in CI, within 2% of frequency and 10% of loop gain.
 
 How the model was chosen
 ------------------------
 
 The form was settled on the wide draws of seeds 101 and 102 and on the search's draw of seed 2012, whose simulated frequencies were known from before. The wide draw of seed 2024 and the seeds 99 and 77 were first run after the form was fixed, and no constant was fitted to any ring run.
 
-A first step added the limit cycle to the model as it stood. It brought the limiting rings of seeds 101 and 102 from up to 17.5% low to within 5%, but left the long-L rings 3% to 12% high. The AC analysis showed the small-signal part itself 3% to 14% fast on those rings, which pointed at the transcapacitance that the tables did not hold. With C_dg in the matrix and scaled with gm at the limit cycle, the same 20 rings read 0.3% to 10.4% low, because the lag of C_m and C_gd was then taken against the compressed gm, which the AC analysis at full gm does not show. Taking the small-signal frequency at the full gm, where the AC analysis takes it, and the speed-up from the limit cycle gave the present figures. Averaging the capacitances over the cycle, which drives the devices into triode for part of it, was also tried. It read the rings 0.5% to 13% low, or 9.3% low to 0.3% high with C_m alone, so it was dropped. The 4 um finger columns moved no ring by more than 0.6%.
+A first step added the limit cycle to the model as it stood. It brought the limiting rings of seeds 101 and 102 from up to 17.5% low to within 5%, but left the long-L rings 3% to 12% high. The AC analysis showed the small-signal part itself 3% to 14% fast on those rings, which pointed at the transcapacitance that the tables did not hold. With C_dg in the matrix and scaled with gm at the limit cycle, the same 20 rings read 0.3% to 10.4% low, because the lag of C_m and C_gd was then taken against the compressed gm, which the AC analysis at full gm does not show. Taking the small-signal frequency at the full gm, where the AC analysis takes it, and the speed-up from the limit cycle gave the present figures. Averaging the capacitances over the cycle, which drives the devices into triode for part of it, was also tried. It read the rings 0.5% to 13% low, or 9.3% low to 0.3% high with C_m alone, so it was dropped. The 4 um finger columns moved no ring by more than 0.6%. The figures of these trial forms come from runs whose commit was not recorded, and no command in the repository makes them now.
 
 Start-up
 --------
 
-``test_start_up_call_on_both_sides_of_the_boundary`` sets the ideal tail of one ring (L = 0.16 um, 20 fF of wiring a node) so that the model's loop gain is 1.1, and again 0.9, and runs each for 30 ns from the usual kick. At 1.1 the model says the ring starts, and ngspice holds a limit cycle of 59 mV peak from 10 to 30 ns (the model's harmonic balance gives 30 mV). At 0.9 the model says it does not, and the oscillation has died away by 10 ns. Against the AC analysis the model's loop gain reads from 4.1% low to 7.1% high, so a ring that close to the boundary can be called wrongly.
+``test_start_up_call_on_both_sides_of_the_boundary`` sets the ideal tail of one ring (L = 0.16 um, 20 fF of wiring a node) so that the model's loop gain is 1.1, and again 0.9, and runs each for 30 ns from the usual kick. In the run of ``tests/test_prove.py -k start_up`` on commit c91e47b, at 1.1 the model says the ring starts, and ngspice holds a limit cycle of 59 mV peak from 10 to 30 ns (the model's harmonic balance gives 30 mV). At 0.9 the model says it does not, and the oscillation has died away by 10 ns. Against the AC analysis the model's loop gain reads from 4.1% low to 7.1% high in the run of ``benches/ring_ac.py --seeds 101 102`` on commit c91e47b, so a ring that close to the boundary can be called wrongly.
 
 Limits
 ------
 
-The model reads wide fingers low. Every ring outside 5% on any draw has fingers of 3.5 um or more, and rings with fingers under 3 um lie within 2.5% on every draw. The current per um is taken from a 1 um finger, and the kit gives a wider finger more current at the same gate voltage (the narrow-width effect, about 15% at 3 um), so the bias and gm of a wide finger are read at the wrong gate voltage. The capacitances take the 4 um finger into account, the current does not. The capacitances are also taken at the balanced bias, and the limit cycle is solved with one travelling wave, so that the two loaded nodes of the ILRO (S1 and S3) are averaged into it.
+The model reads wide fingers low. Every ring outside 5% on any draw has fingers of 3.5 um or more, and rings with fingers under 3 um lie within 2.5% on every draw. The current per um is taken from a 1 um finger, and the kit gives a wider finger more current at the same gate voltage (the narrow-width effect, about 15% at 3 um in a run whose commit was not recorded), so the bias and gm of a wide finger are read at the wrong gate voltage. The capacitances take the 4 um finger into account, the current does not. The capacitances are also taken at the balanced bias, and the limit cycle is solved with one travelling wave, so that the two loaded nodes of the ILRO (S1 and S3) are averaged into it.
 
 Lock window
 -----------
 
-The model's lock edges (see the Ring model page) are compared with the lock bench's edge run on the schematic of the committed sizing record. The bench picks the code for the middle of the band, calibrates it with the injection inputs at their mean level, and bisects each edge six times between that frequency and a fifth away from it, judging lock as the lock row does. The model's edges are taken for the same code, relative to its calibrated frequency. ``test_lock_edges_against_the_lock_bench`` holds the model's window within 15% of the bench's and its centre within 1.5% of the frequency, at tt, ss_hot and ff_cold. The runs of ``tests/test_lock_model.py`` on the committed record gave:
+The model's lock edges (see the Ring model page) are compared with the lock bench's edge run on the schematic of the committed sizing record. The bench picks the code for the middle of the band, calibrates it with the injection inputs at their mean level, and bisects each edge six times between that frequency and a fifth away from it, judging lock as the lock row does. The model's edges are taken for the same code, relative to its calibrated frequency. ``test_lock_edges_against_the_lock_bench`` holds the model's window within 15% of the bench's and its centre within 1.5% of the frequency, at tt, ss_hot and ff_cold. The run of ``tests/test_lock_model.py`` on commit c91e47b, on the committed record, printed the edges below, and the widths and centres follow from them:
 
 .. list-table::
    :header-rows: 1
@@ -870,11 +859,11 @@ The model's lock edges (see the Ring model page) are compared with the lock benc
      - +6.31%
      - +4.16%
 
-tt and ss_hot meet the aim: the widths lie 1.7% and 4.7% apart and the centres 0.14 and 0.42 of a point. At ff_cold the same test chose code 2 and found -8.98% to +17.30% (centre +4.16%), where the model gives -9.50% to +22.13% (centre +6.31%), 20% too wide and 2.2 points too high. The aim is not met there, the case is a strict expected failure listed in the pending list, and the search, which takes each corner's window from the model, reads the window at ff_cold wider than it is. The bench reads each edge at its last locked point, which lies up to 0.3% inside the true edge. ``test_lock_points_against_ngspice`` injects the top code at tt at 0.8 of the model's half window from its centre, where the ring must lock, and at twice that, where it must not. With the window from -8.06% to +14.47% of the simulated free-running 3.539 GHz, the two inner points lock and the two outer ones slip.
+tt and ss_hot meet the aim: the widths lie 1.7% and 4.7% apart and the centres 0.14 and 0.42 of a point. At ff_cold the same test chose code 2 and found -8.98% to +17.30% (centre +4.16%), where the model gives -9.50% to +22.13% (centre +6.31%), 20% too wide and 2.2 points too high. The aim is not met there, the case is a strict expected failure listed in the pending list, and the search, which takes each corner's window from the model, reads the window at ff_cold wider than it is. The bench reads each edge at its last locked point, which lies up to 0.3% inside the true edge. ``test_lock_points_against_ngspice`` injects the top code at tt at 0.8 of the model's half window from its centre, where the ring must lock, and at twice that, where it must not. In the same run the model's window lay from -8.06% to +14.47% of the simulated free-running 3.539 GHz, and the two inner points locked and the two outer ones slipped.
 
-The model before this one centred its window on the calibrated frequency and read it as Adler's equation from the ring's Q, which put it 33% to 39% wider than the tran bench found at tt on the top band and its low edge 5 points below the bench's. The window is now the phase response of the limit cycle, with a share of the current at 2 f0 lost into the CS node's capacitance, and its centre is the rise of the mean tails of S1 and S3 from calibration to switching. On an earlier candidate of the present search (2.45 mA, with injection units of 12.6 um), that rise put the centre 1.55 points above the bench's at tt (+3.44% against +1.89%), just outside the aim, while an ngspice run showed the switching adding 190 uA to the supply against the model's 233 uA.
+The model before this one centred its window on the calibrated frequency and read it as Adler's equation from the ring's Q, which put it 33% to 39% wider than the tran bench found at tt on the top band and its low edge 5 points below the bench's. The window is now the phase response of the limit cycle, with a share of the current at 2 f0 lost into the CS node's capacitance, and its centre is the rise of the mean tails of S1 and S3 from calibration to switching. On an earlier candidate of the present search (2.45 mA, with injection units of 12.6 um), that rise put the centre 1.55 points above the bench's at tt (+3.44% against +1.89%), just outside the aim, while an ngspice run showed the switching adding 190 uA to the supply against the model's 233 uA. The figures of this paragraph come from runs whose commit was not recorded and were not run again.
 
 Top code with the wiring allowance
 ----------------------------------
 
-``benches/wired_lock.py`` adds the search's wiring allowance of 20 fF to every ring node inside the ILRO netlist and runs the tran bench at ss_hot on band code 7, free-running and then locked at rising injection. Its run on the committed record gave a calibrated 2.3256 GHz (the model 2.2721 GHz), lock from 5.0 GHz up to 5.15 GHz, and slipping from 5.2 GHz. The band's upper end of 2.5 GHz output therefore lies 3.0% in injection below the last locked point, against the 1.5% that the search holds on the model, and the quadrature deviation there is 0.47 deg. The model puts the upper edge at +12.3% of its calibrated frequency (2.552 GHz), and ngspice between +10.7% and +11.8% of its own.
+``benches/wired_lock.py`` adds the search's wiring allowance of 20 fF to every ring node inside the ILRO netlist and runs the tran bench at ss_hot on band code 7, free-running and then locked at rising injection. Its run on commit c91e47b, with its default options and the committed record, gave a calibrated 2.3256 GHz (the model 2.2721 GHz), lock from 5.0 GHz up to 5.15 GHz, and slipping from 5.2 GHz. The band's upper end of 2.5 GHz output therefore lies 3.0% in injection below the last locked point, against the 1.5% that the search holds on the model, and the quadrature deviation there is 0.47 deg. The model puts the upper edge at +12.3% of its calibrated frequency (2.552 GHz), and ngspice between +10.7% and +11.8% of its own.

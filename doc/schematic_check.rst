@@ -6,7 +6,7 @@ These checks run the ILRO netlist of the committed sizing record in ngspice, on 
 Band codes and supply current
 -----------------------------
 
-Each band code runs in one run of ``tran.sp`` with the code set and the injection inputs held at their mean level throughout (``inject`` = 0), TRIM at 4 and 10 fF on each output, and the frequency is read from the rising crossings of IP - IN from 10 to 30 ns. The model is taken with no wiring allowance, as the schematic has none. The supply current is the bench's ``idd_ma``, VDDA plus IBIAS, on the top band at ss_hot, free-running and locked at 50% input duty. The tail balance is the bench's ``tail_diff_ua`` at each corner, locked on the top band at twice the model's free-running frequency, against the model's S3 minus S1 tail current. The model must lie within 30 uA or a quarter of the model's on current of one injection unit, whichever is larger, of the bench's figure.
+Each band code runs in one run of ``tran.sp`` with the code set and the injection inputs held at their mean level throughout (``inject`` = 0), TRIM at 4 and 10 fF on each output, and the frequency is read from the rising crossings of IP - IN from 10 to 30 ns. The model is taken with no wiring allowance, as the schematic has none. The supply current is the bench's ``idd_ma``, VDDA plus IBIAS, on the top band at ss_hot, free-running and locked at 50% input duty. The tail balance is the bench's ``tail_diff_ua`` at each corner, locked on the top band at twice the model's free-running frequency, against the model's S3 minus S1 tail current. The model must lie within 30 uA or a quarter of the model's on current of one injection unit, whichever is larger, of the bench's figure. The run of ``benches/schematic_check.py`` on commit c91e47b gave the tables below.
 
 .. schematic_check table start
 
@@ -156,16 +156,16 @@ Each band code runs in one run of ``tran.sp`` with the code set and the injectio
      - 123.0
      - yes
 
-Made by ``.venv/bin/python benches/schematic_check.py`` from ``designs/ilro.toml`` with ``benches/tran.sp`` in 0.7 minutes (27 runs, at most 6 at once).
+Made by ``.venv/bin/python benches/schematic_check.py`` from ``designs/ilro.toml`` with ``benches/tran.sp`` in 2.4 minutes (27 runs, at most 6 at once).
 
 .. schematic_check table end
 
-The model's calibrated frequency reads 2.9% to 3.6% low at tt, 1.8% to 2.4% low at ss_hot and 2.9% to 3.8% low at ff_cold. The error drifts across the codes by at most 0.9 of a point, so the model's relative band steps hold within that. The pair's fingers are 3.3 um wide, where the ring model alone reads about 2% to 4% low (the Model validation page), and the model's static injection current lies below the schematic's, which the supply row shows. The model's supply current at the top band of ss_hot lies 2.2% under the bench's free-running and within 0.3% of it locked. The model's tail balance lies within 24 uA of the bench's at every corner, inside the tolerance.
+In that run the model's calibrated frequency reads 2.9% to 3.6% low at tt, 1.8% to 2.4% low at ss_hot and 2.9% to 3.8% low at ff_cold. The error drifts across the codes by at most 0.9 of a point, so the model's relative band steps hold within that. The pair's fingers are 3.3 um wide, where the ring model alone reads about 2% to 4% low on the Model validation page. That figure was not run again here. The model's static injection current also lies below the schematic's, which the supply row shows. The model's supply current at the top band of ss_hot lies 2.2% under the bench's free-running and within 0.3% of it locked. The model's tail balance lies within 24 uA of the bench's at every corner, inside the tolerance.
 
 Locked supply current at ff_cold
 --------------------------------
 
-Because the supply current is the objective of the sizing search, CI also compares it with the model in one run. The test ``test_locked_supply_ff_cold`` runs ``tran.sp`` at ff_cold with 60% input duty, band code 7 and TRIM at 4, injected at twice the model's code-7 free-running frequency at ff_cold, with no wiring allowance. The model's ``supply_a``, which includes IBIAS, must lie within 10% of the bench's ``idd_ma`` over 10 to 30 ns. The run of ``tests/test_ilro_schematic.py::test_locked_supply_ff_cold`` on the committed record gave:
+Because the supply current is the objective of the sizing search, CI also compares it with the model in one run. The test ``test_locked_supply_ff_cold`` runs ``tran.sp`` at ff_cold with 60% input duty, band code 7 and TRIM at 4, injected at twice the model's code-7 free-running frequency at ff_cold, with no wiring allowance. The model's ``supply_a``, which includes IBIAS, must lie within 10% of the bench's ``idd_ma`` over 10 to 30 ns. The run of ``tests/test_ilro_schematic.py`` on commit c91e47b printed:
 
 .. list-table::
    :header-rows: 1
@@ -186,12 +186,12 @@ Because the supply current is the objective of the sizing search, CI also compar
 Trim legs (DR-2)
 ----------------
 
-An operating point at tt with the inputs static and band code 7 is solved at TRIM codes 0, 4 and 7 in one run, the codes set by ``alter``. The trim current is the sum of the legs XMT0, XMT1 and XMT2 into CS1 less the fixed leg XMTF on CS3, and one unit is the current of XMT0 at code 7. Codes 0 and 7 must lie within 0.2 units of -4 and +3, and code 4 within 0.02 units of zero. The run of ``tests/test_ilro_schematic.py::test_trim_span`` on the committed record gave -3.905, -0.013 and +2.957 units, with one unit of 11.552 uA and the code-4 leg at 44.974 uA against the fixed leg's 45.122 uA. The four-finger legs carry about 9% less than their nominal 50 uA and XMT0 about 6% less than its 12.5 uA, because their drains sit at CS, lower than the reference diode's.
+An operating point at tt with the inputs static and band code 7 is solved at TRIM codes 0, 4 and 7 in one run, the codes set by ``alter``. The trim current is the sum of the legs XMT0, XMT1 and XMT2 into CS1 less the fixed leg XMTF on CS3, and one unit is the current of XMT0 at code 7. Codes 0 and 7 must lie within 0.2 units of -4 and +3, and code 4 within 0.02 units of zero. For ``test_trim_span`` the run of ``tests/test_ilro_schematic.py`` on commit c91e47b printed -3.905, -0.013 and +2.957 units, with one unit of 11.552 uA and the code-4 leg at 44.974 uA against the fixed leg's 45.122 uA. The four-finger legs carry about 10% less than their nominal 50 uA and XMT0 about 8% less than its 12.5 uA, because their drains sit at CS, lower than the reference diode's.
 
 Saturation of the injection units (DR-1)
 ----------------------------------------
 
-An operating point cannot hold an AC-coupled gate at its high level, so this deck replaces each coupling capacitor and bias resistor by an ideal source from the gate to its bias node, VBINJ or VBINJC, at the level that the gate reaches when high or low at 50% duty. The offsets take the swing that reaches the gate past the unit's own gate capacitance, ``gate_share`` of the 0.5 V input swing (0.7481 on this record), as the model does. Three input states are solved at ss_hot, because A and B never overlap: A high, B high, and both low. Each unit's margin is VDS - ``[vdss]`` in the state where it is on. ``test_injection_units_saturated`` and ``test_injection_units_have_margin`` solve the states at the schematic's own bias, and ``test_saturation_margin_against_model`` solves them once more with the gates at the model's levels. Their runs on the committed record gave:
+An operating point cannot hold an AC-coupled gate at its high level, so this deck replaces each coupling capacitor and bias resistor by an ideal source from the gate to its bias node, VBINJ or VBINJC, at the level that the gate reaches when high or low at 50% duty. The offsets take the swing that reaches the gate past the unit's own gate capacitance, ``gate_share`` of the 0.5 V input swing (0.7481 on this record), as the model does. Three input states are solved at ss_hot, because A and B never overlap: A high, B high, and both low. Each unit's margin is VDS - ``[vdss]`` in the state where it is on. ``test_injection_units_saturated`` and ``test_injection_units_have_margin`` solve the states at the schematic's own bias, and ``test_saturation_margin_against_model`` solves them once more with the gates at the model's levels. The run of ``tests/test_ilro_schematic.py`` on commit c91e47b printed:
 
 .. list-table::
    :header-rows: 1
@@ -217,16 +217,16 @@ An operating point cannot hold an AC-coupled gate at its high level, so this dec
      - +51.6 (the lesser side)
      -
 
-Every unit keeps more than the 50 mV that the search asks. The model's lesser margin must lie within 2 mV of the least simulated margin at the model's levels, but it lies 21.3 mV below it, so ``test_saturation_margin_against_model`` is a strict expected failure, listed in the pending list. The model takes the saturation voltage as 2 / (gm/ID), which on the record before this one lay about 55 mV above PSP's ``[vdss]`` at the unit's on level, so the model's margin is the pessimistic one. A first version of the deck applied the whole 0.5 V input swing to the gates, which put the margin at the model's levels 10.4 mV above the model on an earlier record. In a probe run of ``tran.sp`` at 4.5 GHz and 60% input duty on the record before this one, which saved PSP's ``[vds]`` and ``[vdss]`` of MA and MAB, MA kept at least 113 mV at ss_hot, 181 mV at tt and 251 mV at ff_cold over the locked window. That probe was not run again on the present record.
+Every unit keeps more than the 50 mV that the search asks. The model's lesser margin must lie within 2 mV of the least simulated margin at the model's levels, but it lies 21.3 mV below it, so ``test_saturation_margin_against_model`` is a strict expected failure, listed in the pending list. The model takes the saturation voltage as 2 / (gm/ID), which on the record before this one lay about 55 mV above PSP's ``[vdss]`` at the unit's on level, so the model's margin is the pessimistic one. That comparison was not run again on the present record. A first version of the deck applied the whole 0.5 V input swing to the gates, which put the margin at the model's levels 10.4 mV above the model on an earlier record, and that deck was not run again. In a probe run of ``tran.sp`` at 4.5 GHz and 60% input duty on the record before this one, which saved PSP's ``[vds]`` and ``[vdss]`` of MA and MAB, MA kept at least 113 mV at ss_hot, 181 mV at tt and 251 mV at ff_cold over the locked window. That probe was not run again on the present record.
 
 Tail balance (DR-13)
 --------------------
 
-The tran bench reads the S3 - S1 tail current from the output common mode: the mean drop across each pair's two loads over 10 to 30 ns, divided by the resistance of one load held at 0.3 V beside the block at the same corner. ``test_tail_difference_against_device_currents`` checks that measure against the channel currents in one run at tt on band code 4, injected at twice the model's calibrated frequency of that code: the summed currents into CS3 (the S3 tail, MAB, MBB and the fixed trim leg's switch) less those into CS1 (the S1 tail, MA, MB and the trim switches) must lie within 2 uA of the bench's figure. Its run on the committed record (4.969 GHz, locked) gave -20.65 uA from the devices and -21.79 uA from the bench. The model comparison at three corners is the last table above, and the ``tail_balance`` row of the benches holds the figure within 30 uA at every point of the current row.
+The tran bench reads the S3 - S1 tail current from the output common mode: the mean drop across each pair's two loads over 10 to 30 ns, divided by the resistance of one load held at 0.3 V beside the block at the same corner. ``test_tail_difference_against_device_currents`` checks that measure against the channel currents in one run at tt on band code 4, injected at twice the model's calibrated frequency of that code: the summed currents into CS3 (the S3 tail, MAB, MBB and the fixed trim leg's switch) less those into CS1 (the S1 tail, MA, MB and the trim switches) must lie within 2 uA of the bench's figure. The run of ``tests/test_ilro_schematic.py`` on commit c91e47b printed -20.65 uA from the devices and -21.79 uA from the bench (4.969 GHz, locked). The model comparison at three corners is the last table above, and the ``tail_balance`` stretch row of the benches bounds the figure to 30 uA at every point of the current row, which it misses at ff_cold and 40% input duty (-40.18 uA in the run of ``.ci/run`` on a clean clone of commit c91e47b).
 
-A first bias cell drew its shift currents from tail fingers whose drain was VBINJ itself, which put them in triode, and it sized the shift resistors for the whole input swing. Its schematic left Stage-Q 31 to 45 uA light against a model that had it slightly heavy. The shift sinks are now trim fingers at a quarter of a tail finger's current density, and the shifts take the swing that reaches the gate.
+A first bias cell drew its shift currents from tail fingers whose drain was VBINJ itself, which put them in triode, and it sized the shift resistors for the whole input swing. Its schematic left Stage-Q 31 to 45 uA light against a model that had it slightly heavy. That schematic was not run again. The shift sinks are now trim fingers at a quarter of a tail finger's current density, and the shifts take the swing that reaches the gate.
 
 Coupling time constant (DR-16)
 ------------------------------
 
-The coupling time constant is the rppd resistance times the cap_cmim capacitance and the injection unit's gate. ``ilro.coupling_constant`` agrees with a hand calculation from the kit's values (sheet resistance 260, 286 and 234 ohm/sq at typ, wcs and bcs, 35 ohm um at each end, 12 nm of width growth, 1.5 fF/um2 times 1.0, 1.1 and 0.9) within 0.1% at every corner. The search sizes the resistor for 2.25 ns at tt, which the test holds inside 2 to 2.5 ns. On the committed record ``ilro.coupling_constant`` gives 2.624 ns at ss_hot and 1.927 ns at ff_cold, outside the window, and ``test_coupling_constant_corners`` holds that as a strict expected miss: the kit's capacitor and resistor corners spread it by 1.36 times, which no choice of R and C can keep inside a window of 1.25 times.
+The coupling time constant is the rppd resistance times the cap_cmim capacitance and the injection unit's gate. In the run of ``tests/test_ilro_schematic.py`` on commit c91e47b, ``ilro.coupling_constant`` agreed with a hand calculation from the kit's values (sheet resistance 260, 286 and 234 ohm/sq at typ, wcs and bcs, 35 ohm um at each end, 12 nm of width growth, 1.5 fF/um2 times 1.0, 1.1 and 0.9) within 0.1% at every corner. The search sizes the resistor for 2.25 ns at tt, which the test holds inside 2 to 2.5 ns. On the committed record ``ilro.coupling_constant`` gives 2.624 ns at ss_hot and 1.927 ns at ff_cold, outside the window, and ``test_coupling_constant_corners`` holds that as a strict expected miss: the kit's capacitor and resistor corners spread it by 1.36 times, which no choice of R and C can keep inside a window of 1.25 times. The run on commit c91e47b held that miss but printed no constant, so these three figures were not run again.
