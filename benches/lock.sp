@@ -107,7 +107,6 @@ if edges > 0
     let run_finj = 2 * free_hz
     .include lock_point.inc
     let free_unlocked = run_unlocked
-    let bracketed = 0
     let side = -1
     while side <= 1
       let good = free_hz

@@ -1,11 +1,20 @@
+import importlib.util
 from pathlib import Path
 
 import pytest
 
-from chaqir import spice
+from chaqir import benches, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
+
+
+def bench_script(name):
+    """A script under benches/, which is no package, loaded as a module."""
+    spec = importlib.util.spec_from_file_location(name, benches.BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 @pytest.fixture

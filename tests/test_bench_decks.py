@@ -1,17 +1,14 @@
 """The tran and lock decks whole, on a stand-in ILRO of sine sources whose lock window and quadrature are set."""
 
-import importlib.util
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from chaqir import benches
-from conftest import CASES
+from conftest import CASES, bench_script
 
-_spec = importlib.util.spec_from_file_location("fft", benches.BENCHES / "fft.py")
-fft = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(fft)
+fft = bench_script("fft")
 
 STANDIN = (CASES / "ilro_standin.spice").read_text()
 GIVEN = {"load_ref.spice": ".subckt load_ref A B\nR1 A B 1k\n.ends load_ref\n"}

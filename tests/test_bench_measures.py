@@ -1,6 +1,5 @@
 """The benches' own measures on synthetic waveforms: lock, quadrature by both methods, and the band code."""
 
-import importlib.util
 import math
 import re
 
@@ -8,6 +7,7 @@ import numpy as np
 import pytest
 
 from chaqir import benches, spice
+from conftest import bench_script
 
 FINJ = 4.5e9
 PERIOD = 2 / FINJ
@@ -16,9 +16,7 @@ STOP = 30e-9
 SPREAD_LIMIT = 0.025
 FIRST_CROSSING = 0.25
 
-_spec = importlib.util.spec_from_file_location("fft", benches.BENCHES / "fft.py")
-fft = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(fft)
+fft = bench_script("fft")
 
 
 def synthetic(tmp_path, name, sources, control, stop=STOP, parameters=""):
@@ -30,11 +28,14 @@ def synthetic(tmp_path, name, sources, control, stop=STOP, parameters=""):
     return benches.values(output)
 
 
+def wave(phase, amplitude=0.3):
+    """A sine with the given phase expression in radians, and a third harmonic."""
+    return f"{amplitude}*(sin({phase})+0.1*sin(3*({phase})))"
+
+
 def outputs(phase_i, phase_q, amplitude=0.3):
-    """B sources for out_i and out_q, sines with the given phase expressions in radians, and a third harmonic."""
-    def wave(phase):
-        return f"{amplitude}*(sin({phase})+0.1*sin(3*({phase})))"
-    return f"BI oi 0 V={wave(phase_i)}\nBQ oq 0 V={wave(phase_q)}\nRI oi 0 1k\nRQ oq 0 1k"
+    """B sources for out_i and out_q, waves with the given phase expressions."""
+    return f"BI oi 0 V={wave(phase_i, amplitude)}\nBQ oq 0 V={wave(phase_q, amplitude)}\nRI oi 0 1k\nRQ oq 0 1k"
 
 
 LOCK_CONTROL = (f"tran 10p {STOP}\nlet out_i = v(oi)\nlet out_q = v(oq)\nlet run_finj = {FINJ}\n"
@@ -130,20 +131,11 @@ def test_lock_fails_on_a_flat_output(tmp_path):
 # quadrature, zero crossings in the deck and the fundamental in fft.py
 
 def quadrature_run(tmp_path, name, lag_deg, ripple=0.0, stop=STOP):
-    """Run intervals.inc on a pair whose Q lags I by lag_deg, an expression of v(dev) in degrees; returns (values, folder)."""
-    phase = grid_phase(1 / PERIOD)
-    sources = outputs(phase, f"{phase} - pi/180*({lag_deg})")
-    control = "\n".join([
-        f"let ripple = {ripple}", "let level = 5e-9", "let ripple_edge = 100e-12",
-        f"tran 10p {stop}", "let out_i = v(oi)", "let out_q = v(oq)", f"let period = {PERIOD}",
-        f"let window_from = {stop - WINDOW}", "let unlocked = 0", f"let injection_ghz = {FINJ * 1e-9}",
-        "print unlocked injection_ghz", ".include intervals.inc", "wrdata tran_wave.txt out_i out_q"])
+    """pair_run on a Q that lags I by lag_deg, an expression of v(dev) in degrees, under the levels of name."""
     # the deviation steps within the 100 ps that opens each level, as a ripple's edge does
-    levels = "VDEV dev 0 pulse({low} {high} 0 100p 100p 4.9n 10n)\nRDEV dev 0 1k"
-    found = synthetic(tmp_path, name, sources + "\n" + levels.format(**LEVELS[name.split("_")[0]]), control, stop)
-    folder = tmp_path / name
-    (folder / "run.log").write_text((folder / "deck.log").read_text())
-    return found, folder
+    levels = "VDEV dev 0 pulse({low} {high} 0 100p 100p 4.9n 10n)\nRDEV dev 0 1k".format(**LEVELS[name.split("_")[0]])
+    q_source = f"BQ oq 0 V={wave(f'{{phase}} - pi/180*({lag_deg})')}\n{levels}"
+    return pair_run(tmp_path, name, q_source, ripple, stop)
 
 
 # the high level holds the first and third intervals of the window, the low level the second and fourth
@@ -170,16 +162,17 @@ def test_quadrature_under_ripple_reads_the_greater_level(tmp_path, levels, great
     assert fft.figures(folder)["quad_fft_deg"] == pytest.approx(greatest, abs=0.05)
 
 
-def pair_run(tmp_path, name, q_source, extra=""):
-    """lock_check.inc and intervals.inc, as the tran bench runs them, on I locked to the grid and Q from q_source."""
+def pair_run(tmp_path, name, q_source, ripple=0.0, stop=STOP):
+    """lock_check.inc and intervals.inc, as the tran bench runs them, on I locked to the grid and Q from
+    q_source, whose {phase} is I's phase; returns (values, folder), the folder ready for fft.py."""
     phase = grid_phase(1 / PERIOD)
-    sources = f"BI oi 0 V=0.3*(sin({phase})+0.1*sin(3*({phase})))\nRI oi 0 1k\n{q_source.format(phase=phase)}\nRQ oq 0 1k"
+    sources = f"BI oi 0 V={wave(phase)}\nRI oi 0 1k\n{q_source.format(phase=phase)}\nRQ oq 0 1k"
     control = "\n".join([
-        "let ripple = 0", "let level = 5e-9", "let ripple_edge = 100e-12",
-        f"tran 10p {STOP}", "let out_i = v(oi)", "let out_q = v(oq)", f"let run_finj = {FINJ}", ".include lock_check.inc",
-        f"let window_from = {STOP - WINDOW}", f"let injection_ghz = {FINJ * 1e-9}", "print unlocked injection_ghz",
-        ".include intervals.inc", "let q_fall_spread = spread", "print q_fall_spread", "wrdata tran_wave.txt out_i out_q", extra])
-    found = synthetic(tmp_path, name, sources, control)
+        f"let ripple = {ripple}", "let level = 5e-9", "let ripple_edge = 100e-12",
+        f"tran 10p {stop}", "let out_i = v(oi)", "let out_q = v(oq)", f"let run_finj = {FINJ}", ".include lock_check.inc",
+        f"let window_from = {stop - WINDOW}", f"let injection_ghz = {FINJ * 1e-9}", "print unlocked injection_ghz",
+        ".include intervals.inc", "let q_fall_spread = spread", "print q_fall_spread", "wrdata tran_wave.txt out_i out_q"])
+    found = synthetic(tmp_path, name, sources, control, stop)
     folder = tmp_path / name
     (folder / "run.log").write_text((folder / "deck.log").read_text())
     return found, folder

@@ -1,12 +1,9 @@
-import importlib.util
 
 import pytest
 
-from chaqir import benches
+from conftest import bench_script
 
-_spec = importlib.util.spec_from_file_location("bench_table", benches.BENCHES / "bench_table.py")
-bench_table = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(bench_table)
+bench_table = bench_script("bench_table")
 
 HEADING = "row,where,value,unit,netlist\n"
 VALUES = HEADING + (

@@ -1,6 +1,5 @@
 """The specification's benches on the ILRO schematic where no row of signoff/ilro.toml takes them."""
 
-import importlib.util
 import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
@@ -8,12 +7,11 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from chaqir import benches, netlist, record
+from conftest import bench_script
 
 QUADRATURE = ("quad_err_deg", "quad_dev_deg", "out_duty_pct", "interval_dev_deg")
 
-_spec = importlib.util.spec_from_file_location("fft", benches.BENCHES / "fft.py")
-fft = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(fft)
+fft = bench_script("fft")
 
 
 def tap_open(cells):
