@@ -4,7 +4,7 @@ RECORD := designs/ilro.toml
 export PDK := ihp-sg13g2
 JOBS ?= $(shell nproc)
 
-.PHONY: all build size sized signoff test unit prove lock clean
+.PHONY: all build evaluated size sized signoff test unit prove checks lock clean
 
 all: signoff
 
@@ -18,14 +18,19 @@ build: $(VENV)/installed
 	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set"; exit 1; }
 	$(PYTHON) -m chaqir build --record $(RECORD) --out build
 
-# a fresh search, which [[rebuilt]] holds equal to the committed record
+# the committed record's figures given again from its sizes, which [[rebuilt]] holds equal to it
+evaluated: $(VENV)/installed
+	$(PYTHON) -m chaqir size --evaluate $(RECORD) --out build/designs/ilro.toml
+
+# a fresh search, outside CI, which must give the committed record
 sized: $(VENV)/installed
-	$(PYTHON) -m chaqir size --out build/designs/ilro.toml --workers $(JOBS)
+	$(PYTHON) -m chaqir size --out build/designs/searched.toml --workers $(JOBS)
+	cmp build/designs/searched.toml $(RECORD)
 
 size: $(VENV)/installed
 	$(PYTHON) -m chaqir size --out $(RECORD) --workers $(JOBS)
 
-signoff: build sized
+signoff: build evaluated
 	signoff run signoff/ilro.toml
 
 unit: $(VENV)/installed
@@ -37,6 +42,11 @@ prove: $(VENV)/installed
 
 test: unit prove
 	$(MAKE) signoff
+
+# ngspice checks too long for CI: the model against the lock bench, KLU against the sparse solver,
+# and the reduced extraction against signoff's (doc/ci_budget.rst)
+checks: build
+	$(PYTHON) -m pytest -q -m outside_ci
 
 lock:
 	signoff lock

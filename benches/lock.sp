@@ -1,39 +1,25 @@
-ILRO lock over the injection band: band calibration, both ends and both codes at every change-over
+ILRO lock over the injection band: band calibration, both ends and both sides of every change-over
 
 .param finj=4.5e9 duty=0.5 ripple=0 inject=1 centre=0.025 print_step=10e-12
-.param finj_low=4e9 finj_high=5e9 every=0 edges=0
+.param finj_low=4e9 finj_high=5e9 every=0 neighbours=0 edges=0 settle=6e-9 window=20e-9
 .csparam centre={centre}
 .csparam print_step={print_step}
 .csparam finj_low={finj_low}
 .csparam finj_high={finj_high}
 .csparam every={every}
+.csparam neighbours={neighbours}
 .csparam edges={edges}
+.csparam settle={settle}
+.csparam window={window}
 
 .include testbench.inc
 
 .control
-let free_stop = 8e-9
-let least_cycles = 4
-let window = 20e-9
-let settle = 10e-9
+.include calibration_setup.inc
 let spread_limit = 0.025
 let apart = 0.002
 let bisections = 6
-
-* a vector made after a tran lives in that run's plot and is gone after the next tran,
-* so everything that outlives a run is made here, in the constants plot
-let frequencies = vector(8) * 0
-let steps = 0
 let target = finj_low / 2
-let lower = 0
-let upper = 0
-let bit = 0
-let trial = 0
-let bit2 = 0
-let bit1 = 0
-let bit0 = 0
-let band_set = 0
-let chosen = -1
 let plan_finj = vector(64) * 0
 let plan_code = vector(64) * 0
 let plan_chosen = vector(64) * 0
@@ -183,18 +169,20 @@ else
     let index = index + 1
   end
 
-  * then the other code of each change-over at the same two frequencies
+  * the other code of each change-over at the same two frequencies, which no row counts
   let points = planned
-  let point = 2
-  while point < points
-    let next = point + 1
-    let plan_finj[$&planned] = plan_finj[$&point]
-    let plan_code[$&planned] = plan_code[$&next]
-    let planned = planned + 1
-    let plan_finj[$&planned] = plan_finj[$&next]
-    let plan_code[$&planned] = plan_code[$&point]
-    let planned = planned + 1
-    let point = point + 2
+  if neighbours > 0
+    let point = 2
+    while point < points
+      let next = point + 1
+      let plan_finj[$&planned] = plan_finj[$&point]
+      let plan_code[$&planned] = plan_code[$&next]
+      let planned = planned + 1
+      let plan_finj[$&planned] = plan_finj[$&next]
+      let plan_code[$&planned] = plan_code[$&point]
+      let planned = planned + 1
+      let point = point + 2
+    end
   end
 
   * in CI the first unlocked point decides the row, so the runs stop there unless every > 0

@@ -15,10 +15,18 @@ VDD VDDA 0 pulse({vdd-ripple/2} {vdd+ripple/2} 0 {ripple_edge} {ripple_edge} {5n
 IB VDDA IBIAS 50u
 
 * divide-by-3 outputs: A and B each high for duty / 2 of an output period, half a period apart
-VA INJ_A 0 pulse({input_low} {input_high} 0 {edge} {edge} {input_width} {output_period})
-VB INJ_B 0 pulse({input_low} {input_high} {output_period/2} {edge} {edge} {input_width} {output_period})
-VAB INJ_AB 0 pulse({input_high} {input_low} 0 {edge} {edge} {input_width} {output_period})
-VBB INJ_BB 0 pulse({input_high} {input_low} {output_period/2} {edge} {edge} {input_width} {output_period})
+VA INJ_A0 0 pulse({input_low} {input_high} 0 {edge} {edge} {input_width} {output_period})
+VB INJ_B0 0 pulse({input_low} {input_high} {output_period/2} {edge} {edge} {input_width} {output_period})
+VAB INJ_AB0 0 pulse({input_high} {input_low} 0 {edge} {edge} {input_width} {output_period})
+VBB INJ_BB0 0 pulse({input_high} {input_low} {output_period/2} {edge} {edge} {input_width} {output_period})
+
+* each input sits at its mean in the operating point, so that the coupling capacitors start at their
+* locked charge instead of settling over several of their 2 to 2.6 ns time constants
+.param input_offset={amplitude*duty/2}
+VASTART INJ_A INJ_A0 pwl(0 {input_offset} {edge} 0)
+VBSTART INJ_B INJ_B0 pwl(0 {input_offset} {edge} 0)
+VABSTART INJ_AB INJ_AB0 pwl(0 {-input_offset} {edge} 0)
+VBBSTART INJ_BB INJ_BB0 pwl(0 {-input_offset} {edge} 0)
 
 VBAND2 BAND2 0 {b2*vdd}
 VBAND1 BAND1 0 {b1*vdd}

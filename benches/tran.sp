@@ -1,49 +1,59 @@
 ILRO locked transient: band calibration, lock, quadrature, output duty, supply current and headroom
 
 .param finj=4.5e9 duty=0.5 ripple=0 code=-1 inject=1 centre=0.025 print_step=10e-12
+.param settle=6e-9 window=20e-9
 .csparam finj={finj}
+.csparam duty={duty}
 .csparam ripple={ripple}
 .csparam code={code}
 .csparam centre={centre}
 .csparam print_step={print_step}
+.csparam settle={settle}
+.csparam window={window}
 
 .include testbench.inc
+.include ../build/spice/monte_carlo.inc
+.csparam sample_code={sample_code}
+.csparam sample_finj={sample_finj}
+.csparam sample_duty={sample_duty}
 
 .control
-let free_stop = 8e-9
-let least_cycles = 4
-let window = 20e-9
-let settle = 10e-9
+.include calibration_setup.inc
 let level = 5e-9
 let spread_limit = 0.025
 let reference_drop = 0.3
 let target = finj / 2
-
-* a vector made after a tran lives in that run's plot and is gone after the next tran,
-* so everything that outlives a run is made here, in the constants plot
-let frequencies = vector(8) * 0
-let steps = 0
-let lower = 0
-let upper = 0
-let bit = 0
-let trial = 0
-let bit2 = 0
-let bit1 = 0
-let bit0 = 0
-let band_set = 0
 let stop = 0
 let window_from = 0
 let run_finj = finj
 
+* a Monte Carlo sample, the only run at the point of its row, takes the code that tt calibrates
+* there and half the window, because mismatch moves the ring by about 1% in a window of 18 to 30%
+let sample_point = 0
+if code < 0
+  if abs(finj - sample_finj) < 1
+    if abs(duty - sample_duty) < 1e-6
+      if ripple eq 0
+        let sample_point = 1
+        let window = window / 2
+      end
+    end
+  end
+end
+
 * band code
 let chosen = code
-if code < 0
-  .include calibrate.inc
+if sample_point > 0
+  let chosen = sample_code
+else
+  if code < 0
+    .include calibrate.inc
+  end
 end
 let band_code = chosen
 let calibration_steps = steps
 let injection_ghz = finj * 1e-9
-print injection_ghz band_code calibration_steps
+print injection_ghz band_code calibration_steps sample_point
 
 if chosen < 0
   let unlocked = 1

@@ -2,11 +2,16 @@
 
 import math
 import re
+import tomllib
 from pathlib import Path
 
 from . import spice
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
+LIMITS = BENCHES.parent / "signoff" / "ilro.limits.toml"
+SAMPLE_ROW = "quadrature_mc"
+# signoff runs the benches with KLU, so the runs here do too
+SOLVER = "option klu"
 
 # cornerMOSlv, cornerRES and cornerCAP sections and temperature of each corner of the specification
 CORNERS = {
@@ -42,18 +47,25 @@ def expand(text, folder=BENCHES, given=None):
             raise BenchError(f"{found[1]} is neither under {folder.name}/ nor given")
 
 
-def deck(name, corner, parameters=None, given=None, temperature=None):
-    """A plain ngspice deck of bench name at corner, with parameters {name: value} set after the deck's own."""
+def deck(name, corner, parameters=None, given=None, temperature=None, seed=None):
+    """A plain ngspice deck of bench name at corner, with parameters {name: value} set after the deck's own,
+    and with the kit's mismatch under seed when one is given; no run is at a Monte Carlo sample's point
+    unless given holds the built monte_carlo.inc."""
     if corner not in CORNERS:
         raise BenchError(f"no corner {corner}")
     mos, res, cap, corner_temperature = CORNERS[corner]
+    if seed is not None:
+        mos, res, cap = (f"{section}_mismatch" for section in (mos, res, cap))
     path = BENCHES / f"{name}.sp"
+    given = {"monte_carlo.inc": NO_SAMPLE} | (given or {})
     title, *body = list(expand(path.read_text(), path.parent, given))
     control = next((index for index, line in enumerate(body) if line.strip().lower() == ".control"), None)
     if control is None:
         raise BenchError(f"{name}.sp has no control section")
     header = [f".lib cornerMOSlv.lib {mos}", f".lib cornerRES.lib {res}", f".lib cornerCAP.lib {cap}",
               f".temp {corner_temperature if temperature is None else temperature}", f".param vdd={VDD}"]
+    if seed is not None:
+        header.append(f".option seed={int(seed)}")
     # the last .param of a name wins, as in signoff's runs
     overrides = [f".param {key}={value}" for key, value in (parameters or {}).items()]
     return "\n".join([title, *header, *body[:control], *overrides, *body[control:]]) + "\n"
@@ -71,11 +83,42 @@ def values(output):
     return found
 
 
-def run(folder, name, corner, cells, parameters=None, given=None):
+def run(folder, name, corner, cells, parameters=None, given=None, seed=None, solver=SOLVER):
     """Values printed by bench name at corner, with cells the text of the netlists that it instantiates."""
-    text = deck(name, corner, parameters, given)
-    output = spice.run(folder, text.replace("\n.control", f"\n.include cells.spice\n.control", 1), {"cells.spice": cells}, MAY_FAIL)
+    text = deck(name, corner, parameters, given, seed=seed)
+    output = spice.run(folder, text.replace("\n.control", f"\n.include cells.spice\n.control", 1), {"cells.spice": cells}, MAY_FAIL,
+                       init=(solver,))
     return values(output)
+
+
+def sample_point(limits=LIMITS):
+    """(injection frequency, input duty) of the Monte Carlo row, each one value."""
+    try:
+        rows = tomllib.loads(Path(limits).read_text())["spec"]
+        at = next(row for row in rows if row.get("name") == SAMPLE_ROW)["at"]
+        return float(at["finj"]), float(at["duty"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError, StopIteration) as error:
+        raise BenchError(f"{limits} gives no single point for the {SAMPLE_ROW} row ({error!r})") from None
+
+
+def sample_include(code, finj, duty, source):
+    """The tran bench's include that names the Monte Carlo samples' band code and point."""
+    return (f"* written by chaqir build: the band code that the tran bench's calibration chooses in {source} at tt,\n"
+            f"* at the point of the {SAMPLE_ROW} row, which its samples run on without a calibration of their own\n"
+            f".param sample_code={code:d} sample_finj={finj:.6g} sample_duty={duty:.6g}\n")
+
+
+# an include under which no run is a Monte Carlo sample, for runs outside signoff
+NO_SAMPLE = sample_include(-1, 0, 0, "no netlist")
+
+
+def calibrated_code(folder, cells, given, finj, corner="tt"):
+    """The band code that the tran bench's calibration chooses for cells at finj."""
+    found = run(folder, "band_code", corner, cells, {"finj": finj}, given)
+    code = last(found, "band_code")
+    if code < 0 or code != int(code):
+        raise BenchError(f"the calibration at {corner} and {finj / 1e9:g} GHz gives band code {code:g}; the ring gives no code")
+    return int(code)
 
 
 def last(found, name):

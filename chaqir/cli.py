@@ -4,13 +4,21 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import kit, netlist, record
+from . import benches, kit, netlist, record, spice
 
 
-def build(record_path, out):
-    """Every netlist and layout from the record. Nothing is written unless all of them could be made."""
+def build(record_path, out, limits=benches.LIMITS):
+    """Every netlist and layout from the record, and the Monte Carlo samples' band code, which the tran
+    bench's calibration chooses for the netlist at tt. Nothing is written under spice/ or gds/ unless all of
+    them could be made."""
     sizing = record.load(record_path)
     texts = netlist.all_cells(sizing, str(record_path))
+
+    out = Path(out)
+    finj, duty = benches.sample_point(limits)
+    code = benches.calibrated_code(out / "calibration", texts["ilro.spice"],
+                                   {"load_ref.spice": texts["load_ref.spice"]}, finj)
+    texts["monte_carlo.inc"] = benches.sample_include(code, finj, duty, "ilro.spice")
 
     import gdstk
     from .layout import cml_pair
@@ -19,13 +27,12 @@ def build(record_path, out):
     cell = cml_pair.draw(sizing)
     library.add(cell, *cell.dependencies(True))
 
-    out = Path(out)
     (out / "spice").mkdir(parents=True, exist_ok=True)
     (out / "gds").mkdir(parents=True, exist_ok=True)
     for name, text in texts.items():
         (out / "spice" / name).write_text(text)
     library.write_gds(out / "gds" / "cml_pair.gds")
-    return sorted((out / "spice").glob("*.spice")) + [out / "gds" / "cml_pair.gds"]
+    return sorted((out / "spice").glob("*.spice")) + [out / "spice" / "monte_carlo.inc", out / "gds" / "cml_pair.gds"]
 
 
 def main(argv=None):
@@ -35,7 +42,7 @@ def main(argv=None):
     make.add_argument("--record", default="designs/ilro.toml")
     make.add_argument("--out", default="build")
     for name, text in (("tables", "gm/ID and fT tables of sg13_lv_nmos by corner"),
-                       ("size", "the lowest-current sizing that meets every budget, written as a record"),
+                       ("size", "the lowest-current sizing that meets every budget, written as a record, or a record evaluated from its sizes"),
                        ("appendix", "the paper's Appendix A harmonics at 40% and 49% duty"),
                        ("prove", "the model's free-running frequency against ngspice for 10 sizings")):
         commands.add_parser(name, help=text, add_help=False)
@@ -51,7 +58,7 @@ def main(argv=None):
     try:
         for path in build(arguments.record, arguments.out):
             print(f"wrote {path}")
-    except (record.RecordError, kit.KitError) as error:
+    except (record.RecordError, kit.KitError, benches.BenchError, spice.SimulationError) as error:
         print(f"chaqir: {error}", file=sys.stderr)
         return 2
     return 0

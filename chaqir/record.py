@@ -113,10 +113,21 @@ def load(path):
     """The record at path as a dict, with every key checked. Raises RecordError."""
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        text = path.read_text()
     except FileNotFoundError:
         raise RecordError(f"{path}: no such record") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+    except UnicodeDecodeError as error:
+        raise RecordError(f"{path}: not readable TOML ({error})") from None
+    except OSError as error:
+        raise RecordError(f"{path}: can't be read ({error.strerror})") from None
+    return parse(text, path)
+
+
+def parse(text, path):
+    """The record in text as a dict, checked as load checks it; path names it in errors."""
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
         raise RecordError(f"{path}: not readable TOML ({error})") from None
 
     kit = data.get("kit")

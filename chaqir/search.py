@@ -1,4 +1,5 @@
-"""chaqir size: the lowest-current sizing that meets every budget of the plan, found with a fixed seed."""
+"""chaqir size: the lowest-current sizing that meets every budget of the plan, found with a fixed seed, and the
+figures of a record given again from its sizes."""
 
 import argparse
 import math
@@ -11,6 +12,8 @@ from . import bands, ilro, model, record as records, tables
 from .layout.tech import snap
 
 SEED = 2012
+GENERATIONS = 30
+POPULATION = 6
 # name: (low, high, whole number)
 VARIABLES = {
     "tail_fingers": (4, 16, True),
@@ -30,6 +33,8 @@ FIRST_BANDS = [0.6, 1.0, 1.8]
 WIRING_FF = 20.0
 # a sizing that raises one of these is refused, not judged
 REFUSED = (model.ModelError, bands.BandError, tables.TableError, ValueError)
+# options that made_by names, the first three always
+MADE_BY = {"--seed": int, "--current-ma": float, "--wiring-ff": float, "--generations": int, "--population": int}
 
 
 class SearchError(RuntimeError):
@@ -170,14 +175,45 @@ def _cost(vector, limits):
     return figures["supply_ma"] + 100 * sum(figures["shortfalls"].values())
 
 
-def search(limits, seed=SEED, generations=30, population=6, workers=1):
-    """The lowest-current sizing that meets limits; SearchError when none does."""
+def _verdict(vector, limits):
+    """The best member's supply and whether it meets every budget, as a progress line gives them."""
+    try:
+        figures = evaluate(sizing_for(dict(zip(VARIABLES, vector)), FIRST_BANDS, limits), limits)
+    except REFUSED as error:
+        return f"the best found can't be judged ({error})"
+    if not figures["shortfalls"]:
+        return f"best {figures['supply_ma']:.3f} mA, meets every budget"
+    name, value = worst(figures["shortfalls"])
+    return f"best {figures['supply_ma']:.3f} mA, misses {name} by {value:.1%}"
+
+
+def search(limits, seed=SEED, generations=GENERATIONS, population=POPULATION, workers=1, progress=None):
+    """The lowest-current sizing that meets limits, judged as its record writes it; SearchError when none does.
+
+    With a text stream as progress, a line for every generation is printed there.
+    """
     bounds = [(low, high) for low, high, _ in VARIABLES.values()]
     whole = [flag for _, _, flag in VARIABLES.values()]
+    verdicts = {}
+
+    def report(intermediate_result):
+        if progress is None:
+            return
+        best = tuple(intermediate_result.x)
+        if best not in verdicts:
+            verdicts[best] = _verdict(intermediate_result.x, limits)
+        print(f"generation {intermediate_result.nit}: {intermediate_result.nfev} evaluations, {verdicts[best]}",
+              file=progress, flush=True)
+
     found = differential_evolution(_cost, bounds, args=(limits,), seed=seed, maxiter=generations, popsize=population,
-                                   integrality=whole, polish=False, tol=0, workers=workers, updating="deferred", init="sobol")
+                                   integrality=whole, polish=False, tol=0, workers=workers, updating="deferred", init="sobol",
+                                   callback=report)
+
+    # the figures are those of the sizes as the record writes them, so that --evaluate gives the record back
     try:
-        figures = evaluate(sizing_for(dict(zip(VARIABLES, found.x)), FIRST_BANDS, limits), limits)
+        chosen = evaluate(sizing_for(dict(zip(VARIABLES, found.x)), FIRST_BANDS, limits), limits)["sizing"]
+        sizing = records.parse(f'kit = "{records.KIT}"\n\n' + "\n".join(_sections(chosen)), "the best found")
+        figures = evaluate(sizing, limits, band_w=sizing["cml_pair"]["band_w"])
     except REFUSED as error:
         raise SearchError(f"no sizing meets the budgets: the best found can't be judged ({error})") from None
     if figures["shortfalls"]:
@@ -199,15 +235,21 @@ def _toml_value(value):
     return repr(float(round(value, 6)))
 
 
-def render(figures, command, seed):
-    """The record as TOML text, with the command that made it and the figures that the model gives for it."""
-    sizing = figures["sizing"]
-    lines = ["# Written by chaqir size; the search's own figures are under [search].",
-             f"made_by = {_toml_value(command)}", f'kit = "{records.KIT}"', ""]
+def _sections(sizing):
+    """The lines of the record's size tables."""
+    lines = []
     for section in records.SCHEMA:
         lines.append(f"[{section}]")
         lines += [f"{key} = {_toml_value(sizing[section][key])}" for key in records.SCHEMA[section]]
         lines.append("")
+    return lines
+
+
+def render(figures, command, seed):
+    """The record as TOML text, with the command that made it and the figures that the model gives for it."""
+    lines = ["# Written by chaqir size; the search's own figures are under [search].",
+             f"made_by = {_toml_value(command)}", f'kit = "{records.KIT}"', ""]
+    lines += _sections(figures["sizing"])
     lines.append("[search]")
     lines.append(f"seed = {seed}")
     lines.append(f"supply_ma = {_toml_value(figures['supply_ma'])}")
@@ -222,25 +264,81 @@ def render(figures, command, seed):
     return "\n".join(lines) + "\n"
 
 
+def _made_by(command, path):
+    """{option: value} of the search command that a record names as its maker."""
+    words = command.split()
+    named = dict(zip(words[2::2], words[3::2]))
+    if (words[:2] != ["chaqir", "size"] or len(words) % 2 or len(named) < len(words) // 2 - 1
+            or set(named) - set(MADE_BY) or {"--seed", "--current-ma", "--wiring-ff"} - set(named)):
+        raise records.RecordError(f"{path}: made_by = {command!r} names no search of chaqir size, so the budgets of the"
+                                  f" record are unknown")
+    try:
+        return {flag: MADE_BY[flag](value) for flag, value in named.items()}
+    except ValueError:
+        raise records.RecordError(f"{path}: made_by = {command!r} gives an option that is not a number") from None
+
+
+def reevaluate(path):
+    """(figures, made_by, seed) of the record at path, its figures given again by the model from its own sizes
+    at the budgets that its made_by names. Raises RecordError, or SearchError when the sizes miss a budget."""
+    sizing = records.load(path)
+    options = _made_by(sizing["made_by"], path)
+    limits = budgets(current_ma=options["--current-ma"], wiring_ff=options["--wiring-ff"])
+    try:
+        figures = evaluate(sizing, limits, band_w=sizing["cml_pair"]["band_w"])
+    except REFUSED as error:
+        raise SearchError(f"{path}: the model can't judge its sizes ({error})") from None
+    if figures["shortfalls"]:
+        missed = ", ".join(f"{name} by {value:.3%}" for name, value in figures["shortfalls"].items())
+        raise SearchError(f"{path}: its sizes miss {missed} (supply {figures['supply_ma']:.3f} mA)")
+    return figures, sizing["made_by"], options["--seed"]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="chaqir size")
     parser.add_argument("--out", default="designs/ilro.toml")
-    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--evaluate", metavar="RECORD",
+                        help="write RECORD again with the figures that the model gives for its sizes, and search nothing")
+    parser.add_argument("--seed", type=int)
     parser.add_argument("--workers", type=int, default=1)
-    parser.add_argument("--current-ma", type=float, default=4.0, help="the supply budget (default: the specification's 4 mA)")
-    parser.add_argument("--wiring-ff", type=float, default=WIRING_FF, help="wiring allowance on every ring node")
-    parser.add_argument("--generations", type=int, default=30)
+    parser.add_argument("--current-ma", type=float, help="the supply budget (default: the specification's 4 mA)")
+    parser.add_argument("--wiring-ff", type=float, help=f"wiring allowance on every ring node (default: {WIRING_FF:g} fF)")
+    parser.add_argument("--generations", type=int)
+    parser.add_argument("--population", type=int, help=f"members a variable (default: {POPULATION})")
     arguments = parser.parse_args(argv)
+    given = {flag: getattr(arguments, flag[2:].replace("-", "_")) for flag in MADE_BY}
+    given = {flag: value for flag, value in given.items() if value is not None}
+    out = Path(arguments.out)
 
-    limits = budgets(current_ma=arguments.current_ma, wiring_ff=arguments.wiring_ff)
-    command = f"chaqir size --seed {arguments.seed} --current-ma {arguments.current_ma:g} --wiring-ff {arguments.wiring_ff:g}"
+    if arguments.evaluate:
+        if given:
+            parser.error(f"--evaluate takes {next(iter(given))} from the record's made_by")
+        try:
+            figures, command, seed = reevaluate(arguments.evaluate)
+        except (records.RecordError, SearchError) as error:
+            print(f"chaqir size: {error}", file=sys.stderr)
+            return 2
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(render(figures, command, seed))
+        print(f"wrote {out}: the figures of {arguments.evaluate} from its sizes, {figures['supply_ma']:.3f} mA")
+        return 0
+
+    options = {"--seed": SEED, "--current-ma": 4.0, "--wiring-ff": WIRING_FF, "--generations": GENERATIONS,
+               "--population": POPULATION} | given
+    limits = budgets(current_ma=options["--current-ma"], wiring_ff=options["--wiring-ff"])
+    command = (f"chaqir size --seed {options['--seed']} --current-ma {options['--current-ma']:g}"
+               f" --wiring-ff {options['--wiring-ff']:g}")
+    # a shortened search names its own length, so that its record is not taken for the full one
+    for flag, default in (("--generations", GENERATIONS), ("--population", POPULATION)):
+        if options[flag] != default:
+            command += f" {flag} {options[flag]}"
     try:
-        figures = search(limits, arguments.seed, generations=arguments.generations, workers=arguments.workers)
+        figures = search(limits, options["--seed"], generations=options["--generations"], population=options["--population"],
+                         workers=arguments.workers, progress=sys.stdout)
     except SearchError as error:
         print(f"chaqir size: {error}", file=sys.stderr)
         return 2
-    out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(render(figures, command, arguments.seed))
+    out.write_text(render(figures, command, options["--seed"]))
     print(f"wrote {out}: {figures['supply_ma']:.3f} mA at ff_cold and 60% duty")
     return 0

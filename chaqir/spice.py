@@ -58,20 +58,20 @@ def written(deck):
     return re.findall(r"^\s*(?:wrdata|write)\s+(\S+)", deck, re.I | re.M)
 
 
-def prepare(folder):
-    """folder, made, with the kit's .spiceinit copied into it and held to one thread."""
+def prepare(folder, init=()):
+    """folder, made, with the kit's .spiceinit copied into it, held to one thread, and the lines of init after."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit().read_text() + ONE_THREAD)
+    (folder / ".spiceinit").write_text(spiceinit().read_text() + ONE_THREAD + "".join(f"{line}\n" for line in init))
     return folder
 
 
-def run(folder, deck, files=None, may_fail=()):
-    """Run deck (text) in folder with files {name: text}; returns ngspice's output."""
+def run(folder, deck, files=None, may_fail=(), init=()):
+    """Run deck (text) in folder with files {name: text} and .spiceinit lines init; returns ngspice's output."""
     tool = shutil.which("ngspice")
     if not tool:
         raise SimulationError("ngspice is not on the PATH")
-    folder = prepare(folder)
+    folder = prepare(folder, init)
     # a reused folder must not hand an earlier run's waveform to the reader
     for name in written(deck) + ["deck.log"]:
         (folder / name).unlink(missing_ok=True)

@@ -18,7 +18,7 @@ Testbench
    * - IBIAS
      - 50 uA from VDDA, so the VDDA source carries IBIAS as well
    * - INJ_A, INJ_B
-     - CML pulses from VDDA - 0.5 V to VDDA, 30 ps edges, each high for ``duty`` / 2 of an output period and half a period apart, so that their OR has a duty of ``duty`` at ``finj``
+     - CML pulses from VDDA - 0.5 V to VDDA, 30 ps edges, each high for ``duty`` / 2 of an output period and half a period apart, so that their OR has a duty of ``duty`` at ``finj``; each sits at its mean level in the operating point and reaches its pulse within the first edge
    * - INJ_AB, INJ_BB
      - the complements of INJ_A and INJ_B
    * - BAND[2:0]
@@ -30,12 +30,14 @@ Testbench
    * - (reference)
      - one stage load (``build/spice/load_ref.spice``, from the record) held at 0.3 V, through which the bench reads the rppd resistance at its corner
 
-Every transient starts with IP at 1.2 V and IN at 1.0 V and prints at a 10 ps step, which also bounds ngspice's internal step.
+Every transient starts with IP at 1.2 V and IN at 1.0 V and prints at a 10 ps step, which also bounds ngspice's internal step. ngspice solves with KLU (``option klu``), which signoff puts into every run's ``.spiceinit`` from ``[spice] init`` and ``chaqir.benches`` into its own.
+
+The injection inputs start at their mean level because the operating point charges each coupling capacitor to its input's level at time zero. Started at the low or high level instead, the injection gates took several of the coupling network's 2 to 2.6 ns time constants to reach their bias, and after 6 ns of settling the quadrature still lay up to 0.19 deg from its settled value (ss_hot, 60% input duty), with the supply current 0.35% high. From the mean level every figure settles within 6 ns (see Settling below).
 
 Calibration
 -----------
 
-Each run first chooses a band code with the injection inputs held at their mean level (``drive`` = 0). The three band bits are set by successive approximation, each step a free-running transient of 8 ns whose frequency is read from the rising crossings of IP - IN over its second half. A step with fewer than four whole cycles there is unmeasured. The search keeps a bit when the code's lock window centre, its frequency times 1 + ``centre``, lies at or below half the injection frequency. The chosen code is the code so found or the next measured code above it, whichever centre lies nearer the target in ratio. Code 0 is never tried by the search, so a fourth step measures it when the search ends there. When no code is measured, the tran bench prints ``unlocked = 1`` and the lock bench counts every point unlocked without running it.
+Each run first chooses a band code with the injection inputs held at their mean level (``drive`` = 0). The three band bits are set by successive approximation, each step a free-running transient of 5 ns whose frequency is read from the rising crossings of IP - IN over its last 2.5 ns. A step with fewer than three rising crossings there is unmeasured, which holds for every ring above 1.2 GHz. The search keeps a bit when the code's lock window centre, its frequency times 1 + ``centre``, lies at or below half the injection frequency. The chosen code is the code so found or the next measured code above it, whichever centre lies nearer the target in ratio. Code 0 is never tried by the search, so a fourth step measures it when the search ends there. When no code is measured, the tran bench prints ``unlocked = 1`` and the lock bench counts every point unlocked without running it.
 
 ``centre`` is 0.025. The lock bench's edge mode (``edges`` = 1) finds both lock edges of the code that it chooses at the middle of the band. It first runs that code injected at its free-running frequency and at a fifth below and above it. An edge is bisected in six steps between the free-running frequency and the end a fifth away, and printed, only where the first locks and the second does not. Otherwise the edge is not printed and its reader fails, because a window wider than the bracket, or one that misses the free-running frequency, has no edge inside it:
 
@@ -68,7 +70,7 @@ These come from one run of ``lock.sp`` with ``edges`` = 1 at each corner through
 tran
 ----
 
-After calibration one transient runs for 30 ns, or 40 ns under ripple, and the window is its last 20 ns, which is two ripple periods. The run is locked when the rising crossings of IP - IN in the window number 20 ns times ``finj`` / 2, give or take one, and when their spread about the injection's grid of output periods stays within 0.025 of a period. One crossing either way is allowed because phase wander within that spread can move a crossing across either end of the window. Every run prints ``unlocked``.
+After calibration one transient runs for 26 ns, or 36 ns under ripple, and the window is its last 20 ns, which is two ripple periods. A Monte Carlo sample runs no calibration. It takes the band code that the calibration chooses for the nominal netlist at tt at the quadrature_mc row's point, which ``chaqir build`` writes into ``build/spice/monte_carlo.inc`` from a run of ``benches/band_code.sp``, and reads a 10 ns window after the same 6 ns. Mismatch moves a sample's free-running frequency by about 1% while the code's lock window is 18 to 30% wide. The bench knows a sample by its point, 4.5 GHz and 50% input duty without ripple, at which no other row runs, and prints ``sample_point`` = 1 there. The run is locked when the rising crossings of IP - IN in the window number 20 ns times ``finj`` / 2, give or take one, and when their spread about the injection's grid of output periods stays within 0.025 of a period. One crossing either way is allowed because phase wander within that spread can move a crossing across either end of the window. Every run prints ``unlocked``.
 
 Every set of crossings (``benches/crossings.inc``) is searched from two print steps before its span and cut to the span afterwards. ngspice's ``meas ... when ... from=`` misses a crossing that lies between ``from`` and the next time point, so a locked sine whose first crossing fell 2 ps into the window counted 44 crossings of 45 and read unlocked. Two print steps are at least one internal step, which the print step bounds. In the run of ``.ci/run`` on a clean clone of commit c91e47b a locked run spread by at most 0.0015 of a period on the schematic (a point of the lock bench), and by up to 0.0098 under the supply ripple (ss_hot, 5.0 GHz). A free-running ring within about 0.1% of half the injection frequency drifts by only a few hundredths of a period over the window, so a bound of 0.05 read such a ring locked (DR-24), and 0.025 leaves 2.5 times the ripple's spread.
 
@@ -100,14 +102,14 @@ The deviation and the duty come from four sets of crossings, the rising and the 
 
 Under ripple the deviation is taken over the whole output cycles within each 5 ns supply level, less the 100 ps edge that opens it, and the level of greatest magnitude is printed. An average over whole ripple periods would cancel a deviation that changes sign with the supply. On an unlocked run the quadrature, duty and FFT figures are not printed, and the bench's ``may_fail`` lists them, so every row on that point fails for want of a figure while the lock rows read theirs. ``may_fail`` also lists ``crossing_time``, the measure that each crossing loop repeats until it finds no more crossings.
 
-Parameters: ``finj`` (4.5 GHz), ``duty`` (0.5), ``ripple`` (0), ``code`` (-1 calibrates, 0 to 7 sets the code), ``inject`` (1, and 0 holds the inputs at their mean level throughout), ``centre`` and ``print_step`` (10 ps).
+Parameters: ``finj`` (4.5 GHz), ``duty`` (0.5), ``ripple`` (0), ``code`` (-1 calibrates, 0 to 7 sets the code), ``inject`` (1, and 0 holds the inputs at their mean level throughout), ``centre``, ``print_step`` (10 ps), ``settle`` (6 ns) and ``window`` (20 ns).
 
 lock
 ----
 
-The lock bench measures the frequency of every code from the one chosen at 4.0 GHz injection up to the first whose centre lies above the 5.0 GHz target. It then runs the code chosen at each end of the band and, at every injection frequency at which the chosen code changes, the code chosen 0.2% below it and the code chosen 0.2% above it. These are the ``points``, and a point counts as unlocked when its chosen code does not lock. The other code of each change-over then runs at the same two frequencies, and its failures are counted apart as ``neighbour_unlocked``, which no row judges. ``quad_err_deg`` is the greatest deviation over the chosen codes' points. It is printed only when every point ran and locked with regular crossings, so the quadrature_band row is never read from part of the band.
+The lock bench measures the frequency of every code from the one chosen at 4.0 GHz injection up to the first whose centre lies above the 5.0 GHz target. It then runs the code chosen at each end of the band and, at every injection frequency at which the chosen code changes, the code chosen 0.2% below it and the code chosen 0.2% above it. These are the ``points``, and a point counts as unlocked when its chosen code does not lock. Each point is one run of 26 ns read over its last 20 ns, as in the tran bench. With ``neighbours`` = 1 the other code of each change-over then runs at the same two frequencies, and its failures are counted apart as ``neighbour_unlocked``, which no row judges. ``quad_err_deg`` is the greatest deviation over the chosen codes' points. It is printed only when every point ran and locked with regular crossings, so the quadrature_band row is never read from part of the band.
 
-A lock row's limit of 0 is decided by its first unlocked point, so the bench stops there unless ``every`` is 1, which ``signoff sim`` can ask for to count every point. Parameters: ``duty`` (0.5), ``inject``, ``centre``, ``print_step``, ``finj_low`` and ``finj_high`` (4.0 and 5.0 GHz), ``every`` (0) and ``edges`` (0).
+A lock row's limit of 0 is decided by its first unlocked point, so the bench stops there unless ``every`` is 1, which ``signoff sim`` can ask for to count every point. Parameters: ``duty`` (0.5), ``inject``, ``centre``, ``print_step``, ``finj_low`` and ``finj_high`` (4.0 and 5.0 GHz), ``every`` (0), ``neighbours`` (0), ``edges`` (0), ``settle`` (6 ns) and ``window`` (20 ns).
 
 Figures on the schematic
 ------------------------

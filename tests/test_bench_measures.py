@@ -359,14 +359,12 @@ def test_pick_over_gaps_and_ends(tmp_path, frequencies, target, chosen):
     assert pick(tmp_path, f"gap{target}{len(frequencies)}", frequencies, target) == chosen
 
 
-def calibrate(tmp_path, name, target, amplitude=0.3):
-    """calibrate.inc on a ring stand-in whose frequency is 1.5 GHz plus 0.1 GHz a code."""
+def calibrate(tmp_path, name, target, amplitude=0.3, base=1.5e9):
+    """calibrate.inc on a ring stand-in whose frequency is base plus 0.1 GHz a code."""
     parameters = ".param b2=0 b1=0 b0=0 drive=0"
-    sources = (f"BIP ip 0 V={amplitude}*sin(2*pi*(1.5e9+1e8*(4*{{b2}}+2*{{b1}}+{{b0}}))*time)\nRIP ip 0 1k\n"
+    sources = (f"BIP ip 0 V={amplitude}*sin(2*pi*({base:g}+1e8*(4*{{b2}}+2*{{b1}}+{{b0}}))*time)\nRIP ip 0 1k\n"
                "VIN in 0 0\nVQP qp 0 0\nVQN qn 0 0")
-    control = "\n".join(["let free_stop = 8e-9", "let least_cycles = 4", "let centre = 0.025", f"let target = {target}",
-                         "let frequencies = vector(8) * 0", "let steps = 0", "let lower = 0", "let upper = 0", "let bit = 0",
-                         "let trial = 0", "let bit2 = 0", "let bit1 = 0", "let bit0 = 0", "let chosen = -1",
+    control = "\n".join([".include calibration_setup.inc", "let centre = 0.025", f"let target = {target}",
                          ".include calibrate.inc", "print chosen steps"])
     return synthetic(tmp_path, name, sources, control, parameters=parameters)
 
@@ -386,3 +384,10 @@ def test_calibration_in_three_steps(tmp_path, target, chosen):
 def test_calibration_of_a_ring_that_does_not_start(tmp_path):
     found = calibrate(tmp_path, "dead", 2.0e9, amplitude=0)
     assert found["chosen"] == [-1]
+
+
+# over the last 2.5 ns, 0.95 GHz rises twice (at 3.16 and 4.21 ns) and 1.25 GHz three times (2.4 ns falls outside)
+@pytest.mark.parametrize("base, chosen", [(0.95e9, 1), (1.25e9, 0)])
+def test_calibration_needs_three_crossings(tmp_path, base, chosen):
+    found = calibrate(tmp_path, f"slow{chosen}", base * 1.025 * 1.001, base=base)
+    assert found["chosen"] == [chosen]

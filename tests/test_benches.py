@@ -31,7 +31,7 @@ def runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("benches")
     cases = {
         "tran_off": ("tran", "tt", cells, {"inject": 0}),
-        "lock_off": ("lock", "tt", cells, {"inject": 0, "every": 1}),
+        "lock_off": ("lock", "tt", cells, {"inject": 0}),
         "tran_tap": ("tran", "ss_hot", tap_open(cells), {}),
         "lock_tap": ("lock", "ss_hot", tap_open(cells), {"every": 1}),
     }
@@ -55,10 +55,17 @@ def test_tran_reads_unlocked_without_a_quadrature_figure(runs, case):
     assert fft.figures(folder) == {}
 
 
-@pytest.mark.parametrize("case", ["lock_off", "lock_tap"])
-def test_lock_reads_every_point_unlocked_without_a_quadrature_figure(runs, case):
-    found, _ = runs[case]
-    print(case, {name: found[name] for name in ("band_index", "band_ghz", "points", "points_run", "unlocked_points") if name in found})
+def test_lock_stops_at_its_first_unlocked_point(runs):
+    found, _ = runs["lock_off"]
+    print({name: found[name] for name in ("band_index", "band_ghz", "points", "points_run", "unlocked_points") if name in found})
+    assert found["points"][0] >= 2
+    assert found["points_run"] == found["unlocked_points"] == [1.0]
+    assert "quad_err_deg" not in found
+
+
+def test_lock_reads_every_point_unlocked_with_the_tap_open(runs):
+    found, _ = runs["lock_tap"]
+    print({name: found[name] for name in ("band_index", "band_ghz", "points", "points_run", "unlocked_points") if name in found})
     assert found["points"][0] >= 2
     assert found["unlocked_points"] == found["points"]
     assert "quad_err_deg" not in found

@@ -21,7 +21,7 @@ SUPPLY_TOLERANCE = 0.10
 SUPPLY_DUTY = 0.6
 TAIL_CHECK = {"code": 4}
 TAIL_MEASURE_A = 2e-6
-MEAN_WINDOW_S = (10e-9, 30e-9)
+MEAN_WINDOW_S = (6e-9, 26e-9)
 TRAN_LINE = "  tran $&print_step $&stop"
 # rppd sheet (ohm/sq) and cap_cmim factor by corner, as cornerRES.lib and cornerCAP.lib give them
 SHEET = {"tt": 260.0, "ss_hot": 286.0, "ff_cold": 234.0}
@@ -362,6 +362,7 @@ def supply_agrees(model_a, simulated_a):
     return abs(model_a - simulated_a) <= SUPPLY_TOLERANCE * simulated_a
 
 
+@pytest.mark.outside_ci
 def test_locked_supply_ff_cold(tmp_path, cells, given, sizing):
     point = ilro.corner_point(sizing, "ff_cold", duty=SUPPLY_DUTY, code=7)
     found = benches.run(tmp_path / "supply_ff_cold", "tran", "ff_cold", cells,

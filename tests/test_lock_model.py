@@ -109,6 +109,7 @@ def model_edges(sizing, corner, code):
     return ilro.lock_edges(calibrated, ilro.corner_point(sizing, corner, code=code))
 
 
+@pytest.mark.outside_ci
 @pytest.mark.parametrize("corner", [
     "tt",
     "ss_hot",
@@ -133,6 +134,7 @@ def bench_run(folder, sizing, output):
     return benches.run(folder, "tran", "tt", netlist.ilro(sizing), parameters, {"load_ref.spice": netlist.load_reference(sizing)})
 
 
+@pytest.mark.outside_ci
 def test_lock_points_against_ngspice(tmp_path, record_path):
     """Injection at 0.8 of the model's half window from its centre must lock, and at twice it must not.
 

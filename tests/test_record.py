@@ -72,6 +72,11 @@ def test_bad_record_is_refused(case, words):
         record.load(CASES / case)
 
 
+def test_record_that_is_no_file_is_refused(tmp_path):
+    with pytest.raises(record.RecordError, match=re.escape(f"{tmp_path}: can't be read")):
+        record.load(tmp_path)
+
+
 # least values that another rule of the record refuses, with that rule's words
 SHADOWED = {
     # one finger of 0.15 um holds no contact

@@ -1,10 +1,11 @@
+import re
 import subprocess
 import sys
 
 import pytest
 
 from chaqir import record, search
-from conftest import ROOT
+from conftest import CASES, ROOT
 
 
 @pytest.mark.parametrize("values, name, value, higher", [
@@ -48,8 +49,8 @@ def test_rendered_record_reads_back(record_path):
 
 def test_infeasible_budget_fails_and_writes_nothing(tmp_path):
     out = tmp_path / "ilro.toml"
-    done = subprocess.run([sys.executable, "-m", "chaqir", "size", "--out", str(out), "--current-ma", "1.0", "--workers", "4",
-                           "--generations", "2"],
+    done = subprocess.run([sys.executable, "-m", "chaqir", "size", "--out", str(out), "--current-ma", "1.0", "--workers", "2",
+                           "--generations", "0", "--population", "1"],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 2
     assert "no sizing meets the budgets" in done.stderr
@@ -141,3 +142,111 @@ def test_a_search_that_finds_nothing_it_can_judge_fails(monkeypatch):
     monkeypatch.setattr(search, "evaluate", undecided)
     with pytest.raises(search.SearchError, match="can't be judged"):
         search.search(search.budgets(), generations=1, population=1)
+
+
+# the search's progress, on a stand-in model
+
+@pytest.fixture
+def stand_in(found, monkeypatch):
+    """evaluate replaced by the committed record's figures, with a supply that follows the load."""
+    _, figures = found
+
+    def evaluate(sizing, limits, band_w=None):
+        supply = sizing["cml_pair"]["load_ohm"] / 400
+        shortfalls = {"current": supply / limits["current_ma"] - 1} if supply > limits["current_ma"] else {}
+        return dict(figures, sizing=sizing, supply_ma=supply, shortfalls=shortfalls)
+
+    monkeypatch.setattr(search, "evaluate", evaluate)
+
+
+def test_search_prints_a_line_a_generation(stand_in, tmp_path, capsys):
+    out = tmp_path / "ilro.toml"
+    assert search.main(["--out", str(out), "--generations", "3", "--population", "1"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 4 and lines[-1].startswith(f"wrote {out}")
+    # 8 members: 5 variables at 1 a variable, rounded up to a power of 2 for the Sobol start
+    for generation, line in enumerate(lines[:-1], 1):
+        assert re.fullmatch(rf"generation {generation}: {8 * (generation + 1)} evaluations, best \d+\.\d{{3}} mA, "
+                            rf"(meets every budget|misses current by \d+\.\d%)", line), line
+
+    quiet = search.search(search.budgets(), generations=3, population=1)
+    command = f"chaqir size --seed {search.SEED} --current-ma 4 --wiring-ff 20 --generations 3 --population 1"
+    assert out.read_text() == search.render(quiet, command, search.SEED)
+    assert {section: record.load(out)[section] for section in record.SCHEMA} == \
+        {section: quiet["sizing"][section] for section in record.SCHEMA}
+
+
+# evaluation of a record from its sizes
+
+def test_committed_record_evaluates_to_itself(tmp_path, record_path):
+    out = tmp_path / "designs" / "ilro.toml"
+    done = subprocess.run([sys.executable, "-m", "chaqir", "size", "--evaluate", str(record_path), "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert out.read_bytes() == record_path.read_bytes()
+
+
+@pytest.mark.parametrize("line, changed", [
+    ("supply_ma = 2.574355", "supply_ma = 2.574356"),
+    ("windows_schematic_ff_cold = 29.42125", "windows_schematic_ff_cold = 29.4"),
+    ("seed = 2012", "seed = 2013"),
+])
+def test_a_changed_figure_is_written_back(tmp_path, record_path, line, changed):
+    text = record_path.read_text()
+    copy = tmp_path / "changed.toml"
+    copy.write_text(text.replace(line, changed))
+    assert copy.read_text() != text
+    out = tmp_path / "evaluated.toml"
+    assert search.main(["--evaluate", str(copy), "--out", str(out)]) == 0
+    assert out.read_text() == text
+
+
+# 955.8 ohm is the least load under the record's that meets the gain budget; the drawn load is a
+# whole number of grid steps long, so 955.7 ohm is the next smaller one the model sees
+@pytest.mark.parametrize("load, missed", [(955.8, None), (955.7, "gain")])
+def test_sizes_just_past_a_budget_fail(tmp_path, record_path, capsys, load, missed):
+    copy = tmp_path / "load.toml"
+    copy.write_text(record_path.read_text().replace("load_ohm = 962.3", f"load_ohm = {load}"))
+    out = tmp_path / "evaluated.toml"
+    done = search.main(["--evaluate", str(copy), "--out", str(out)])
+    if missed is None:
+        assert done == 0 and record.load(out)["search"]["gain_ss_hot"] >= 1.5
+    else:
+        assert done == 2 and not out.exists()
+        assert re.match(rf"chaqir size: {re.escape(str(copy))}: its sizes miss {missed} by \d", capsys.readouterr().err)
+
+
+@pytest.mark.parametrize("case, words", [
+    ("no_such_record.toml", "no such record"),
+    ("record_broken.toml", "not readable TOML"),
+    ("record_search_garbled.toml", "search.seed = 'x' is not a number"),
+    ("record_missing_key.toml", "cml_pair.load_ohm is missing"),
+    ("record_first_cut.toml", "made_by = '' names no search of chaqir size"),
+])
+def test_a_bad_record_fails_evaluation(tmp_path, capsys, case, words):
+    out = tmp_path / "evaluated.toml"
+    assert search.main(["--evaluate", str(CASES / case), "--out", str(out)]) == 2
+    assert capsys.readouterr().err.startswith(f"chaqir size: {CASES / case}: {words}")
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("made_by, words", [
+    ("chaqir build --record designs/ilro.toml", "names no search of chaqir size"),
+    ("chaqir size --seed 2012 --current-ma 4", "names no search of chaqir size"),
+    ("chaqir size --seed 2012 --current-ma 4 --wiring-ff 20 --workers 8", "names no search of chaqir size"),
+    ("chaqir size --seed 2012 --seed 7 --current-ma 4 --wiring-ff 20", "names no search of chaqir size"),
+    ("chaqir size --seed 2012 --current-ma four --wiring-ff 20", "gives an option that is not a number"),
+])
+def test_a_garbled_made_by_fails_evaluation(tmp_path, record_path, capsys, made_by, words):
+    copy = tmp_path / "made_by.toml"
+    copy.write_text(record_path.read_text().replace('"chaqir size --seed 2012 --current-ma 4 --wiring-ff 20"', f'"{made_by}"'))
+    out = tmp_path / "evaluated.toml"
+    assert search.main(["--evaluate", str(copy), "--out", str(out)]) == 2
+    assert words in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_evaluation_takes_its_budgets_from_the_record(record_path, capsys):
+    with pytest.raises(SystemExit):
+        search.main(["--evaluate", str(record_path), "--current-ma", "3"])
+    assert "--evaluate takes --current-ma from the record's made_by" in capsys.readouterr().err

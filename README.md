@@ -16,12 +16,12 @@ The engine's own commands run as `.venv/bin/python -m chaqir COMMAND` once `make
 | command | what it does |
 |---|---|
 | `build` | netlists and layouts from a sizing record (`--record`, `--out`) |
-| `size` | the sizing search, which writes the record (`make size`); `make` runs it again into `build/designs/` and signoff holds the two equal |
+| `size` | the sizing search, which writes the record (`make size`) and prints a line a generation, or with `--evaluate RECORD` the record again with the figures that the model gives for its sizes. `make` evaluates the committed record into `build/designs/` and signoff holds the two equal. `make sized` runs the search outside CI and fails unless it gives the committed record |
 | `tables` | the gm/ID and fT tables of sg13_lv_nmos under `data/gmid/`, one ngspice run a corner and length, at most 6 at once |
 | `appendix` | the paper's Appendix A harmonics at 40% and 49% duty, compared with the paper's 25 dB |
 | `prove` | 10 ring sizings drawn with a fixed seed over the search's space (`--space wide`: ideal tails, wiring, no band capacitors, stage gains from the threshold to hard limiting), the model's free-running frequency against ngspice at tt; at least 8 must lie within 15%, and a figure that is missing or not finite counts as a miss |
 
-The specification's benches are `benches/tran.sp` and `benches/lock.sp`, ngspice decks that signoff runs at every corner and point of the rows (the benches document). `signoff sim signoff/ilro.toml tran --schematic --corner tt` prints everything one bench measures while designing, and `--at every=1` makes the lock bench count every point instead of stopping at the first unlocked one. These scripts run outside CI, and the first and the third rewrite their tables in the schematic check and benches documents:
+The specification's benches are `benches/tran.sp` and `benches/lock.sp`, ngspice decks that signoff runs at every corner and point of the rows (the benches document). `signoff sim signoff/ilro.toml tran --schematic --corner tt` prints everything one bench measures while designing, and `--at every=1` makes the lock bench count every point instead of stopping at the first unlocked one. `make checks` runs the ngspice tests that CI leaves out (the model's lock edges and points, KLU against the sparse solver, the reduced extraction), and `make sized` the fresh sizing search. The scripts below run outside CI as well, and the first and the third rewrite their tables in the schematic check and benches documents:
 
 | script | what it does |
 |---|---|
@@ -31,6 +31,8 @@ The specification's benches are `benches/tran.sp` and `benches/lock.sp`, ngspice
 | `benches/ring_ac.py` | wide ring draws of chosen seeds: the model's small-signal frequency and loop gain against an AC analysis of the broken ring, and its free-running frequency against the transient |
 | `benches/wired_lock.py` | the top band code at ss_hot with the search's wiring allowance on every ring node: calibration, lock at 5.0 GHz and the margin to the window's upper edge |
 | `benches/ring_timing.py` | wall time of a locked ring transient with the schematic stage against the extracted one |
+| `benches/settling_check.py` | every point of the tran bench's rows at every corner after 6 ns of settling against 26 ns |
+| `benches/solver_check.py` | the tran and lock benches and one Monte Carlo sample at tt with KLU against the sparse solver; rewrites `benches/solver_check.txt`, which a test holds to the netlists of the record |
 
 ## Tools
 
