@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Wall time of a locked transient of a four-stage ring, with the schematic stage and with Magic's extracted stage.
+"""Wall time of a locked transient of a four-stage ring, with the schematic stage, signoff's extracted stage and
+the reduced extraction, each with ngspice's sparse solver and with KLU.
 
-Run from the repository root after signoff's pex:  .venv/bin/python benches/ring_timing.py
+Run from the repository root after signoff's pex and benches/reduced_extraction.py:
+    .venv/bin/python benches/ring_timing.py
 """
 
 import argparse
@@ -27,6 +29,10 @@ RECORD = ROOT / "designs" / "ilro.toml"
 SCHEMATIC = Path("build/spice/cml_pair.spice")
 EXTRACTED = Path("build/signoff/ilro/netlists/cml_pair.spice")
 SIGNOFF_REPORT = Path("build/signoff/ilro/report.json")
+REDUCED = Path("build/extract_try/reduced/cml_pair.spice")
+REDUCED_INPUTS = "inputs.json"
+NETLISTS = ("schematic", "extracted", "reduced")
+SOLVERS = ("sparse", "klu")
 VDD = 1.2
 TAIL_BIAS = 50e-6
 LOAD = 10e-15
@@ -37,6 +43,14 @@ STOP = 30e-9
 SETTLE = 10e-9
 RUNS = 3
 RING_OUTPUTS = ["v(s1p)", "v(s1n)", "v(s3p)", "v(s3n)"]
+SOLVER_LINE = {"sparse": "Using SPARSE", "klu": "Using KLU"}
+
+# the reduced netlist against signoff's extraction, and KLU against the sparse solver on the extracted ring
+SPEEDUP = 2.0
+FREQUENCY_MATCH = 3e-3
+QUADRATURE_MATCH_DEG = 0.1
+SOLVER_SHIFT_S = 1e-15
+SOLVER_FREQUENCY_MATCH = 1e-3
 
 
 class BenchError(RuntimeError):
@@ -45,22 +59,34 @@ class BenchError(RuntimeError):
 
 # netlists
 
-def stage_netlists():
-    """{deck name: netlist text}; the extraction must come from the schematic now built."""
+def stage_netlists(paths=None, report=SIGNOFF_REPORT):
+    """{netlist name: text}; both extractions must come from the schematic now built."""
+    paths = {"schematic": SCHEMATIC, "extracted": EXTRACTED, "reduced": REDUCED} | (paths or {})
     texts = {}
-    for name, path in (("schematic", SCHEMATIC), ("extracted", EXTRACTED)):
-        if not (ROOT / path).is_file():
-            raise BenchError(f"{path} is missing (chaqir build, then signoff run signoff/ilro.toml --only pex)")
-        texts[name] = (ROOT / path).read_text()
+    for name in NETLISTS:
+        path = ROOT / paths[name]
+        if not path.is_file():
+            raise BenchError(f"{paths[name]} is missing (chaqir build, signoff run signoff/ilro.toml --only pex, "
+                             "then benches/reduced_extraction.py)")
+        texts[name] = path.read_text()
+    schematic_hash = hashlib.sha256(texts["schematic"].encode()).hexdigest()
 
     # signoff records the hash of every input, so a stale extraction shows up here
     try:
-        inputs = json.loads((ROOT / SIGNOFF_REPORT).read_text())["inputs"]
+        inputs = json.loads((ROOT / report).read_text())["inputs"]
         extracted_from = inputs[str(SCHEMATIC)]
     except (OSError, ValueError, KeyError, TypeError) as error:
-        raise BenchError(f"no hash of {SCHEMATIC} in {SIGNOFF_REPORT} ({error!r})") from None
-    if hashlib.sha256(texts["schematic"].encode()).hexdigest() != extracted_from:
-        raise BenchError(f"{EXTRACTED} was extracted from another {SCHEMATIC}; run signoff's pex again")
+        raise BenchError(f"no hash of {SCHEMATIC} in {report} ({error!r})") from None
+    if schematic_hash != extracted_from:
+        raise BenchError(f"{paths['extracted']} was extracted from another {SCHEMATIC}; run signoff's pex again")
+
+    recorded = (ROOT / paths["reduced"]).parent / REDUCED_INPUTS
+    try:
+        reduced_from = json.loads(recorded.read_text())["schematic"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"no hash of the schematic in {recorded} ({error!r})") from None
+    if schematic_hash != reduced_from:
+        raise BenchError(f"{paths['reduced']} was extracted from another {SCHEMATIC}; run reduced_extraction.py again")
     return texts
 
 
@@ -116,12 +142,13 @@ def header(title, included):
             f".temp 27\n.include {included}\n")
 
 
-def transient(outputs):
+def transient(outputs, solver="sparse"):
     listed = " ".join(outputs)
-    return f".control\nsave {listed}\ntran {STEP:g} {STOP:g}\nwrdata wave.txt {listed}\n.endc\n.end\n"
+    return (f".control\noption {solver}\nsave {listed}\ntran {STEP:g} {STOP:g}\nwrdata wave.txt {listed}\n"
+            ".endc\n.end\n")
 
 
-def ring_deck(included, bias_width, bias_length, injection_hz=None):
+def ring_deck(included, bias_width, bias_length, injection_hz=None, solver="sparse"):
     """Four stages, S4 crossed into S1, with the injection pulses at injection_hz (None leaves them at zero)."""
     lines = [f"VDD VDDA 0 {VDD:g}", f"VBAND BAND 0 {VDD:g}",
              f"IB VDDA VBTAIL {TAIL_BIAS:g}",
@@ -141,31 +168,53 @@ def ring_deck(included, bias_width, bias_length, injection_hz=None):
                   f"IINJ3 CS3 0 pulse({AMPLITUDE:g} 0 {timing})"]
 
     return (header("ring of four cml_pair stages", included) + "\n".join(lines) + "\n"
-            ".ic v(s1p)=1.2 v(s1n)=1.0\n" + transient(RING_OUTPUTS))
+            ".ic v(s1p)=1.2 v(s1n)=1.0\n" + transient(RING_OUTPUTS, solver))
 
 
 # measures
 
 def differential(folder, count):
-    """(time, first output minus second) from wave.txt, where wrdata writes a time column before every vector."""
+    """(time, S1P minus S1N, S3P minus S3N) from wave.txt, where wrdata writes a time column before every vector."""
     columns = spice.read_columns(Path(folder) / "wave.txt")
     if columns.shape[0] != 2 * count:
         raise BenchError(f"{folder}/wave.txt holds {columns.shape[0]} columns, not {2 * count}")
-    return columns[0], columns[1] - columns[3]
+    return columns[0], columns[1] - columns[3], columns[5] - columns[7]
+
+
+def crossings(time_axis, signal, sense=1):
+    """Interpolated times at which signal rises (sense 1) or falls (sense -1) through zero, from SETTLE on."""
+    signal = sense * np.asarray(signal)
+    below = np.flatnonzero((signal[:-1] < 0) & (signal[1:] >= 0))
+    fraction = -signal[below] / (signal[below + 1] - signal[below])
+    found = time_axis[below] + fraction * (time_axis[below + 1] - time_axis[below])
+    return found[found >= SETTLE]
 
 
 def rising(time_axis, signal):
-    """Interpolated times at which signal rises through zero, from SETTLE on."""
-    below = np.flatnonzero((signal[:-1] < 0) & (signal[1:] >= 0))
-    fraction = -signal[below] / (signal[below + 1] - signal[below])
-    crossings = time_axis[below] + fraction * (time_axis[below + 1] - time_axis[below])
-    return crossings[crossings >= SETTLE]
+    return crossings(time_axis, signal)
 
 
 def frequency(crossings):
     if len(crossings) < 5:
         raise BenchError(f"{len(crossings)} rising crossings after {SETTLE * 1e9:g} ns, 5 needed")
     return (len(crossings) - 1) / (crossings[-1] - crossings[0])
+
+
+def quadrature(time_axis, first, second):
+    """Phase in deg by which second lags first, from the mean lag of each edge behind the same edge of first.
+
+    Rising and falling edges are averaged, so a duty error in either output leaves the phase alone.
+    """
+    period = 1 / frequency(crossings(time_axis, first))
+    lags = []
+    for sense in (1, -1):
+        leading, lagging = crossings(time_axis, first, sense), crossings(time_axis, second, sense)
+        following = np.searchsorted(lagging, leading)
+        kept = following < len(lagging)
+        if kept.sum() < 4:
+            raise BenchError(f"{kept.sum()} {'rising' if sense > 0 else 'falling'} edges of S3 after S1's, 4 needed")
+        lags.append(np.mean(np.mod(lagging[following[kept]] - leading[kept], period)))
+    return 180 * sum(lags) / period
 
 
 def judge_lock(time_axis, signal, output_hz, spread=0.01, drift=1e-3):
@@ -184,6 +233,22 @@ def judge_lock(time_axis, signal, output_hz, spread=0.01, drift=1e-3):
             "on_grid": bool(on_grid), "output_hz": measured}
 
 
+def largest_shift(first, second):
+    """The largest difference between two runs' crossing times, taken in order; BenchError if their counts differ."""
+    if len(first) != len(second) or not len(first):
+        raise BenchError(f"{len(first)} crossings against {len(second)}")
+    return float(np.max(np.abs(np.asarray(first) - np.asarray(second))))
+
+
+def verdicts(figures):
+    """{criterion: passed} of the reduced netlist against signoff's extraction, and of KLU against sparse."""
+    return {"speedup": figures["speedup"] >= SPEEDUP,
+            "frequency": figures["frequency_error"] <= FREQUENCY_MATCH,
+            "quadrature": figures["quadrature_difference_deg"] <= QUADRATURE_MATCH_DEG,
+            "solver_shift": figures["solver_shift_s"] <= SOLVER_SHIFT_S,
+            "solver_frequency": figures["solver_frequency_error"] <= SOLVER_FREQUENCY_MATCH}
+
+
 # runs
 
 def child_seconds():
@@ -191,84 +256,156 @@ def child_seconds():
     return used.ru_utime + used.ru_stime
 
 
-def timed_run(folder, deck, files, count):
-    """(wall seconds, CPU seconds, time, differential output) of one run; only one may run at a time."""
+def timed_run(folder, deck, files, count, solver):
+    """(wall seconds, CPU seconds, time, S1, S3) of one run; only one may run at a time."""
     wall, processor = time.perf_counter(), child_seconds()
-    spice.run(folder, deck, files)
+    output = spice.run(folder, deck, files)
     wall, processor = time.perf_counter() - wall, child_seconds() - processor
+    # a misspelt option leaves ngspice on its default solver without an error
+    if SOLVER_LINE[solver] not in output + (Path(folder) / "deck.log").read_text():
+        raise BenchError(f"{folder}/deck.log does not say '{SOLVER_LINE[solver]}'")
     return (wall, processor) + differential(folder, count)
 
 
-def free_running(folder, deck, files, count):
-    _, _, time_axis, signal = timed_run(folder, deck, files, count)
-    return frequency(rising(time_axis, signal))
+def free_running(folder, deck, files, count, solver):
+    """(frequency, rising crossings of S1) of a ring with no injection."""
+    _, _, time_axis, first, _ = timed_run(folder, deck, files, count, solver)
+    found = rising(time_axis, first)
+    return frequency(found), found
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--folder", default=str(ROOT / "build" / "ring_timing"), help="run folders go under here")
-    options = parser.parse_args()
-    folder = Path(options.folder)
-
-    texts = stage_netlists()
+def measure(folder, paths=None, report=SIGNOFF_REPORT, runs=RUNS, jobs=2, log=print):
+    """Run every ring and return its figures; log takes the printed lines."""
+    folder = Path(folder)
+    texts = stage_netlists(paths, report)
     counts = {name: device_counts(text) for name, text in texts.items()}
     sizing = record.load(RECORD)
     sizes = netlist.injection_sizes(sizing)
     files = {name: {f"cml_pair_{name}.spice": text} for name, text in texts.items()}
 
-    def deck(name, injection_hz=None):
-        return ring_deck(f"cml_pair_{name}.spice", sizes["finger_w"], sizes["tail_l"], injection_hz)
+    def deck(name, solver, injection_hz=None):
+        return ring_deck(f"cml_pair_{name}.spice", sizes["finger_w"], sizes["tail_l"], injection_hz, solver)
 
-    # free-running rings, two at once
-    with ThreadPoolExecutor(2) as pool:
-        jobs = {name: pool.submit(free_running, folder / f"{name}_free", deck(name), files[name], len(RING_OUTPUTS))
-                for name in texts}
-        free_hz = {name: job.result() for name, job in jobs.items()}
-    for name, hz in free_hz.items():
-        print(f"free-running {name}: {hz / 1e9:.4f} GHz")
+    # free-running rings, jobs at once
+    pairs = [(name, solver) for name in NETLISTS for solver in SOLVERS]
+    with ThreadPoolExecutor(jobs) as pool:
+        started = {pair: pool.submit(free_running, folder / f"{pair[0]}_{pair[1]}_free", deck(*pair), files[pair[0]],
+                                     len(RING_OUTPUTS), pair[1]) for pair in pairs}
+        free = {pair: job.result() for pair, job in started.items()}
+    for (name, solver), (hz, _) in free.items():
+        log(f"free-running {name}, {solver}: {hz / 1e9:.5f} GHz")
 
-    # each ring at twice its own frequency, and the extracted one at the schematic's as well, which it need not follow
-    cases = {"schematic": ("schematic", 2 * free_hz["schematic"], "schematic"),
-             "extracted": ("extracted", 2 * free_hz["extracted"], "extracted_own"),
-             "extracted, schematic's injection": ("extracted", 2 * free_hz["schematic"], "extracted")}
-    decks = {case: deck(name, hz) for case, (name, hz, _) in cases.items()}
-    print(f"injection: {AMPLITUDE * 1e6:g} uA into CS1 and its complement into CS3")
+    # the reduced ring takes the extracted one's injection, so that the two differ only in the netlist
+    injection = {"schematic": 2 * free["schematic", "sparse"][0], "extracted": 2 * free["extracted", "sparse"][0]}
+    injection["reduced"] = injection["extracted"]
+    decks = {pair: deck(*pair, injection[pair[0]]) for pair in pairs}
+    log(f"injection: {AMPLITUDE * 1e6:g} uA into CS1 and its complement into CS3")
 
     # timed runs one at a time, the cases taking turns
-    seconds = {case: [] for case in cases}
-    processor = {case: [] for case in cases}
-    results = {case: [] for case in cases}
-    print(f"load average before timing: {os.getloadavg()[0]:.2f}")
-    for attempt in range(RUNS):
-        for case, (name, hz, place) in cases.items():
-            wall, used, time_axis, signal = timed_run(folder / place, decks[case], files[name], len(RING_OUTPUTS))
-            seconds[case].append(wall)
-            processor[case].append(used)
-            results[case].append(judge_lock(time_axis, signal, hz / 2))
-            print(f"{case} run {attempt + 1}: {wall:.2f} s wall, {used:.2f} s CPU")
-    print(f"load average after timing: {os.getloadavg()[0]:.2f}")
+    seconds = {pair: [] for pair in pairs}
+    processor = {pair: [] for pair in pairs}
+    results = {pair: [] for pair in pairs}
+    log(f"load average before timing: {os.getloadavg()[0]:.2f}")
+    for attempt in range(runs):
+        for pair in pairs:
+            wall, used, time_axis, first, third = timed_run(folder / "_".join(pair), decks[pair], files[pair[0]],
+                                                            len(RING_OUTPUTS), pair[1])
+            seconds[pair].append(wall)
+            processor[pair].append(used)
+            judged = judge_lock(time_axis, first, injection[pair[0]] / 2)
+            judged["phase_deg"] = quadrature(time_axis, first, third)
+            judged["rising"] = rising(time_axis, first)
+            results[pair].append(judged)
+            log(f"{pair[0]}, {pair[1]} run {attempt + 1}: {wall:.2f} s wall, {used:.2f} s CPU")
+    log(f"load average after timing: {os.getloadavg()[0]:.2f}")
 
+    simulated_ns = STOP * 1e9
+    table = {}
+    for pair in pairs:
+        last = results[pair][-1]
+        table[pair] = {"injection_hz": injection[pair[0]], "free_hz": free[pair][0],
+                       "wall_s": statistics.median(seconds[pair]), "runs_s": seconds[pair],
+                       "cpu_s": statistics.median(processor[pair]),
+                       "s_per_ns": statistics.median(seconds[pair]) / simulated_ns,
+                       "counts": counts[pair[0]], "crossings": last["crossings"], "expected": last["expected"],
+                       "locked": all(result["counted"] for result in results[pair]),
+                       "on_grid": all(result["on_grid"] for result in results[pair]),
+                       "output_hz": last["output_hz"], "phase_deg": last["phase_deg"],
+                       "deviation_deg": last["phase_deg"] - 90}
+
+    shifts = {name: {"free": largest_shift(free[name, "sparse"][1], free[name, "klu"][1]),
+                     "locked": largest_shift(results[name, "sparse"][-1]["rising"], results[name, "klu"][-1]["rising"])}
+              for name in NETLISTS}
+    figures = {"table": table, "shifts": shifts,
+               "speedup": table["extracted", "klu"]["wall_s"] / table["reduced", "klu"]["wall_s"],
+               "frequency_error": abs(free["reduced", "klu"][0] / free["extracted", "klu"][0] - 1),
+               "quadrature_difference_deg": abs(table["reduced", "klu"]["phase_deg"]
+                                                - table["extracted", "klu"]["phase_deg"]),
+               "solver_shift_s": max(shifts["extracted"].values()),
+               "solver_frequency_error": abs(free["extracted", "klu"][0] / free["extracted", "sparse"][0] - 1)}
+    figures["verdicts"] = verdicts(figures)
+    return figures
+
+
+def print_figures(figures, log=print):
+    table = figures["table"]
     rows = []
-    for case, (name, hz, _) in cases.items():
-        last = results[case][-1]
-        locked = all(result["counted"] for result in results[case])
-        on_grid = all(result["on_grid"] for result in results[case])
-        mos, resistors, capacitors = counts[name]
-        rows.append([case, f"{hz / 1e9:.4f}", f"{statistics.median(seconds[case]):.2f}",
-                     " ".join(f"{value:.2f}" for value in seconds[case]),
-                     f"{statistics.median(processor[case]):.2f}", str(mos), str(resistors), str(capacitors),
-                     f"{last['crossings']} / {last['expected']:.2f}", "yes" if locked else "no",
-                     "yes" if on_grid else "no", f"{last['output_hz'] / 1e9:.4f}"])
-    titles = ["deck", "injection GHz", "wall s (median)", "wall s (runs)", "CPU s (median)", "MOS", "resistors",
-              "capacitors", "crossings / expected", "locked", "on grid", "output GHz"]
+    for (name, solver), row in table.items():
+        mos, resistors, capacitors = row["counts"]
+        rows.append([name, solver, f"{row['free_hz'] / 1e9:.5f}", f"{row['injection_hz'] / 1e9:.4f}",
+                     f"{row['wall_s']:.2f}", " ".join(f"{value:.2f}" for value in row["runs_s"]),
+                     f"{row['cpu_s']:.2f}", f"{row['s_per_ns']:.3f}", str(mos), str(resistors), str(capacitors),
+                     f"{row['crossings']} / {row['expected']:.2f}", "yes" if row["locked"] else "no",
+                     "yes" if row["on_grid"] else "no", f"{row['output_hz'] / 1e9:.5f}",
+                     f"{row['deviation_deg']:+.3f}"])
+    titles = ["netlist", "solver", "free GHz", "injection GHz", "wall s (median)", "wall s (runs)", "CPU s (median)",
+              "s per ns", "MOS", "resistors", "capacitors", "crossings / expected", "locked", "on grid",
+              "output GHz", "S3 - 90 deg"]
     widths = [max(len(row[column]) for row in rows + [titles]) for column in range(len(titles))]
     for row in [titles] + rows:
-        print("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
-    for case in cases:
-        if case != "schematic":
-            ratio = statistics.median(seconds[case]) / statistics.median(seconds["schematic"])
-            print(f"{case} / schematic wall time: {ratio:.2f}")
-    return 0 if all(row[9] == "yes" for row in rows[:2]) else 1
+        log("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
+
+    for solver in SOLVERS:
+        base = table["schematic", solver]["wall_s"]
+        for name in NETLISTS[1:]:
+            log(f"{name} / schematic wall time, {solver}: {table[name, solver]['wall_s'] / base:.2f}")
+    for name in NETLISTS:
+        log(f"{name} sparse / klu wall time: {table[name, 'sparse']['wall_s'] / table[name, 'klu']['wall_s']:.2f}")
+    for name, shift in figures["shifts"].items():
+        log(f"{name}, klu against sparse: crossings within {shift['free'] * 1e15:.3g} fs free-running, "
+            f"{shift['locked'] * 1e15:.3g} fs locked")
+
+    passed = figures["verdicts"]
+    log(f"extracted / reduced wall time with klu: {figures['speedup']:.2f} (at least {SPEEDUP:g}): "
+        f"{'pass' if passed['speedup'] else 'FAIL'}")
+    log(f"reduced against extracted frequency with klu: {figures['frequency_error'] * 100:.3f}% "
+        f"(at most {FREQUENCY_MATCH * 100:g}%): {'pass' if passed['frequency'] else 'FAIL'}")
+    log(f"reduced against extracted quadrature with klu: {figures['quadrature_difference_deg']:.3f} deg "
+        f"(at most {QUADRATURE_MATCH_DEG:g} deg): {'pass' if passed['quadrature'] else 'FAIL'}")
+    log(f"extracted, klu against sparse: crossings within {figures['solver_shift_s'] * 1e15:.3g} fs "
+        f"(at most {SOLVER_SHIFT_S * 1e15:g} fs): {'pass' if passed['solver_shift'] else 'FAIL'}, frequency "
+        f"{figures['solver_frequency_error'] * 100:.4f}% (at most {SOLVER_FREQUENCY_MATCH * 100:g}%): "
+        f"{'pass' if passed['solver_frequency'] else 'FAIL'}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--folder", default=str(ROOT / "build" / "ring_timing"), help="run folders go under here")
+    parser.add_argument("--extracted", default=str(EXTRACTED), help="signoff's netlist of cml_pair")
+    parser.add_argument("--report", default=str(SIGNOFF_REPORT), help="report.json of the signoff run that wrote it")
+    parser.add_argument("--reduced", default=str(REDUCED), help="the netlist of benches/reduced_extraction.py")
+    parser.add_argument("--runs", type=int, default=RUNS, help="timed runs of each case")
+    parser.add_argument("--figures", help="JSON file for the figures")
+    options = parser.parse_args()
+
+    figures = measure(options.folder, {"extracted": Path(options.extracted), "reduced": Path(options.reduced)},
+                      Path(options.report), options.runs)
+    print_figures(figures)
+    if options.figures:
+        kept = dict(figures, table={" ".join(pair): row for pair, row in figures["table"].items()})
+        Path(options.figures).write_text(json.dumps(kept, indent=1, default=float) + "\n")
+    locked = all(row["locked"] for row in figures["table"].values())
+    return 0 if locked and all(figures["verdicts"].values()) else 1
 
 
 if __name__ == "__main__":

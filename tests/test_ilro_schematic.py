@@ -333,7 +333,7 @@ def test_device_means_go_in_once(given):
     lines = with_device_means(text, ("xs1.xmt",)).split("\n")
     at = lines.index(TRAN_LINE)
     assert lines[at - 1] == "  save all @n.x1.xs1.xmt.nsg13_lv_nmos[ids]"
-    assert lines[at + 1] == "  meas tran mean_xs1_xmt avg @n.x1.xs1.xmt.nsg13_lv_nmos[ids] from=1e-08 to=3e-08"
+    assert lines[at + 1] == "  meas tran mean_xs1_xmt avg @n.x1.xs1.xmt.nsg13_lv_nmos[ids] from=6e-09 to=2.6e-08"
     with pytest.raises(ValueError, match="0 lines"):
         with_device_means(text.replace(TRAN_LINE, "  tran 10p 30n"), ("xs1.xmt",))
     with pytest.raises(ValueError, match="2 lines"):
@@ -341,7 +341,7 @@ def test_device_means_go_in_once(given):
 
 
 def test_device_means_missing_or_garbled():
-    good = "mean_xs1_xmt        =  2.376884e-04 from=  1.000000e-08 to=  3.000000e-08\n"
+    good = "mean_xs1_xmt        =  2.376884e-04 from=  6.000000e-09 to=  2.600000e-08\n"
     assert device_means(good, ("xs1.xmt",)) == {"xs1.xmt": pytest.approx(2.376884e-4)}
     with pytest.raises(bench.MeasureError, match="printed 0 means"):
         device_means(good, ("xs3.xmt",))
@@ -350,8 +350,11 @@ def test_device_means_missing_or_garbled():
     with pytest.raises(bench.MeasureError, match="mean of xs1.xmt as"):
         device_means(good.replace("2.376884e-04", "2.37e-04x"), ("xs1.xmt",))
     # an unsaved vector
-    with pytest.raises(bench.MeasureError, match="is 0.0 from 1e-08 to 0.0 s"):
-        device_means("mean_xs1_xmt        =  0.000000e+00 from=  1.000000e-08 to=  0.000000e+00\n", ("xs1.xmt",))
+    with pytest.raises(bench.MeasureError, match="is 0.0 from 6e-09 to 0.0 s"):
+        device_means("mean_xs1_xmt        =  0.000000e+00 from=  6.000000e-09 to=  0.000000e+00\n", ("xs1.xmt",))
+    # the window of the bench before its settling was cut
+    with pytest.raises(bench.MeasureError, match="from 1e-08 to 3e-08 s"):
+        device_means("mean_xs1_xmt        =  2.376884e-04 from=  1.000000e-08 to=  3.000000e-08\n", ("xs1.xmt",))
     with pytest.raises(bench.MeasureError, match="is nan from"):
         device_means(good.replace("2.376884e-04", "nan"), ("xs1.xmt",))
 

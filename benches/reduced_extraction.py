@@ -1,0 +1,347 @@
+#!/usr/bin/env python3
+"""A reduced R and C extraction of cml_pair by Magic, matched by netgen against the schematic.
+
+Run from the repository root after chaqir build:  .venv/bin/python benches/reduced_extraction.py
+"""
+
+import argparse
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = Path(__file__).resolve().with_suffix(".tcl")
+CELL = "cml_pair"
+LAYOUT = Path("build/gds/cml_pair.gds")
+SCHEMATIC = Path("build/spice/cml_pair.spice")
+OUT = Path("build/extract_try/reduced")
+THRESHOLD = 1.0
+TOLERANCE = 1e-6
+# extresist merges the VSSA port node away at this threshold, so VSSA must be lumped. VBTAIL and the band nets
+# carry only bias, and lumping CS as well lets ext2spice merge the tail fingers. A lumped net takes the diffusion
+# areas of Magic's lumped extraction, which differ from the resistance run's (12.4 against 8.7 um2 of source and
+# drain on CS).
+LUMPED = ("VSSA", "VBTAIL", "CS", "BAND[0]", "BAND[1]", "BAND[2]")
+MERGE = "aggressive"
+SUBSTRATE = "VSSA"
+PIECES = 4
+FLOATING_OHMS = 1e15
+SUFFIX = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+MOS_MODEL = re.compile(r"sg13_(lv|hv)_[np]mos$", re.I)
+RESISTOR_MODELS = {"rppd", "rsil", "rhigh"}
+SIMULATED_ONLY = ("pre_layout=", "postsim=")
+INPUTS = "inputs.json"
+
+
+class ExtractionError(RuntimeError):
+    """A Magic or netgen run, or a netlist, that the reduced extraction cannot use."""
+
+
+# netlist text
+
+def cards(text):
+    """Word lists of the netlist's lines, with continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return [line.split() for line in lines if line.strip() and not line.lstrip().startswith("*")]
+
+
+def number(word):
+    """A SPICE value such as 0.0565, 1.6e-17 or 0.22f; ExtractionError if it is none."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fapnumkg])?\w*", word, re.I)
+    if not found:
+        raise ExtractionError(f"'{word}' is no value")
+    return float(found[1]) * SUFFIX.get((found[2] or "").lower(), 1)
+
+
+def subcircuit(text, cell=CELL):
+    """(ports, element word lists) of the subcircuit named cell."""
+    ports, elements, inside = None, [], False
+    for words in cards(text):
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+            if inside:
+                ports = words[2:]
+        elif keyword == ".ends":
+            inside = False
+        elif inside:
+            elements.append(words)
+    if ports is None:
+        raise ExtractionError(f"no subcircuit {cell}")
+    return ports, elements
+
+
+def terminals(words):
+    """The nodes of an element: two for R and C, those before the model for X."""
+    if words[0][0].upper() in "RC":
+        if len(words) < 4:
+            raise ExtractionError(f"short element: {' '.join(words)}")
+        return words[1:3]
+    names = [word for word in words[1:] if "=" not in word]
+    if len(names) < 3:
+        raise ExtractionError(f"short element: {' '.join(words)}")
+    return names[:-1]
+
+
+def model(words):
+    return [word for word in words[1:] if "=" not in word][-1].lower() if words[0][0].upper() == "X" else ""
+
+
+def net_of(node):
+    """The net of one of Magic's resistor nodes (OUTP.t2 and OUTP.n0 are on OUTP)."""
+    return re.sub(r"\.[nt]\d+$", "", node)
+
+
+def plain(node):
+    """A node name that ngspice and netgen read alike."""
+    return re.sub(r"[^\w\[\]]", "_", node)
+
+
+def capacitance(text, cell=CELL):
+    """Farads of every capacitor in the cell, between two different nodes."""
+    return sum(number(words[3]) for words in subcircuit(text, cell)[1]
+               if words[0][0].upper() == "C" and words[1] != words[2])
+
+
+# checks
+
+def unreached_ports(text, cell=CELL):
+    """Ports of the cell that reach no device terminal through its wire resistors."""
+    ports, elements = subcircuit(text, cell)
+    links = defaultdict(set)
+    devices = set()
+    for words in elements:
+        nodes = terminals(words)
+        if words[0][0].upper() == "R":
+            links[nodes[0]].add(nodes[1])
+            links[nodes[1]].add(nodes[0])
+        elif words[0][0].upper() == "X":
+            devices.update(nodes)
+
+    unreached = []
+    for port in ports:
+        seen, queue = {port}, [port]
+        while queue:
+            for other in links[queue.pop()] - seen:
+                seen.add(other)
+                queue.append(other)
+        if not seen & devices:
+            unreached.append(port)
+    return unreached
+
+
+def shorted(text, cell=CELL):
+    """The cell's devices alone, each wire resistor shorted and without the model switches, for netgen."""
+    ports, elements = subcircuit(text, cell)
+    parent = {}
+
+    def root(node):
+        while parent.get(node, node) != node:
+            node = parent[node]
+        return node
+
+    for words in elements:
+        if words[0][0].upper() == "R":
+            first, second = map(root, terminals(words))
+            if first != second:
+                # a port keeps its name
+                first, second = (second, first) if first in ports else (first, second)
+                parent[first] = second
+    if len({root(port) for port in ports}) != len(ports):
+        raise ExtractionError("wire resistors join two ports")
+
+    lines = [f".subckt {cell} {' '.join(ports)}"]
+    for words in elements:
+        if words[0][0].upper() == "X":
+            nodes = terminals(words)
+            kept = [word for word in words[len(nodes) + 1:] if not word.startswith(SIMULATED_ONLY)]
+            lines.append(" ".join([words[0], *map(root, nodes), *kept]))
+    return "\n".join(lines + [f".ends {cell}", ""])
+
+
+# the reduced netlist
+
+def reduced(resistance, capacitance_text, schematic_ports, cell=CELL, substrate=SUBSTRATE):
+    """The netlist that is simulated: Magic's devices and reduced wires with the capacitors of its plain extraction.
+
+    Each net's capacitance goes to at most PIECES of its nodes, drawn by their share of the net's capacitance to
+    the substrate in the resistance run, as in signoff's own extraction.
+    """
+    ports, elements = subcircuit(resistance, cell)
+    _, coupled = subcircuit(capacitance_text, cell)
+    if {*ports} != {*schematic_ports}:
+        raise ExtractionError(f"Magic's ports {' '.join(ports)} are not the schematic's")
+
+    devices = [words for words in elements if words[0][0].upper() == "X"]
+    wires = [words for words in elements if words[0][0].upper() == "R"]
+    wired = {node for words in wires for node in terminals(words)}
+
+    weights = defaultdict(lambda: defaultdict(float))
+    for node in wired | {node for words in devices for node in terminals(words)}:
+        weights[net_of(node)][node] += 1e-21
+    for words in elements:
+        if words[0][0].upper() == "C":
+            for node, other in (words[1:3], words[2:0:-1]):
+                if other in ("0", substrate) and net_of(node) != substrate and node in weights[net_of(node)]:
+                    weights[net_of(node)][node] += abs(number(words[3]))
+
+    def spread(net):
+        nodes, total, so_far = [], sum(weights[net].values()), 0
+        for node, weight in sorted(weights[net].items()) if net != substrate else []:
+            so_far += weight
+            nodes += [node] * (round(PIECES * so_far / total) - len(nodes))
+        return nodes or [net] * PIECES
+
+    shares = defaultdict(float)
+    for words in coupled:
+        if words[0][0].upper() != "C" or words[1] == words[2]:
+            continue
+        farads = number(words[3])
+        if farads <= 0:
+            continue
+        first, second = (substrate if net == "0" else net for net in words[1:3])
+        for pair in zip(spread(first), spread(second)):
+            shares[tuple(sorted(pair))] += farads / PIECES
+
+    names = {}
+    for node in {*wired, *ports, *(node for pair in shares for node in pair),
+                 *(node for words in devices for node in terminals(words))}:
+        names[node] = node if node in ports else plain(node)
+    if len(set(names.values())) != len(names):
+        raise ExtractionError("two of Magic's nodes share one plain name")
+
+    lines = [f"* {cell}, reduced extraction by Magic", f".subckt {cell} {' '.join(schematic_ports)}"]
+    for count, words in enumerate(devices):
+        nodes = terminals(words)
+        rest = words[len(nodes) + 1:]
+        kind = model(words)
+        if MOS_MODEL.match(kind):
+            rest = [word for word in rest if not word.startswith("pre_layout=")] + ["pre_layout=0"]
+        elif kind in RESISTOR_MODELS and {*nodes[:2]} <= wired:
+            # the wires hold its contacts, so the model must leave them out
+            rest = [word for word in rest if not word.startswith("postsim=")] + ["postsim=1"]
+        lines.append(" ".join([f"X{count}", *(names[node] for node in nodes), *rest]))
+    for count, words in enumerate(wires):
+        first, second = terminals(words)
+        if first != second:
+            lines.append(f"Rw{count} {names[first]} {names[second]} {max(number(words[3]), 1e-3):.6g}")
+    for count, ((first, second), farads) in enumerate(sorted(shares.items())):
+        lines.append(f"Cw{count} {names[first]} {names[second]} {farads:.6g}")
+
+    # ngspice needs a DC path from metal that only capacitors reach
+    touched = wired | {node for words in devices for node in terminals(words)} | {*ports}
+    loose = sorted({node for pair in shares for node in pair} - touched)
+    lines += [f"Rfloat{count} {names[node]} 0 {FLOATING_OHMS:g}" for count, node in enumerate(loose)]
+    return "\n".join(lines + [f".ends {cell}", ""])
+
+
+# runs
+
+def run_magic(folder, layout, cell, threshold, tolerance, lumped, merge=MERGE):
+    tool = shutil.which("magic")
+    root = os.environ.get("PDK_ROOT")
+    rcfile = Path(root or "", "ihp-sg13g2", "libs.tech", "magic", "ihp-sg13g2.magicrc")
+    if not tool or not root or not rcfile.is_file():
+        raise ExtractionError(f"magic or its rc file ({rcfile}) is missing")
+    for name in ("capacitance.spice", "resistance.spice"):
+        (folder / name).unlink(missing_ok=True)
+    environment = os.environ | {"REDUCED_GDS": str(Path(layout).resolve()), "REDUCED_CELL": cell,
+                                "REDUCED_THRESHOLD": f"{threshold:g}", "REDUCED_TOLERANCE": f"{tolerance:g}",
+                                "REDUCED_LUMPED": " ".join(lumped), "REDUCED_MERGE": merge}
+    done = subprocess.run([tool, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(SCRIPT)], cwd=folder,
+                          capture_output=True, text=True, env=environment)
+    (folder / "magic.log").write_text(done.stdout + done.stderr)
+    missing = [name for name in ("capacitance.spice", "resistance.spice") if not (folder / name).is_file()]
+    if done.returncode or missing:
+        raise ExtractionError(f"Magic failed in {folder} (exit {done.returncode}, missing {' '.join(missing)})")
+    return (folder / "resistance.spice").read_text(), (folder / "capacitance.spice").read_text()
+
+
+def netgen_match(folder, layout_text, schematic, cell=CELL):
+    """Whether netgen finds the shorted layout netlist equal to the schematic; its report is in folder."""
+    tool = shutil.which("netgen")
+    setup = Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "netgen", "ihp-sg13g2_setup.tcl")
+    if not tool or not setup.is_file():
+        raise ExtractionError(f"netgen or its setup ({setup}) is missing")
+    (folder / "lvs.layout.spice").write_text(shorted(layout_text, cell))
+    (folder / "lvs.out").unlink(missing_ok=True)
+    done = subprocess.run([tool, "-batch", "lvs", f"lvs.layout.spice {cell}", f"{Path(schematic).resolve()} {cell}",
+                           str(setup), "lvs.out"], cwd=folder, capture_output=True, text=True)
+    (folder / "lvs.log").write_text(done.stdout + done.stderr)
+    report = folder / "lvs.out"
+    if done.returncode or not report.is_file():
+        raise ExtractionError(f"netgen failed in {folder} (exit {done.returncode})")
+    return lvs_verdict(report.read_text())
+
+
+def lvs_verdict(report):
+    """True where netgen's last verdict is a unique match with no property error; ExtractionError where it gives none."""
+    verdicts = report.split("Final result:")
+    if len(verdicts) < 2:
+        raise ExtractionError("netgen's report holds no final result")
+    return verdicts[-1].strip().startswith("Circuits match uniquely") and "Property errors" not in verdicts[-1]
+
+
+def extract(folder=OUT, layout=LAYOUT, schematic=SCHEMATIC, threshold=THRESHOLD, tolerance=TOLERANCE, lumped=LUMPED,
+            merge=MERGE):
+    """(path of the reduced netlist, summary) after one Magic run and one netgen run in folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in (layout, schematic):
+        if not Path(path).is_file():
+            raise ExtractionError(f"{path} is missing (chaqir build)")
+    schematic_ports, _ = subcircuit(Path(schematic).read_text())
+    resistance, plain_extraction = run_magic(folder, layout, CELL, threshold, tolerance, lumped, merge)
+    text = reduced(resistance, plain_extraction, schematic_ports)
+    path = folder / f"{CELL}.spice"
+    path.write_text(text)
+    inputs = {role: hashlib.sha256(Path(source).read_bytes()).hexdigest()
+              for role, source in (("layout", layout), ("schematic", schematic))}
+    (folder / INPUTS).write_text(json.dumps(inputs, indent=1) + "\n")
+
+    _, elements = subcircuit(text)
+    summary = {"resistors": sum(words[0].startswith("Rw") for words in elements),
+               "capacitors": sum(words[0][0] == "C" for words in elements),
+               "devices": sum(words[0][0] == "X" for words in elements),
+               "magic_fF": capacitance(plain_extraction) * 1e15, "reduced_fF": capacitance(text) * 1e15,
+               "unreached": unreached_ports(text), "lvs_match": netgen_match(folder, text, schematic)}
+    return path, summary
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", default=str(OUT), help="folder for Magic's and netgen's files and the netlist")
+    parser.add_argument("--threshold", type=float, default=THRESHOLD, help="extresist threshold in ohms")
+    parser.add_argument("--tolerance", type=float, default=TOLERANCE, help="extresist tolerance")
+    parser.add_argument("--lumped", nargs="*", default=list(LUMPED), help="nets left without wire resistance")
+    parser.add_argument("--merge", default=MERGE, choices=["none", "conservative", "aggressive"],
+                        help="ext2spice merge of parallel devices")
+    options = parser.parse_args()
+    os.chdir(ROOT)
+
+    path, summary = extract(options.out, threshold=options.threshold, tolerance=options.tolerance,
+                            lumped=options.lumped, merge=options.merge)
+    print(f"{path}: {summary['devices']} devices, {summary['resistors']} resistors, {summary['capacitors']} capacitors")
+    print(f"capacitance {summary['reduced_fF']:.2f} fF of Magic's {summary['magic_fF']:.2f} fF")
+    print(f"ports reaching no device: {' '.join(summary['unreached']) or 'none'}")
+    print(f"netgen: {'match' if summary['lvs_match'] else 'no match'}")
+    return 0 if summary["lvs_match"] and not summary["unreached"] else 1
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except ExtractionError as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)
