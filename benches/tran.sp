@@ -35,7 +35,6 @@ if code < 0
     if abs(duty - sample_duty) < 1e-6
       if ripple eq 0
         let sample_point = 1
-        let window = window / 2
       end
     end
   end
@@ -63,6 +62,10 @@ else
   .include band.inc
   alterparam drive = 1
   reset
+  * reset sets every .csparam again, so a sample's shorter window comes after it
+  if sample_point > 0
+    let window = window / 2
+  end
   let stop = settle + window
   if ripple > 0
     let stop = stop + 10e-9

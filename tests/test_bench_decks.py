@@ -5,13 +5,14 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from chaqir import benches
+from chaqir import benches, spice
 from conftest import CASES, bench_script
 
 fft = bench_script("fft")
 
 STANDIN = (CASES / "ilro_standin.spice").read_text()
 GIVEN = {"load_ref.spice": ".subckt load_ref A B\nR1 A B 1k\n.ends load_ref\n"}
+SAMPLE = {"monte_carlo.inc": benches.sample_include(3, 4.5e9, 0.5, "the stand-in")}
 # codes 7% apart from 1.8 GHz, each locking from 8% below to 12% above its free-running frequency
 RING = {"free_base": 1.8e9, "free_ratio": 1.07, "lock_low": -0.08, "lock_high": 0.12, "injected_shift": 0.0, "finj_locks_to": 1e12,
         "dev_low": 0.5, "dev_high": 0.5, "dev_split": 4.5e9, "q_stop": 1, "q_harmonic": 1, "cs1_v": 0.40, "cs3_v": 0.42}
@@ -34,6 +35,10 @@ CASES_RUN = {
     "tran_flat_q": ("tran", {"q_stop": 0}),
     "tran_twice_q": ("tran", {"q_harmonic": 2}),
     "tran_halfway_q": ("tran", {"q_stop": 20e-9}),
+    # Monte Carlo samples, on code 3 (2.205 GHz) where the calibration would also choose 3
+    "sample": ("tran", {"finj": 4.5e9, "duty": 0.5, "dev_low": 0.8, "dev_high": 0.8}, SAMPLE),
+    "sample_elsewhere": ("tran", {"finj": 4.5e9, "duty": 0.5 + 2e-6}, SAMPLE),
+    "sample_under_ripple": ("tran", {"finj": 4.5e9, "duty": 0.5, "ripple": 0.05}, SAMPLE),
 }
 
 
@@ -43,8 +48,8 @@ def decks(tmp_path_factory):
     folder = tmp_path_factory.mktemp("decks")
 
     def run(case):
-        bench, parameters = CASES_RUN[case]
-        found = benches.run(folder / case, bench, "tt", STANDIN, RING | parameters, GIVEN)
+        bench, parameters, *given = CASES_RUN[case]
+        found = benches.run(folder / case, bench, "tt", STANDIN, RING | parameters, GIVEN | (given[0] if given else {}))
         shutil.copy(folder / case / "deck.log", folder / case / "run.log")
         return case, (found, folder / case)
 
@@ -131,3 +136,50 @@ def test_tran_prints_no_quadrature_or_duty_for_a_broken_q(decks, case):
     assert found["irregular_sets"][0] >= 1
     assert not {"quad_dev_deg", "quad_err_deg", "out_duty_pct"} & set(found)
     assert fft.figures(folder) == {}
+
+
+# Monte Carlo samples
+
+def test_a_sample_runs_on_the_built_code_over_half_the_window(decks):
+    found, _ = decks["sample"]
+    assert found["sample_point"] == [1.0] and found["calibration_steps"] == [0.0] and found["band_code"] == [3.0]
+    assert found["unlocked"] == [0.0]
+    assert found["interval_stop"] == [pytest.approx(16e-9)] and found["interval_start"][0] >= 6e-9
+    assert found["quad_dev_deg"][0] == pytest.approx(0.8, abs=0.02)
+
+
+@pytest.mark.parametrize("case", ["sample_elsewhere", "sample_under_ripple"])
+def test_a_run_beside_the_sample_point_calibrates(decks, case):
+    found, _ = decks[case]
+    assert found["sample_point"] == [0.0] and found["calibration_steps"][0] >= 3 and found["band_code"] == [3.0]
+    assert found["interval_stop"][-1] == pytest.approx(36e-9 if case == "sample_under_ripple" else 26e-9)
+
+
+def standin_with(parameters):
+    return "".join(f".param {name}={value}\n" for name, value in (RING | parameters).items()) + STANDIN
+
+
+def test_calibrated_code_of_the_standin(tmp_path):
+    assert benches.calibrated_code(tmp_path / "code", standin_with({}), GIVEN, 4.5e9) == 3
+
+
+def test_no_code_from_a_ring_too_slow_to_count(tmp_path):
+    # every code from 0.5 to 0.80 GHz rises at most twice in the last 2.5 ns of its step
+    with pytest.raises(benches.BenchError, match="gives band code -1"):
+        benches.calibrated_code(tmp_path / "code", standin_with({"free_base": 0.5e9}), GIVEN, 4.5e9)
+
+
+def test_inputs_start_at_their_mean(tmp_path):
+    # A and B rest low, AB and BB high; each starts duty / 2 of the 0.5 V swing from there and
+    # has reached its pulse after the first 30 ps edge
+    text = benches.deck("tran", "tt", RING | {"duty": 0.45}, GIVEN)
+    control = ("\n.include cells.spice\n.control\ntran 1p 40p\n"
+               + "\n".join(f"meas tran {node}_start find v({node}) at=0\nmeas tran {node}_edge find v({node}) at=35p"
+                            for node in ("inj_a", "inj_b", "inj_ab", "inj_bb"))
+               + "\n.endc\n.end\n")
+    text = text[:text.index("\n.control")] + control
+    found = benches.values(spice.run(tmp_path / "start", text, {"cells.spice": STANDIN}))
+    expected = {"inj_a": (0.8125, 1.2), "inj_b": (0.8125, 0.7), "inj_ab": (1.0875, 0.7), "inj_bb": (1.0875, 1.2)}
+    for node, (start, edge) in expected.items():
+        assert found[f"{node}_start"] == [pytest.approx(start, abs=1e-6)]
+        assert found[f"{node}_edge"] == [pytest.approx(edge, abs=1e-6)]

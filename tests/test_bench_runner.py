@@ -43,3 +43,37 @@ def test_last_value_missing_or_garbled():
         benches.last({"a": [1.0]}, "b")
     with pytest.raises(benches.BenchError, match="nan"):
         benches.last({"a": [math.nan]}, "a")
+
+
+def test_sample_point_of_the_specification():
+    assert benches.sample_point() == (4.5e9, 0.5)
+
+
+@pytest.mark.parametrize("text", [
+    "[[spec]]\nname = \"quadrature_mc\"\nat = {finj = [4.0e9, 5.0e9], duty = 0.5}\n",
+    "[[spec]]\nname = \"quadrature_mc\"\n",
+    "[[spec]]\nname = \"quadrature\"\nat = {finj = 4.5e9, duty = 0.5}\n",
+    "[[spec]\nname = ",
+])
+def test_sample_point_of_a_row_with_no_single_point_fails(tmp_path, text):
+    (tmp_path / "limits.toml").write_text(text)
+    with pytest.raises(benches.BenchError, match="no single point"):
+        benches.sample_point(tmp_path / "limits.toml")
+
+
+def test_sample_point_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(benches.BenchError, match="no single point"):
+        benches.sample_point(tmp_path / "absent.toml")
+
+
+def test_runs_outside_signoff_are_no_samples():
+    text = benches.deck("tran", "tt", {}, {"load_ref.spice": "* reference"})
+    assert ".param sample_code=-1 sample_finj=0 sample_duty=0" in text
+    given = {"load_ref.spice": "* reference", "monte_carlo.inc": benches.sample_include(2, 4.5e9, 0.5, "a netlist")}
+    assert ".param sample_code=2 sample_finj=4.5e+09 sample_duty=0.5" in benches.deck("tran", "tt", {}, given)
+
+
+def test_deck_of_a_sample_takes_the_mismatch_sections():
+    text = benches.deck("tran", "tt", {}, {"load_ref.spice": "* reference"}, seed=7)
+    assert ".lib cornerMOSlv.lib mos_tt_mismatch\n.lib cornerRES.lib res_typ_mismatch\n.lib cornerCAP.lib cap_typ_mismatch\n" in text
+    assert ".option seed=7" in text
