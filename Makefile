@@ -46,7 +46,7 @@ test: unit prove
 # ngspice checks too long for CI: the model against the lock bench, KLU against the sparse solver,
 # and the reduced extraction against signoff's (doc/ci_budget.rst)
 checks: build
-	$(PYTHON) -m pytest -q -m outside_ci
+	$(PYTHON) -m pytest -q -rP -m outside_ci
 
 lock:
 	signoff lock

@@ -26,6 +26,12 @@ def run(folder, cells, given, corner, point, settle):
     return {name: benches.last(found, name) for name in FIGURES + ("band_code", "sample_point")}
 
 
+def moved(short, settled):
+    """The quadrature after the short settling less the settled one, and whether it lies beyond the limit."""
+    difference = short["quad_dev_deg"] - settled["quad_dev_deg"]
+    return difference, abs(difference) > LIMIT_DEG
+
+
 def label(point):
     return f"{point['finj'] / 1e9:g} GHz, {point['duty']:.0%}"
 
@@ -55,8 +61,8 @@ def main():
     beyond = 0
     for index, (corner, point, included) in enumerate(cases):
         short, settled = results[index, SETTLES[0]], results[index, SETTLES[1]]
-        difference = short["quad_dev_deg"] - settled["quad_dev_deg"]
-        beyond += abs(difference) > LIMIT_DEG
+        difference, far = moved(short, settled)
+        beyond += far
         current = 100 * (short["idd_ma"] / settled["idd_ma"] - 1)
         duty = short["out_duty_pct"] - settled["out_duty_pct"]
         name = label(point) + (", sample point" if short["sample_point"] > 0 else "")

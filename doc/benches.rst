@@ -52,20 +52,20 @@ Each run first chooses a band code with the injection inputs held at their mean 
    * - tt
      - 2, 2.125 GHz
      - -8.67%
-     - +15.31%
-     - +3.32%
+     - +14.98%
+     - +3.16%
    * - ss_hot
-     - 3, 2.103 GHz
+     - 3, 2.102 GHz
      - -7.71%
      - +11.75%
      - +2.02%
    * - ff_cold
      - 2, 2.249 GHz
      - -8.98%
-     - +17.30%
-     - +4.16%
+     - +16.96%
+     - +3.99%
 
-These come from one run of ``lock.sp`` with ``edges`` = 1 at each corner through ``chaqir.benches.run`` on the committed record, in the run of ``tests/test_lock_model.py`` on commit c91e47b. At each corner the free-running point locked and both ends a fifth away did not. Each edge is the last locked point, known to 0.31%. The model's windows for the same codes are compared on the Model validation page.
+These come from one run of ``lock.sp`` with ``edges`` = 1 at each corner through ``chaqir.benches.run`` on the committed record, in the run of ``make checks`` on commit 08ed681. The free-running frequencies of the three codes, read over the last 2.5 ns of 5 ns steps, lie within 0.05% of those that the steps of 8 ns read on commit c91e47b (2.125, 2.102 and 2.249 GHz against 2.125, 2.103 and 2.249 GHz). At each corner the free-running point locked and both ends a fifth away did not. Each edge is the last locked point, known to 0.31%. The model's windows for the same codes are compared on the Model validation page.
 
 tran
 ----
@@ -134,33 +134,33 @@ Figures on the schematic
    * - quadrature
      - duty=0.45 finj=4G / duty=0.45 finj=5G / duty=0.55 finj=4G / duty=0.55 finj=5G
      - deg
-     - 1.0352 / 1.6199 / 1.234 / 0.5724
-     - 0.64422 / 0.07209 / 1.0599 / 0.81369
-     - 0.87624 / 0.75735 / 1.4854 / 1.2988
+     - 1.0567 / 1.6243 / 1.2 / 0.56265
+     - 0.69897 / 0.000558 / 0.98148 / 0.71126
+     - 0.8916 / 0.77589 / 1.4648 / 1.273
    * - quadrature_band
      - one run
      - deg
-     - 0.68307
-     - 0.50215
-     - 0.73828
+     - 0.63411
+     - 0.4172
+     - 0.71286
    * - quadrature_mc
      - duty=0.5 finj=4.5G / duty=0.5 finj=4.5G
      - deg
-     - -0.60057 / 1.3903
+     - -0.015439 / 1.0916
      - not run
      - not run
    * - duty
      - duty=0.4 finj=4.5G / duty=0.4 finj=4.5G / duty=0.6 finj=4.5G / duty=0.6 finj=4.5G
      - %
-     - 50 / 50 / 50.001 / 50
-     - 50 / 49.999 / 50.001 / 49.999
-     - 49.999 / 49.999 / 50 / 50
+     - 50 / 49.999 / 50 / 49.999
+     - 49.999 / 49.999 / 50 / 49.999
+     - 50 / 50 / 50 / 50
    * - current
      - duty=0.4 finj=4.5G / duty=0.6 finj=4.5G
      - mA
-     - 2.2594 / 2.3487
-     - 2.1429 / 2.2017
-     - 2.3705 / 2.4871
+     - 2.2599 / 2.3482
+     - 2.1444 / 2.2029
+     - 2.3701 / 2.4858
    * - ripple_lock
      - duty=0.5 finj=4G ripple=0.05 / duty=0.5 finj=5G ripple=0.05
      - runs
@@ -170,43 +170,95 @@ Figures on the schematic
    * - ripple_quadrature
      - duty=0.5 finj=4G ripple=0.05 / duty=0.5 finj=5G ripple=0.05
      - deg
-     - 0.0932 / 0.47625
-     - 0.1776 / 0.39337
-     - 0.3188 / 0.26175
+     - 0.1288 / 0.47063
+     - 0.2104 / 0.42938
+     - 0.3532 / 0.279
    * - quad_agreement
      - duty=0.45 finj=4G / duty=0.45 finj=5G / duty=0.55 finj=4G / duty=0.55 finj=5G
      - deg
-     - 2.8285 / 2.9615 / 0.44192 / 0.16351
-     - 1.8328 / 0.94872 / 0.42323 / 0.12137
-     - 3.3144 / 3.0733 / 0.23123 / 0.072739
+     - 2.77 / 2.8907 / 0.50031 / 0.24028
+     - 1.7604 / 0.89803 / 0.49975 / 0.077328
+     - 3.281 / 3.0416 / 0.26466 / 0.10214
    * - cs_headroom
      - duty=0.4 finj=4.5G / duty=0.6 finj=4.5G
      - V
-     - 0.37132 / 0.37872
-     - 0.33648 / 0.35233
-     - 0.41367 / 0.4214
+     - 0.37626 / 0.38517
+     - 0.34301 / 0.3516
+     - 0.41731 / 0.42611
    * - tail_balance
      - duty=0.4 finj=4.5G / duty=0.6 finj=4.5G
      - uA
-     - -35.954 / -3.7394
-     - -29.494 / -18.536
-     - -40.18 / 10.941
+     - -30.004 / 6.6713
+     - -21.179 / -4.8449
+     - -36.43 / 17.726
 
-Made by ``.venv/bin/python benches/bench_table.py`` from the values of the run of .ci/run on a clean clone of commit c91e47b on 2 cores.
+Made by ``.venv/bin/python benches/bench_table.py`` from the values of the run of .ci/run on a clean clone of commit 08ed681 on 2 cores.
 
 .. bench_table end
 
 Each cell lists the row's figure at the row's points in the order of the points column. The quadrature_mc row gives mean minus and plus three sigma of its 40 samples at tt. The rows under the spec's own are the project's stretch rows with their goals (DR-21): ``quad_agreement`` at most 0.2 deg, ``cs_headroom`` at least 0.31 V, the greatest saturation voltage of an injection unit while on over the corners (0.26, 0.31 and 0.24 V at tt, ss_hot and ff_cold, read from PSP's ``vdss`` in a probe run of ``tran.sp`` at 4.5 GHz and 60% duty on the record before this one, whose commit was not recorded and which was not run again), and ``tail_balance`` within 30 uA, about 0.8 deg at the 1.4 deg per 50 uA of DR-2.
+
+Figures before and after the shorter runs
+-----------------------------------------
+
+Commit a12635f shortened the runs (calibration steps of 5 ns, 6 ns of settling, Monte Carlo samples without a calibration of their own) and started the injection inputs at their mean level, and commit 08ed681 gave the samples their 10 ns window. Each row's worst figure in the CI run of commit 8095b9d, whose benches are those of commit c91e47b, against the CI run of commit 08ed681:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - 8095b9d
+     - 08ed681
+   * - lock (unlocked points, tt, ss_hot, ff_cold)
+     - 0 of 8, 6, 8
+     - 0 of 8, 6, 8
+   * - quadrature
+     - 1.620 deg (tt, 45%, 5.0 GHz)
+     - 1.624 deg (same point)
+   * - quadrature_band
+     - 0.738 deg (ff_cold)
+     - 0.713 deg (ff_cold)
+   * - quadrature_mc, mean - 3 sigma and mean + 3 sigma
+     - -0.601 and +1.390 deg
+     - -0.015 and +1.092 deg
+   * - duty
+     - 49.999% (ff_cold, 40%)
+     - 49.999% (ss_hot, 40%)
+   * - current
+     - 2.4871 mA (ff_cold, 60%)
+     - 2.4858 mA (same point)
+   * - ripple_lock
+     - every run locked
+     - every run locked
+   * - ripple_quadrature
+     - 0.476 deg (tt, 5.0 GHz)
+     - 0.471 deg (same point)
+   * - quad_agreement
+     - 3.314 deg (ff_cold, 45%, 4.0 GHz)
+     - 3.281 deg (same point)
+   * - cs_headroom
+     - 0.3365 V (ss_hot, 40%)
+     - 0.3430 V (same point)
+   * - tail_balance
+     - -40.18 uA (ff_cold, 40%)
+     - -36.43 uA (same point)
+
+Three figures moved by more than 0.1 deg or 0.1%. The Monte Carlo row moved because its samples no longer calibrate. In the earlier run 9 of the 40 samples chose code 3 at 4.5 GHz and read -0.14 deg on average there, while the 31 on code 2 read +0.55 deg with a sigma of 0.155 deg. On code 2 the same 9 samples read +0.23 to +0.94 deg, and the 31 others moved by -0.049 deg (sigma 0.005 deg) with the shorter run. The sigma of all 40 fell from 0.332 to 0.184 deg, because the new figure leaves out the spread that a die's own choice of code adds. The tail balance moved by +3.7 to +13.7 uA at every point, and ``cs_headroom`` by up to 6.5 mV, because the old runs started the injection gates away from their bias and the tail currents had not settled by 10 ns. From the mean level they settle within 6 ns (the settling check gives at most 0.13 uA between 6 and 26 ns of settling). One quadrature point moved by -0.102 deg (ss_hot, 55%, 5.0 GHz, from 0.814 to 0.711 deg), and the other quadrature figures by less than 0.1 deg.
 
 Zero crossings against fundamentals
 -----------------------------------
 
 The two quadrature figures agree within 0.05 deg on a pair of outputs whose Q is a delayed copy of I (``tests/test_bench_measures.py``), but on the ILRO they differ by up to 3.31 deg on the present record (ff_cold, 45% input duty, 4.0 GHz, in the run of ``.ci/run`` on a clean clone of commit c91e47b), against the 0.2 deg that the plan expected. On the record before this one, at the same point, the zero crossings put Q 1.865 deg early and the fundamentals put it 1.235 deg late (the run of ``.ci/run`` on commit 627ac2b). IP - IN was no delayed copy of QP - QN there: its peaks were -0.441 and +0.395 V against +-0.333 V for Q, and its third harmonic, taken against three times its fundamental's phase, lay about 100 deg away from Q's, as read from that run's ``tran_wave.txt``. That reading was not repeated on the present record. The likely cause is that S1's tail takes the narrow current pulses of MA and MB while S3's takes the wide ones of MAB and MBB, so that the two outputs carry different distortion. The gap is widest at 45% input duty, where those pulses are narrowest. The specification's rows take the zero crossings, which are the instants at which a switching mixer turns, so the fundamental figure is kept as a check and the ``quad_agreement`` goal stands open in the pending list with its figure.
 
+Settling
+--------
+
+``benches/settling_check.py`` runs the tran bench at every point of its rows at each corner twice, with 6 ns and with 26 ns of settling before the same window, 20 ns, and the Monte Carlo sample's point at tt on the built code with its 10 ns window. In its run on commit 08ed681, with the inputs starting at their mean level, no point's quadrature moved by more than 0.012 deg between the two (ss_hot, 4.5 GHz, 60% input duty) and the output duty by at most 0.003%. The supply current read 0.060 to 0.097% low after 6 ns at the rows' points and 0.149% low at the sample's point, and the tail balance, read from the same runs' logs, moved by at most 0.13 uA at the rows' points and 0.21 uA at the sample's. The same script, run before commit a12635f on its benches but with the pulses starting at their low or high level, found 7 of the 19 points more than 0.1 deg away after 6 ns, up to +0.19 deg (ss_hot, 4.5 GHz, 60%), and the supply current 0.17 to 0.35% high. That run took the sample's point with a 20 ns window.
+
 Run time and print step
 -----------------------
 
-At tt on one thread, from the run of ``benches/step_check.py`` on commit c91e47b, its six runs each on a core of its own with the machine otherwise idle:
+At tt on one thread, from the run of ``benches/step_check.py`` on commit a12635f, its six runs sharing four cores:
 
 .. list-table::
    :header-rows: 1
@@ -216,24 +268,24 @@ At tt on one thread, from the run of ``benches/step_check.py`` on commit c91e47b
      - 10 ps
      - 1 ps
    * - tran, 4.5 GHz, 50%
-     - 3 calibration steps and one locked run of 30 ns
-     - 24.1 s
-     - 131.2 s
+     - 3 calibration steps of 5 ns and one locked run of 26 ns
+     - 40.1 s
+     - 134.4 s
    * - tran, 5.0 GHz under ripple
-     - 3 calibration steps and one locked run of 40 ns
-     - 33.8 s
-     - 147.8 s
+     - 3 calibration steps of 5 ns and one locked run of 36 ns
+     - 43.5 s
+     - 160.6 s
    * - lock
-     - 5 calibration steps, 8 points and the other code at each of the 6 change-over points, each run 30 ns
-     - 190.5 s
-     - 986.4 s
+     - 5 calibration steps of 5 ns and 8 points of 26 ns each
+     - 136.7 s
+     - 622.3 s
 
-The same run compares every figure at the two steps. At 10 ps the quadrature moves by +0.018 deg (tran), +0.055 deg (ripple) and -0.001 deg (lock), the FFT figure by +0.004 deg (tran) and +0.011 deg (ripple), their difference by -0.013 deg, ``idd_ma`` by +2.3 uA, ``cs_min_v`` by -0.9 mV, ``tail_diff_ua`` by -0.27 uA and the output duty by at most 0.0003%, and no lock decision or band code changes. The times are about twice those that the same script gave on the record before this one on another day (10.9 s and 59.6 s for tran and lock at 10 ps), which the CI budget document discusses.
+The same run compares every figure at the two steps. At 10 ps the quadrature moves by +0.018 deg (tran), +0.053 deg (ripple) and -0.005 deg (lock), the FFT figure by +0.004 deg (tran) and +0.011 deg (ripple), their difference by -0.014 deg, ``idd_ma`` by +2.3 uA, ``cs_min_v`` by -0.9 mV, ``tail_diff_ua`` by -0.24 uA and the output duty by at most 0.0002%, and no lock decision or band code changes. The runs shared their cores, so the times are longer than on an idle machine. The CI budget document gives each row's cost in CI.
 
 Stage-Q fault
 -------------
 
-``tests/faults/stage_q_half_tail.patch`` draws S3's mirror leg at half its width, and its fault entry runs the quadrature row again on a patched copy. It is not caught. The fault's runs in the faults check of ``.ci/run`` on a clean clone of commit c91e47b gave these deviations (deg, Q late positive) against the clean design's in the spec check of the same run:
+``tests/faults/stage_q_half_tail.patch`` draws S3's mirror leg at half its width, and its fault entry runs the quadrature row again on a patched copy. It is not caught. The fault's runs in the faults check of ``.ci/run`` on a clean clone of commit 08ed681 gave these deviations (deg, Q late positive) against the clean design's in the spec check of the same run:
 
 .. list-table::
    :header-rows: 1
@@ -244,19 +296,19 @@ Stage-Q fault
      - 55%, 4.0 GHz
      - 55%, 5.0 GHz
    * - tt
-     - -0.769 (clean -1.035)
-     - -0.972 (-1.620)
-     - +1.596 (+1.234)
-     - +1.395 (+0.572)
+     - -0.795 (clean -1.057)
+     - -0.990 (-1.624)
+     - +1.556 (+1.200)
+     - +1.372 (+0.563)
    * - ss_hot
-     - -0.334 (-0.644)
-     - -0.539 (+0.072)
-     - +1.478 (+1.060)
-     - +1.521 (+0.814)
+     - -0.395 (-0.699)
+     - -0.577 (-0.001)
+     - +1.392 (+0.981)
+     - +1.461 (+0.711)
    * - ff_cold
-     - -0.699 (-0.876)
-     - -0.528 (-0.757)
-     - +1.783 (+1.485)
-     - +1.616 (+1.299)
+     - -0.717 (-0.892)
+     - -0.551 (-0.776)
+     - +1.758 (+1.465)
+     - +1.584 (+1.273)
 
-The fault moves the deviation by 0.18 to 0.82 deg and never past 1.8 deg, because the injection into CS1 and CS3 sets the phase of the two halves whatever their tail. The design is not weakened to catch it, and the pending list carries it as ``ilro:faults:stage_q_half_tail``.
+The fault moves the deviation by 0.18 to 0.81 deg and never past 1.8 deg, because the injection into CS1 and CS3 sets the phase of the two halves whatever their tail. The design is not weakened to catch it, and the pending list carries it as ``ilro:faults:stage_q_half_tail``.

@@ -1,110 +1,184 @@
 CI budget
 =========
 
-CI installs its Debian packages and the Python environment, then runs ``make test``: pytest, both draws of ``chaqir prove``, the build of every netlist and layout, a fresh ``chaqir size`` into ``build/designs/``, and ``signoff run signoff/ilro.toml``. Every ngspice run is held to one thread through its ``.spiceinit`` (``set num_threads=1``), because ngspice otherwise evaluates the OSDI devices on two OpenMP threads, which doubled the load and stalled runs past ten minutes on two cores. The times below were measured on clean clones with an empty HOME, pinned to a set of cores with ``taskset``.
+CI installs its Debian packages and the Python environment, then runs ``make test``: pytest, both draws of ``chaqir prove``, the build of every netlist and layout, ``chaqir size --evaluate`` of the committed record, and ``signoff run signoff/ilro.toml``. The build also runs one free-running calibration of the nominal netlist at tt to find the Monte Carlo samples' band code. Every ngspice run is held to one thread (``set num_threads=1``), because ngspice otherwise evaluates the OSDI devices on two OpenMP threads, and every bench run solves with KLU. CI must end within 60 minutes on 2 cores, and after extraction each transient costs several times what it costs on the schematic, so the benches are sized now, on the schematic, to leave room for the extracted block.
+
+Whole runs
+----------
+
+Each run below is ``.ci/run`` on a clean clone with an empty HOME, pinned to two cores with ``taskset -c 0,1``. The three runs of commit c046733 were made on another machine of the same kind, the others on this one. signoff printed the time of each check, and pytest its own. The rest comes from the times at which each step wrote its first file.
 
 .. list-table::
    :header-rows: 1
 
    * - step
-     - 2 cores (commit c69c423)
-     - 6 cores (commit c69c423)
-     - 2 cores (commit 627ac2b)
-     - 2 cores (commit f5a9c11)
-     - 2 cores (commit c91e47b)
+     - c046733
+     - c91e47b
+     - 08ed681
+   * - install and Python environment
+     - not timed
+     - not timed
+     - 39 s
    * - pytest
-     - 378 s (371 tests, 3 expected misses)
-     - 403 s
-     - 279 s (425 tests, 3 expected misses)
-     - 307 s (438 tests, 2 expected misses)
+     - 754 s in the longest run
      - 884 s (480 tests, 3 expected misses)
-   * - signoff drc
-     - 42 s
-     - 22 s
-     - 107 s
-     - 103 s
-     - 168 s
-   * - signoff lvs
-     - 2 s
-     - 1 s
-     - 1 s
-     - 1 s
-     - 2 s
-   * - signoff pex
-     - 4 s
-     - 2 s
-     - 2 s
-     - 2 s
-     - 3 s
+     - 242 s (570 tests, 2 expected misses, 7 in ``make checks``)
+   * - ``chaqir prove``, both draws
+     - not timed
+     - not timed
+     - 208 s
+   * - fresh sizing search
+     - 16 min 19 s in the longest run
+     - not timed
+     - not in CI (``make sized``)
+   * - build and evaluation of the record
+     - not timed
+     - not timed
+     - 10 s and 3 s
+   * - signoff drc, lvs, pex
+     - 217 s, lvs and pex not given
+     - 168 s, 2 s, 3 s
+     - 85 s, 1 s, 3 s
    * - signoff spec (the benches on the schematic)
-     - no bench
-     - no bench
-     - 592 s
-     - 570 s
+     - 1556 s in the longest run
      - 1069 s
+     - 516 s
    * - signoff faults
-     - 28 s (``rppd_spacing_cut``)
-     - 26 s
-     - 146 s (``rppd_spacing_cut`` and ``stage_q_half_tail``)
-     - 120 s
+     - 345 s in the longest run
      - 215 s
+     - 244 s
    * - whole ``.ci/run``
-     - 23 min 6 s
-     - 14 min 47 s
-     - 23 min 7 s
-     - 24 min 3 s
+     - 28, 55.6 and 66.4 min
      - 54 min 26 s
+     - 21 min 7 s
 
-The run of commit c91e47b took more than twice as long on this machine, and the benches' own changes in that commit are not the cause. The same spec check of commit c046733, the commit before, and of c91e47b ran at the same time afterwards, each alone on 2 cores (``signoff run signoff/ilro.toml --only spec`` under ``taskset``), and took 1079 s and 1085 s, against the 529 to 592 s that the spec check of the earlier runs took. pytest ran again alone on 2 cores in 818 s. Its longest parts were the lock bench's edge runs at three corners (328 s, 15 runs of 30 ns a corner since the commit runs both ends of each bracket first, against 12 before), ``tests/test_benches.py`` (204 s), the infeasible search case (68 s), the four lock points (59 s) and the new deck tests on a stand-in ILRO (29 s). During the pytest part of the CI run other jobs held the other six cores.
+signoff runs drc beside the benches, so the drc time overlaps the spec time. In the run of commit 08ed681 the fixed part, everything but the benches and faults, took about 8.4 minutes: 39 s of installs, 242 s of pytest, 208 s of proofs and 13 s of build and evaluation, with drc running beside the benches. Its benches and faults took 12.7 minutes. The run of commit a093565 before it took 25 min 21 s with the same figures but for the Monte Carlo samples, which still ran 20 ns windows there.
 
-The run of commit f5a9c11 failed only on a pending row named without the ``/min`` of its goal item, which the commit after it corrects. Outside CI, on the same two cores, the sizing search took 4 min 4 s on 2 workers (25 corner points an evaluation, against 8 before, because the band is held with and without the wiring allowance and each code's window needs its calibrated and its switching point, while the bias levels are solved once a corner), the search's proof 63 s and the wide proof 32 s. The two runs of commit c69c423 went at the same time on separate cores (``taskset -c 0,1`` and ``taskset -c 2-7``), so each shared the machine's memory and caches with the other. The run of commit 627ac2b had cores 0 and 1 to itself while other work ran on the rest. Signoff printed the check times, and pytest its own. The rest of each run went to ``chaqir prove`` (10 ring transients), the fresh sizing search on 2 workers and the package installs, which were not timed one by one. The tail-balance transients left pytest with the benches, which measure the tail balance at every corner, so pytest's largest remaining parts are the lock bench's edge runs at three corners (``tests/test_lock_model.py``, which from the commit after f5a9c11 runs ff_cold as well), the four-point lock case, the start-up pair of ring transients and the bench runs of ``tests/test_benches.py`` (the lock bench at every point with the injection off and with the tap open), all at the benches' 10 ps step.
+The budget after extraction
+---------------------------
 
-Benches on the schematic
-------------------------
-
-The tran and lock benches now run on the schematic at every corner and point of the rows, the 40 Monte Carlo samples at tt, and the Stage-Q fault runs the quadrature row again on a patched copy. Each run of ``tran.sp`` simulates 54 ns (three calibration steps of 8 ns and 30 ns locked, 64 ns under ripple), and each run of ``lock.sp`` 332 to 460 ns (four or five calibration steps, then 10 to 14 runs of 30 ns for the points and the other code at each change-over, in the run of ``.ci/run`` on a clean clone of commit c91e47b).
+The plan keeps 3.9 us of simulated time for the benches and faults after extraction. The rows built so far run as below. Simulated time counts every transient of a run, calibration included, and core-seconds run from the writing of each run's deck to the end of its log, both taken from the run folders of the CI run of commit 08ed681 on 2 cores (08ed681) and of the CI run of commit 8095b9d on 8 cores (8095b9d), whose benches are those of commit c91e47b.
 
 .. list-table::
    :header-rows: 1
 
    * - item
      - runs
-     - simulated time
-   * - tran, 3 corners
-     - 24
-     - 1.36 us
-   * - tran, Monte Carlo at tt
-     - 40
-     - 2.16 us
-   * - lock, 3 corners
-     - 3
-     - 1.25 us
-   * - Stage-Q fault, quadrature row
+     - simulated time each (plan)
+     - 08ed681
+     - 8095b9d
+   * - ``tran``, quadrature row
      - 12
-     - 0.65 us
+     - 41 ns
+     - 0.31 us, 197 core-s (15.3%)
+     - 0.68 us, 366 core-s (15.1%)
+   * - ``tran``, duty and current rows
+     - 6
+     - 41 ns
+     - 0.16 us, 91 core-s (7.1%)
+     - 0.32 us, 145 core-s (6.0%)
+   * - ``tran``, ripple rows
+     - 6
+     - 51 ns
+     - 0.22 us, 139 core-s (10.8%)
+     - 0.40 us, 173 core-s (7.1%)
+   * - ``lock``, calibration and points
+     - 3
+     - 245 ns
+     - 0.64 us, 266 core-s (20.6%)
+     - 1.25 us, 533 core-s (21.9%)
+   * - Monte Carlo at tt
+     - 40
+     - 16 ns
+     - 0.64 us, 306 core-s (23.8%)
+     - 2.16 us, 916 core-s (37.7%)
+   * - Stage-Q fault, the quadrature row again
+     - 12
+     - 41 ns
+     - 0.31 us, 289 core-s (22.5%)
+     - 0.66 us, 298 core-s (12.3%)
    * - total
-     - 79
-     - 5.4 us
+     -
+     -
+     - 2.28 us, 1287 core-s
+     - 5.48 us, 2431 core-s
 
-At tt one run of ``tran.sp`` took 24.1 s and one of ``lock.sp`` 190.5 s on one thread in the run of ``benches/step_check.py`` on commit c91e47b on an otherwise idle machine, about 0.45 s per simulated ns (the lock bench also runs the other code at each change-over, about 460 ns in all). The same script gave 10.9 s and 59.6 s, about 0.2 s per ns, on the record before the present one, in a run whose commit was not recorded. ``signoff run signoff/ilro.toml --only spec,goals`` on 8 cores took 267 s on commit c046733 and 298 s on the tree committed as c91e47b, with the same figures.
+A ``tran`` run is now three calibration steps of 5 ns and 26 ns locked (36 ns under ripple), 41 ns in all, a Monte Carlo sample 16 ns, and the lock bench four or five calibration steps and 6 or 8 points of 26 ns, 179 to 233 ns. The plan's 245 ns for the lock bench held ten points. The plan holds another 0.95 us for the rows still to come: the injection-tap fault, ``settle``, ``jitter``, ``trim`` and the mixer.
+
+On the schematic the benches cost 0.41 core-seconds per simulated ns in the lock bench and 0.48 to 0.93 in the ``tran`` runs, 0.56 over all, against 0.42 to 0.54 in the run of commit 8095b9d on 8 cores. A transient's cost per ns is not fixed, since the calibration steps start from rest and a locked run holds more edges a ns than a free one.
+
+The order of the ``[[bench]]`` entries does not set the order of the runs. With the ``tran`` entry first and with the ``lock`` entry first, ``signoff sim`` on 2 cores started the lock bench's tt and ss_hot runs first, and in the CI run of commit 08ed681 the three lock runs, the longest, ran first and the last two ``tran`` runs ended 11 s apart, so no core waited at the end.
 
 Extracted transients
 --------------------
 
-``benches/ring_timing.py`` runs a ring of four ``cml_pair`` stages, each ring locked by ideal current pulses into CS1 and CS3 at twice its own free-running frequency, for 30 ns at a 10 ps step, once with the schematic stage and once with signoff's R and C extraction of the drawn stage (23 MOS, 243 resistors and 184 capacitors against 11 MOS and 2 resistors). Over four runs on a shared machine the extracted ring took 5.1 to 6.5 times the schematic ring's wall time (26.06 s against 4.04 s in the quietest run, medians of three), and CPU time stayed within 0.1 s of wall time. The ILRO adds the injection and bias cells and the top-level routes, so the whole extracted block can only be slower.
-
-At 6.5 times and 0.2 s per simulated ns the benches above would take about 117 CPU-minutes, or 59 minutes on 2 cores on top of about 23 minutes of the rest of CI, against the 60 minutes allowed. The 5.4 us must come down to about 3.7 us before the benches run on the extracted block, and each cut shortens what a run simulates before any point that a row names is dropped:
+``benches/ring_timing.py`` runs a ring of four ``cml_pair`` stages, locked by ideal current pulses into CS1 and CS3 at twice its own free-running frequency, for 30 ns at a 10 ps step, once with each netlist and each solver, and takes the median of three runs:
 
 .. list-table::
    :header-rows: 1
 
-   * - cut
-     - saves
-   * - calibration steps of 5 ns, read over their last 2.5 ns (five cycles at 2 GHz)
-     - 0.68 us
-   * - the lock bench's second code at each change-over run only when ``every`` is set
-     - 0.36 us
-   * - 6 ns of settling before the locked window instead of 10 ns, once the settle bench shows the coupling bias within 0.1 deg by then
-     - 0.32 us
+   * - netlist
+     - MOS, resistors, capacitors
+     - free-running
+     - sparse solver
+     - KLU
+   * - schematic stage
+     - 11, 2, 0
+     - 3.62851 GHz
+     - 0.268 s/ns
+     - 0.269 s/ns
+   * - signoff's extraction
+     - 26, 266, 188
+     - 3.03100 GHz
+     - 1.993 s/ns
+     - 1.055 s/ns
+   * - reduced extraction
+     - 16, 37, 133
+     - 3.03773 GHz
+     - 0.434 s/ns
+     - 0.422 s/ns
 
-Together these leave about 4.0 us, over the budget. They are made with the ILRO layout, where the extracted block is timed whole and its own ratio decides how many are needed.
+These come from the run of ``make checks`` on commit 08ed681, with its two cores to itself and other work on the rest of the machine. With KLU signoff's extraction ran 3.9 times as long as the schematic and 1.89 times faster than with the sparse solver, the reduced one 1.57 times as long as the schematic and 2.50 times faster than signoff's. KLU moved no crossing by more than 0.00015 fs on any netlist. In three earlier runs of the same script, on a more loaded machine, the reduced ring ran 2.24 to 3.41 times faster than signoff's extraction.
+
+signoff's extraction keeps every wire resistor (Magic's ``extresist`` with ``simplify off``, threshold 0 and tolerance 1e-6). ``benches/reduced_extraction.py`` makes a reduced netlist with Magic (``benches/reduced_extraction.tcl``): ``extresist`` with ``simplify on`` and a threshold of 1 ohm, VSSA, VBTAIL, CS and the three band nets lumped, and ``ext2spice merge aggressive``. VSSA must be lumped because its port node reaches the rest of its net through resistors of 0.04 and 0.06 ohm, and any threshold of 0.1 ohm or more merges that node away and leaves the port open. That open port is why the first try with ``simplify on`` gave a ring that did not start. The reduced netlist keeps the capacitors of Magic's plain capacitance extraction, all 25.96 fF of the stage's wiring, while the resistance run writes each node's coupling to ground again (50.04 fF).
+
+signoff takes the reduced netlist through ``extracted = "path"``: in a run with a copy of ``signoff/ilro.toml`` pointing at it, pex and lvs passed (25.96 fF, 35 resistors, 13 devices, 11 ports). ``tests/test_reduced_extraction.py`` holds that run and the ring comparison in ``make checks``: the reduced ring must run at least twice as fast as signoff's extraction with KLU, its free-running frequency must lie within 0.3% of it, and its locked quadrature within 0.1 deg. The quadrature comparison cannot fail on this ring, because the injection into CS1 and CS3 is symmetric and every ring gives 90.0000 deg, so the quadrature of the reduced netlist can only be judged on the whole ILRO. Lumping CS also changes the diffusion areas that Magic gives the tail devices (12.4 um2 of source and drain on CS against 8.7 um2 in signoff's extraction).
+
+The top cell should run its benches on the reduced netlist with KLU. The benches and faults now in CI took 1287 core-seconds on the schematic. At 3.9 times that, signoff's own extraction would take them to about 5000 core-seconds, 42 minutes on 2 cores on top of the fixed part's 8.4, before the rows still to come. At 1.57 times, the reduced netlist would take them to about 2000 core-seconds, 17 minutes on 2 cores. The whole ILRO adds the injection and bias cells and the top-level routes, which the ring does not hold, so the ratio has to be measured again on the extracted block.
+
+Outside CI
+----------
+
+``make checks`` runs the ngspice tests that are too long for CI's budget (``pytest -m outside_ci``), and ``make sized`` the fresh sizing search. Each check and its reason:
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - reason
+     - time
+   * - ``test_lock_edges_against_the_lock_bench``, tt, ss_hot and ff_cold
+     - checks only the model, with 45 lock runs of the whole ILRO
+     - 284 s, the three corners at once
+   * - ``test_lock_points_against_ngspice``
+     - checks only the model, with 5 ``tran`` runs
+     - 44 s
+   * - ``test_locked_supply_ff_cold``
+     - checks only the model, and the current row already measures the supply at ff_cold
+     - 20 s
+   * - ``test_klu_agrees_with_sparse``
+     - the ``tran`` and lock benches and one Monte Carlo sample at tt, each with both solvers; it must run again whenever a cell changes, and a CI test holds ``benches/solver_check.txt`` to the netlists of the record
+     - 113 s
+   * - ``test_reduced_extraction_against_signoff``
+     - signoff's pex and lvs twice, Magic, netgen and 18 ring transients
+     - 456 s
+   * - ``make sized``
+     - the search took 4 to 16 minutes on 2 cores, and CI evaluates the committed record instead
+     - 14 min 56 s on 2 workers pinned to 2 cores, on the tree committed as a12635f
+
+The times are pytest's for the run of ``make checks`` on commit 08ed681 on 2 cores, 920 s in all, while other work ran on the rest of the machine.
+
+KLU
+---
+
+``benches/solver_check.py`` runs the ``tran`` bench at tt, 45% input duty and 5.0 GHz, the lock bench at tt, and Monte Carlo sample 1 at the quadrature_mc row's point, each with KLU and with ngspice's sparse solver, and compares every figure: quadrature within 0.05 deg, frequency and current within 0.1%, band codes and point counts equal. In its run on commit 08ed681 every figure agreed to the six digits that the benches print (for example ``quad_dev_deg`` -1.62432 deg, ``idd_ma`` 2.28707 mA, the lock bench's ``quad_err_deg`` 0.634108 deg and the sample's ``quad_dev_deg`` 0.577919 deg with both), and it rewrote ``benches/solver_check.txt``. On the schematic KLU is no faster: the lock bench took 103.8 s with KLU and 99.3 s without, with the six runs sharing four cores. Its gain is on the extracted netlist, where the ring above ran about twice as fast.

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was read in two rounds before any design work, a second reading of the plan and the specification added DR-18, and a reading of the revised plan added DR-19 to DR-23. DR-24 came from a bench test that failed when the ring and lock equations changed the sizing. Each finding below is given with its failing case, the fix now in the plan, the test or run that covers it and its state. A finding whose test belongs to a later piece of work names that work by title. No finding is closed until its test runs in CI.
+The plan was read in two rounds before any design work, a second reading of the plan and the specification added DR-18, and a reading of the revised plan added DR-19 to DR-23. DR-24 came from a bench test that failed when the ring and lock equations changed the sizing. DR-25 to DR-29 are the plan review's findings on the CI budget after extraction, the hand-over views and the mixer. Each finding below is given with its failing case, the fix now in the plan, the test or run that covers it and its state. A finding whose test belongs to a later piece of work names that work by title. No finding is closed until its test runs in CI.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +54,7 @@ The plan was read in two rounds before any design work, a second reading of the 
      - serious
      - The Monte Carlo row takes the signed ``tran.quad_dev_deg`` between -5 and 5 deg.
      - The quadrature_mc row, and a test of the sign convention on a waveform shifted both ways.
-     - built: ``tests/test_bench_measures.py`` reads a known shift of +1.5 and -2.5 deg by both methods within 0.05 deg, and the quadrature_mc row reads -0.601 to 1.390 deg on the schematic at tt in the run of ``.ci/run`` on a clean clone of commit f5a9c11
+     - built: ``tests/test_bench_measures.py`` reads a known shift of +1.5 and -2.5 deg by both methods within 0.05 deg, and the quadrature_mc row reads -0.015 to 1.092 deg on the schematic at tt in the run of ``.ci/run`` on a clean clone of commit 08ed681, every sample on the code that tt calibrates
    * - DR-8
      - The intrinsic ``[cgg]`` is a quarter of the gate capacitance, so the model reads 40% fast.
      - serious
@@ -90,7 +90,7 @@ The plan was read in two rounds before any design work, a second reading of the 
      - serious
      - VBINJ and VBINJC come from diode-connected replicas of the injection unit fed by mirror legs.
      - ``tran.tail_diff_ua`` with a goal at every corner, and the quadrature row at ff_cold.
-     - built: replica bias with trim-finger shift sinks; the ``tail_balance`` stretch row reads -40.2 uA at worst on the schematic (ff_cold, 40% input duty) in the run of ``.ci/run`` on a clean clone of commit f5a9c11 against 30 uA, so its goal is listed as unmet, because the present sizing's units of 4 finger currents move the halves further apart at that duty (the Sizing search page); the quadrature row reads 1.620 deg at worst in the same run; ``test_tail_difference_against_device_currents`` holds the bench's figure within 2 uA of the device currents (-21.79 against -20.65 uA at tt), and ``benches/schematic_check.py`` compares it with the model at three corners outside CI
+     - built: replica bias with trim-finger shift sinks; the ``tail_balance`` stretch row reads -36.4 uA at worst on the schematic (ff_cold, 40% input duty) in the run of ``.ci/run`` on a clean clone of commit 08ed681 against 30 uA, so its goal is listed as unmet, because the present sizing's units of 4 finger currents move the halves further apart at that duty (the Sizing search page); the quadrature row reads 1.624 deg at worst in the same run; ``test_tail_difference_against_device_currents`` holds the bench's figure within 2 uA of the device currents (-13.29 against -13.33 uA at tt in its run on commit a12635f), and ``benches/schematic_check.py`` compares it with the model at three corners outside CI
    * - DR-14
      - With the injection tap open the ring can't start at ss_hot, and a voided calibration gives no lock figure.
      - serious
@@ -132,13 +132,13 @@ The plan was read in two rounds before any design work, a second reading of the 
      - serious
      - An extracted ring of four stage cells is timed before the benches are sized, the tail balance leaves pytest, the lock bench stops at its first unlocked point in CI, and every transient prints at 10 ps or finer.
      - ``doc/ci_budget.rst`` with the timed ring, ``benches/step_check.py`` for 10 ps against 1 ps, and CI's own duration on 2 cores.
-     - partly: the ring times at 5.1 to 6.5 times the schematic's, more than the 2.6 times that fits, so the cuts of ``doc/ci_budget.rst`` are needed before the benches run on the extracted block; on the schematic the benches and faults fit, as the run of ``.ci/run`` on a clean clone of commit f5a9c11 on 2 cores shows; at 10 ps every figure at tt lies within 0.04 deg, 0.4 mV, 0.2 uA of tail difference and 1.2 uA of supply of its value at 1 ps
+     - partly: the ring times at 5.1 to 6.5 times the schematic's with the sparse solver, more than the 2.6 times that fits, and the cuts of DR-25 followed; at 10 ps every figure at tt lies within 0.06 deg, 0.9 mV, 0.24 uA of tail difference and 2.3 uA of supply of its value at 1 ps in the run of ``benches/step_check.py`` on commit a12635f
    * - DR-21
      - A goal sees only a row's worst value, a cell's area and its wiring, so goals on ``cs_min_v``, ``tail_diff_ua`` and the quadrature agreement would never be judged.
      - serious
      - Each such figure gets a stretch row of the project's own configuration that carries the bound, and the goal is put on that row's worst value.
      - The goals check passing or failing on a figure.
-     - built on the schematic: in the run of ``.ci/run`` on a clean clone of commit f5a9c11, ``cs_headroom`` 0.336 V against at least 0.31 V passes, ``tail_balance`` -40.2 uA against 30 uA and ``quad_agreement`` 3.31 deg against 0.2 deg fail and are listed as ``ilro:goals:spec.tail_balance.schematic/min`` and ``ilro:goals:spec.quad_agreement.schematic`` (the sizing and benches documents explain them); the goals move to the extracted rows with the ILRO layout
+     - built on the schematic: in the run of ``.ci/run`` on a clean clone of commit 08ed681, ``cs_headroom`` 0.343 V against at least 0.31 V passes, ``tail_balance`` -36.4 uA against 30 uA and ``quad_agreement`` 3.28 deg against 0.2 deg fail and are listed as ``ilro:goals:spec.tail_balance.schematic/min`` and ``ilro:goals:spec.quad_agreement.schematic`` (the sizing and benches documents explain them); the goals move to the extracted rows with the ILRO layout
    * - DR-22
      - ``make mc`` would compute again the mean and sigma that ``signoff sim`` already prints.
      - moderate
@@ -157,3 +157,33 @@ The plan was read in two rounds before any design work, a second reading of the 
      - The spread bound is 0.025 of a period, 2.5 times the greatest spread of a locked run on the schematic (0.0098, under the supply ripple at ss_hot, in the run of ``.ci/run`` on a clean clone of commit c91e47b), so a free ring must lie within about 0.06% of the target to pass.
      - ``tests/test_bench_measures.py``, which reads that drift unlocked, and ``tests/test_benches.py`` with the tap open at ss_hot.
      - built on the schematic; a locked run after extraction whose spread under ripple comes near 0.025 would read unlocked, which the extracted ripple rows will show
+   * - DR-25
+     - The benches and faults come to 5.2 us of simulated time on the schematic, and an extracted ring of stage cells ran 7.5 to 11 times slower than the schematic ring with the sparse solver, so the benches after extraction would take two to three hours of a 2-core CI.
+     - serious
+     - Every bench runs with KLU, calibration steps are 5 ns read over their last 2.5 ns, 6 ns of settling precede the window, the Monte Carlo samples run on the code that tt calibrates with a 10 ns window, the lock bench runs the other code at a change-over only when asked, the sizing search and the model's ngspice checks leave CI, and a reduced extraction is compared with signoff's.
+     - ``benches/solver_check.py`` and ``benches/settling_check.py``, the tests of ``make checks``, ``doc/ci_budget.rst`` with every row's measured share, and CI's own duration on 2 cores.
+     - partly: the run of ``.ci/run`` on a clean clone of commit 08ed681 on 2 cores took 21 min 7 s against 54 min 26 s for commit c91e47b, with 2.28 us of simulated time in the benches and faults against 5.48 us, 242 s of pytest and no search. KLU agreed with the sparse solver to the six digits that the benches print (``benches/solver_check.py`` on commit 08ed681). The reduced extraction of ``cml_pair`` passes signoff's pex and lvs and ran the stage ring 2.5 times faster than signoff's extraction with KLU in ``make checks`` on commit 08ed681 (2.2 to 3.4 times in other runs). The extracted block's own cost per ns comes with the ILRO layout
+   * - DR-26
+     - The coupling capacitors of ``inj_or`` have plates on Metal5 and TopMetal1. A LEF with obstructions on Metal1 to Metal4 only leaves them bare, which signoff's lef check refuses and a router would cross.
+     - moderate
+     - The LEF writer puts OBS over every shape on every routing layer that the layout uses, Metal1 to TopMetal2, with the layers taken from the kit's layer table.
+     - signoff's lef check on the top cell.
+     - open, comes with "Hand-over views: the LEF and the datasheet"
+   * - DR-27
+     - A and B are half an output period apart, so an Adler model fed with them as a quadrature pair locks at no frequency. A window centred on the free-running frequency puts code 7's edges 3.2% from the measured ones, and a 90 deg output step is Adler's unstable point, which the model leaves in about 18 ns against 2 to 3 ns for the transistors.
+     - serious
+     - The injection enters as A + B less its mean, times the cosine and sine of twice the model's phase, which is held as its cosine and sine on two nodes. Each code carries its measured lower and upper edges, and the step is 90 deg of injection phase at the window's centre.
+     - The model against the transistor level at tt: both edges of the middle code within 2% and the settling time within 25%.
+     - open, comes with "The Verilog-A phase model, compiled with OpenVAF"
+   * - DR-28
+     - A soft-switched mixer follows the LO's fundamental, not its zero crossings. A design at exactly 2.0 deg by zero crossings with the 3.3 deg disagreement measured on the schematic gives the mixer about 4.7 deg, or 27.7 dB of image rejection against 30 dB, and a bench at tt, where the two figures agree best, would not see it.
+     - serious
+     - The binding rows keep the zero crossings as the specification asks, stretch rows hold the fundamentals' quadrature and amplitude balance, and the image rejection bench runs in CI at ff_cold and 45 and 55% input duty, where the two figures differ most.
+     - ``lo_chain.irr_db`` at ff_cold in CI, and at tt and ss_hot in ``make lo-chain``.
+     - open, comes with "I and Q that match by their fundamentals as well as by their crossings" and "Release 3: the mixer quads drawn, and the LO chain after extraction"
+   * - DR-29
+     - Sized for 100 ohm of on-resistance, a mixer switch is about 34 um wide and loads each output with about 105 fF, which takes the committed ILRO from 2.5 to about 1.5 GHz, so the image rejection bench would not lock. Sized for the 10 fF bench load, it has about 2.1 kohm, twice the IF load.
+     - serious
+     - A mixer plan gives its own ILRO, searched with the quads' gate load and signed off with every row of the specification at that load. The switch width comes from the conductance averaged over the conducting half period.
+     - The mixer plan's own sign-off configuration, and the refusal of a plan whose load the ILRO cannot drive within its current.
+     - open, comes with "Release 3: the mixer switch quad, sized with its own ILRO"

@@ -821,7 +821,7 @@ The model reads wide fingers low. Every ring outside 5% on any draw has fingers 
 Lock window
 -----------
 
-The model's lock edges (see the Ring model page) are compared with the lock bench's edge run on the schematic of the committed sizing record. The bench picks the code for the middle of the band, calibrates it with the injection inputs at their mean level, and bisects each edge six times between that frequency and a fifth away from it, judging lock as the lock row does. The model's edges are taken for the same code, relative to its calibrated frequency. ``test_lock_edges_against_the_lock_bench`` holds the model's window within 15% of the bench's and its centre within 1.5% of the frequency, at tt, ss_hot and ff_cold. The run of ``tests/test_lock_model.py`` on commit c91e47b, on the committed record, printed the edges below, and the widths and centres follow from them:
+The model's lock edges (see the Ring model page) are compared with the lock bench's edge run on the schematic of the committed sizing record. The bench picks the code for the middle of the band, calibrates it with the injection inputs at their mean level, and bisects each edge six times between that frequency and a fifth away from it, judging lock as the lock row does. The model's edges are taken for the same code, relative to its calibrated frequency. ``test_lock_edges_against_the_lock_bench`` holds the model's window within 15% of the bench's and its centre within 1.5% of the frequency, at tt, ss_hot and ff_cold. It runs in ``make checks``, outside CI, because it checks only the model with 45 lock runs of the whole ILRO. The run of ``make checks`` on commit 08ed681, on the committed record, printed the edges below (ff_cold's read from its run's log, since an expected failure prints nothing), and the widths and centres follow from them:
 
 .. list-table::
    :header-rows: 1
@@ -837,11 +837,11 @@ The model's lock edges (see the Ring model page) are compared with the lock benc
    * - tt
      - 2
      - -9.02% / +15.37%
-     - -8.67% / +15.31%
+     - -8.67% / +14.98%
      - 24.39%
-     - 23.98%
+     - 23.65%
      - +3.18%
-     - +3.32%
+     - +3.16%
    * - ss_hot
      - 3
      - -7.75% / +12.62%
@@ -853,13 +853,13 @@ The model's lock edges (see the Ring model page) are compared with the lock benc
    * - ff_cold
      - 2
      - -9.50% / +22.13%
-     - -8.98% / +17.30%
+     - -8.98% / +16.96%
      - 31.63%
-     - 26.28%
+     - 25.94%
      - +6.31%
-     - +4.16%
+     - +3.99%
 
-tt and ss_hot meet the aim: the widths lie 1.7% and 4.7% apart and the centres 0.14 and 0.42 of a point. At ff_cold the same test chose code 2 and found -8.98% to +17.30% (centre +4.16%), where the model gives -9.50% to +22.13% (centre +6.31%), 20% too wide and 2.2 points too high. The aim is not met there, the case is a strict expected failure listed in the pending list, and the search, which takes each corner's window from the model, reads the window at ff_cold wider than it is. The bench reads each edge at its last locked point, which lies up to 0.3% inside the true edge. ``test_lock_points_against_ngspice`` injects the top code at tt at 0.8 of the model's half window from its centre, where the ring must lock, and at twice that, where it must not. In the same run the model's window lay from -8.06% to +14.47% of the simulated free-running 3.539 GHz, and the two inner points locked and the two outer ones slipped.
+tt and ss_hot meet the aim: the widths lie 3.1% and 4.7% apart and the centres 0.02 and 0.42 of a point. At ff_cold the same test chose code 2 and found -8.98% to +16.96% (centre +3.99%), where the model gives -9.50% to +22.13% (centre +6.31%), 22% too wide and 2.3 points too high. The aim is not met there, the case is a strict expected failure listed in the pending list, and the search, which takes each corner's window from the model, reads the window at ff_cold wider than it is. The bench reads each edge at its last locked point, which lies up to 0.3% inside the true edge. ``test_lock_points_against_ngspice`` injects the top code at tt at 0.8 of the model's half window from its centre, where the ring must lock, and at twice that, where it must not. In the same run the model's window lay from -8.06% to +14.47% of the simulated free-running 3.539 GHz, and the two inner points locked and the two outer ones slipped.
 
 The model before this one centred its window on the calibrated frequency and read it as Adler's equation from the ring's Q, which put it 33% to 39% wider than the tran bench found at tt on the top band and its low edge 5 points below the bench's. The window is now the phase response of the limit cycle, with a share of the current at 2 f0 lost into the CS node's capacitance, and its centre is the rise of the mean tails of S1 and S3 from calibration to switching. On an earlier candidate of the present search (2.45 mA, with injection units of 12.6 um), that rise put the centre 1.55 points above the bench's at tt (+3.44% against +1.89%), just outside the aim, while an ngspice run showed the switching adding 190 uA to the supply against the model's 233 uA. The figures of this paragraph come from runs whose commit was not recorded and were not run again.
 

@@ -165,7 +165,7 @@ In that run the model's calibrated frequency reads 2.9% to 3.6% low at tt, 1.8% 
 Locked supply current at ff_cold
 --------------------------------
 
-Because the supply current is the objective of the sizing search, CI also compares it with the model in one run. The test ``test_locked_supply_ff_cold`` runs ``tran.sp`` at ff_cold with 60% input duty, band code 7 and TRIM at 4, injected at twice the model's code-7 free-running frequency at ff_cold, with no wiring allowance. The model's ``supply_a``, which includes IBIAS, must lie within 10% of the bench's ``idd_ma`` over 10 to 30 ns. The run of ``tests/test_ilro_schematic.py`` on commit c91e47b printed:
+Because the supply current is the objective of the sizing search, ``make checks`` also compares it with the model in one run, outside CI, since the current row already measures the supply at ff_cold. The test ``test_locked_supply_ff_cold`` runs ``tran.sp`` at ff_cold with 60% input duty, band code 7 and TRIM at 4, injected at twice the model's code-7 free-running frequency at ff_cold, with no wiring allowance. The model's ``supply_a``, which includes IBIAS, must lie within 10% of the bench's ``idd_ma`` over 6 to 26 ns. The run of ``make checks`` on commit 08ed681 printed:
 
 .. list-table::
    :header-rows: 1
@@ -177,11 +177,11 @@ Because the supply current is the objective of the sizing search, CI also compar
      - model (mA)
      - model %
    * - 7.8013
-     - 3.9006
+     - 3.9007
      - yes
-     - 2.451
+     - 2.450
      - 2.574
-     - +5.0
+     - +5.1
 
 Trim legs (DR-2)
 ----------------
@@ -222,7 +222,7 @@ Every unit keeps more than the 50 mV that the search asks. The model's lesser ma
 Tail balance (DR-13)
 --------------------
 
-The tran bench reads the S3 - S1 tail current from the output common mode: the mean drop across each pair's two loads over 10 to 30 ns, divided by the resistance of one load held at 0.3 V beside the block at the same corner. ``test_tail_difference_against_device_currents`` checks that measure against the channel currents in one run at tt on band code 4, injected at twice the model's calibrated frequency of that code: the summed currents into CS3 (the S3 tail, MAB, MBB and the fixed trim leg's switch) less those into CS1 (the S1 tail, MA, MB and the trim switches) must lie within 2 uA of the bench's figure. The run of ``tests/test_ilro_schematic.py`` on commit c91e47b printed -20.65 uA from the devices and -21.79 uA from the bench (4.969 GHz, locked). The model comparison at three corners is the last table above, and the ``tail_balance`` stretch row of the benches bounds the figure to 30 uA at every point of the current row, which it misses at ff_cold and 40% input duty (-40.18 uA in the run of ``.ci/run`` on a clean clone of commit c91e47b).
+The tran bench reads the S3 - S1 tail current from the output common mode: the mean drop across each pair's two loads over the bench's window, 6 to 26 ns, divided by the resistance of one load held at 0.3 V beside the block at the same corner. ``test_tail_difference_against_device_currents`` checks that measure against the channel currents in one run at tt on band code 4, injected at twice the model's calibrated frequency of that code: the summed currents into CS3 (the S3 tail, MAB, MBB and the fixed trim leg's switch) less those into CS1 (the S1 tail, MA, MB and the trim switches) must lie within 2 uA of the bench's figure. Its run on commit a12635f printed -13.33 uA from the devices and -13.29 uA from the bench (4.969 GHz, locked), against -20.65 and -21.79 uA in the run on commit c91e47b, whose bench started the injection inputs away from their mean and read 10 to 30 ns. The model comparison at three corners is the last table above, and the ``tail_balance`` stretch row of the benches bounds the figure to 30 uA at every point of the current row, which it misses at ff_cold and 40% input duty (-36.43 uA in the run of ``.ci/run`` on a clean clone of commit 08ed681).
 
 A first bias cell drew its shift currents from tail fingers whose drain was VBINJ itself, which put them in triode, and it sized the shift resistors for the whole input swing. Its schematic left Stage-Q 31 to 45 uA light against a model that had it slightly heavy. That schematic was not run again. The shift sinks are now trim fingers at a quarter of a tail finger's current density, and the shifts take the swing that reaches the gate.
 

@@ -1,7 +1,7 @@
 Sizing search
 =============
 
-``chaqir size`` writes the sizing record ``designs/ilro.toml``. It searches five sizes with scipy's differential evolution from a fixed seed (2012), 6 members a variable over 30 generations, and keeps the sizing of lowest supply current that meets every budget below at the corners tt, ss_hot and ff_cold, as the model of the ring and the whole ILRO predicts them. The band capacitor widths are chosen inside every evaluation by ``chaqir.bands.best_weights``. The record names the command that made it, and CI runs the search again and holds the result equal to the committed record (``[[rebuilt]]``). The result does not depend on the number of worker processes.
+``chaqir size`` writes the sizing record ``designs/ilro.toml``. It searches five sizes with scipy's differential evolution from a fixed seed (2012), 6 members a variable over 30 generations, and keeps the sizing of lowest supply current that meets every budget below at the corners tt, ss_hot and ff_cold, as the model of the ring and the whole ILRO predicts them. The band capacitor widths are chosen inside every evaluation by ``chaqir.bands.best_weights``. The record names the command that made it. CI gives every figure of the committed record again from its sizes (``chaqir size --evaluate``) and holds the result equal to the committed record (``[[rebuilt]]``), so a change of the model or the tables that moves a figure fails CI. The search itself took 4 to 16 minutes on 2 cores, so it runs outside CI in ``make sized``, which fails unless it gives the committed record, and it prints a line a generation with the evaluations so far, the best supply current and whether that sizing meets every budget. The result does not depend on the number of worker processes. With the code of commit a12635f, a search on 2 workers pinned to 2 cores took 14 min 56 s and gave the committed record byte for byte.
 
 Variables
 ---------

@@ -1,4 +1,4 @@
-"""KLU against the sparse solver on the benches, and the record of the netlists last compared."""
+"""KLU against the sparse solver on the benches, the record of the netlists last compared, and the settling check."""
 
 import math
 
@@ -74,3 +74,22 @@ def test_klu_agrees_with_sparse(tmp_path):
     rows = solver_check.differences(found)
     print(solver_check.report(rows, seconds, "under test"))
     assert not [row for row in rows if row[5]]
+
+
+settling_check = bench_script("settling_check")
+
+
+@pytest.mark.parametrize("short, settled, far", [
+    (1.0 + 0.0999, 1.0, False),
+    (1.0, 1.0 + 0.0999, False),
+    (1.0 + 0.1001, 1.0, True),
+    (1.0, 1.0 + 0.1001, True),
+])
+def test_settling_just_past_its_limit_either_way(short, settled, far):
+    difference, beyond = settling_check.moved({"quad_dev_deg": short}, {"quad_dev_deg": settled})
+    assert difference == pytest.approx(short - settled) and beyond == far
+
+
+def test_settling_of_a_run_without_quadrature_fails():
+    with pytest.raises(KeyError):
+        settling_check.moved({}, {"quad_dev_deg": 1.0})

@@ -15,7 +15,7 @@ The engine's own commands run as `.venv/bin/python -m chaqir COMMAND` once `make
 
 | command | what it does |
 |---|---|
-| `build` | netlists and layouts from a sizing record (`--record`, `--out`) |
+| `build` | netlists and layouts from a sizing record (`--record`, `--out`), and the band code that the tran bench's calibration (`benches/band_code.sp`) chooses for the netlist at tt at the Monte Carlo row's point, which the samples run on (`build/spice/monte_carlo.inc`) |
 | `size` | the sizing search, which writes the record (`make size`) and prints a line a generation, or with `--evaluate RECORD` the record again with the figures that the model gives for its sizes. `make` evaluates the committed record into `build/designs/` and signoff holds the two equal. `make sized` runs the search outside CI and fails unless it gives the committed record |
 | `tables` | the gm/ID and fT tables of sg13_lv_nmos under `data/gmid/`, one ngspice run a corner and length, at most 6 at once |
 | `appendix` | the paper's Appendix A harmonics at 40% and 49% duty, compared with the paper's 25 dB |
@@ -30,7 +30,8 @@ The specification's benches are `benches/tran.sp` and `benches/lock.sp`, ngspice
 | `benches/bench_table.py` | the schematic figures of a signoff run's `spec/values.csv` as a table by corner |
 | `benches/ring_ac.py` | wide ring draws of chosen seeds: the model's small-signal frequency and loop gain against an AC analysis of the broken ring, and its free-running frequency against the transient |
 | `benches/wired_lock.py` | the top band code at ss_hot with the search's wiring allowance on every ring node: calibration, lock at 5.0 GHz and the margin to the window's upper edge |
-| `benches/ring_timing.py` | wall time of a locked ring transient with the schematic stage against the extracted one |
+| `benches/ring_timing.py` | wall time, free-running frequency and locked quadrature of a ring of four stages, schematic against signoff's extraction and the reduced one, each with KLU and the sparse solver |
+| `benches/reduced_extraction.py` | the reduced R and C extraction of `cml_pair` by Magic (`benches/reduced_extraction.tcl`), matched by netgen against the schematic |
 | `benches/settling_check.py` | every point of the tran bench's rows at every corner after 6 ns of settling against 26 ns |
 | `benches/solver_check.py` | the tran and lock benches and one Monte Carlo sample at tt with KLU against the sparse solver; rewrites `benches/solver_check.txt`, which a test holds to the netlists of the record |
 
