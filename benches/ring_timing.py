@@ -10,7 +10,6 @@ import argparse
 import hashlib
 import json
 import os
-import re
 import resource
 import statistics
 import sys
@@ -24,6 +23,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from chaqir import netlist, record, spice  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+import reduced_extraction as reduction  # noqa: E402
 
 RECORD = ROOT / "designs" / "ilro.toml"
 SCHEMATIC = Path("build/spice/cml_pair.spice")
@@ -90,26 +92,14 @@ def stage_netlists(paths=None, report=SIGNOFF_REPORT):
     return texts
 
 
-MOS_MODEL = re.compile(r"sg13_(lv|hv)_[np]mos$", re.I)
-RESISTOR_MODELS = {"rppd", "rsil", "rhigh"}
 CAPACITOR_MODELS = {"cap_cmim", "cap_rfcmim"}
 
 
 def device_counts(text, cell="cml_pair"):
     """(MOS, resistors, capacitors) inside the cell's subcircuit; any other element raises BenchError."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
     counts = {"mos": 0, "resistor": 0, "capacitor": 0}
     inside = found = False
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
+    for words in reduction.cards(text):
         keyword = words[0].lower()
         if keyword == ".subckt":
             inside = len(words) > 1 and words[1].lower() == cell
@@ -123,12 +113,12 @@ def device_counts(text, cell="cml_pair"):
         if keyword.startswith("x"):
             names = [word for word in words[1:] if "=" not in word]
             model = names[-1].lower() if len(names) > 1 else ""
-            kind = ("mos" if MOS_MODEL.match(model) else "resistor" if model in RESISTOR_MODELS
+            kind = ("mos" if reduction.MOS_MODEL.match(model) else "resistor" if model in reduction.RESISTOR_MODELS
                     else "capacitor" if model in CAPACITOR_MODELS else None)
         else:
             kind = {"m": "mos", "r": "resistor", "c": "capacitor"}.get(keyword[0])
         if kind is None:
-            raise BenchError(f"unexpected element in {cell}: {line.strip()}")
+            raise BenchError(f"unexpected element in {cell}: {' '.join(words)}")
         counts[kind] += 1
     if not found:
         raise BenchError(f"no subcircuit {cell} in the netlist")
