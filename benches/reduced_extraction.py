@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""A reduced R and C extraction of cml_pair by Magic, matched by netgen against the schematic.
+"""A reduced R and C extraction of cml_pair by Magic, for signoff to judge through extracted = "path".
 
 Run from the repository root after chaqir build:  .venv/bin/python benches/reduced_extraction.py
 """
@@ -35,12 +35,11 @@ FLOATING_OHMS = 1e15
 SUFFIX = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 MOS_MODEL = re.compile(r"sg13_(lv|hv)_[np]mos$", re.I)
 RESISTOR_MODELS = {"rppd", "rsil", "rhigh"}
-SIMULATED_ONLY = ("pre_layout=", "postsim=")
 INPUTS = "inputs.json"
 
 
 class ExtractionError(RuntimeError):
-    """A Magic or netgen run, or a netlist, that the reduced extraction cannot use."""
+    """A Magic run, or a netlist, that the reduced extraction cannot use."""
 
 
 # netlist text
@@ -112,62 +111,6 @@ def capacitance(text, cell=CELL):
     """Farads of every capacitor in the cell, between two different nodes."""
     return sum(number(words[3]) for words in subcircuit(text, cell)[1]
                if words[0][0].upper() == "C" and words[1] != words[2])
-
-
-# checks
-
-def unreached_ports(text, cell=CELL):
-    """Ports of the cell that reach no device terminal through its wire resistors."""
-    ports, elements = subcircuit(text, cell)
-    links = defaultdict(set)
-    devices = set()
-    for words in elements:
-        nodes = terminals(words)
-        if words[0][0].upper() == "R":
-            links[nodes[0]].add(nodes[1])
-            links[nodes[1]].add(nodes[0])
-        elif words[0][0].upper() == "X":
-            devices.update(nodes)
-
-    unreached = []
-    for port in ports:
-        seen, queue = {port}, [port]
-        while queue:
-            for other in links[queue.pop()] - seen:
-                seen.add(other)
-                queue.append(other)
-        if not seen & devices:
-            unreached.append(port)
-    return unreached
-
-
-def shorted(text, cell=CELL):
-    """The cell's devices alone, each wire resistor shorted and without the model switches, for netgen."""
-    ports, elements = subcircuit(text, cell)
-    parent = {}
-
-    def root(node):
-        while parent.get(node, node) != node:
-            node = parent[node]
-        return node
-
-    for words in elements:
-        if words[0][0].upper() == "R":
-            first, second = map(root, terminals(words))
-            if first != second:
-                # a port keeps its name
-                first, second = (second, first) if first in ports else (first, second)
-                parent[first] = second
-    if len({root(port) for port in ports}) != len(ports):
-        raise ExtractionError("wire resistors join two ports")
-
-    lines = [f".subckt {cell} {' '.join(ports)}"]
-    for words in elements:
-        if words[0][0].upper() == "X":
-            nodes = terminals(words)
-            kept = [word for word in words[len(nodes) + 1:] if not word.startswith(SIMULATED_ONLY)]
-            lines.append(" ".join([words[0], *map(root, nodes), *kept]))
-    return "\n".join(lines + [f".ends {cell}", ""])
 
 
 # the reduced netlist
@@ -268,34 +211,9 @@ def run_magic(folder, layout, cell, threshold, tolerance, lumped, merge=MERGE):
     return (folder / "resistance.spice").read_text(), (folder / "capacitance.spice").read_text()
 
 
-def netgen_match(folder, layout_text, schematic, cell=CELL):
-    """Whether netgen finds the shorted layout netlist equal to the schematic; its report is in folder."""
-    tool = shutil.which("netgen")
-    setup = Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "netgen", "ihp-sg13g2_setup.tcl")
-    if not tool or not setup.is_file():
-        raise ExtractionError(f"netgen or its setup ({setup}) is missing")
-    (folder / "lvs.layout.spice").write_text(shorted(layout_text, cell))
-    (folder / "lvs.out").unlink(missing_ok=True)
-    done = subprocess.run([tool, "-batch", "lvs", f"lvs.layout.spice {cell}", f"{Path(schematic).resolve()} {cell}",
-                           str(setup), "lvs.out"], cwd=folder, capture_output=True, text=True)
-    (folder / "lvs.log").write_text(done.stdout + done.stderr)
-    report = folder / "lvs.out"
-    if done.returncode or not report.is_file():
-        raise ExtractionError(f"netgen failed in {folder} (exit {done.returncode})")
-    return lvs_verdict(report.read_text())
-
-
-def lvs_verdict(report):
-    """True where netgen's last verdict is a unique match with no property error; ExtractionError where it gives none."""
-    verdicts = report.split("Final result:")
-    if len(verdicts) < 2:
-        raise ExtractionError("netgen's report holds no final result")
-    return verdicts[-1].strip().startswith("Circuits match uniquely") and "Property errors" not in verdicts[-1]
-
-
 def extract(folder=OUT, layout=LAYOUT, schematic=SCHEMATIC, threshold=THRESHOLD, tolerance=TOLERANCE, lumped=LUMPED,
             merge=MERGE):
-    """(path of the reduced netlist, summary) after one Magic run and one netgen run in folder."""
+    """(path of the reduced netlist, summary) after one Magic run in folder; signoff's lvs and pex judge the netlist."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for path in (layout, schematic):
@@ -314,14 +232,13 @@ def extract(folder=OUT, layout=LAYOUT, schematic=SCHEMATIC, threshold=THRESHOLD,
     summary = {"resistors": sum(words[0].startswith("Rw") for words in elements),
                "capacitors": sum(words[0][0] == "C" for words in elements),
                "devices": sum(words[0][0] == "X" for words in elements),
-               "magic_fF": capacitance(plain_extraction) * 1e15, "reduced_fF": capacitance(text) * 1e15,
-               "unreached": unreached_ports(text), "lvs_match": netgen_match(folder, text, schematic)}
+               "magic_fF": capacitance(plain_extraction) * 1e15, "reduced_fF": capacitance(text) * 1e15}
     return path, summary
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--out", default=str(OUT), help="folder for Magic's and netgen's files and the netlist")
+    parser.add_argument("--out", default=str(OUT), help="folder for Magic's files and the netlist")
     parser.add_argument("--threshold", type=float, default=THRESHOLD, help="extresist threshold in ohms")
     parser.add_argument("--tolerance", type=float, default=TOLERANCE, help="extresist tolerance")
     parser.add_argument("--lumped", nargs="*", default=list(LUMPED), help="nets left without wire resistance")
@@ -334,9 +251,8 @@ def main():
                             lumped=options.lumped, merge=options.merge)
     print(f"{path}: {summary['devices']} devices, {summary['resistors']} resistors, {summary['capacitors']} capacitors")
     print(f"capacitance {summary['reduced_fF']:.2f} fF of Magic's {summary['magic_fF']:.2f} fF")
-    print(f"ports reaching no device: {' '.join(summary['unreached']) or 'none'}")
-    print(f"netgen: {'match' if summary['lvs_match'] else 'no match'}")
-    return 0 if summary["lvs_match"] and not summary["unreached"] else 1
+    print("signoff judges it: set extracted to this path on cml_pair and run --only pex,lvs")
+    return 0
 
 
 if __name__ == "__main__":

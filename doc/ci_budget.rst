@@ -170,7 +170,7 @@ Outside CI
      - the ``tran`` and lock benches and one Monte Carlo sample at tt, each with both solvers; it must run again whenever a cell changes, and a CI test holds ``benches/solver_check.txt`` to the netlists of the record
      - 113 s
    * - ``test_reduced_extraction_against_signoff``
-     - signoff's pex and lvs twice, Magic, netgen and 18 ring transients
+     - signoff's pex and lvs twice, Magic and 18 ring transients
      - 456 s
    * - ``make sized``
      - the search took 4 to 16 minutes on 2 cores, and CI evaluates the committed record instead

@@ -31,7 +31,7 @@ The specification's benches are `benches/tran.sp` and `benches/lock.sp`, ngspice
 | `benches/ring_ac.py` | wide ring draws of chosen seeds: the model's small-signal frequency and loop gain against an AC analysis of the broken ring, and its free-running frequency against the transient |
 | `benches/wired_lock.py` | the top band code at ss_hot with the search's wiring allowance on every ring node: calibration, lock at 5.0 GHz and the margin to the window's upper edge |
 | `benches/ring_timing.py` | wall time, free-running frequency and locked quadrature of a ring of four stages, schematic against signoff's extraction and the reduced one, each with KLU and the sparse solver |
-| `benches/reduced_extraction.py` | the reduced R and C extraction of `cml_pair` by Magic (`benches/reduced_extraction.tcl`), matched by netgen against the schematic |
+| `benches/reduced_extraction.py` | the reduced R and C extraction of `cml_pair` by Magic (`benches/reduced_extraction.tcl`), which signoff judges through `extracted = "path"` |
 | `benches/settling_check.py` | every point of the tran bench's rows at every corner after 6 ns of settling against 26 ns |
 | `benches/solver_check.py` | the tran and lock benches and one Monte Carlo sample at tt with KLU against the sparse solver; rewrites `benches/solver_check.txt`, which a test holds to the netlists of the record |
 
