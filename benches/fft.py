@@ -1,9 +1,14 @@
 #!/usr/bin/env python3
-"""Quadrature from the phase of the output fundamentals, after each run of benches/tran.sp.
+"""Quadrature and balance from the output fundamentals, after each run of benches/tran.sp.
 
-Reads the run's log and tran_wave.txt from the run folder ($SIGNOFF_DIR, or the one argument) and
-prints quad_fft_deg over the intervals that the deck took its zero-crossing figure over, and
-quad_diff_deg, the greatest difference between the two figures in any interval.
+Reads the run's log and tran_wave.txt from the run folder ($SIGNOFF_DIR, or the one argument) and,
+over the intervals that the deck took its zero-crossing figure over, prints:
+  quad_fft_deg     the signed deviation from 90 deg of the fundamentals' phase, the greatest in size
+  quad_fund_err_deg  its size
+  quad_diff_deg    the greatest difference between it and the zero-crossing figure in any interval
+  amp_diff_pct     the fundamentals' amplitude difference, I less Q, in percent of their mean, the greatest in size
+  amp_balance_pct  its size
+  irr_db           the least image rejection that a linear mixer driven by the two would see
 """
 
 import math
@@ -46,10 +51,45 @@ def fundamental(time, signal, start, stop, period):
     return np.trapezoid(values * np.exp(-2j * math.pi * points / period), points)
 
 
-def deviation(time, out_i, out_q, start, stop, period):
-    """Deviation from 90 deg of Q's lag behind I at the fundamental, in degrees, Q late positive."""
-    lag = math.degrees(np.angle(fundamental(time, out_i, start, stop, period)) - np.angle(fundamental(time, out_q, start, stop, period)))
+# the least fundamental amplitude of an output, as a share of its range over the interval
+FUNDAMENTAL_SHARE = 0.01
+# the image rejection of two outputs that match exactly, which has no finite value
+IRR_CAP_DB = 200.0
+
+
+def deviation(first, second):
+    """Deviation from 90 deg of the lag of fundamental second behind fundamental first, in degrees, late positive."""
+    lag = math.degrees(np.angle(first) - np.angle(second))
     return (lag - 90 + 180) % 360 - 180
+
+
+def amplitude_difference(first, second):
+    """Amplitude of fundamental first less that of second, in percent of their mean."""
+    return 100 * (abs(first) - abs(second)) / ((abs(first) + abs(second)) / 2)
+
+
+def image_rejection(ratio, error_deg):
+    """Image rejection (dB) of a linear quadrature mixer whose Q path has ratio times the I path's gain and
+    a quadrature error of error_deg: (1 + 2 g cos e + g^2) / (1 - 2 g cos e + g^2)."""
+    cosine = math.cos(math.radians(error_deg))
+    wanted = 1 + 2 * ratio * cosine + ratio ** 2
+    image = 1 + ratio ** 2 - 2 * ratio * cosine
+    if image <= wanted * 10 ** (-IRR_CAP_DB / 10):
+        return IRR_CAP_DB
+    return 10 * math.log10(wanted / image)
+
+
+def interval_figures(time, out_i, out_q, start, stop, period):
+    """(deviation in deg, amplitude difference in %, image rejection in dB) of the fundamentals over one interval."""
+    first, second = (fundamental(time, signal, start, stop, period) for signal in (out_i, out_q))
+    inside = (time >= start) & (time <= stop)
+    for name, signal, found in (("I", out_i, first), ("Q", out_q, second)):
+        # a square wave's fundamental is 0.64 of its range and a sine's 0.5, so a hundredth is none
+        span = np.ptp(signal[inside]) if inside.any() else 0.0
+        if not (span > 0 and 2 * abs(found) / (stop - start) > FUNDAMENTAL_SHARE * span):
+            raise PostError(f"{name} has no fundamental over {start:.4e} to {stop:.4e} s")
+    error = deviation(first, second)
+    return error, amplitude_difference(first, second), image_rejection(abs(second) / abs(first), error)
 
 
 def figures(folder):
@@ -81,9 +121,11 @@ def figures(folder):
     period = 2 / (values["injection_ghz"][0] * 1e9)
 
     time, out_i, out_q = wave(folder / "tran_wave.txt")
-    fft = [deviation(time, out_i, out_q, start, stop, period) for start, stop in zip(starts, stops)]
-    greatest = max(fft, key=abs)
-    return {"quad_fft_deg": greatest, "quad_diff_deg": max(abs(a - b) for a, b in zip(fft, zero_crossing))}
+    fft, balance, rejection = zip(*(interval_figures(time, out_i, out_q, start, stop, period) for start, stop in zip(starts, stops)))
+    greatest, most = max(fft, key=abs), max(balance, key=abs)
+    return {"quad_fft_deg": greatest, "quad_fund_err_deg": abs(greatest),
+            "quad_diff_deg": max(abs(a - b) for a, b in zip(fft, zero_crossing)),
+            "amp_diff_pct": most, "amp_balance_pct": abs(most), "irr_db": min(rejection)}
 
 
 def main(argv):

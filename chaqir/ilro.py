@@ -15,6 +15,11 @@ CORNERS = {
 TRIM_NEUTRAL = 4
 SIGMAS = 3.75
 LEVEL_STEPS = 30
+# the input duty at which the shifts put both sides' gates on the replica's gate when high
+DESIGN_DUTY = 0.5
+SHIFT_STEPS = 60
+# the input duties at whose ends the search holds the tail balance
+BALANCE_DUTIES = (0.45, 0.55)
 
 
 @functools.lru_cache(maxsize=16)
@@ -69,7 +74,77 @@ def bias_levels(sizing, table, corner_res):
             level, on = model.settle(update, level, f"the {side} bias level", first=0.5)
         levels[side] = level
         levels[f"{side}_on"] = on
-    return {"on": levels["true_on"], "true": levels["true"], "complement": levels["complement"]}
+    return {"on": levels["true_on"], "complement_on": levels["complement_on"], "true": levels["true"],
+            "complement": levels["complement"]}
+
+
+def shift_resistances(sizing, corner="tt", duty=DESIGN_DUTY, tables_folder=None):
+    """{"true": ohm, "complement": ohm}: the shift resistances that put a true gate, high for duty / 2 of
+    the output period, and a complement gate, high for 1 - duty / 2, on their replica's gate when high.
+
+    Each gate keeps its bias as its mean, so it sits the gate swing times its high share above the
+    bias when high. The swing is the input's, divided by cap_cmim against the unit's gate capacitance
+    at the true bias, as injection_currents takes it, and each shift sink carries what it carries at
+    its own level, not its nominal current.
+    """
+    _, corner_res, _ = CORNERS[corner]
+    table = table_for(corner, tables_folder)
+    stage, injection, bias = sizing["cml_pair"], sizing["injection"], sizing["bias"]
+    finger_a = bias["ibias_ua"] * 1e-6
+    replica_w = netlist.snap(injection["unit_w"] / bias["replica_ratio"])
+    feed = (injection["unit_fingers"] // bias["replica_ratio"] + bias["shift_fingers"]) * finger_a
+    source = model.bias(stage, 0.0, table, corner_res=corner_res, reference_a=finger_a)["source"]
+
+    def sink(level):
+        return 4 * bias["shift_fingers"] * _finger_current(stage, finger_a / 4, table, max(level, 0.05))
+
+    def replica_gate(level):
+        return _gate_for(table, injection["unit_l"], (feed - sink(level)) / replica_w)
+
+    def swing(level):
+        return gate_swing(sizing, table, level, source)
+
+    # the level moves the swing and the sink only a little, so plain steps settle each solve
+    true_level = _plain_steps(lambda level: replica_gate(level) - swing(level) * (1 - duty / 2), 0.3, f"the true shift at {corner}")
+    true_swing = swing(true_level)
+    complement_level = _plain_steps(lambda level: replica_gate(level) - true_swing * duty / 2, true_level,
+                                    f"the complement shift at {corner}")
+    return {side: (replica_gate(level) - level) / sink(level)
+            for side, level in (("true", true_level), ("complement", complement_level))}
+
+
+def _plain_steps(update, start, what):
+    """x = update(x) by SHIFT_STEPS plain steps from start; ModelError when the last step still moves x."""
+    value = start
+    for _ in range(SHIFT_STEPS):
+        previous, value = value, update(value)
+    if not abs(value - previous) < model.SETTLED_V:
+        raise model.ModelError(f"{what} has not settled ({value:.4f} V after {previous:.4f} V)")
+    return value
+
+
+def fixed_leg(sizing, corner="tt", duty=DESIGN_DUTY, tables_folder=None):
+    """The fixed leg's quarter fingers, 1 to 7, that leave the least S3 less S1 tail current at corner and duty."""
+    differences = {}
+    for quarters in range(1, records.TRIM_QUARTERS + 1):
+        trial = dict(sizing, trim=dict(sizing["trim"], fixed_quarters=quarters))
+        differences[quarters] = tail_difference(trial, corner, duty, tables_folder)
+    return least_off(differences)
+
+
+def tail_difference(sizing, corner, duty, tables_folder=None):
+    """S3 less S1 tail current (A) at a corner and input duty."""
+    tails = stage_tails(sizing, corner, duty, tables_folder=tables_folder)[0]
+    return tails["S3"] - tails["S1"]
+
+
+def least_off(differences):
+    """The key of the value nearest zero; the lower key where two are as near."""
+    if not differences:
+        raise model.ModelError("no fixed leg to choose from")
+    if undecided := [key for key, value in differences.items() if not math.isfinite(value)]:
+        raise model.ModelError(f"the tail difference with {undecided[0]} quarters is {differences[undecided[0]]}")
+    return min(sorted(differences), key=lambda key: abs(differences[key]))
 
 
 @functools.lru_cache(maxsize=64)
@@ -89,6 +164,14 @@ def gate_capacitance(sizing, table, gate_v=0.4, drain_v=0.4):
     return table.at(injection["unit_l"], gate_v, drain_v, 0.0)["Cgg"] * injection["unit_w"]
 
 
+def gate_swing(sizing, table, true_level, source_v):
+    """The swing (V) that reaches an injection gate: the input's, divided by cap_cmim against the unit's
+    gate capacitance at the true bias and a drain on the common-source node."""
+    coupling = netlist.coupling_f(sizing)
+    drain = min(max(source_v, 0.05), 1.2)
+    return sizing["injection"]["swing"] * coupling / (coupling + gate_capacitance(sizing, table, true_level, drain))
+
+
 def injection_currents(sizing, table, levels, duty, source_v, static=False):
     """(mean current, second-harmonic amplitude) of the true side on CS1 and the complement side on CS3.
 
@@ -97,8 +180,7 @@ def injection_currents(sizing, table, levels, duty, source_v, static=False):
     injection = sizing["injection"]
     width, length = injection["unit_w"], injection["unit_l"]
     drain = min(max(source_v, 0.05), 1.2)
-    coupling = netlist.MIM_AREA * 1e-15 * netlist.injection_sizes(sizing)["cap_side"] ** 2
-    swing = injection["swing"] * coupling / (coupling + gate_capacitance(sizing, table, levels["true"], drain))
+    swing = gate_swing(sizing, table, levels["true"], drain)
 
     def current(gate):
         gate = min(max(gate, float(table.axes[1][0])), float(table.axes[1][-1]))
@@ -129,13 +211,14 @@ def stage_tails(sizing, corner, duty=0.5, static=False, tables_folder=None):
     # S2 and S4 set the common-source level that every tail sees
     source = model.bias(stage, 0.0, table, corner_res=corner_res, reference_a=finger_a)["source"]
     finger = _finger_current(stage, finger_a, table, source)
-    # trim legs of quarter fingers at code 4 and the fixed leg: one finger each on CS1 and CS3
+    # trim legs of quarter fingers: code 4 on CS1, and the fixed leg on CS3
     trim = finger * TRIM_NEUTRAL / 4
+    fixed = finger * sizing["trim"]["fixed_quarters"] / 4
     injected = injection_currents(sizing, table, levels, duty, source, static)
     tails = {
         "S1": first * finger + injected["true"][0] + trim,
         "S2": stage["tail_fingers"] * finger,
-        "S3": third * finger + injected["complement"][0] + trim,
+        "S3": third * finger + injected["complement"][0] + fixed,
         "S4": stage["tail_fingers"] * finger,
     }
     return tails, injected, finger, source, levels

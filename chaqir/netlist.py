@@ -11,7 +11,6 @@ from .layout.tech import snap
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 # cap_cmim area capacitance at the typical corner, fF per um2 (cornerCAP.lib, cap_typ)
 MIM_AREA = 1.5
-DUTY = 0.5
 
 
 def _environment():
@@ -45,13 +44,10 @@ def injection_sizes(record):
     """Derived sizes of inj_or and bias: the coupling network, the replicas and the shift resistors."""
     stage, injection, bias = record["cml_pair"], record["injection"], record["bias"]
     finger = snap(stage["tail_w"] / stage["tail_fingers"])
-    finger_a = bias["ibias_ua"] * 1e-6
-    shift_a = bias["shift_fingers"] * finger_a
-    # a true gate at DUTY / 2 of the output period sits swing (1 - DUTY / 2) above its bias when high,
-    # a complement gate swing DUTY / 2, and both must then carry one unit; the gate sees gate_share
-    # of the input swing, the rest is lost across cap_cmim to the gate's own capacitance
-    swing = injection["swing"] * injection["gate_share"]
-    shifts = {"true": swing * (1 - DUTY / 2), "complement": swing * DUTY / 2}
+    # the search solves the two shift resistances so that, at 50% input duty, a true gate high for a
+    # quarter of the output period and a complement gate high for three quarters both reach the
+    # replica's gate when high (chaqir.ilro.shift_resistances)
+    shifts = {"true": bias["shift_true_ohm"], "complement": bias["shift_complement_ohm"]}
     return {
         "finger_w": finger,
         "trim_w": finger,
@@ -62,9 +58,14 @@ def injection_sizes(record):
         # the unit is replica_ratio fingers, each a copy of the replica
         "unit_ng": bias["replica_ratio"],
         "replica_w": snap(injection["unit_w"] / bias["replica_ratio"]),
-        "shift_ohm": {side: volts / shift_a for side, volts in shifts.items()},
-        "shift_l": {side: kit.rppd_length(volts / shift_a, bias["shift_res_w"]) for side, volts in shifts.items()},
+        "shift_ohm": shifts,
+        "shift_l": {side: kit.rppd_length(ohm, bias["shift_res_w"]) for side, ohm in shifts.items()},
     }
+
+
+def coupling_f(record):
+    """One coupling capacitor as drawn (F), at cap_cmim's typical area capacitance."""
+    return MIM_AREA * 1e-15 * snap(math.sqrt(record["injection"]["couple_ff"] / MIM_AREA)) ** 2
 
 
 def inj_or(record, source="designs/ilro.toml"):

@@ -35,28 +35,34 @@ SCHEMA = {
         "couple_ohm": (float, 500.0),
         "couple_res_w": (float, 0.5),
         "swing": (float, 0.1),
-        "gate_share": (float, 0.1),
     },
     "bias": {
         "ibias_ua": (float, 1.0),
         "replica_ratio": (int, 1),
         "shift_fingers": (int, 1),
         "shift_res_w": (float, 0.5),
+        "shift_true_ohm": (float, 50.0),
+        "shift_complement_ohm": (float, 50.0),
         "pmos_w": (float, 0.15),
         "pmos_l": (float, 0.13),
     },
     "trim": {
         "switch_w": (float, 0.15),
         "switch_l": (float, 0.13),
+        "fixed_quarters": (int, 1),
     },
 }
 
 # keys that chaqir size writes under [search]
 SEARCH = ("seed", "supply_ma", "gain_ss_hot",
           *(f"{name}_{corner}" for name in ("top_ghz", "bottom_ghz", "upper_ghz", "lower_ghz", "windows", "centres",
-                                            "steps", "quadrature", "windows_schematic", "steps_schematic")
+                                            "steps", "quadrature", "balance", "windows_schematic", "steps_schematic")
             for corner in ("tt", "ss_hot", "ff_cold")),
           "saturation_ss_hot", "saturation_ff_cold")
+
+
+# the trim legs on CS1 at code 7, in quarter tail fingers
+TRIM_QUARTERS = 7
 
 
 class RecordError(ValueError):
@@ -151,8 +157,9 @@ def parse(text, path):
     if stage["pair_fingers"] % 2:
         raise RecordError(f"{path}: cml_pair.pair_fingers must be even, since neighbouring pair fingers share a drain"
                           f" and the row ends on CS")
-    if injection["gate_share"] > 1:
-        raise RecordError(f"{path}: injection.gate_share = {injection['gate_share']} is above 1")
+    if sizing["trim"]["fixed_quarters"] > TRIM_QUARTERS:
+        raise RecordError(f"{path}: trim.fixed_quarters = {sizing['trim']['fixed_quarters']} is above {TRIM_QUARTERS}, the most"
+                          f" that the three trim bits can answer")
     if injection["unit_fingers"] % 2:
         raise RecordError(f"{path}: injection.unit_fingers must be even, since S1 carries half a unit on average")
     if injection["unit_fingers"] % bias["replica_ratio"]:
@@ -167,8 +174,9 @@ def legs(sizing):
     """Finger counts of the S1 and S3 tail legs.
 
     At 50% input duty S1 carries half an injection unit on average and S3 one and a half, and the
-    trim adds one tail finger's current to each at its neutral code, so both legs give up that much
-    to keep every stage at the S2 and S4 tail current.
+    trim adds one tail finger's current to S1 at its neutral code, so both legs give up that much
+    to keep every stage at the S2 and S4 tail current. The fixed leg on S3 carries trim.fixed_quarters
+    quarters of a finger, which sets the balance that the injection leaves between S1 and S3.
     """
     tail, unit = sizing["cml_pair"]["tail_fingers"], sizing["injection"]["unit_fingers"]
     return tail - unit // 2 - 1, tail - 3 * unit // 2 - 1

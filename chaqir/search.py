@@ -21,10 +21,11 @@ VARIABLES = {
     "load_ohm": (500.0, 2000.0, False),
     "pair_finger_w": (1.0, 5.0, False),
     "unit_w": (2.0, 24.0, False),
+    "couple_ff": (50.0, 250.0, False),
 }
 # sizes the search holds at the plan's first cut
 FIXED = {"pair_fingers": 4, "pair_l": 0.2, "load_w": 1.0, "tail_finger_w": 1.0, "tail_l": 0.5, "band_l": 2.0,
-         "unit_l": 0.5, "couple_ff": 200.0, "couple_res_w": 0.5, "swing": 0.5, "ibias_ua": 50.0, "shift_fingers": 1,
+         "unit_l": 0.5, "couple_res_w": 0.5, "swing": 0.5, "ibias_ua": 50.0, "shift_fingers": 1,
          "shift_res_w": 0.5, "pmos_w": 10.0, "pmos_l": 1.0, "switch_w": 1.0, "switch_l": 0.13}
 FIRST_BANDS = [0.6, 1.0, 1.8]
 # wiring on every ring node: what Magic extracts on one cml_pair's output and the next stage's input
@@ -42,10 +43,10 @@ class SearchError(RuntimeError):
 
 
 def budgets(current_ma=4.0, gain=1.5, band_ghz=(2.0, 2.5), margin=0.03, edge_margin=0.015, quadrature_deg=5.0,
-            saturation_v=0.05, wiring_ff=WIRING_FF, coupling_ns=2.25):
+            saturation_v=0.05, wiring_ff=WIRING_FF, coupling_ns=2.25, balance_ua=30.0):
     return {"current_ma": current_ma, "gain": gain, "band_ghz": band_ghz, "margin": margin, "edge_margin": edge_margin,
             "quadrature_deg": quadrature_deg, "saturation_v": saturation_v, "wiring_ff": wiring_ff,
-            "coupling_ns": coupling_ns}
+            "coupling_ns": coupling_ns, "balance_ua": balance_ua}
 
 
 def sizing_for(values, band_w, limits):
@@ -54,23 +55,30 @@ def sizing_for(values, band_w, limits):
     if tail - 3 * unit // 2 - 1 < 1:
         raise model.ModelError(f"{tail} tail fingers leave no S3 leg beside {unit}-finger injection units")
     finger = FIXED["pair_fingers"] * snap(values["pair_finger_w"])
+    couple_ff = round(float(values["couple_ff"]), 1)
     # the unit's gate adds to cap_cmim in the coupling time constant
     gate_f = ilro.gate_capacitance({"injection": {"unit_w": snap(values["unit_w"]), "unit_l": FIXED["unit_l"]}}, ilro.table_for("tt"))
-    couple_f = FIXED["couple_ff"] * 1e-15 + gate_f
-    return {
+    couple_f = couple_ff * 1e-15 + gate_f
+    sizing = {
         "kit": records.KIT, "made_by": "", "search": {},
         "cml_pair": {"pair_w": snap(finger), "pair_l": FIXED["pair_l"], "pair_fingers": FIXED["pair_fingers"],
                      "load_ohm": round(float(values["load_ohm"]), 1), "load_w": FIXED["load_w"],
                      "tail_w": snap(tail * FIXED["tail_finger_w"]), "tail_l": FIXED["tail_l"], "tail_fingers": tail,
                      "band_l": FIXED["band_l"], "band_w": [snap(width) for width in band_w]},
         "injection": {"unit_w": snap(values["unit_w"]), "unit_l": FIXED["unit_l"], "unit_fingers": unit,
-                      "couple_ff": FIXED["couple_ff"], "couple_ohm": round(limits["coupling_ns"] * 1e-9 / couple_f, 1),
-                      "couple_res_w": FIXED["couple_res_w"], "swing": FIXED["swing"],
-                      "gate_share": round(FIXED["couple_ff"] * 1e-15 / couple_f, 4)},
+                      "couple_ff": couple_ff, "couple_ohm": round(limits["coupling_ns"] * 1e-9 / couple_f, 1),
+                      "couple_res_w": FIXED["couple_res_w"], "swing": FIXED["swing"]},
         "bias": {"ibias_ua": FIXED["ibias_ua"], "replica_ratio": unit, "shift_fingers": FIXED["shift_fingers"],
-                 "shift_res_w": FIXED["shift_res_w"], "pmos_w": FIXED["pmos_w"], "pmos_l": FIXED["pmos_l"]},
-        "trim": {"switch_w": FIXED["switch_w"], "switch_l": FIXED["switch_l"]},
+                 "shift_res_w": FIXED["shift_res_w"], "shift_true_ohm": 0.0, "shift_complement_ohm": 0.0,
+                 "pmos_w": FIXED["pmos_w"], "pmos_l": FIXED["pmos_l"]},
+        "trim": {"switch_w": FIXED["switch_w"], "switch_l": FIXED["switch_l"], "fixed_quarters": ilro.TRIM_NEUTRAL},
     }
+    # the shifts put both sides' gates on the replica's gate when high at tt and 50% input duty, and the
+    # fixed leg then takes up what the injection leaves between the S1 and S3 tails
+    shifts = ilro.shift_resistances(sizing)
+    sizing["bias"].update(shift_true_ohm=round(shifts["true"], 1), shift_complement_ohm=round(shifts["complement"], 1))
+    sizing["trim"]["fixed_quarters"] = ilro.fixed_leg(sizing)
+    return sizing
 
 
 def band_terms(sizing, point):
@@ -132,10 +140,11 @@ def evaluate(sizing, limits, band_w=None):
     largest = {corner: max(steps[corner + suffix][1] for suffix in wirings) for corner in ilro.CORNERS}
     quadrature = {corner: ilro.quadrature_budget(sizing, locked, largest[corner])[0] for corner, (_, locked, _) in wired.items()}
     saturation = {corner: ilro.saturation_margin(sizing, wired[corner][1]) for corner in ("ss_hot", "ff_cold")}
+    balance = {corner: tail_balance(sizing, corner) for corner in ilro.CORNERS}
     upper = {name: point["frequency"] * (1 + edges[1]) for name, (point, _, edges) in cases.items()}
     lower = {name: point["frequency"] / steps[name][0] * (1 + edges[0]) for name, (point, _, edges) in cases.items()}
     gain = worst({"calibration": wired["ss_hot"][0]["gain"], "locked": wired["ss_hot"][1]["gain"]}, higher_is_worse=False)
-    shortfalls = _shortfalls(upper, lower, windows, steps, gain[1], supply, quadrature, saturation, limits, low, high)
+    shortfalls = _shortfalls(upper, lower, windows, steps, gain[1], supply, quadrature, saturation, balance, limits, low, high)
     return {
         "sizing": sizing, "supply_ma": supply * 1e3, "gain": gain,
         "top": {corner: point["frequency"] for corner, (point, _, _) in wired.items()},
@@ -144,12 +153,17 @@ def evaluate(sizing, limits, band_w=None):
         "centres": {name: (edges[0] + edges[1]) / 2 for name, (_, _, edges) in cases.items()},
         "steps": {name: value[1] for name, value in steps.items()},
         "spans": {name: value[0] for name, value in steps.items()},
-        "quadrature": quadrature, "saturation": saturation,
+        "quadrature": quadrature, "saturation": saturation, "balance": balance,
         "shortfalls": shortfalls,
     }
 
 
-def _shortfalls(upper, lower, windows, steps, gain, supply, quadrature, saturation, limits, low, high):
+def tail_balance(sizing, corner):
+    """The greater size of the S3 less S1 tail current (A) at the two ends of the input duty range."""
+    return worst({f"{duty:.0%}": abs(ilro.tail_difference(sizing, corner, duty)) for duty in ilro.BALANCE_DUTIES})[1]
+
+
+def _shortfalls(upper, lower, windows, steps, gain, supply, quadrature, saturation, balance, limits, low, high):
     """{budget: how far it is missed, as a positive fraction}; empty when every budget holds."""
     found = {"current": supply * 1e3 / limits["current_ma"] - 1, "gain": 1 - gain / limits["gain"]}
     for name in upper:
@@ -160,6 +174,8 @@ def _shortfalls(upper, lower, windows, steps, gain, supply, quadrature, saturati
         found[f"quadrature:{corner}"] = value / limits["quadrature_deg"] - 1
     for corner, margin in saturation.items():
         found[f"saturation:{corner}"] = (limits["saturation_v"] - margin) / limits["saturation_v"]
+    for corner, difference in balance.items():
+        found[f"balance:{corner}"] = difference * 1e6 / limits["balance_ua"] - 1
     # a figure the equations could not give meets no budget
     if undecided := [name for name, value in found.items() if not math.isfinite(value)]:
         raise model.ModelError(f"the model gives no finite figure for {', '.join(undecided)}")
@@ -256,7 +272,7 @@ def render(figures, command, seed):
     lines.append(f"gain_ss_hot = {_toml_value(figures['gain'][1])}")
     for key in ("top", "bottom", "upper", "lower"):
         lines += [f"{key}_ghz_{corner} = {_toml_value(figures[key][corner] / 1e9)}" for corner in ilro.CORNERS]
-    for key, scale in (("windows", 100), ("centres", 100), ("steps", 100), ("quadrature", 1)):
+    for key, scale in (("windows", 100), ("centres", 100), ("steps", 100), ("quadrature", 1), ("balance", 1e6)):
         lines += [f"{key}_{corner} = {_toml_value(figures[key][corner] * scale)}" for corner in ilro.CORNERS]
     for key in ("windows", "steps"):
         lines += [f"{key}_schematic_{corner} = {_toml_value(figures[key][corner + '/schematic'] * 100)}" for corner in ilro.CORNERS]

@@ -322,6 +322,79 @@ def test_fft_refuses_an_interval_outside_the_waveform(tmp_path):
         fft.figures(run_folder(tmp_path, log, sine_rows()))
 
 
+def balance_rows(levels):
+    """I a 0.3 V sine with a fifth of third harmonic, whose fundamental is 0.3 V, and Q a sine; levels gives
+    (from time, Q amplitude, Q deviation from 90 deg) in time order."""
+    time = np.linspace(0, STOP, 6001)
+    phase = 2 * np.pi * time / PERIOD
+    rows = []
+    for t, p in zip(time, phase):
+        _, amplitude, late = [level for level in levels if level[0] <= t][-1]
+        rows.append(f"{t:.6e} {0.3 * (math.sin(p) + 0.2 * math.sin(3 * p)):.6e} {t:.6e} "
+                    f"{amplitude * math.sin(p - math.radians(90 + late)):.6e}")
+    return "\n".join(rows) + "\n"
+
+
+def test_fundamentals_against_a_hand_calculation(tmp_path):
+    # I's fundamental is 0.3 V whatever its third harmonic, Q's 0.28 V and 2 deg late, so by hand:
+    # 100 * 0.02 / 0.29 = 6.897 %; g = 0.28 / 0.3 = 0.93333, cos 2 deg = 0.99939,
+    # (1 + 1.86553 + 0.87111) / (1 + 0.87111 - 1.86553) = 3.73664 / 0.0055816, 28.26 dB
+    figures = fft.figures(run_folder(tmp_path, LOCKED_LOG, balance_rows([(0, 0.28, 2.0)])))
+    assert figures["quad_fft_deg"] == pytest.approx(2.0, abs=0.01)
+    assert figures["quad_fund_err_deg"] == pytest.approx(2.0, abs=0.01)
+    assert figures["amp_diff_pct"] == pytest.approx(6.897, abs=0.01)
+    assert figures["amp_balance_pct"] == pytest.approx(6.897, abs=0.01)
+    assert figures["irr_db"] == pytest.approx(28.26, abs=0.02)
+
+
+def test_image_rejection_of_a_phase_or_a_gain_error_alone():
+    # a phase error alone: (1 + cos e) / (1 - cos e) = cot^2(e / 2), 35.16 dB at 2 deg;
+    # a gain error alone: ((1 + g) / (1 - g))^2, 36.48 dB for 3 % of the mean
+    assert fft.image_rejection(1.0, 2.0) == pytest.approx(20 * math.log10(1 / math.tan(math.radians(1))), abs=1e-6)
+    assert fft.image_rejection(1.0, 2.0) == pytest.approx(35.16, abs=0.01)
+    ratio = (1 - 0.015) / (1 + 0.015)
+    assert fft.image_rejection(ratio, 0.0) == pytest.approx(36.48, abs=0.01)
+    assert fft.image_rejection(1.0, 0.0) == fft.IRR_CAP_DB
+
+
+@pytest.mark.parametrize("percent", [2.95, 3.05])
+def test_amplitude_balance_either_side_of_three_percent(tmp_path, percent):
+    amplitude = 0.3 * (1 - percent / 200) / (1 + percent / 200)
+    figures = fft.figures(run_folder(tmp_path, LOCKED_LOG, balance_rows([(0, amplitude, 0.0)])))
+    assert figures["amp_balance_pct"] == pytest.approx(percent, abs=0.005)
+
+
+def test_amplitude_difference_is_negative_when_q_is_larger(tmp_path):
+    figures = fft.figures(run_folder(tmp_path, LOCKED_LOG, balance_rows([(0, 0.31, 0.0)])))
+    assert figures["amp_diff_pct"] == pytest.approx(-100 * 0.01 / 0.305, abs=0.01)
+    assert figures["amp_balance_pct"] == pytest.approx(100 * 0.01 / 0.305, abs=0.01)
+
+
+# Q's level changes halfway, at the boundary of the two intervals; (amplitude, deviation) of each half
+HALVES = [((0.29, 1.0), (0.32, -2.5)), ((0.32, -2.5), (0.29, 1.0))]
+
+
+@pytest.mark.parametrize("first, second", HALVES)
+def test_fundamentals_pick_the_worst_interval_in_either_order(tmp_path, first, second):
+    boundary = STOP - 22 * PERIOD
+    rows = balance_rows([(0, *first), (boundary, *second)])
+    figures = fft.figures(run_folder(tmp_path, two_intervals(0.0, 0.0), rows))
+    worse = fft.image_rejection(0.32 / 0.3, -2.5)
+    assert figures["quad_fft_deg"] == pytest.approx(-2.5, abs=0.02)
+    assert figures["quad_fund_err_deg"] == pytest.approx(2.5, abs=0.02)
+    # I less Q: +3.39 % in the 0.29 V half and -6.45 % in the 0.32 V half
+    assert figures["amp_diff_pct"] == pytest.approx(-100 * 0.02 / 0.31, abs=0.02)
+    assert figures["irr_db"] == pytest.approx(worse, abs=0.05)
+    assert worse < fft.image_rejection(0.29 / 0.3, 1.0)
+
+
+def test_fft_refuses_an_output_without_a_fundamental(tmp_path):
+    time = np.linspace(0, STOP, 6001)
+    rows = "\n".join(f"{t:.6e} {math.sin(2 * np.pi * t / PERIOD):.6e} {t:.6e} 0.05" for t in time) + "\n"
+    with pytest.raises(fft.PostError, match="no fundamental"):
+        fft.figures(run_folder(tmp_path, LOCKED_LOG, rows))
+
+
 def test_fft_command_fails_without_a_log(tmp_path):
     assert fft.main(["fft.py", str(tmp_path)]) == 1
 

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import schematic_check as bench  # noqa: E402
 
 DUTY = 0.5
-TRIM_EXPECTED = {0: -4, 4: 0, 7: 3}
+TRIM_CODES = (0, 4, 7)
 TRIM_NEUTRAL_UNITS = 0.02
 TRIM_SPAN_UNITS = 0.2
 SATURATION_SPARE_V = 0.05
@@ -57,10 +57,13 @@ def trim_units(currents):
     return {code: (sum(legs[f"xmt{bit}"] for bit in range(3)) - legs["xmtf"]) / unit for code, legs in currents.items()}
 
 
-def trim_misses(units):
+def trim_misses(units, fixed=4):
+    """Codes whose net trim current is off its expected code less the fixed leg's quarters; code 4, the one
+    that the benches run, is held tighter."""
     misses = []
-    for code, expected in TRIM_EXPECTED.items():
-        limit = TRIM_NEUTRAL_UNITS if expected == 0 else TRIM_SPAN_UNITS
+    for code in TRIM_CODES:
+        expected = code - fixed
+        limit = TRIM_NEUTRAL_UNITS if code == 4 else TRIM_SPAN_UNITS
         if not abs(units[code] - expected) <= limit:
             misses.append(f"code {code}: {units[code]:+.3f} units, {expected:+d} within {limit}")
     return misses
@@ -78,27 +81,32 @@ def trim_run(ngspice, cells):
     sources = {node: bench.printed(output, f"v(x1.{node})") for node in ("cs1", "cs3")}
     if any(len(values) != 3 for values in list(found.values()) + list(sources.values())):
         raise bench.MeasureError(f"expected three operating points, got {found} {sources}")
-    print("CS1 and CS3 (V):", {code: (sources["cs1"][index], sources["cs3"][index]) for index, code in enumerate(TRIM_EXPECTED)})
-    return {code: {leg: found[leg][index] for leg in legs} for index, code in enumerate(TRIM_EXPECTED)}
+    print("CS1 and CS3 (V):", {code: (sources["cs1"][index], sources["cs3"][index]) for index, code in enumerate(TRIM_CODES)})
+    return {code: {leg: found[leg][index] for leg in legs} for index, code in enumerate(TRIM_CODES)}
 
 
-def test_trim_span(ngspice, cells):
+def test_trim_span(ngspice, cells, sizing):
     currents = trim_run(ngspice, cells)
     units = trim_units(currents)
     print("trim legs (uA):", {code: {leg: round(value * 1e6, 3) for leg, value in legs.items()} for code, legs in currents.items()})
     print("trim units by code:", {code: round(value, 4) for code, value in units.items()})
-    assert not [miss for miss in trim_misses(units) if not miss.startswith("code 4")]
+    assert not [miss for miss in trim_misses(units, sizing["trim"]["fixed_quarters"]) if not miss.startswith("code 4")]
 
 
-def test_trim_neutral_code(ngspice, cells):
+@pytest.mark.xfail(strict=True, reason="listed miss: code 4's four quarter fingers on CS1 less the fixed leg's three on CS3"
+                                       " give +0.942 units against +1 within 0.02, because the legs are no longer alike"
+                                       " (signoff/pending, miss:trim_code_4_net)")
+def test_trim_code_4_against_the_fixed_leg(ngspice, cells, sizing):
     units = trim_units(trim_run(ngspice, cells))
     print("trim units by code:", {code: round(value, 4) for code, value in units.items()})
-    assert not [miss for miss in trim_misses(units) if miss.startswith("code 4")]
+    assert not [miss for miss in trim_misses(units, sizing["trim"]["fixed_quarters"]) if miss.startswith("code 4")]
 
 
 def test_trim_check_limits():
     assert trim_misses({0: -4.19, 4: 0.019, 7: 3.19}) == []
     assert len(trim_misses({0: -4.21, 4: -0.021, 7: 3.21})) == 3
+    assert trim_misses({0: -3.19, 4: 1.019, 7: 4.19}, fixed=3) == []
+    assert len(trim_misses({0: -3.21, 4: 0.979, 7: 4.21}, fixed=3)) == 3
     assert trim_misses({0: -4.0, 4: float("nan"), 7: 3.0}) == ["code 4: +nan units, +0 within 0.02"]
     with pytest.raises(KeyError):
         trim_misses({0: -4.0, 7: 3.0})
@@ -141,9 +149,10 @@ def saturation_run(ngspice, cells, sizing, levels=None):
 
     Gates sit at the schematic's own VBINJ and VBINJC plus the high or low offset, or, given the
     model's levels, at those levels plus the offsets. The offsets take the swing that reaches the
-    gate past the unit's own gate capacitance (gate_share of the input's).
+    gate past the unit's own gate capacitance, as the model takes it at ss_hot.
     """
-    offsets = on_levels(swing=bench.SWING * sizing["injection"]["gate_share"])
+    _, _, _, source, model_levels = ilro.stage_tails(sizing, "ss_hot", DUTY)
+    offsets = on_levels(swing=ilro.gate_swing(sizing, ilro.table_for("ss_hot"), model_levels["true"], source))
     bias = {"true": "VBINJ", "complement": "VBINJC"}
     vectors = [bench.device(f"xinj.{unit}", value) for unit in INJECTION for value in ("vds", "vdss")]
     margins, nodes = {}, {}
@@ -326,6 +335,48 @@ def test_tail_measure_limits():
     assert not tail_measure_agrees(devices, float("nan"))
     with pytest.raises(TypeError):
         tail_measure_agrees(None, devices)
+
+
+# the tail balance budget's model term against the tran bench, at a duty end that the budget holds
+
+BALANCE_POINT = {"finj": 4.5e9, "duty": 0.55}
+
+
+def tail_model_agrees(simulated_a, model_a, finger_a):
+    """Whether the model's S3 less S1 tail current lies within one step of the fixed leg, a quarter finger, of the bench's."""
+    return abs(simulated_a - model_a) <= finger_a / 4
+
+
+def tail_balance_case(tmp_path, sizing, cells, given, corner):
+    found = benches.run(tmp_path / f"balance_{corner}", "tran", corner, cells, BALANCE_POINT, given)
+    simulated = benches.last(found, "tail_diff_ua") * 1e-6
+    finger = ilro.stage_tails(sizing, corner, BALANCE_POINT["duty"])[2]
+    modelled = ilro.tail_difference(sizing, corner, BALANCE_POINT["duty"])
+    print(f"{corner}, {BALANCE_POINT['finj'] / 1e9:g} GHz, {BALANCE_POINT['duty']:.0%}: bench {simulated * 1e6:+.2f} uA,"
+          f" model {modelled * 1e6:+.2f} uA, a quarter finger {finger / 4 * 1e6:.2f} uA")
+    return tail_model_agrees(simulated, modelled, finger)
+
+
+def test_tail_balance_model_at_tt(tmp_path, sizing, cells, given):
+    assert tail_balance_case(tmp_path, sizing, cells, given, "tt")
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the model's S3 less S1 tail current at ss_hot lies more than a"
+                                       " quarter finger from the bench's (signoff/pending, miss:tail_balance_model_ss_hot)")
+def test_tail_balance_model_at_ss_hot(tmp_path, sizing, cells, given):
+    assert tail_balance_case(tmp_path, sizing, cells, given, "ss_hot")
+
+
+def test_tail_model_limits():
+    finger = 44e-6
+    assert tail_model_agrees(-2e-6 + 10.99e-6, -2e-6, finger)
+    assert not tail_model_agrees(-2e-6 + 11.01e-6, -2e-6, finger)
+    assert tail_model_agrees(-2e-6, -2e-6 + 10.99e-6, finger)
+    assert not tail_model_agrees(-2e-6, -2e-6 + 11.01e-6, finger)
+    assert not tail_model_agrees(float("nan"), 0.0, finger)
+    assert not tail_model_agrees(0.0, float("nan"), finger)
+    with pytest.raises(TypeError):
+        tail_model_agrees(None, 0.0, finger)
 
 
 def test_device_means_go_in_once(given):

@@ -122,14 +122,14 @@ def test_least_value_just_past(tmp_path, first_cut_path, section, key):
         assert record.load(path)[section][key] == at
 
 
-@pytest.mark.parametrize("share, fails", [(1.0, False), (math.nextafter(1.0, 2.0), True)])
-def test_gate_share_up_to_one(tmp_path, first_cut_path, share, fails):
-    path = edited(tmp_path, first_cut_path, {("injection", "gate_share"): share})
+@pytest.mark.parametrize("quarters, fails", [(record.TRIM_QUARTERS, False), (record.TRIM_QUARTERS + 1, True)])
+def test_fixed_leg_up_to_what_the_trim_answers(tmp_path, first_cut_path, quarters, fails):
+    path = edited(tmp_path, first_cut_path, {("trim", "fixed_quarters"): quarters})
     if fails:
-        with pytest.raises(record.RecordError, match="injection.gate_share = 1.0000000000000002 is above 1"):
+        with pytest.raises(record.RecordError, match="trim.fixed_quarters = 8 is above 7"):
             record.load(path)
     else:
-        assert record.load(path)["injection"]["gate_share"] == 1.0
+        assert record.load(path)["trim"]["fixed_quarters"] == 7
 
 
 @pytest.mark.parametrize("device, fingers", [("pair", 2), ("pair", 4), ("tail", 11), ("tail", 12)])

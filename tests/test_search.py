@@ -59,7 +59,7 @@ def test_infeasible_budget_fails_and_writes_nothing(tmp_path):
 
 def test_too_few_tail_fingers_for_the_injection_are_refused():
     with pytest.raises(search.model.ModelError, match="no S3 leg"):
-        search.sizing_for({"tail_fingers": 6, "unit_half": 3, "load_ohm": 1000, "pair_finger_w": 2.0, "unit_w": 8.0},
+        search.sizing_for({"tail_fingers": 6, "unit_half": 3, "load_ohm": 1000, "pair_finger_w": 2.0, "unit_w": 8.0, "couple_ff": 100.0},
                           search.FIRST_BANDS, search.budgets())
 
 
@@ -99,11 +99,14 @@ def _limits(figures, budget, past):
     if budget == "quadrature":
         corner, worst = search.worst(figures["quadrature"])
         return search.budgets(quadrature_deg=worst / scale), f"quadrature:{corner}"
+    if budget == "balance":
+        corner, worst = search.worst(figures["balance"])
+        return search.budgets(balance_ua=worst * 1e6 / scale), f"balance:{corner}"
     corner, margin = search.worst(figures["saturation"], higher_is_worse=False)
     return search.budgets(saturation_v=margin * scale), f"saturation:{corner}"
 
 
-@pytest.mark.parametrize("budget", ["gain", "top", "bottom", "step", "quadrature", "saturation"])
+@pytest.mark.parametrize("budget", ["gain", "top", "bottom", "step", "quadrature", "saturation", "balance"])
 def test_budget_just_past_the_found_figure_is_a_shortfall(found, budget):
     sizing, figures = found
     for past in (True, False):
@@ -132,7 +135,7 @@ def test_a_figure_that_is_not_finite_meets_no_budget(found, monkeypatch, figure,
         monkeypatch.setattr(search.ilro, "quadrature_budget", lambda *args: (nan, nan, nan))
     with pytest.raises(search.model.ModelError, match=f"no finite figure for .*{budget}"):
         search.evaluate(sizing, search.budgets(), band_w=sizing["cml_pair"]["band_w"])
-    assert search._cost([8, 1, 1200.0, 3.0, 7.0], search.budgets()) == 1e3
+    assert search._cost([8, 1, 1200.0, 3.0, 7.0, 100.0], search.budgets()) == 1e3
 
 
 def test_a_search_that_finds_nothing_it_can_judge_fails(monkeypatch):
@@ -164,7 +167,7 @@ def test_search_prints_a_line_a_generation(stand_in, tmp_path, capsys):
     assert search.main(["--out", str(out), "--generations", "3", "--population", "1"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 4 and lines[-1].startswith(f"wrote {out}")
-    # 8 members: 5 variables at 1 a variable, rounded up to a power of 2 for the Sobol start
+    # 8 members: 6 variables at 1 a variable, rounded up to a power of 2 for the Sobol start
     for generation, line in enumerate(lines[:-1], 1):
         assert re.fullmatch(rf"generation {generation}: {8 * (generation + 1)} evaluations, best \d+\.\d{{3}} mA, "
                             rf"(meets every budget|misses current by \d+\.\d%)", line), line
@@ -187,8 +190,8 @@ def test_committed_record_evaluates_to_itself(tmp_path, record_path):
 
 
 @pytest.mark.parametrize("line, changed", [
-    ("supply_ma = 2.574355", "supply_ma = 2.574356"),
-    ("windows_schematic_ff_cold = 29.42125", "windows_schematic_ff_cold = 29.4"),
+    ("supply_ma = 2.553791", "supply_ma = 2.553792"),
+    ("windows_schematic_ff_cold = 27.271355", "windows_schematic_ff_cold = 27.3"),
     ("seed = 2012", "seed = 2013"),
 ])
 def test_a_changed_figure_is_written_back(tmp_path, record_path, line, changed):
@@ -201,12 +204,12 @@ def test_a_changed_figure_is_written_back(tmp_path, record_path, line, changed):
     assert out.read_text() == text
 
 
-# 955.8 ohm is the least load under the record's that meets the gain budget; the drawn load is a
-# whole number of grid steps long, so 955.7 ohm is the next smaller one the model sees
-@pytest.mark.parametrize("load, missed", [(955.8, None), (955.7, "gain")])
+# 896.7 ohm is the least load under the record's that meets the gain budget; the drawn load is a
+# whole number of grid steps long, so 896.6 ohm is the next smaller one the model sees
+@pytest.mark.parametrize("load, missed", [(896.7, None), (896.6, "gain")])
 def test_sizes_just_past_a_budget_fail(tmp_path, record_path, capsys, load, missed):
     copy = tmp_path / "load.toml"
-    copy.write_text(record_path.read_text().replace("load_ohm = 962.3", f"load_ohm = {load}"))
+    copy.write_text(record_path.read_text().replace("load_ohm = 997.5", f"load_ohm = {load}"))
     out = tmp_path / "evaluated.toml"
     done = search.main(["--evaluate", str(copy), "--out", str(out)])
     if missed is None:

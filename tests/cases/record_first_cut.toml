@@ -21,16 +21,18 @@ couple_ff = 200.0
 couple_ohm = 11250.0
 couple_res_w = 0.5
 swing = 0.5
-gate_share = 0.95
 
 [bias]
 ibias_ua = 50.0
 replica_ratio = 4
 shift_fingers = 1
 shift_res_w = 0.5
+shift_true_ohm = 7125.0
+shift_complement_ohm = 2375.0
 pmos_w = 10.0
 pmos_l = 1.0
 
 [trim]
 switch_w = 1.0
 switch_l = 0.13
+fixed_quarters = 4

@@ -22,19 +22,21 @@ couple_ff = 200.0
 couple_ohm = 9989.2
 couple_res_w = 0.5
 swing = 0.5
-gate_share = 0.8879
 
 [bias]
 ibias_ua = 50.0
 replica_ratio = 2
 shift_fingers = 1
 shift_res_w = 0.5
+shift_true_ohm = 6659.3
+shift_complement_ohm = 2219.8
 pmos_w = 10.0
 pmos_l = 1.0
 
 [trim]
 switch_w = 1.0
 switch_l = 0.13
+fixed_quarters = 4
 
 [search]
 seed = 2012
@@ -56,5 +58,8 @@ steps_ff_cold = 11.260992
 quadrature_tt = 2.604248
 quadrature_ss_hot = 2.26815
 quadrature_ff_cold = 3.01451
+balance_tt = 20.0
+balance_ss_hot = 20.0
+balance_ff_cold = 20.0
 saturation_ss_hot = 0.062357
 saturation_ff_cold = 0.184291
