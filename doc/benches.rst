@@ -134,33 +134,33 @@ Figures on the schematic
    * - quadrature
      - duty=0.45 finj=4G / duty=0.45 finj=5G / duty=0.55 finj=4G / duty=0.55 finj=5G
      - deg
-     - 1.0567 / 1.6243 / 1.2 / 0.56265
-     - 0.69897 / 0.000558 / 0.98148 / 0.71126
-     - 0.8916 / 0.77589 / 1.4648 / 1.273
+     - 1.0382 / 0.54542 / 1.1643 / 0.6401
+     - 0.76631 / 0.52164 / 0.96337 / 0.58632
+     - 1.0415 / 1.0328 / 1.2477 / 1.1063
    * - quadrature_band
      - one run
      - deg
-     - 0.63411
-     - 0.4172
-     - 0.71286
+     - 0.095325
+     - 0.19042
+     - 0.19671
    * - quadrature_mc
      - duty=0.5 finj=4.5G / duty=0.5 finj=4.5G
      - deg
-     - -0.015439 / 1.0916
+     - -0.45817 / 0.6184
      - not run
      - not run
    * - duty
      - duty=0.4 finj=4.5G / duty=0.4 finj=4.5G / duty=0.6 finj=4.5G / duty=0.6 finj=4.5G
      - %
-     - 50 / 49.999 / 50 / 49.999
-     - 49.999 / 49.999 / 50 / 49.999
+     - 49.999 / 49.999 / 49.999 / 50
      - 50 / 50 / 50 / 50
+     - 50 / 49.999 / 49.999 / 49.999
    * - current
      - duty=0.4 finj=4.5G / duty=0.6 finj=4.5G
      - mA
-     - 2.2599 / 2.3482
-     - 2.1444 / 2.2029
-     - 2.3701 / 2.4858
+     - 2.3507 / 2.4066
+     - 2.2555 / 2.2908
+     - 2.4223 / 2.4918
    * - ripple_lock
      - duty=0.5 finj=4G ripple=0.05 / duty=0.5 finj=5G ripple=0.05
      - runs
@@ -170,33 +170,107 @@ Figures on the schematic
    * - ripple_quadrature
      - duty=0.5 finj=4G ripple=0.05 / duty=0.5 finj=5G ripple=0.05
      - deg
-     - 0.1288 / 0.47063
-     - 0.2104 / 0.42938
-     - 0.3532 / 0.279
+     - 0.1168 / 0.11625
+     - 0.1792 / 0.11063
+     - 0.1576 / 0.07425
    * - quad_agreement
      - duty=0.45 finj=4G / duty=0.45 finj=5G / duty=0.55 finj=4G / duty=0.55 finj=5G
      - deg
-     - 2.77 / 2.8907 / 0.50031 / 0.24028
-     - 1.7604 / 0.89803 / 0.49975 / 0.077328
-     - 3.281 / 3.0416 / 0.26466 / 0.10214
+     - 1.6879 / 0.89985 / 1.327 / 0.53268
+     - 1.0768 / 0.56446 / 1.1272 / 0.69477
+     - 1.9344 / 1.8296 / 1.2474 / 1.1833
+   * - quadrature_fundamental
+     - duty=0.45 finj=4G / duty=0.45 finj=5G / duty=0.55 finj=4G / duty=0.55 finj=5G
+     - deg
+     - 0.64974 / 0.35443 / 0.16265 / 0.10742
+     - 0.31047 / 0.042822 / 0.1638 / 0.10845
+     - 0.89289 / 0.79676 / 0.00021603 / 0.07703
+   * - amplitude_balance
+     - duty=0.45 finj=4G / duty=0.45 finj=5G / duty=0.55 finj=4G / duty=0.55 finj=5G
+     - %
+     - 2.6504 / 2.4413 / 2.2935 / 2.5537
+     - 2.5778 / 2.4692 / 2.7132 / 2.9378
+     - 1.6598 / 1.7946 / 1.1644 / 1.4402
+   * - image_rejection
+     - duty=0.45 finj=4G / duty=0.45 finj=5G / duty=0.55 finj=4G / duty=0.55 finj=5G
+     - dB
+     - 36.824 / 37.998 / 38.745 / 37.854
+     - 37.608 / 38.166 / 37.303 / 36.642
+     - 38.874 / 38.899 / 44.699 / 42.815
    * - cs_headroom
      - duty=0.4 finj=4.5G / duty=0.6 finj=4.5G
      - V
-     - 0.37626 / 0.38517
-     - 0.34301 / 0.3516
-     - 0.41731 / 0.42611
+     - 0.3641 / 0.35877
+     - 0.32162 / 0.32281
+     - 0.39583 / 0.3907
    * - tail_balance
      - duty=0.4 finj=4.5G / duty=0.6 finj=4.5G
      - uA
-     - -30.004 / 6.6713
-     - -21.179 / -4.8449
-     - -36.43 / 17.726
+     - -15.781 / -11.904
+     - -21.025 / -20.182
+     - -8.3356 / -1.8177
 
-Made by ``.venv/bin/python benches/bench_table.py`` from the values of the run of .ci/run on a clean clone of commit 08ed681 on 2 cores.
+Made by ``.venv/bin/python benches/bench_table.py`` from the values of the run of .ci/run on a clean clone of commit cee8a60 on 8 cores.
 
 .. bench_table end
 
-Each cell lists the row's figure at the row's points in the order of the points column. The quadrature_mc row gives mean minus and plus three sigma of its 40 samples at tt. The rows under the spec's own are the project's stretch rows with their goals (DR-21): ``quad_agreement`` at most 0.2 deg, ``cs_headroom`` at least 0.31 V, the greatest saturation voltage of an injection unit while on over the corners (0.26, 0.31 and 0.24 V at tt, ss_hot and ff_cold, read from PSP's ``vdss`` in a probe run of ``tran.sp`` at 4.5 GHz and 60% duty on the record before this one, whose commit was not recorded and which was not run again), and ``tail_balance`` within 30 uA, about 0.8 deg at the 1.4 deg per 50 uA of DR-2.
+Each cell lists the row's figure at the row's points in the order of the points column. The quadrature_mc row gives mean minus and plus three sigma of its 40 samples at tt. The rows under the spec's own are the project's stretch rows with their goals (DR-21, DR-28): ``quad_agreement`` at most 0.2 deg, ``quadrature_fundamental`` at most 2 deg, ``amplitude_balance`` at most 3%, ``image_rejection`` at least 30 dB, ``cs_headroom`` at least 0.31 V, the greatest saturation voltage of an injection unit while on over the corners (0.26, 0.31 and 0.24 V at tt, ss_hot and ff_cold, read from PSP's ``vdss`` in a probe run of ``tran.sp`` at 4.5 GHz and 60% duty on the record before this one, whose commit was not recorded and which was not run again), and ``tail_balance`` within 30 uA, about 0.8 deg at the 1.4 deg per 50 uA of DR-2.
+
+Figures before and after the mend of the injection
+--------------------------------------------------
+
+The record changed with the mend of the injection's two sides (the Symmetry of I and Q page): a 71.4 fF coupling in place of 200 fF, units of 6 finger currents, solved shift resistors and a fixed Mc leg of 3 quarters. Each row's worst figure on the schematic in the run of ``.ci/run`` on a clean clone of commit c53eb1e, the record before, against the run on a clean clone of commit cee8a60, the committed record:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - c53eb1e
+     - cee8a60
+   * - lock (unlocked points, tt, ss_hot, ff_cold)
+     - 0 of 8, 6, 8
+     - 0 of 6, 6, 8
+   * - quadrature
+     - 1.624 deg (tt, 45%, 5.0 GHz)
+     - 1.248 deg (ff_cold, 55%, 4.0 GHz)
+   * - quadrature_band
+     - 0.713 deg (ff_cold)
+     - 0.197 deg (ff_cold)
+   * - quadrature_mc, mean - 3 sigma and mean + 3 sigma
+     - -0.015 and +1.092 deg
+     - -0.458 and +0.618 deg
+   * - duty
+     - 49.999% (ss_hot, 40%)
+     - 49.999% (ff_cold, 40%)
+   * - current
+     - 2.4858 mA (ff_cold, 60%)
+     - 2.4918 mA (ff_cold, 60%)
+   * - ripple_lock
+     - every run locked
+     - every run locked
+   * - ripple_quadrature
+     - 0.471 deg (tt, 5.0 GHz)
+     - 0.179 deg (ss_hot, 4.0 GHz)
+   * - quad_agreement
+     - 3.281 deg (ff_cold, 45%, 4.0 GHz)
+     - 1.934 deg (same point)
+   * - quadrature_fundamental
+     - 2.389 deg (ff_cold, 45%, 4.0 GHz)
+     - 0.893 deg (same point)
+   * - amplitude_balance
+     - 6.886% (ff_cold, 45%, 4.0 GHz)
+     - 2.938% (ss_hot, 55%, 5.0 GHz)
+   * - image_rejection
+     - 27.90 dB (ff_cold, 45%, 4.0 GHz)
+     - 36.64 dB (ss_hot, 55%, 5.0 GHz)
+   * - cs_headroom
+     - 0.3430 V (ss_hot, 40%)
+     - 0.3216 V (ss_hot, 40%)
+   * - tail_balance
+     - -36.43 uA (ff_cold, 40%)
+     - -21.03 uA (ss_hot, 40%)
+
+The c53eb1e run had no fundamental rows, so their figures in that column are those of ``benches/symmetry.py`` on commit cee8a60 for the record before, at the same points and codes. The headroom fell by 21 mV at ss_hot, because the larger units carry their current at a higher overdrive, and it still meets its 0.31 V goal.
 
 Figures before and after the shorter runs
 -----------------------------------------
@@ -248,7 +322,9 @@ Three figures moved by more than 0.1 deg or 0.1%. The Monte Carlo row moved beca
 Zero crossings against fundamentals
 -----------------------------------
 
-The two quadrature figures agree within 0.05 deg on a pair of outputs whose Q is a delayed copy of I (``tests/test_bench_measures.py``), but on the ILRO they differ by up to 3.31 deg on the present record (ff_cold, 45% input duty, 4.0 GHz, in the run of ``.ci/run`` on a clean clone of commit c91e47b), against the 0.2 deg that the plan expected. On the record before this one, at the same point, the zero crossings put Q 1.865 deg early and the fundamentals put it 1.235 deg late (the run of ``.ci/run`` on commit 627ac2b). IP - IN was no delayed copy of QP - QN there: its peaks were -0.441 and +0.395 V against +-0.333 V for Q, and its third harmonic, taken against three times its fundamental's phase, lay about 100 deg away from Q's, as read from that run's ``tran_wave.txt``. That reading was not repeated on the present record. The likely cause is that S1's tail takes the narrow current pulses of MA and MB while S3's takes the wide ones of MAB and MBB, so that the two outputs carry different distortion. The gap is widest at 45% input duty, where those pulses are narrowest. The specification's rows take the zero crossings, which are the instants at which a switching mixer turns, so the fundamental figure is kept as a check and the ``quad_agreement`` goal stands open in the pending list with its figure.
+The two quadrature figures agree within 0.05 deg on a pair of outputs whose Q is a delayed copy of I (``tests/test_bench_measures.py``). On the ILRO they differed by up to 3.28 deg on the record before the mend (ff_cold, 45% input duty, 4.0 GHz, in the run of ``.ci/run`` on a clean clone of commit 08ed681), and they differ by up to 1.93 deg on the committed record at the same point (the run on commit cee8a60). IP - IN is no delayed copy of QP - QN, because S1's tail takes pulses of D/2 of the output period and S3's pulses of 1 - D/2, whose harmonics at four times the output frequency have the opposite sign. At 45% input duty IP - IN carries 9.2 to 11.4 mV of third harmonic at 4.0 GHz against 0.5 to 2.3 mV on QP - QN (``benches/symmetry.py`` on commit cee8a60). With pulses of one width on both tails the two figures agree within 0.06 deg, so the ``quad_agreement`` goal stays open in the pending list with its figure until the two outputs have the same shape. The fundamentals themselves meet their own goal, and the Release 3 image rejection bench will show which of the two figures predicts a mixer.
+
+``benches/fft.py`` takes each output's fundamental over the deck's intervals by the trapezoid rule. The deviation is that of the two fundamentals' phases from 90 deg, Q late positive. The amplitude balance is the difference of the two amplitudes, I less Q, in percent of their mean. The image rejection is that of a linear mixer whose Q path has the ratio g of the two amplitudes and the phase error e, 10 log10((1 + 2 g cos e + g^2) / (1 - 2 g cos e + g^2)), capped at 200 dB for two outputs that match exactly. Each figure is the worst over the intervals, and an output whose fundamental is below 1% of its range has none, which fails the run. Its tests compare the amplitude and the image rejection with a hand calculation on a synthetic pair (6.897% and 28.26 dB for 0.3 V against 0.28 V at 2 deg) and pick the worst of two intervals in either order.
 
 Settling
 --------

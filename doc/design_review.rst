@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was read in two rounds before any design work, a second reading of the plan and the specification added DR-18, and a reading of the revised plan added DR-19 to DR-23. DR-24 came from a bench test that failed when the ring and lock equations changed the sizing. DR-25 to DR-29 are the plan review's findings on the CI budget after extraction, the hand-over views and the mixer. Each finding below is given with its failing case, the fix now in the plan, the test or run that covers it and its state. A finding whose test belongs to a later piece of work names that work by title. No finding is closed until its test runs in CI.
+The plan was read in two rounds before any design work, a second reading of the plan and the specification added DR-18, and a reading of the revised plan added DR-19 to DR-23. DR-24 came from a bench test that failed when the ring and lock equations changed the sizing. DR-25 to DR-29 are the plan review's findings on the CI budget after extraction, the hand-over views and the mixer. DR-30 came from the runs of the Symmetry of I and Q page. Each finding below is given with its failing case, the fix now in the plan, the test or run that covers it and its state. A finding whose test belongs to a later piece of work names that work by title. No finding is closed until its test runs in CI.
 
 .. list-table::
    :header-rows: 1
@@ -18,13 +18,13 @@ The plan was read in two rounds before any design work, a second reading of the 
      - serious
      - The OR is embedded in the tails, every injection device hangs from CS to VSSA alone, and its gate is AC coupled onto a bias.
      - An ngspice operating point at ss_hot with every injection device saturated, ``tran.cs_min_v`` with a goal, and the lock row.
-     - built in the netlist, and the search holds 50 mV of model margin at ss_hot and ff_cold (51.6 mV at ss_hot, where it binds); in the ngspice operating point at ss_hot every unit keeps more than 50 mV at its on level (86.2 mV at least), while the model's margin reads 21.3 mV below the schematic's at the model's levels against the 2 mV allowed, a strict expected failure listed in the pending list. In the run of ``.ci/run`` on a clean clone of commit f5a9c11 the ``cs_headroom`` stretch row and its goal read 0.336 V at worst on the schematic (ss_hot, 40% input duty) against 0.31 V, and the lock row holds at every corner
+     - built in the netlist, and the search holds 50 mV of model margin at ss_hot and ff_cold (54.5 mV at ss_hot on the committed record); in the ngspice operating point at ss_hot every unit keeps more than 50 mV at its on level, while at the model's levels the complement units keep 29.2 mV, 25.3 mV under the model's margin against the 2 mV allowed (the run of ``tests/test_ilro_schematic.py`` on commit cee8a60), a strict expected failure listed in the pending list; on the record before the mend of DR-30 the model read 21.3 mV under the schematic instead. In the run of ``.ci/run`` on a clean clone of commit f5a9c11 the ``cs_headroom`` stretch row and its goal read 0.336 V at worst on the schematic (ss_hot, 40% input duty) against 0.31 V, and the lock row holds at every corner
    * - DR-2
      - TRIM code 4 adds 50 uA to Stage-I only, about 1.4 deg at 50% input duty.
      - serious
-     - A fixed four-unit leg on CS3 makes code 4 neutral, and binding rows run at code 4.
+     - A fixed leg on CS3 takes up code 4's current, and binding rows run at code 4. Since DR-30 the fixed leg holds the quarter fingers that leave the model's tail balance nearest zero (3 on the committed record), so code 4 adds one quarter finger net.
      - Trim leg currents at codes 0, 4 and 7 from an operating point, and a tran run at 50% duty.
-     - built: the operating point test holds code 4 neutral within 2% of one unit, and ``benches/step_check.py`` read ``quad_dev_deg`` = 0.188 deg at tt, 4.5 GHz and 50% input duty with TRIM at 4 on the record before this one, as did a run of the tran bench at that point on commit 29a77d7
+     - built: the operating point test holds codes 0 and 7 within 0.2 units (-2.962 and +3.912 against -3 and +4 in its run on commit cee8a60); code 4 reads +0.942 units against +1 within 0.02, because the two legs are no longer alike, a strict expected failure in the pending list; the quadrature row reads 1.248 deg at worst with TRIM at 4 in the run of ``.ci/run`` on a clean clone of commit cee8a60
    * - DR-3
      - Choosing the band nearest in frequency leaves 0.3% of margin just above a change-over.
      - serious
@@ -90,7 +90,7 @@ The plan was read in two rounds before any design work, a second reading of the 
      - serious
      - VBINJ and VBINJC come from diode-connected replicas of the injection unit fed by mirror legs.
      - ``tran.tail_diff_ua`` with a goal at every corner, and the quadrature row at ff_cold.
-     - built: replica bias with trim-finger shift sinks; the ``tail_balance`` stretch row reads -36.4 uA at worst on the schematic (ff_cold, 40% input duty) in the run of ``.ci/run`` on a clean clone of commit 08ed681 against 30 uA, so its goal is listed as unmet, because the present sizing's units of 4 finger currents move the halves further apart at that duty (the Sizing search page); the quadrature row reads 1.624 deg at worst in the same run; ``test_tail_difference_against_device_currents`` holds the bench's figure within 2 uA of the device currents (-13.29 against -13.33 uA at tt in its run on commit a12635f), and ``benches/schematic_check.py`` compares it with the model at three corners outside CI
+     - built: replica bias with trim-finger shift sinks, solved since DR-30; the ``tail_balance`` stretch row reads -21.0 uA at worst on the schematic (ss_hot, 40% input duty) in the run of ``.ci/run`` on a clean clone of commit cee8a60, within its 30 uA goal, where the record before read -36.4 uA (ff_cold, 40%, on commit 08ed681); the quadrature row reads 1.248 deg at worst in the same run; ``test_tail_difference_against_device_currents`` holds the bench's figure within 2 uA of the device currents (-13.29 against -13.33 uA at tt in its run on commit a12635f), and ``benches/schematic_check.py`` compares it with the model at three corners outside CI
    * - DR-14
      - With the injection tap open the ring can't start at ss_hot, and a voided calibration gives no lock figure.
      - serious
@@ -108,7 +108,7 @@ The plan was read in two rounds before any design work, a second reading of the 
      - moderate
      - The time constant is held near 2 to 2.5 ns at every corner, and ``settle`` starts from static levels.
      - The settling stretch row and a test of the time constant at each corner from the record.
-     - still open: 2.25 ns at tt, but the kit's cap_cmim and rppd corners spread it to 2.62 ns at ss_hot and 1.93 ns at ff_cold, which no choice of R and C can hold inside 2 to 2.5 ns; ``test_coupling_constant_corners`` is a strict expected failure, listed in the pending list as ``miss:coupling_constant_corners``
+     - still open: 2.25 ns at tt, but the kit's cap_cmim and rppd corners spread it to 2.51 ns at ss_hot and 2.05 ns at ff_cold on the committed record (2.62 and 1.93 ns on the record before the mend of DR-30), which this R and C do not hold inside 2 to 2.5 ns; ``test_coupling_constant_corners`` is a strict expected failure, listed in the pending list as ``miss:coupling_constant_corners``
    * - DR-17
      - The mismatch budget ignores the mean and the corners, so one seed set in five reads over 5 deg.
      - moderate
@@ -180,10 +180,16 @@ The plan was read in two rounds before any design work, a second reading of the 
      - serious
      - The binding rows keep the zero crossings as the specification asks, stretch rows hold the fundamentals' quadrature and amplitude balance, and the image rejection bench runs in CI at ff_cold and 45 and 55% input duty, where the two figures differ most.
      - ``lo_chain.irr_db`` at ff_cold in CI, and at tt and ss_hot in ``make lo-chain``.
-     - open, comes with "I and Q that match by their fundamentals as well as by their crossings" and "Release 3: the mixer quads drawn, and the LO chain after extraction"
+     - partly: the three stretch rows ``quadrature_fundamental``, ``amplitude_balance`` and ``image_rejection`` meet their goals at every corner on the schematic in the run of ``.ci/run`` on a clean clone of commit cee8a60 (0.893 deg, 2.94% and 36.6 dB at worst) after the mend of DR-30; the image rejection bench comes with "Release 3: the mixer quads drawn, and the LO chain after extraction"
    * - DR-29
      - Sized for 100 ohm of on-resistance, a mixer switch is about 34 um wide and loads each output with about 105 fF, which takes the committed ILRO from 2.5 to about 1.5 GHz, so the image rejection bench would not lock. Sized for the 10 fF bench load, it has about 2.1 kohm, twice the IF load.
      - serious
      - A mixer plan gives its own ILRO, searched with the quads' gate load and signed off with every row of the specification at that load. The switch width comes from the conductance averaged over the conducting half period.
      - The mixer plan's own sign-off configuration, and the refusal of a plan whose load the ILRO cannot drive within its current.
      - open, comes with "Release 3: the mixer switch quad, sized with its own ILRO"
+   * - DR-30
+     - The true and complement gates do not reach the same level when high. Shift resistors drawn from the swing times a gate share at the on-state gate capacitance, over the sink's nominal current, put the true gates 52 mV above the complement gates at tt, so the complement injected 0.61 to 0.84 of the true side's second harmonic, and the fundamentals read 2.39 deg, 6.9% apart, 27.9 dB (ff_cold, 45%, 4.0 GHz) while the zero crossings met 2 deg.
+     - serious
+     - The shift resistors are solved with the swing that reaches the gate and each sink's current at its own level, the coupling capacitor is searched, the fixed Mc leg is chosen from the model's tail balance, and the search holds the model's S3 minus S1 tail current within 30 uA at 45% and 55% input duty at every corner.
+     - The three fundamental stretch rows with goals, ``benches/symmetry.py``, and a test of the model's tail balance against the tran bench at tt.
+     - built: the goals are met in the run of ``.ci/run`` on a clean clone of commit cee8a60; the model's balance lies 9.8 uA from the bench's at tt and 22.8 uA at ss_hot, the second a strict expected failure in the pending list

@@ -186,12 +186,12 @@ Because the supply current is the objective of the sizing search, ``make checks`
 Trim legs (DR-2)
 ----------------
 
-An operating point at tt with the inputs static and band code 7 is solved at TRIM codes 0, 4 and 7 in one run, the codes set by ``alter``. The trim current is the sum of the legs XMT0, XMT1 and XMT2 into CS1 less the fixed leg XMTF on CS3, and one unit is the current of XMT0 at code 7. Codes 0 and 7 must lie within 0.2 units of -4 and +3, and code 4 within 0.02 units of zero. For ``test_trim_span`` the run of ``tests/test_ilro_schematic.py`` on commit c91e47b printed -3.905, -0.013 and +2.957 units, with one unit of 11.552 uA and the code-4 leg at 44.974 uA against the fixed leg's 45.122 uA. The four-finger legs carry about 10% less than their nominal 50 uA and XMT0 about 8% less than its 12.5 uA, because their drains sit at CS, lower than the reference diode's.
+An operating point at tt with the inputs static and band code 7 is solved at TRIM codes 0, 4 and 7 in one run, the codes set by ``alter``. The trim current is the sum of the legs XMT0, XMT1 and XMT2 into CS1 less the fixed leg XMTF on CS3, and one unit is the current of XMT0 at code 7. Each code must lie within its own value less the fixed leg's quarter fingers, codes 0 and 7 within 0.2 units and code 4, which the benches run, within 0.02 units. On the committed record, whose fixed leg holds 3 quarters, these are -3, +1 and +4. The run of ``tests/test_ilro_schematic.py`` on commit cee8a60 printed -2.962, +0.942 and +3.912 units, so code 4 misses its bound, a strict expected failure in the pending list, because the legs of four and three quarters sit at different drains. The figures below are those of the record before, whose fixed leg held 4 quarters, so that code 4 was neutral. For ``test_trim_span`` the run of ``tests/test_ilro_schematic.py`` on commit c91e47b printed -3.905, -0.013 and +2.957 units, with one unit of 11.552 uA and the code-4 leg at 44.974 uA against the fixed leg's 45.122 uA. The four-finger legs carry about 10% less than their nominal 50 uA and XMT0 about 8% less than its 12.5 uA, because their drains sit at CS, lower than the reference diode's.
 
 Saturation of the injection units (DR-1)
 ----------------------------------------
 
-An operating point cannot hold an AC-coupled gate at its high level, so this deck replaces each coupling capacitor and bias resistor by an ideal source from the gate to its bias node, VBINJ or VBINJC, at the level that the gate reaches when high or low at 50% duty. The offsets take the swing that reaches the gate past the unit's own gate capacitance, ``gate_share`` of the 0.5 V input swing (0.7481 on this record), as the model does. Three input states are solved at ss_hot, because A and B never overlap: A high, B high, and both low. Each unit's margin is VDS - ``[vdss]`` in the state where it is on. ``test_injection_units_saturated`` and ``test_injection_units_have_margin`` solve the states at the schematic's own bias, and ``test_saturation_margin_against_model`` solves them once more with the gates at the model's levels. The run of ``tests/test_ilro_schematic.py`` on commit c91e47b printed:
+An operating point cannot hold an AC-coupled gate at its high level, so this deck replaces each coupling capacitor and bias resistor by an ideal source from the gate to its bias node, VBINJ or VBINJC, at the level that the gate reaches when high or low at 50% duty. The offsets take the swing that reaches the gate past the unit's own gate capacitance at the true bias, as the model takes it at ss_hot (``chaqir.ilro.gate_swing``; the record before used its ``gate_share`` of 0.7481). Three input states are solved at ss_hot, because A and B never overlap: A high, B high, and both low. Each unit's margin is VDS - ``[vdss]`` in the state where it is on. ``test_injection_units_saturated`` and ``test_injection_units_have_margin`` solve the states at the schematic's own bias, and ``test_saturation_margin_against_model`` solves them once more with the gates at the model's levels. The run of ``tests/test_ilro_schematic.py`` on commit c91e47b printed:
 
 .. list-table::
    :header-rows: 1
@@ -217,7 +217,7 @@ An operating point cannot hold an AC-coupled gate at its high level, so this dec
      - +51.6 (the lesser side)
      -
 
-Every unit keeps more than the 50 mV that the search asks. The model's lesser margin must lie within 2 mV of the least simulated margin at the model's levels, but it lies 21.3 mV below it, so ``test_saturation_margin_against_model`` is a strict expected failure, listed in the pending list. The model takes the saturation voltage as 2 / (gm/ID), which on the record before this one lay about 55 mV above PSP's ``[vdss]`` at the unit's on level, so the model's margin is the pessimistic one. That comparison was not run again on the present record. A first version of the deck applied the whole 0.5 V input swing to the gates, which put the margin at the model's levels 10.4 mV above the model on an earlier record, and that deck was not run again. In a probe run of ``tran.sp`` at 4.5 GHz and 60% input duty on the record before this one, which saved PSP's ``[vds]`` and ``[vdss]`` of MA and MAB, MA kept at least 113 mV at ss_hot, 181 mV at tt and 251 mV at ff_cold over the locked window. That probe was not run again on the present record.
+Every unit keeps more than the 50 mV that the search asks. The model's lesser margin must lie within 2 mV of the least simulated margin at the model's levels, but it lies 21.3 mV below it, so ``test_saturation_margin_against_model`` is a strict expected failure, listed in the pending list. The model takes the saturation voltage as 2 / (gm/ID), which on the record before this one lay about 55 mV above PSP's ``[vdss]`` at the unit's on level, so the model's margin is the pessimistic one. That comparison was not run again on the present record. A first version of the deck applied the whole 0.5 V input swing to the gates, which put the margin at the model's levels 10.4 mV above the model on an earlier record, and that deck was not run again. In a probe run of ``tran.sp`` at 4.5 GHz and 60% input duty on the record before this one, which saved PSP's ``[vds]`` and ``[vdss]`` of MA and MAB, MA kept at least 113 mV at ss_hot, 181 mV at tt and 251 mV at ff_cold over the locked window. That probe was not run again on the present record. The table is that of the record before the mend of the injection. On the committed record the run of ``tests/test_ilro_schematic.py`` on commit cee8a60 printed a model margin of 54.5 mV at ss_hot and 45.2 mV (true units) and 29.2 mV (complement units) at the model's levels, so the model now lies 25.3 mV above the schematic there, and the case is still a strict expected failure. The cause of the change has not been traced.
 
 Tail balance (DR-13)
 --------------------
@@ -229,4 +229,4 @@ A first bias cell drew its shift currents from tail fingers whose drain was VBIN
 Coupling time constant (DR-16)
 ------------------------------
 
-The coupling time constant is the rppd resistance times the cap_cmim capacitance and the injection unit's gate. In the run of ``tests/test_ilro_schematic.py`` on commit c91e47b, ``ilro.coupling_constant`` agreed with a hand calculation from the kit's values (sheet resistance 260, 286 and 234 ohm/sq at typ, wcs and bcs, 35 ohm um at each end, 12 nm of width growth, 1.5 fF/um2 times 1.0, 1.1 and 0.9) within 0.1% at every corner. The search sizes the resistor for 2.25 ns at tt, which the test holds inside 2 to 2.5 ns. On the committed record ``ilro.coupling_constant`` gives 2.624 ns at ss_hot and 1.927 ns at ff_cold, outside the window, and ``test_coupling_constant_corners`` holds that as a strict expected miss: the kit's capacitor and resistor corners spread it by 1.36 times, which no choice of R and C can keep inside a window of 1.25 times. The run on commit c91e47b held that miss but printed no constant, so these three figures were not run again.
+The coupling time constant is the rppd resistance times the cap_cmim capacitance and the injection unit's gate. In the run of ``tests/test_ilro_schematic.py`` on commit c91e47b, ``ilro.coupling_constant`` agreed with a hand calculation from the kit's values (sheet resistance 260, 286 and 234 ohm/sq at typ, wcs and bcs, 35 ohm um at each end, 12 nm of width growth, 1.5 fF/um2 times 1.0, 1.1 and 0.9) within 0.1% at every corner. The search sizes the resistor for 2.25 ns at tt, which the test holds inside 2 to 2.5 ns. On the committed record ``ilro.coupling_constant`` gives 2.511 ns at ss_hot and 2.052 ns at ff_cold (on commit cee8a60; 2.624 and 1.927 ns on the record before), ss_hot outside the window, and ``test_coupling_constant_corners`` holds that as a strict expected miss: the kit's capacitor and resistor corners spread it by 1.36 times, which no choice of R and C can keep inside a window of 1.25 times. The run on commit c91e47b held that miss but printed no constant, so these three figures were not run again.

@@ -1,7 +1,7 @@
 Sizing search
 =============
 
-``chaqir size`` writes the sizing record ``designs/ilro.toml``. It searches five sizes with scipy's differential evolution from a fixed seed (2012), 6 members a variable over 30 generations, and keeps the sizing of lowest supply current that meets every budget below at the corners tt, ss_hot and ff_cold, as the model of the ring and the whole ILRO predicts them. The band capacitor widths are chosen inside every evaluation by ``chaqir.bands.best_weights``. The record names the command that made it. CI gives every figure of the committed record again from its sizes (``chaqir size --evaluate``) and holds the result equal to the committed record (``[[rebuilt]]``), so a change of the model or the tables that moves a figure fails CI. The search itself took 4 to 16 minutes on 2 cores, so it runs outside CI in ``make sized``, which fails unless it gives the committed record, and it prints a line a generation with the evaluations so far, the best supply current and whether that sizing meets every budget. The result does not depend on the number of worker processes. With the code of commit a12635f, a search on 2 workers pinned to 2 cores took 14 min 56 s and gave the committed record byte for byte.
+``chaqir size`` writes the sizing record ``designs/ilro.toml``. It searches six sizes with scipy's differential evolution from a fixed seed (2012), 6 members a variable over 30 generations, and keeps the sizing of lowest supply current that meets every budget below at the corners tt, ss_hot and ff_cold, as the model of the ring and the whole ILRO predicts them. The band capacitor widths are chosen inside every evaluation by ``chaqir.bands.best_weights``. The record names the command that made it. CI gives every figure of the committed record again from its sizes (``chaqir size --evaluate``) and holds the result equal to the committed record (``[[rebuilt]]``), so a change of the model or the tables that moves a figure fails CI. The search itself took 4 to 16 minutes on 2 cores, so it runs outside CI in ``make sized``, which fails unless it gives the committed record, and it prints a line a generation with the evaluations so far, the best supply current and whether that sizing meets every budget. The result does not depend on the number of worker processes. With the code of commit a12635f, a search on 2 workers pinned to 2 cores took 14 min 56 s and gave the record of that time byte for byte. With the code of commit cee8a60, a search on 6 workers beside other runs on 8 cores took 10 min 7 s and gave the committed record byte for byte.
 
 Variables
 ---------
@@ -21,8 +21,12 @@ Variables
      - 1 to 5 um
    * - injection unit width, L = 0.5 um
      - 2 to 24 um
+   * - coupling capacitor, cap_cmim
+     - 50 to 250 fF
 
-Every other size is held at the plan's first cut: pair L = 0.2 um, rppd loads 1 um wide, tail L = 0.5 um with 1 um fingers, band L = 2 um, a 200 fF cap_cmim coupling with a time constant of 2.25 ns at tt, the replica of one injection finger and the shift resistors of the bias cell, and the trim legs.
+Every other size is held at the plan's first cut: pair L = 0.2 um, rppd loads 1 um wide, tail L = 0.5 um with 1 um fingers, band L = 2 um, a coupling time constant of 2.25 ns at tt, the replica of one injection finger, the shift sinks of the bias cell and the trim legs.
+
+Three sizes follow from the others in every evaluation. The two shift resistors are solved at tt and 50% input duty (``chaqir.ilro.shift_resistances``) so that a true gate, high for a quarter of the output period, and a complement gate, high for three quarters, each reach their replica's gate when high. The solve takes the swing that reaches the gate, cap_cmim against the unit's gate capacitance at the true bias, and the current that each shift sink carries at its own level. The fixed Mc leg on CS3 is the number of quarter fingers, 1 to 7, that leaves the model's S3 minus S1 tail current nearest zero at tt and 50% input duty (``chaqir.ilro.fixed_leg``), with TRIM at 4 on CS1. The Symmetry of I and Q page gives the reason for all three.
 
 Budgets
 -------
@@ -44,6 +48,8 @@ Budgets
      - every corner (DR-17)
    * - every injection unit saturated at its on level with 50 mV to spare
      - ss_hot and ff_cold (DR-1)
+   * - S3 minus S1 DC tail current within 30 uA
+     - every corner, 45% and 55% input duty (DR-30)
 
 Each code's frequency is its calibration, with the injection inputs at their mean level, and its lock edges are those of the Ring model page, centred where the switching injection's mean current moves the ring. The wiring allowance of 20 fF is what Magic extracts on one ``cml_pair``'s output and the next stage's input (OUTP 10.7 fF and INP 4.3 fF on the committed record, from signoff's extraction of the stage on commit f5a9c11), and 5 fF for the routes between cells, which the layout of the whole block will measure. The schematic has no wiring, so its steps are larger: the band must be covered in both states, because the schematic benches of CI judge the one and the specification the other.
 
@@ -52,7 +58,7 @@ The band weights minimise the largest step of the eight codes over the span that
 Result
 ------
 
-The record committed with this page was written by ``chaqir size --seed 2012 --current-ma 4 --wiring-ff 20``. Its sizes are 13.28 um pair devices in 4 fingers, 962 ohm loads, 10 tail fingers (S2 and S4 at 0.5 mA nominal, S1 and S3 legs of 7 and 3 fingers), injection units of 4 finger currents (200 uA) in 16.905 um of 4 fingers, and band capacitors of 0.3, 0.635 and 1.35 um. The unit's gate takes 25% of the coupled swing from the 200 fF cap_cmim (``gate_share`` = 0.7481), and the shift resistors are sized for the swing that reaches the gate. The model gives these figures for it, with the wiring allowance unless the row says otherwise:
+The record committed with this page was written by ``chaqir size --seed 2012 --current-ma 4 --wiring-ff 20``. Its sizes are 11.86 um pair devices in 4 fingers, 997.5 ohm loads, 11 tail fingers (S2 and S4 at 0.55 mA nominal, S1 and S3 legs of 7 and 1 fingers), injection units of 6 finger currents (300 uA) in 23.205 um of 6 fingers, a 71.4 fF cap_cmim coupling onto 13.73 kohm, shift resistors of 4085 and 1289 ohm, a fixed leg of 3 quarter fingers, and band capacitors of 0.3, 0.64 and 1.37 um. The model gives these figures for it, with the wiring allowance unless the row says otherwise:
 
 .. list-table::
    :header-rows: 1
@@ -62,53 +68,57 @@ The record committed with this page was written by ``chaqir size --seed 2012 --c
      - ss_hot
      - ff_cold
    * - top code, calibrated (GHz)
-     - 2.505
-     - 2.272
-     - 2.695
+     - 2.570
+     - 2.355
+     - 2.819
    * - top code, upper lock edge (GHz)
-     - 2.880
-     - 2.552
-     - 3.281
+     - 2.975
+     - 2.647
+     - 3.310
    * - bottom code, lower lock edge (GHz)
-     - 1.354
-     - 1.283
-     - 1.428
+     - 1.344
+     - 1.275
+     - 1.400
    * - largest band step
-     - 9.7%
-     - 9.2%
+     - 10.5%
      - 10.0%
+     - 11.0%
    * - largest band step, no wiring
-     - 12.3%
-     - 11.6%
-     - 12.7%
+     - 13.4%
+     - 12.8%
+     - 14.0%
    * - lock window
-     - 23.8%
-     - 20.0%
-     - 30.9%
+     - 25.1%
+     - 21.1%
+     - 29.1%
    * - lock window, no wiring
-     - 22.5%
-     - 18.6%
-     - 29.4%
+     - 23.3%
+     - 19.2%
+     - 27.3%
    * - window centre above the calibration
-     - +3.1%
-     - +2.3%
-     - +6.3%
+     - +3.2%
+     - +1.8%
+     - +2.9%
    * - abs(mean) + 3.75 sigma (deg)
-     - 2.58
-     - 2.17
-     - 3.02
+     - 1.76
+     - 1.76
+     - 2.12
    * - injection saturation margin (mV)
      -
-     - 52
-     - 165
+     - 55
+     - 188
    * - S3 minus S1 DC tail current at 50% duty (uA)
-     - -24.3
-     - -6.0
-     - -36.6
+     - -4.6
+     - -0.3
+     - -7.4
+   * - greater size of S3 minus S1 at 45% and 55% duty (uA)
+     - 7.3
+     - 3.1
+     - 19.3
 
-The supply current at ff_cold and 60% input duty is 2.57 mA, and the least stage gain at ss_hot is 1.510. The gain and the saturation margin bind.
+The supply current at ff_cold and 60% input duty is 2.55 mA, and the least stage gain at ss_hot is 1.643. No budget binds closely: the step budget at ss_hot without wiring keeps 3.3% of window to spare, the top edge at ss_hot 4.3%, the saturation margin at ss_hot 9% and the gain 9.5%.
 
-The record before this one (1.83 mA, 12.4 um pair devices, 7 tail fingers, units of 2 finger currents in 6.335 um) was searched with 10 fF of wiring, with the earlier equations and with the band held only with the wiring. Three things moved it. The allowance is now taken from the extracted stage (20 fF), which lowers every code further at the same sizes, so the search raised the tail from 7 to 10 fingers and lowered the loads from 1209 to 962 ohm. The new window equation reads a sizing's window narrower than the old one did, as ngspice does (18.1% against 22.5% at tt for the record before), and the band must now also be covered without wiring, where the steps reach 12.7%. The search met both by doubling the injection unit to 4 finger currents, which widens the window to 18.6% at ss_hot without wiring. The larger units move the tails further apart at 40% input duty, and the ``tail_balance`` row reads -40.2 uA on the schematic at ff_cold in the run of ``.ci/run`` on a clean clone of commit f5a9c11, against its 30 uA goal (the Benches page). Three searches with a further budget on the model's tail balance at 40% and 60% input duty (30 and 35 uA over 30 generations, 40 uA over 50) found no sizing that met every budget, the nearest missing the window at ss_hot by 0.3% to 0.8%.
+The record before this one (2.57 mA, 13.28 um pair devices, 10 tail fingers, units of 4 finger currents in 16.905 um, a 200 fF coupling) drew its shift resistors from a closed form: the swing times a gate share taken at the unit's on-state gate capacitance, over the shift sink's nominal current. Its true gates then reached 52 mV above the complement gates when high at tt and 55 mV at ff_cold, so the complement injected 0.61 to 0.84 of the true side's second harmonic, and its fixed leg of four quarters left the tails apart by the whole of the injection's own imbalance. Its ``tail_balance`` row read -36.4 uA on the schematic (ff_cold, 40% input duty) in the run of ``.ci/run`` on a clean clone of commit 08ed681, and three searches with a budget on that model's tail balance at 40% and 60% input duty found no sizing that met every budget. With the shifts solved and the coupling capacitor searched, the search found a sizing that meets the new balance budget at 45% and 55% input duty. The larger unit of 6 finger currents holds the lock window with the gate's smaller swing, 0.25 V against 0.41 V at tt. The Symmetry of I and Q page gives the figures.
 
 These are model figures. The Schematic check page compares the band frequencies, the supply current, the tail balance, the trim legs and the injection units' saturation with ngspice, and the Model validation page compares the lock window and runs the top code with the wiring allowance at ss_hot. The figures after extraction come with the layout of the ILRO.
 

@@ -196,9 +196,9 @@ def test_injection_units_have_margin(ngspice, cells, sizing):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "the model's lesser margin at ss_hot is 51.6 mV and the simulated one at the model's levels 72.8 mV, 21.3 mV apart"
-    " against 2 mV: the model's saturation voltage 2 / (gm/ID) lies above PSP's vdss at the unit's on level, so the"
-    " model's margin is the pessimistic one"))
+    "the model's lesser margin at ss_hot is 54.5 mV and the simulated one at the model's levels 29.2 mV (the complement"
+    " units), 25.3 mV apart against 2 mV; on the record before the mend of the injection the model was the pessimistic one,"
+    " 51.6 against 72.8 mV, and the cause of the change has not been traced"))
 def test_saturation_margin_against_model(ngspice, cells, sizing):
     point = ilro.corner_point(sizing, "ss_hot")
     model = ilro.saturation_margin(sizing, point)
@@ -491,7 +491,7 @@ def test_coupling_constant_typical(sizing):
     assert coupling_misses({"tt": ilro.coupling_constant(sizing, "tt")}) == []
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="ss_hot 2.624 ns and ff_cold 1.927 ns, outside 2 to 2.5 ns: cap_cmim and rppd corners spread the constant by 1.36x")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="ss_hot 2.511 ns, outside 2 to 2.5 ns (ff_cold 2.052 ns): cap_cmim and rppd corners spread the constant by 1.22x")
 def test_coupling_constant_corners(sizing):
     assert coupling_misses({corner: ilro.coupling_constant(sizing, corner) for corner in ("ss_hot", "ff_cold")}) == []
 

@@ -21,7 +21,7 @@ The engine's own commands run as `.venv/bin/python -m chaqir COMMAND` once `make
 | `appendix` | the paper's Appendix A harmonics at 40% and 49% duty, compared with the paper's 25 dB |
 | `prove` | 10 ring sizings drawn with a fixed seed over the search's space (`--space wide`: ideal tails, wiring, no band capacitors, stage gains from the threshold to hard limiting), the model's free-running frequency against ngspice at tt; at least 8 must lie within 15%, and a figure that is missing or not finite counts as a miss |
 
-The specification's benches are `benches/tran.sp` and `benches/lock.sp`, ngspice decks that signoff runs at every corner and point of the rows (the benches document). `signoff sim signoff/ilro.toml tran --schematic --corner tt` prints everything one bench measures while designing, and `--at every=1` makes the lock bench count every point instead of stopping at the first unlocked one. `make checks` runs the ngspice tests that CI leaves out (the model's lock edges and points, KLU against the sparse solver, the reduced extraction), and `make sized` the fresh sizing search. The scripts below run outside CI as well, and the first and the third rewrite their tables in the schematic check and benches documents:
+The specification's benches are `benches/tran.sp` and `benches/lock.sp`, ngspice decks that signoff runs at every corner and point of the rows (the benches document). `signoff sim signoff/ilro.toml tran --schematic --corner tt` prints everything one bench measures while designing, and `--at every=1` makes the lock bench count every point instead of stopping at the first unlocked one. `make checks` runs the ngspice tests that CI leaves out (the model's lock edges and points, KLU against the sparse solver, the reduced extraction), and `make sized` the fresh sizing search. The scripts below run outside CI as well, and the first, the third and `benches/symmetry.py` rewrite their tables in the schematic check, benches and symmetry documents:
 
 | script | what it does |
 |---|---|
@@ -33,6 +33,7 @@ The specification's benches are `benches/tran.sp` and `benches/lock.sp`, ngspice
 | `benches/ring_timing.py` | wall time, free-running frequency and locked quadrature of a ring of four stages, schematic against signoff's extraction and the reduced one, each with KLU and the sparse solver |
 | `benches/reduced_extraction.py` | the reduced R and C extraction of `cml_pair` by Magic (`benches/reduced_extraction.tcl`), which signoff judges through `extracted = "path"` |
 | `benches/settling_check.py` | every point of the tran bench's rows at every corner after 6 ns of settling against 26 ns |
+| `benches/symmetry.py` | the tran bench at the quadrature row's points on the record before the mend of the injection and on the committed one, each as drawn and in variants (pulses of one width on both tails, Mc removed, the coupling halved, each bias moved, every trim code), with the injected currents; rewrites the tables of the symmetry document |
 | `benches/solver_check.py` | the tran and lock benches and one Monte Carlo sample at tt with KLU against the sparse solver; rewrites `benches/solver_check.txt`, which a test holds to the netlists of the record |
 
 ## Tools
