@@ -336,7 +336,7 @@ def balance_rows(levels):
 
 
 def test_fundamentals_against_a_hand_calculation(tmp_path):
-    # I's fundamental is 0.3 V whatever its third harmonic, Q's 0.28 V and 2 deg late, so by hand:
+    # I's fundamental is 0.3 V whatever its third harmonic, Q's 0.28 V and 2 deg late, so from the closed forms:
     # 100 * 0.02 / 0.29 = 6.897 %; g = 0.28 / 0.3 = 0.93333, cos 2 deg = 0.99939,
     # (1 + 1.86553 + 0.87111) / (1 + 0.87111 - 1.86553) = 3.73664 / 0.0055816, 28.26 dB
     figures = fft.figures(run_folder(tmp_path, LOCKED_LOG, balance_rows([(0, 0.28, 2.0)])))
