@@ -75,6 +75,132 @@ The shift resistors are now solved at tt and 50% input duty so that each side's 
 
 On the committed record the fundamentals read +0.89 deg at worst (ff_cold, 4.0 GHz, 45% input duty), the amplitudes lie 2.94% apart at worst (ss_hot, 5.0 GHz, 55%), and the image rejection is at least 36.6 dB, so all three goals are met at every point and corner. The complement's second harmonic is 0.887 to 0.996 of the true side's and 1.4 to 4.4 deg from its place. The amplitude balance no longer follows the input duty; it is 1.2 to 2.9% at every point, with I the larger, because the tails stay 3 to 21 uA apart. The Mc variants show that the fixed leg falls one quarter short of the bench's best. TRIM at 3, which equals a fourth quarter on the fixed leg, gives 2.03% at worst and 39.8 dB. The zero crossings read 1.25 deg at worst, against 1.62 deg before. Every binding row's figure before and after is on the Benches page, from the CI runs.
 
+In CI
+-----
+
+Each point of the quadrature row in CI, before and after the mend. The figures before are those of ``benches/fft.py`` of commit cee8a60 on the waveforms and logs that the run of ``.ci/run`` on a clean clone of commit c53eb1e left, whose configuration had no fundamental rows. The figures after are those of the run on a clean clone of commit cee8a60. The zero crossings are signed, Q late positive.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - before: zero crossings, deg
+     - before: fundamentals, deg
+     - before: I less Q, %
+     - before: image rejection, dB
+     - after: zero crossings, deg
+     - after: fundamentals, deg
+     - after: I less Q, %
+     - after: image rejection, dB
+   * - tt, 4 GHz, 45%
+     - -1.06
+     - +1.71
+     - +5.99
+     - 29.5
+     - -1.04
+     - +0.65
+     - +2.65
+     - 36.8
+   * - tt, 4 GHz, 55%
+     - +1.20
+     - +0.70
+     - +3.01
+     - 35.8
+     - +1.16
+     - -0.16
+     - +2.29
+     - 38.7
+   * - tt, 5 GHz, 45%
+     - -1.62
+     - +1.27
+     - +6.32
+     - 29.5
+     - -0.55
+     - +0.35
+     - +2.44
+     - 38.0
+   * - tt, 5 GHz, 55%
+     - +0.56
+     - +0.32
+     - +3.32
+     - 35.5
+     - +0.64
+     - +0.11
+     - +2.55
+     - 37.9
+   * - ss_hot, 4 GHz, 45%
+     - -0.70
+     - +1.06
+     - +3.44
+     - 34.2
+     - -0.77
+     - +0.31
+     - +2.58
+     - 37.6
+   * - ss_hot, 4 GHz, 55%
+     - +0.98
+     - +0.48
+     - +2.48
+     - 37.7
+     - +0.96
+     - -0.16
+     - +2.71
+     - 37.3
+   * - ss_hot, 5 GHz, 45%
+     - -0.00
+     - +0.90
+     - +2.14
+     - 37.6
+     - -0.52
+     - +0.04
+     - +2.47
+     - 38.2
+   * - ss_hot, 5 GHz, 55%
+     - +0.71
+     - +0.79
+     - +1.69
+     - 39.2
+     - +0.59
+     - -0.11
+     - +2.94
+     - 36.6
+   * - ff_cold, 4 GHz, 45%
+     - -0.89
+     - +2.39
+     - +6.89
+     - 27.9
+     - -1.04
+     - +0.89
+     - +1.66
+     - 38.9
+   * - ff_cold, 4 GHz, 55%
+     - +1.46
+     - +1.20
+     - +2.77
+     - 35.2
+     - +1.25
+     - +0.00
+     - +1.16
+     - 44.7
+   * - ff_cold, 5 GHz, 45%
+     - -0.78
+     - +2.27
+     - +6.21
+     - 28.7
+     - -1.03
+     - +0.80
+     - +1.79
+     - 38.9
+   * - ff_cold, 5 GHz, 55%
+     - +1.27
+     - +1.17
+     - +2.69
+     - 35.5
+     - +1.11
+     - -0.08
+     - +1.44
+     - 42.8
+
 Runs
 ----
 
