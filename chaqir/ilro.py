@@ -12,7 +12,7 @@ CORNERS = {
     "ss_hot": ("ss_hot", "res_wcs", 1.1),
     "ff_cold": ("ff_cold", "res_bcs", 0.9),
 }
-TRIM_NEUTRAL = 4
+TRIM_CODE = 4
 SIGMAS = 3.75
 LEVEL_STEPS = 30
 # the input duty at which the shifts put both sides' gates on the replica's gate when high
@@ -200,7 +200,7 @@ def injection_currents(sizing, table, levels, duty, source_v, static=False):
 
 def stage_tails(sizing, corner, duty=0.5, static=False, tables_folder=None):
     """(tails {stage: A}, injected currents, tail finger current, CS level, bias levels) at one corner and
-    input duty, with TRIM at its neutral code; the ring's band code does not enter."""
+    input duty, with TRIM at code 4; the ring's band code does not enter."""
     _, corner_res, _ = CORNERS[corner]
     table = table_for(corner, tables_folder)
     stage = sizing["cml_pair"]
@@ -212,7 +212,7 @@ def stage_tails(sizing, corner, duty=0.5, static=False, tables_folder=None):
     source = model.bias(stage, 0.0, table, corner_res=corner_res, reference_a=finger_a)["source"]
     finger = _finger_current(stage, finger_a, table, source)
     # trim legs of quarter fingers: code 4 on CS1, and the fixed leg on CS3
-    trim = finger * TRIM_NEUTRAL / 4
+    trim = finger * TRIM_CODE / 4
     fixed = finger * sizing["trim"]["fixed_quarters"] / 4
     injected = injection_currents(sizing, table, levels, duty, source, static)
     tails = {
@@ -225,7 +225,7 @@ def stage_tails(sizing, corner, duty=0.5, static=False, tables_folder=None):
 
 
 def corner_point(sizing, corner, duty=0.5, code=7, wiring_f=0.0, load_f=10e-15, static=False, tables_folder=None):
-    """Every figure of the ILRO at one corner, input duty and band code, with TRIM at its neutral code."""
+    """Every figure of the ILRO at one corner, input duty and band code, with TRIM at code 4."""
     _, corner_res, _ = CORNERS[corner]
     table = table_for(corner, tables_folder)
     stage, bias = sizing["cml_pair"], sizing["bias"]

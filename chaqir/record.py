@@ -174,7 +174,7 @@ def legs(sizing):
     """Finger counts of the S1 and S3 tail legs.
 
     At 50% input duty S1 carries half an injection unit on average and S3 one and a half, and the
-    trim adds one tail finger's current to S1 at its neutral code, so both legs give up that much
+    trim adds one tail finger's current to S1 at code 4, so both legs give up that much
     to keep every stage at the S2 and S4 tail current. The fixed leg on S3 carries trim.fixed_quarters
     quarters of a finger, which sets the balance that the injection leaves between S1 and S3.
     """

@@ -71,7 +71,7 @@ def sizing_for(values, band_w, limits):
         "bias": {"ibias_ua": FIXED["ibias_ua"], "replica_ratio": unit, "shift_fingers": FIXED["shift_fingers"],
                  "shift_res_w": FIXED["shift_res_w"], "shift_true_ohm": 0.0, "shift_complement_ohm": 0.0,
                  "pmos_w": FIXED["pmos_w"], "pmos_l": FIXED["pmos_l"]},
-        "trim": {"switch_w": FIXED["switch_w"], "switch_l": FIXED["switch_l"], "fixed_quarters": ilro.TRIM_NEUTRAL},
+        "trim": {"switch_w": FIXED["switch_w"], "switch_l": FIXED["switch_l"], "fixed_quarters": ilro.TRIM_CODE},
     }
     # the shifts put both sides' gates on the replica's gate when high at tt and 50% input duty, and the
     # fixed leg then takes up what the injection leaves between the S1 and S3 tails

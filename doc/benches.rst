@@ -24,7 +24,7 @@ Testbench
    * - BAND[2:0]
      - set by the control script, a bit at VDDA being a band capacitor off
    * - TRIM[2:0]
-     - code 4, the neutral code
+     - code 4, the code that the rows run at
    * - IP, IN, QP, QN
      - 10 fF to ground each
    * - (reference)
@@ -65,7 +65,7 @@ Each run first chooses a band code with the injection inputs held at their mean 
      - +16.96%
      - +3.99%
 
-These come from one run of ``lock.sp`` with ``edges`` = 1 at each corner through ``chaqir.benches.run`` on the committed record, in the run of ``make checks`` on commit 08ed681. The free-running frequencies of the three codes, read over the last 2.5 ns of 5 ns steps, lie within 0.05% of those that the steps of 8 ns read on commit c91e47b (2.125, 2.102 and 2.249 GHz against 2.125, 2.103 and 2.249 GHz). At each corner the free-running point locked and both ends a fifth away did not. Each edge is the last locked point, known to 0.31%. The model's windows for the same codes are compared on the Model validation page.
+These come from one run of ``lock.sp`` with ``edges`` = 1 at each corner through ``chaqir.benches.run`` on the record before the mend of the injection, in the run of ``make checks`` on commit 08ed681. The committed record's edges, from the run on commit 37eedd3, are on the Model validation page. The free-running frequencies of the three codes, read over the last 2.5 ns of 5 ns steps, lie within 0.05% of those that the steps of 8 ns read on commit c91e47b (2.125, 2.102 and 2.249 GHz against 2.125, 2.103 and 2.249 GHz). At each corner the free-running point locked and both ends a fifth away did not. Each edge is the last locked point, known to 0.31%. The model's windows for the same codes are compared on the Model validation page.
 
 tran
 ----
@@ -329,7 +329,7 @@ The two quadrature figures agree within 0.05 deg on a pair of outputs whose Q is
 Settling
 --------
 
-``benches/settling_check.py`` runs the tran bench at every point of its rows at each corner twice, with 6 ns and with 26 ns of settling before the same window, 20 ns, and the Monte Carlo sample's point at tt on the built code with its 10 ns window. In its run on commit 08ed681, with the inputs starting at their mean level, no point's quadrature moved by more than 0.012 deg between the two (ss_hot, 4.5 GHz, 60% input duty) and the output duty by at most 0.003%. The supply current read 0.060 to 0.097% low after 6 ns at the rows' points and 0.149% low at the sample's point, and the tail balance, read from the same runs' logs, moved by at most 0.13 uA at the rows' points and 0.21 uA at the sample's. The same script, run before commit a12635f on its benches but with the pulses starting at their low or high level, found 7 of the 19 points more than 0.1 deg away after 6 ns, up to +0.19 deg (ss_hot, 4.5 GHz, 60%), and the supply current 0.17 to 0.35% high. That run took the sample's point with a 20 ns window.
+``benches/settling_check.py`` runs the tran bench at every point of its rows at each corner twice, with 6 ns and with 26 ns of settling before the same window, 20 ns, and the Monte Carlo sample's point at tt on the built code with its 10 ns window. In its run on commit 08ed681, with the inputs starting at their mean level, no point's quadrature moved by more than 0.012 deg between the two (ss_hot, 4.5 GHz, 60% input duty) and the output duty by at most 0.003%. The supply current read 0.060 to 0.097% low after 6 ns at the rows' points and 0.149% low at the sample's point, and the tail balance, read from the same runs' logs, moved by at most 0.13 uA at the rows' points and 0.21 uA at the sample's. On the committed record, after the mend of the injection, the run on commit 37eedd3 found no point's quadrature moved by more than 0.007 deg (ss_hot, 5.0 GHz, 55% input duty), the output duty by at most 0.0015%, and the supply current 0.042 to 0.066% low after 6 ns at the rows' points and 0.110% low at the sample's point; that run did not read the tail balance. The same script, run before commit a12635f on its benches but with the pulses starting at their low or high level, found 7 of the 19 points more than 0.1 deg away after 6 ns, up to +0.19 deg (ss_hot, 4.5 GHz, 60%), and the supply current 0.17 to 0.35% high. That run took the sample's point with a 20 ns window.
 
 Run time and print step
 -----------------------

@@ -821,7 +821,7 @@ The model reads wide fingers low. Every ring outside 5% on any draw has fingers 
 Lock window
 -----------
 
-The model's lock edges (see the Ring model page) are compared with the lock bench's edge run on the schematic of the committed sizing record. The bench picks the code for the middle of the band, calibrates it with the injection inputs at their mean level, and bisects each edge six times between that frequency and a fifth away from it, judging lock as the lock row does. The model's edges are taken for the same code, relative to its calibrated frequency. ``test_lock_edges_against_the_lock_bench`` holds the model's window within 15% of the bench's and its centre within 1.5% of the frequency, at tt, ss_hot and ff_cold. It runs in ``make checks``, outside CI, because it checks only the model with 45 lock runs of the whole ILRO. The run of ``make checks`` on commit 08ed681, on the committed record, printed the edges below (ff_cold's read from its run's log, since an expected failure prints nothing), and the widths and centres follow from them:
+The model's lock edges (see the Ring model page) are compared with the lock bench's edge run on the schematic of the committed sizing record. The bench picks the code for the middle of the band, calibrates it with the injection inputs at their mean level, and bisects each edge six times between that frequency and a fifth away from it, judging lock as the lock row does. The model's edges are taken for the same code, relative to its calibrated frequency. ``test_lock_edges_against_the_lock_bench`` holds the model's window within 15% of the bench's and its centre within 1.5% of the frequency, at tt, ss_hot and ff_cold. It runs in ``make checks``, outside CI, because it checks only the model with 45 lock runs of the whole ILRO. The run of ``make checks`` on commit 37eedd3, on the committed record, printed the edges of tt and ss_hot below, and ff_cold's come from the same test run alone with its output shown, since an expected failure prints nothing under ``make checks``. The widths and centres follow from them:
 
 .. list-table::
    :header-rows: 1
@@ -836,30 +836,30 @@ The model's lock edges (see the Ring model page) are compared with the lock benc
      - bench centre
    * - tt
      - 2
-     - -9.02% / +15.37%
-     - -8.67% / +14.98%
-     - 24.39%
-     - 23.65%
-     - +3.18%
-     - +3.16%
+     - -9.67% / +16.22%
+     - -10.24% / +14.00%
+     - 25.89%
+     - 24.24%
+     - +3.27%
+     - +1.88%
    * - ss_hot
      - 3
-     - -7.75% / +12.62%
-     - -7.71% / +11.75%
-     - 20.37%
-     - 19.46%
-     - +2.44%
-     - +2.02%
+     - -8.90% / +12.68%
+     - -8.67% / +10.48%
+     - 21.58%
+     - 19.15%
+     - +1.89%
+     - +0.91%
    * - ff_cold
-     - 2
-     - -9.50% / +22.13%
-     - -8.98% / +16.96%
-     - 31.63%
-     - 25.94%
-     - +6.31%
-     - +3.99%
+     - 1
+     - -12.14% / +17.99%
+     - -10.56% / +15.64%
+     - 30.13%
+     - 26.20%
+     - +2.92%
+     - +2.54%
 
-tt and ss_hot meet the aim: the widths lie 3.1% and 4.7% apart and the centres 0.02 and 0.42 of a point. At ff_cold the same test chose code 2 and found -8.98% to +16.96% (centre +3.99%), where the model gives -9.50% to +22.13% (centre +6.31%), 22% too wide and 2.3 points too high. The aim is not met there, the case is a strict expected failure listed in the pending list, and the search, which takes each corner's window from the model, reads the window at ff_cold wider than it is. The bench reads each edge at its last locked point, which lies up to 0.3% inside the true edge. ``test_lock_points_against_ngspice`` injects the top code at tt at 0.8 of the model's half window from its centre, where the ring must lock, and at twice that, where it must not. In the same run the model's window lay from -8.06% to +14.47% of the simulated free-running 3.539 GHz, and the two inner points locked and the two outer ones slipped.
+tt and ss_hot meet the aim: the widths lie 6.8% and 12.7% apart and the centres 1.39 and 0.98 of a point. At ff_cold the same test chose code 1, where the model's window is 15.0% wider than the bench's, just past the 15% aim, while the centres lie 0.38 of a point apart. The case is a strict expected failure listed in the pending list, and the search, which takes each corner's window from the model, reads the window at ff_cold wider than it is. On the record before the mend of the injection (the run on commit 08ed681) the same case chose code 2 and found the model 22% too wide and 2.3 points too high. The bench reads each edge at its last locked point, which lies up to 0.3% inside the true edge. ``test_lock_points_against_ngspice`` injects the top code at tt at 0.8 of the model's half window from its centre, where the ring must lock, and at twice that, where it must not. In the run on commit 37eedd3 the model's window lay from -8.38% to +14.90% of the simulated free-running 3.735 GHz, and the two inner points locked and the two outer ones slipped.
 
 The model before this one centred its window on the calibrated frequency and read it as Adler's equation from the ring's Q, which put it 33% to 39% wider than the tran bench found at tt on the top band and its low edge 5 points below the bench's. The window is now the phase response of the limit cycle, with a share of the current at 2 f0 lost into the CS node's capacitance, and its centre is the rise of the mean tails of S1 and S3 from calibration to switching. On an earlier candidate of the present search (2.45 mA, with injection units of 12.6 um), that rise put the centre 1.55 points above the bench's at tt (+3.44% against +1.89%), just outside the aim, while an ngspice run showed the switching adding 190 uA to the supply against the model's 233 uA. The figures of this paragraph come from runs whose commit was not recorded and were not run again.
 

@@ -6,7 +6,7 @@ These checks run the ILRO netlist of the committed sizing record in ngspice, on 
 Band codes and supply current
 -----------------------------
 
-Each band code runs in one run of ``tran.sp`` with the code set and the injection inputs held at their mean level throughout (``inject`` = 0), TRIM at 4 and 10 fF on each output, and the frequency is read from the rising crossings of IP - IN from 10 to 30 ns. The model is taken with no wiring allowance, as the schematic has none. The supply current is the bench's ``idd_ma``, VDDA plus IBIAS, on the top band at ss_hot, free-running and locked at 50% input duty. The tail balance is the bench's ``tail_diff_ua`` at each corner, locked on the top band at twice the model's free-running frequency, against the model's S3 minus S1 tail current. The model must lie within 30 uA or a quarter of the model's on current of one injection unit, whichever is larger, of the bench's figure. The run of ``benches/schematic_check.py`` on commit c91e47b gave the tables below.
+Each band code runs in one run of ``tran.sp`` with the code set and the injection inputs held at their mean level throughout (``inject`` = 0), TRIM at 4 and 10 fF on each output, and the frequency is read from the rising crossings of IP - IN from 10 to 30 ns. The model is taken with no wiring allowance, as the schematic has none. The supply current is the bench's ``idd_ma``, VDDA plus IBIAS, on the top band at ss_hot, free-running and locked at 50% input duty. The tail balance is the bench's ``tail_diff_ua`` at each corner, locked on the top band at twice the model's free-running frequency, against the model's S3 minus S1 tail current. The model must lie within 30 uA or a quarter of the model's on current of one injection unit, whichever is larger, of the bench's figure. The run of ``benches/schematic_check.py`` on commit 37eedd3, the committed record, gave the tables below.
 
 .. schematic_check table start
 
@@ -24,85 +24,85 @@ Each band code runs in one run of ``tran.sp`` with the code set and the injectio
      - ff_cold model GHz
      - ff_cold model %
    * - 0
-     - 1.836
-     - 1.783
-     - -2.9
-     - 1.693
-     - 1.662
-     - -1.8
-     - 1.939
-     - 1.881
-     - -2.9
-   * - 1
-     - 1.965
-     - 1.902
-     - -3.2
-     - 1.808
-     - 1.770
-     - -2.1
-     - 2.077
-     - 2.009
-     - -3.3
-   * - 2
-     - 2.125
-     - 2.056
-     - -3.3
-     - 1.950
-     - 1.909
-     - -2.1
-     - 2.249
-     - 2.173
-     - -3.4
-   * - 3
-     - 2.299
-     - 2.216
-     - -3.6
-     - 2.103
-     - 2.053
-     - -2.4
-     - 2.436
-     - 2.345
-     - -3.8
-   * - 4
-     - 2.570
-     - 2.484
-     - -3.3
-     - 2.341
-     - 2.291
-     - -2.1
-     - 2.729
-     - 2.632
-     - -3.5
-   * - 5
-     - 2.824
-     - 2.723
-     - -3.6
-     - 2.562
-     - 2.502
-     - -2.4
-     - 3.004
-     - 2.889
-     - -3.8
-   * - 6
-     - 3.156
-     - 3.049
-     - -3.4
-     - 2.851
-     - 2.789
-     - -2.2
-     - 3.364
-     - 3.242
-     - -3.6
-   * - 7
-     - 3.539
-     - 3.417
-     - -3.4
-     - 3.183
-     - 3.109
-     - -2.3
-     - 3.779
-     - 3.641
+     - 1.861
+     - 1.792
      - -3.7
+     - 1.713
+     - 1.690
+     - -1.3
+     - 1.965
+     - 1.922
+     - -2.2
+   * - 1
+     - 1.997
+     - 1.916
+     - -4.0
+     - 1.833
+     - 1.804
+     - -1.6
+     - 2.111
+     - 2.057
+     - -2.5
+   * - 2
+     - 2.169
+     - 2.080
+     - -4.1
+     - 1.985
+     - 1.954
+     - -1.6
+     - 2.296
+     - 2.235
+     - -2.6
+   * - 3
+     - 2.353
+     - 2.249
+     - -4.4
+     - 2.147
+     - 2.107
+     - -1.8
+     - 2.495
+     - 2.421
+     - -3.0
+   * - 4
+     - 2.657
+     - 2.546
+     - -4.2
+     - 2.412
+     - 2.376
+     - -1.5
+     - 2.823
+     - 2.747
+     - -2.7
+   * - 5
+     - 2.934
+     - 2.805
+     - -4.4
+     - 2.653
+     - 2.608
+     - -1.7
+     - 3.124
+     - 3.032
+     - -2.9
+   * - 6
+     - 3.307
+     - 3.171
+     - -4.1
+     - 2.976
+     - 2.932
+     - -1.5
+     - 3.529
+     - 3.437
+     - -2.6
+   * - 7
+     - 3.735
+     - 3.583
+     - -4.1
+     - 3.346
+     - 3.295
+     - -1.5
+     - 3.996
+     - 3.896
+     - -2.5
 
 .. list-table:: Supply current at ss_hot, band code 7
    :header-rows: 1
@@ -112,13 +112,13 @@ Each band code runs in one run of ``tran.sp`` with the code set and the injectio
      - model mA
      - model %
    * - free-running, inputs static
-     - 1.982
-     - 1.938
-     - -2.2
-   * - injected at 50% duty, 6.370 GHz, locked at 3.1849 GHz
-     - 2.173
-     - 2.180
-     - +0.3
+     - 2.157
+     - 2.107
+     - -2.3
+   * - injected at 50% duty, 6.717 GHz, locked at 3.3585 GHz
+     - 2.276
+     - 2.250
+     - -1.1
 
 .. list-table:: Tail balance S3 - S1 at band code 7, injected at 50% duty
    :header-rows: 1
@@ -132,35 +132,35 @@ Each band code runs in one run of ``tran.sp`` with the code set and the injectio
      - tolerance uA
      - model within
    * - tt
-     - 7.053
-     - 3.5266
+     - 7.400
+     - 3.7002
      - yes
-     - -19.4
-     - -24.3
-     - 90.1
+     - -14.9
+     - -4.6
+     - 76.1
      - yes
    * - ss_hot
-     - 6.370
-     - 3.1849
+     - 6.717
+     - 3.3585
      - yes
-     - -24.6
-     - -6.0
-     - 67.0
+     - -20.9
+     - -0.3
+     - 62.8
      - yes
    * - ff_cold
-     - 7.761
-     - 3.8803
+     - 8.029
+     - 4.0148
      - yes
-     - -12.7
-     - -36.6
-     - 123.0
+     - -7.1
+     - -7.4
+     - 95.4
      - yes
 
-Made by ``.venv/bin/python benches/schematic_check.py`` from ``designs/ilro.toml`` with ``benches/tran.sp`` in 2.4 minutes (27 runs, at most 6 at once).
+Made by ``.venv/bin/python benches/schematic_check.py`` from ``designs/ilro.toml`` with ``benches/tran.sp`` in 0.9 minutes (27 runs, at most 6 at once).
 
 .. schematic_check table end
 
-In that run the model's calibrated frequency reads 2.9% to 3.6% low at tt, 1.8% to 2.4% low at ss_hot and 2.9% to 3.8% low at ff_cold. The error drifts across the codes by at most 0.9 of a point, so the model's relative band steps hold within that. The pair's fingers are 3.3 um wide, where the ring model alone reads about 2% to 4% low on the Model validation page. That figure was not run again here. The model's static injection current also lies below the schematic's, which the supply row shows. The model's supply current at the top band of ss_hot lies 2.2% under the bench's free-running and within 0.3% of it locked. The model's tail balance lies within 24 uA of the bench's at every corner, inside the tolerance.
+In that run the model's calibrated frequency reads 3.7% to 4.4% low at tt, 1.3% to 1.8% low at ss_hot and 2.2% to 3.0% low at ff_cold. The error drifts across the codes by at most 0.8 of a point, so the model's relative band steps hold within that. The pair's fingers are 2.97 um wide, where the ring model alone reads about 2% to 4% low on the Model validation page. That figure was not run again here. The model's supply current at the top band of ss_hot lies 2.3% under the bench's free-running and 1.1% under it locked. The model's tail balance lies within 21 uA of the bench's at every corner, inside the tolerance, and within 0.3 uA at ff_cold. At tt and ss_hot the bench's S1 is the larger by 10 and 21 uA more than the model gives, which is the error that the ss_hot tail balance case of the CI tests lists.
 
 Locked supply current at ff_cold
 --------------------------------

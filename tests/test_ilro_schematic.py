@@ -12,7 +12,7 @@ import schematic_check as bench  # noqa: E402
 
 DUTY = 0.5
 TRIM_CODES = (0, 4, 7)
-TRIM_NEUTRAL_UNITS = 0.02
+TRIM_CODE_4_UNITS = 0.02
 TRIM_SPAN_UNITS = 0.2
 SATURATION_SPARE_V = 0.05
 MARGIN_AGREEMENT_V = 2e-3
@@ -63,7 +63,7 @@ def trim_misses(units, fixed=4):
     misses = []
     for code in TRIM_CODES:
         expected = code - fixed
-        limit = TRIM_NEUTRAL_UNITS if code == 4 else TRIM_SPAN_UNITS
+        limit = TRIM_CODE_4_UNITS if code == 4 else TRIM_SPAN_UNITS
         if not abs(units[code] - expected) <= limit:
             misses.append(f"code {code}: {units[code]:+.3f} units, {expected:+d} within {limit}")
     return misses

@@ -114,8 +114,8 @@ def model_edges(sizing, corner, code):
     "tt",
     "ss_hot",
     pytest.param("ff_cold", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "at ff_cold the lock bench finds -8.98% to +17.30% on code 2 (centre +4.16%) and the model -9.50% to +22.13%"
-        " (centre +6.31%), 20% too wide and 2.2 points too high"))),
+        "at ff_cold the lock bench finds -10.56% to +15.64% on code 1 (centre +2.54%) and the model -12.14% to +17.99%"
+        " (centre +2.93%), 15.0% too wide against 15%; the centres agree"))),
 ])
 def test_lock_edges_against_the_lock_bench(bench_edges, record_path, corner):
     """The model's edges of the code that the lock bench picks for the band's middle, against the
