@@ -42,30 +42,52 @@ def _gate_for(table, length, current_per_um, drain_v=None):
     return model.settle(update, 0.6, f"a gate at {current_per_um:g} A/um")[0]
 
 
+def _replica_gate_at(sizing, table, shift_a):
+    """The replica's gate when its shift sink takes shift_a of the PMOS leg that feeds the two."""
+    injection, bias = sizing["injection"], sizing["bias"]
+    feed = (injection["unit_fingers"] // bias["replica_ratio"] + bias["shift_fingers"]) * bias["ibias_ua"] * 1e-6
+    replica_w = netlist.snap(injection["unit_w"] / bias["replica_ratio"])
+    return _gate_for(table, injection["unit_l"], (feed - shift_a) / replica_w)
+
+
+def _shift_branch(sizing, table):
+    """(sink, replica_gate): the shift sink's current and the replica's gate, each as a function of the level.
+
+    The sink is four trim fingers a shift finger, each a tail finger at a quarter of its current, so its
+    current follows its drain, the level itself.
+    """
+    stage, bias = sizing["cml_pair"], sizing["bias"]
+    finger_a = bias["ibias_ua"] * 1e-6
+
+    def sink(level):
+        return 4 * bias["shift_fingers"] * _finger_current(stage, finger_a / 4, table, max(level, 0.05))
+
+    def replica_gate(level):
+        return _replica_gate_at(sizing, table, sink(level))
+
+    return sink, replica_gate
+
+
 def bias_levels(sizing, table, corner_res):
     """VBINJ and VBINJC: the replica's gate at one unit finger's current, shifted down by its resistor.
 
     The PMOS leg feeds the replica and the shift together, so the replica carries what the shift
     sink leaves, and the sink's current follows its drain, the level itself.
     """
-    stage, injection, bias = sizing["cml_pair"], sizing["injection"], sizing["bias"]
-    finger_a = bias["ibias_ua"] * 1e-6
-    sizes = netlist.injection_sizes(sizing)
-    feed = (sizes["replica_fingers"] + bias["shift_fingers"]) * finger_a
-    replica_w = sizes["replica_w"]
+    bias = sizing["bias"]
+    sink, _ = _shift_branch(sizing, table)
     levels = {}
-    for side, length in sizes["shift_l"].items():
+    for side, length in netlist.injection_sizes(sizing)["shift_l"].items():
         resistance = kit.rppd_ohm(bias["shift_res_w"], length, corner_res)
 
         def update(level):
-            # the sink is four trim fingers a shift finger, each a tail finger at a quarter of its current
-            shift_a = 4 * bias["shift_fingers"] * _finger_current(stage, finger_a / 4, table, max(level, 0.05))
-            on = _gate_for(table, injection["unit_l"], (feed - shift_a) / replica_w)
+            shift_a = sink(level)
+            on = _replica_gate_at(sizing, table, shift_a)
             return on - shift_a * resistance, on
 
         # a fixed count of plain steps first, then damped ones where the sink swings the level about its root
-        shift_a = bias["shift_fingers"] * finger_a
-        on = _gate_for(table, injection["unit_l"], (feed - shift_a) / replica_w)
+        shift_a = bias["shift_fingers"] * bias["ibias_ua"] * 1e-6
+        on = _replica_gate_at(sizing, table, shift_a)
         level = on - shift_a * resistance
         for _ in range(LEVEL_STEPS - 1):
             previous = level
@@ -89,17 +111,9 @@ def shift_resistances(sizing, corner="tt", duty=DESIGN_DUTY, tables_folder=None)
     """
     _, corner_res, _ = CORNERS[corner]
     table = table_for(corner, tables_folder)
-    stage, injection, bias = sizing["cml_pair"], sizing["injection"], sizing["bias"]
-    finger_a = bias["ibias_ua"] * 1e-6
-    replica_w = netlist.snap(injection["unit_w"] / bias["replica_ratio"])
-    feed = (injection["unit_fingers"] // bias["replica_ratio"] + bias["shift_fingers"]) * finger_a
-    source = model.bias(stage, 0.0, table, corner_res=corner_res, reference_a=finger_a)["source"]
-
-    def sink(level):
-        return 4 * bias["shift_fingers"] * _finger_current(stage, finger_a / 4, table, max(level, 0.05))
-
-    def replica_gate(level):
-        return _gate_for(table, injection["unit_l"], (feed - sink(level)) / replica_w)
+    stage = sizing["cml_pair"]
+    source = model.bias(stage, 0.0, table, corner_res=corner_res, reference_a=sizing["bias"]["ibias_ua"] * 1e-6)["source"]
+    sink, replica_gate = _shift_branch(sizing, table)
 
     def swing(level):
         return gate_swing(sizing, table, level, source)
