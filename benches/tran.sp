@@ -12,13 +12,12 @@ ILRO locked transient: band calibration, lock, quadrature, output duty, supply c
 .csparam window={window}
 
 .include testbench.inc
-.include ../build/spice/monte_carlo.inc
-.csparam sample_code={sample_code}
-.csparam sample_finj={sample_finj}
-.csparam sample_duty={sample_duty}
+.include corner.inc
 
 .control
 .include calibration_setup.inc
+.include corner_values.inc
+.include ../build/spice/monte_carlo.inc
 let level = 5e-9
 let spread_limit = 0.025
 let reference_drop = 0.3
@@ -27,32 +26,23 @@ let stop = 0
 let window_from = 0
 let run_finj = finj
 
-* a Monte Carlo sample, the only run at the point of its row, takes the code that tt calibrates
-* there and half the window, because mismatch moves the ring by about 1% in a window of 18 to 30%
-let sample_point = 0
-if code < 0
-  if abs(finj - sample_finj) < 1
-    if abs(duty - sample_duty) < 1e-6
-      if ripple eq 0
-        let sample_point = 1
-      end
-    end
-  end
-end
-
-* band code
+* band code: a Monte Carlo sample runs on the code that the build wrote for its corner at the
+* sample point, over half the window, because mismatch moves the ring by about 1% in a window of 18
+* to 30%; every other run calibrates
 let chosen = code
-if sample_point > 0
-  let chosen = sample_code
-else
-  if code < 0
+let on_sample_code = 0
+if code < 0
+  if mismatch_sample > 0
+    .include sample_code.inc
+    let on_sample_code = 1
+  else
     .include calibrate.inc
   end
 end
 let band_code = chosen
 let calibration_steps = steps
 let injection_ghz = finj * 1e-9
-print injection_ghz band_code calibration_steps sample_point
+print injection_ghz band_code calibration_steps mismatch_sample
 
 if chosen < 0
   let unlocked = 1
@@ -63,7 +53,7 @@ else
   alterparam drive = 1
   reset
   * reset sets every .csparam again, so a sample's shorter window comes after it
-  if sample_point > 0
+  if on_sample_code > 0
     let window = window / 2
   end
   let stop = settle + window

@@ -8,17 +8,16 @@ from . import benches, kit, netlist, record, spice
 
 
 def build(record_path, out, limits=benches.LIMITS):
-    """Every netlist and layout from the record, and the Monte Carlo samples' band code, which the tran
-    bench's calibration chooses for the netlist at tt. Nothing is written under spice/ or gds/ unless all of
-    them could be made."""
+    """Every netlist and layout from the record, and the Monte Carlo samples' band code at each corner of the
+    limits file, which the tran bench's calibration chooses for the netlist there. Nothing is written under
+    spice/ or gds/ unless all of them could be made."""
     sizing = record.load(record_path)
     texts = netlist.all_cells(sizing, str(record_path))
 
     out = Path(out)
     finj, duty = benches.sample_point(limits)
-    code = benches.calibrated_code(out / "calibration", texts["ilro.spice"],
-                                   {"load_ref.spice": texts["load_ref.spice"]}, finj)
-    texts["monte_carlo.inc"] = benches.sample_include(code, finj, duty, "ilro.spice")
+    codes = benches.sample_codes(out / "calibration", texts["ilro.spice"], {"load_ref.spice": texts["load_ref.spice"]}, limits)
+    texts["monte_carlo.inc"] = benches.sample_include(codes, finj, duty, "ilro.spice")
 
     import gdstk
     from .layout import cml_pair

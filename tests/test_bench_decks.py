@@ -12,7 +12,6 @@ fft = bench_script("fft")
 
 STANDIN = (CASES / "ilro_standin.spice").read_text()
 GIVEN = {"load_ref.spice": ".subckt load_ref A B\nR1 A B 1k\n.ends load_ref\n"}
-SAMPLE = {"monte_carlo.inc": benches.sample_include(3, 4.5e9, 0.5, "the stand-in")}
 # codes 7% apart from 1.8 GHz, each locking from 8% below to 12% above its free-running frequency
 RING = {"free_base": 1.8e9, "free_ratio": 1.07, "lock_low": -0.08, "lock_high": 0.12, "injected_shift": 0.0, "finj_locks_to": 1e12,
         "dev_low": 0.5, "dev_high": 0.5, "dev_split": 4.5e9, "q_stop": 1, "q_harmonic": 1, "cs1_v": 0.40, "cs3_v": 0.42}
@@ -35,21 +34,50 @@ CASES_RUN = {
     "tran_flat_q": ("tran", {"q_stop": 0}),
     "tran_twice_q": ("tran", {"q_harmonic": 2}),
     "tran_halfway_q": ("tran", {"q_stop": 20e-9}),
-    # Monte Carlo samples, on code 3 (2.205 GHz) where the calibration would also choose 3
-    "sample": ("tran", {"finj": 4.5e9, "duty": 0.5, "dev_low": 0.8, "dev_high": 0.8}, SAMPLE),
-    "sample_elsewhere": ("tran", {"finj": 4.5e9, "duty": 0.5 + 2e-6}, SAMPLE),
-    "sample_under_ripple": ("tran", {"finj": 4.5e9, "duty": 0.5, "ripple": 0.05}, SAMPLE),
+    # Monte Carlo samples, each on the code written for its corner (tt 3, ss_hot 4, ff_cold 2), and nominal
+    # runs at the samples' point; the stand-in's own calibration chooses 3 at every corner
+    "sample": ("tran", {"finj": 4.5e9, "duty": 0.5, "dev_low": 0.8, "dev_high": 0.8}, "every_corner", "tt", 1),
+    "sample_ss_hot": ("tran", {"finj": 4.5e9, "duty": 0.5}, "every_corner", "ss_hot", 2),
+    "sample_ff_cold": ("tran", {"finj": 4.5e9, "duty": 0.5}, "every_corner", "ff_cold", 3),
+    "nominal_tt": ("tran", {"finj": 4.5e9, "duty": 0.5}, "every_corner", "tt"),
+    "nominal_ss_hot": ("tran", {"finj": 4.5e9, "duty": 0.5}, "every_corner", "ss_hot"),
+    "nominal_under_ripple": ("tran", {"finj": 4.5e9, "duty": 0.5, "ripple": 0.05}, "every_corner", "tt"),
+    # an identity just inside the match's bounds
+    "sample_rppd_inside": ("tran", {"finj": 4.5e9, "duty": 0.5}, "rppd_inside", "ss_hot", 2),
 }
 
 
+def standin_with(parameters):
+    return "".join(f".param {name}={value}\n" for name, value in (RING | parameters).items()) + STANDIN
+
+
 @pytest.fixture(scope="module")
-def decks(tmp_path_factory):
-    """{case: (values, folder)} of each case's deck at tt on the stand-in."""
+def samples(tmp_path_factory):
+    """{name: monte_carlo.inc} from the build's own calibration of the stand-in at every corner, with the codes set
+    apart; the matching allows 1e-6 of each corner value and 0.01 C."""
+    found = benches.sample_codes(tmp_path_factory.mktemp("samples"), standin_with({}), GIVEN)
+    assert [code for _, code, _ in found] == [3, 3, 3]
+    codes = [(corner, {"tt": 3, "ss_hot": 4, "ff_cold": 2}[corner], identity) for corner, _, identity in found]
+
+    def moved(vector, factor):
+        return [(corner, code, identity | {vector: identity[vector] * factor} if corner == "ss_hot" else identity)
+                for corner, code, identity in codes]
+
+    includes = {"every_corner": codes, "tt_only": codes[:1], "rppd_inside": moved("rppd", 1 + 0.5e-6),
+                "rppd_outside": moved("rppd", 1 + 2e-6), "temperature_outside": moved("temp", 1 + 0.02 / 125)}
+    return {name: benches.sample_include(listed, 4.5e9, 0.5, "the stand-in") for name, listed in includes.items()}
+
+
+@pytest.fixture(scope="module")
+def decks(tmp_path_factory, samples):
+    """{case: (values, folder)} of each case's deck on the stand-in, at tt unless the case names a corner."""
     folder = tmp_path_factory.mktemp("decks")
 
     def run(case):
-        bench, parameters, *given = CASES_RUN[case]
-        found = benches.run(folder / case, bench, "tt", STANDIN, RING | parameters, GIVEN | (given[0] if given else {}))
+        bench, parameters, *rest = CASES_RUN[case]
+        include, corner, seed = (rest + [None, "tt", None][len(rest):])[:3]
+        given = GIVEN | ({"monte_carlo.inc": samples[include]} if include else {})
+        found = benches.run(folder / case, bench, corner, STANDIN, RING | parameters, given, seed=seed)
         shutil.copy(folder / case / "deck.log", folder / case / "run.log")
         return case, (found, folder / case)
 
@@ -142,21 +170,51 @@ def test_tran_prints_no_quadrature_or_duty_for_a_broken_q(decks, case):
 
 def test_a_sample_runs_on_the_built_code_over_half_the_window(decks):
     found, _ = decks["sample"]
-    assert found["sample_point"] == [1.0] and found["calibration_steps"] == [0.0] and found["band_code"] == [3.0]
+    assert found["mismatch_sample"] == [1.0] and found["calibration_steps"] == [0.0] and found["band_code"] == [3.0]
     assert found["unlocked"] == [0.0]
     assert found["interval_stop"] == [pytest.approx(16e-9)] and found["interval_start"][0] >= 6e-9
     assert found["quad_dev_deg"][0] == pytest.approx(0.8, abs=0.02)
 
 
-@pytest.mark.parametrize("case", ["sample_elsewhere", "sample_under_ripple"])
-def test_a_run_beside_the_sample_point_calibrates(decks, case):
+@pytest.mark.parametrize("case, code", [("sample_ss_hot", 4), ("sample_ff_cold", 2), ("sample_rppd_inside", 4)])
+def test_a_sample_runs_on_the_code_of_its_own_corner(decks, case, code):
+    # tt's code is 3; ss_hot's used to be taken from tt
     found, _ = decks[case]
-    assert found["sample_point"] == [0.0] and found["calibration_steps"][0] >= 3 and found["band_code"] == [3.0]
-    assert found["interval_stop"][-1] == pytest.approx(36e-9 if case == "sample_under_ripple" else 26e-9)
+    assert found["mismatch_sample"] == [1.0] and found["calibration_steps"] == [0.0] and found["band_code"] == [float(code)]
+    assert found["interval_stop"] == [pytest.approx(16e-9)]
 
 
-def standin_with(parameters):
-    return "".join(f".param {name}={value}\n" for name, value in (RING | parameters).items()) + STANDIN
+@pytest.mark.parametrize("case", ["nominal_tt", "nominal_ss_hot", "nominal_under_ripple"])
+def test_a_nominal_run_at_the_sample_point_calibrates(decks, case):
+    # the run at ss_hot used to take tt's code with no calibration, because it stood at the samples' point
+    found, _ = decks[case]
+    assert found["mismatch_sample"] == [0.0] and found["calibration_steps"][0] >= 3 and found["band_code"] == [3.0]
+    assert found["interval_stop"][-1] == pytest.approx(36e-9 if case == "nominal_under_ripple" else 26e-9)
+
+
+@pytest.mark.parametrize("include, corner, parameters, message", [
+    ("tt_only", "ss_hot", {}, "at the corner of 125 C and 1.2 V with sg13g2_lv_nmos_ctl 0.4939"),
+    ("rppd_outside", "ss_hot", {}, "rsh_rppd 286 and"),
+    ("temperature_outside", "ss_hot", {}, "at the corner of 125 C"),
+    ("every_corner", "tt", {"duty": 0.45}, "with input duty 0.45 and ripple 0 V but only at 4.5E+09 Hz with input duty 0.5"),
+    ("every_corner", "tt", {"ripple": 0.05}, "ripple 0.05 V"),
+])
+def test_a_sample_with_no_code_written_fails_and_names_its_corner(tmp_path, samples, include, corner, parameters, message):
+    given = GIVEN | {"monte_carlo.inc": samples[include]}
+    with pytest.raises(spice.SimulationError, match="no band code was written for a Monte Carlo sample"):
+        benches.run(tmp_path / "run", "tran", corner, STANDIN, RING | {"finj": 4.5e9, "duty": 0.5} | parameters, given, seed=4)
+    assert message in (tmp_path / "run" / "deck.log").read_text()
+
+
+def test_a_sample_with_a_garbled_code_include_fails(tmp_path, samples):
+    given = GIVEN | {"monte_carlo.inc": samples["every_corner"].replace("let sample_code_0 = 3", "let sample_code_0 = (3")}
+    with pytest.raises(spice.SimulationError):
+        benches.run(tmp_path / "run", "tran", "tt", STANDIN, RING | {"finj": 4.5e9, "duty": 0.5}, given, seed=4)
+
+
+def test_sample_codes_of_a_ring_too_slow_to_count_fail(tmp_path):
+    with pytest.raises(benches.BenchError, match="gives band code -1"):
+        benches.sample_codes(tmp_path / "codes", standin_with({"free_base": 0.5e9}), GIVEN)
 
 
 def test_calibrated_code_of_the_standin(tmp_path):

@@ -66,11 +66,53 @@ def test_sample_point_of_a_missing_file_fails(tmp_path):
         benches.sample_point(tmp_path / "absent.toml")
 
 
-def test_runs_outside_signoff_are_no_samples():
+IDENTITY = {"temp": 125.0, "vdd": 1.2, "nmos": 0.4939, "pmos": 1.352, "rppd": 286.0, "cmim": 1.65e-15}
+
+
+def test_runs_outside_signoff_have_no_sample_code():
     text = benches.deck("tran", "tt", {}, {"load_ref.spice": "* reference"})
-    assert ".param sample_code=-1 sample_finj=0 sample_duty=0" in text
-    given = {"load_ref.spice": "* reference", "monte_carlo.inc": benches.sample_include(2, 4.5e9, 0.5, "a netlist")}
-    assert ".param sample_code=2 sample_finj=4.5e+09 sample_duty=0.5" in benches.deck("tran", "tt", {}, given)
+    assert "let sample_count = 0\n" in text and "sample_code_0" not in text
+    given = {"load_ref.spice": "* reference",
+             "monte_carlo.inc": benches.sample_include([("ss_hot", 3, IDENTITY)], 4.5e9, 0.5, "a netlist")}
+    text = benches.deck("tran", "tt", {}, given)
+    assert "let sample_finj = 4.5e+09\nlet sample_duty = 0.5\nlet sample_count = 1\n" in text
+    assert "* ss_hot\nlet sample_code_0 = 3\nlet sample_temp_0 = 125\nlet sample_vdd_0 = 1.2\n" in text
+    assert "let sample_cmim_0 = 1.65e-15\n" in text
+
+
+def test_sample_include_gives_each_corner_in_order():
+    codes = [("ss_hot", 3, IDENTITY), ("ff_cold", 1, IDENTITY | {"temp": -40.0})]
+    text = benches.sample_include(codes, 4.5e9, 0.5, "a netlist")
+    assert "let sample_count = 2\n" in text
+    assert text.index("* ss_hot\nlet sample_code_0 = 3\nlet sample_temp_0 = 125\n") < text.index("* ff_cold\nlet sample_code_1 = 1\nlet sample_temp_1 = -40\n")
+
+
+def test_corners_of_the_specification():
+    assert benches.corners() == {"tt": ("mos_tt", "res_typ", "cap_typ", 27.0, 1.2),
+                                 "ss_hot": ("mos_ss", "res_wcs", "cap_wcs", 125.0, 1.2),
+                                 "ff_cold": ("mos_ff", "res_bcs", "cap_bcs", -40.0, 1.2)}
+
+
+@pytest.mark.parametrize("text", [
+    "kind = \"analog\"\n",
+    "[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2\n",
+    "[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = \"warm\"\n",
+    "[[corner]\nname = ",
+])
+def test_corners_of_a_garbled_file_fail(tmp_path, text):
+    (tmp_path / "limits.toml").write_text(text)
+    with pytest.raises(benches.BenchError, match="corners"):
+        benches.corners(tmp_path / "limits.toml")
+
+
+def test_corners_of_a_missing_file_fail(tmp_path):
+    with pytest.raises(benches.BenchError, match="corners"):
+        benches.corners(tmp_path / "absent.toml")
+
+
+def test_deck_of_a_corner_by_its_terms():
+    text = benches.deck("tran", "ss_cold", {}, {"load_ref.spice": "* reference"}, terms=("mos_ss", "res_bcs", "cap_typ", -40.0, 1.175))
+    assert ".lib cornerMOSlv.lib mos_ss\n.lib cornerRES.lib res_bcs\n.lib cornerCAP.lib cap_typ\n.temp -40\n.param vdd=1.175\n" in text
 
 
 def test_deck_of_a_sample_takes_the_mismatch_sections():
