@@ -44,6 +44,7 @@ CASES_RUN = {
     "nominal_under_ripple": ("tran", {"finj": 4.5e9, "duty": 0.5, "ripple": 0.05}, "every_corner", "tt"),
     # an identity just inside the match's bounds
     "sample_rppd_inside": ("tran", {"finj": 4.5e9, "duty": 0.5}, "rppd_inside", "ss_hot", 2),
+    "sample_duty_inside": ("tran", {"finj": 4.5e9, "duty": 0.5 + 0.5e-6}, "every_corner", "ss_hot", 2),
 }
 
 
@@ -176,7 +177,7 @@ def test_a_sample_runs_on_the_built_code_over_half_the_window(decks):
     assert found["quad_dev_deg"][0] == pytest.approx(0.8, abs=0.02)
 
 
-@pytest.mark.parametrize("case, code", [("sample_ss_hot", 4), ("sample_ff_cold", 2), ("sample_rppd_inside", 4)])
+@pytest.mark.parametrize("case, code", [("sample_ss_hot", 4), ("sample_ff_cold", 2), ("sample_rppd_inside", 4), ("sample_duty_inside", 4)])
 def test_a_sample_runs_on_the_code_of_its_own_corner(decks, case, code):
     # tt's code is 3; ss_hot's used to be taken from tt
     found, _ = decks[case]
@@ -198,6 +199,8 @@ def test_a_nominal_run_at_the_sample_point_calibrates(decks, case):
     ("temperature_outside", "ss_hot", {}, "at the corner of 125 C"),
     ("every_corner", "tt", {"duty": 0.45}, "with input duty 0.45 and ripple 0 V but only at 4.5E+09 Hz with input duty 0.5"),
     ("every_corner", "tt", {"ripple": 0.05}, "ripple 0.05 V"),
+    ("every_corner", "tt", {"duty": 0.5 + 2e-6}, "with input duty 0.500002 and"),
+    ("every_corner", "tt", {"finj": 4.5e9 + 2}, "Monte Carlo sample at 4.5E+09 Hz"),
 ])
 def test_a_sample_with_no_code_written_fails_and_names_its_corner(tmp_path, samples, include, corner, parameters, message):
     given = GIVEN | {"monte_carlo.inc": samples[include]}
