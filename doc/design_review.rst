@@ -1,195 +1,48 @@
 Design review findings
 ======================
 
-The plan was read in two rounds before any design work, a second reading of the plan and the specification added DR-18, and a reading of the revised plan added DR-19 to DR-23. DR-24 came from a bench test that failed when the ring and lock equations changed the sizing. DR-25 to DR-29 are the plan review's findings on the CI budget after extraction, the hand-over views and the mixer. DR-30 came from the runs of the Symmetry of I and Q page. Each finding below is given with its failing case, the fix now in the plan, the test or run that covers it and its state. A finding whose test belongs to a later piece of work names that work by title. No finding is closed until its test runs in CI.
+The findings come from the reviews of the plan in its rounds, which "Design review of the ILRO plan" gives with their worked cases, and they keep that document's numbers. DR-24 came from a bench test that failed when the ring and lock equations changed the sizing, and DR-30 from the runs of the Symmetry of I and Q page. The four minor findings of the turn 4 review have no rows of their own. Three of them change the fixes of DR-17 and DR-25 and are carried there: the Monte Carlo codes by corner, the codes on the extracted netlist, and CI's comparison of the reduced extraction with signoff's. The fourth corrected only the plan's text of the A to B spacing, which now agrees with the locked spacing row.
 
-.. list-table::
+Every figure below names the run that gave it, and a page named in parentheses gives more of the finding's runs and their history. An issue still to come is named by its title in quotes. No finding is closed until its test runs in CI.
+
+.. csv-table::
    :header-rows: 1
-   :widths: 6 26 8 26 22 12
+   :delim: |
+   :widths: 6 24 8 24 22 16
 
-   * - id
-     - failing case
-     - severity
-     - fix
-     - covered by
-     - state
-   * - DR-1
-     - A current-steering OR stacked under CS runs in triode (CS at 0.23 to 0.39 V) and steers only 0.40 of its current at ss_hot.
-     - serious
-     - The OR is embedded in the tails, every injection device hangs from CS to VSSA alone, and its gate is AC coupled onto a bias.
-     - An ngspice operating point at ss_hot with every injection device saturated, ``tran.cs_min_v`` with a goal, and the lock row.
-     - built in the netlist, and the search holds 50 mV of model margin at ss_hot and ff_cold (54.5 mV at ss_hot on the committed record); in the ngspice operating point at ss_hot every unit keeps more than 50 mV at its on level, while at the model's levels the complement units keep 29.2 mV, 25.3 mV under the model's margin against the 2 mV allowed (the run of ``tests/test_ilro_schematic.py`` on commit cee8a60), a strict expected failure listed in the pending list; on the record before the mend of DR-30 the model read 21.3 mV under the schematic instead. In the run of ``.ci/run`` on a clean clone of commit f5a9c11 the ``cs_headroom`` stretch row and its goal read 0.336 V at worst on the schematic (ss_hot, 40% input duty) against 0.31 V, and the lock row holds at every corner
-   * - DR-2
-     - TRIM code 4 adds 50 uA to Stage-I only, about 1.4 deg at 50% input duty.
-     - serious
-     - A fixed leg on CS3 takes up code 4's current, and binding rows run at code 4. Since DR-30 the fixed leg holds the quarter fingers that leave the model's tail balance nearest zero (3 on the committed record), so code 4 adds one quarter finger net.
-     - Trim leg currents at codes 0, 4 and 7 from an operating point, and a tran run at 50% duty.
-     - built: the operating point test holds codes 0 and 7 within 0.2 units (-2.962 and +3.912 against -3 and +4 in its run on commit cee8a60); code 4 reads +0.942 units against +1 within 0.02, because the two legs are no longer alike, a strict expected failure in the pending list; the quadrature row reads 1.248 deg at worst with TRIM at 4 in the run of ``.ci/run`` on a clean clone of commit cee8a60
-   * - DR-3
-     - Choosing the band nearest in frequency leaves 0.3% of margin just above a change-over.
-     - serious
-     - The code is chosen on the centre of its measured lock window, and the lock bench runs both neighbouring codes at every change-over.
-     - The lock row and a test of the code choice with unequal windows in both orders.
-     - built: ``benches/pick.inc`` chooses by the centre, ``tests/test_bench_measures.py`` tests it with the nearer centre on each side and where the nearer frequency would choose the other code, and the lock row on the schematic runs both codes 0.2% either side of every change-over, with no chosen point unlocked at any corner in the run of ``.ci/run`` on a clean clone of commit f5a9c11; the centre offset of 0.025 lies within the lock bench's edge runs on the record before this one, +1.44 to +3.15%; on the present record the edge runs read +3.32% at tt and +2.02% at ss_hot, and the model centres each window where the injection's mean current moves the ring (+3.1%, +2.3% and +6.3% on the top code with the wiring)
-   * - DR-4
-     - Three weights can't give equal steps, so a 1.7 span leaves a 9.5% step.
-     - serious
-     - The span is cut to about 1.45 and the weights minimise the largest step, with L of at least 2 um.
-     - The weight search against a brute-force enumeration, and the lock row.
-     - built and tested against brute force; with the narrowest contactable capacitor of 0.3 um the largest step is 9.2 to 10.0% with the wiring allowance and 11.6 to 12.7% without, not the plan's 6%, and the search holds both under the model's window less 3%; the lock row is met on the schematic at every corner in the run of ``.ci/run`` on a clean clone of commit f5a9c11
-   * - DR-5
-     - The current budget belongs to a sizing that can't reach the top band.
-     - serious
-     - Current is budgeted at the top band with every band bit off, with the stage gain held at ss_hot.
-     - The current row and a tran run at the top band at ss_hot.
-     - built in the search (2.57 mA by the model at the worst point, 20 fF of wiring a node); the current row reads 2.487 mA at worst on the schematic (ff_cold, 60% input duty) in the run of ``.ci/run`` on a clean clone of commit f5a9c11
-   * - DR-6
-     - An unlocked run voids itself, so the tap-open fault reads as a crash.
-     - serious
-     - Every run prints ``unlocked``, and the quadrature, duty and FFT measures are in ``may_fail``.
-     - The injection-tap fault failing ``spec:lock`` on a figure, and a bench run with the injection off.
-     - built: every run prints ``unlocked`` or ``unlocked_points``, and ``tests/test_benches.py`` runs both benches with the injection off at tt, where every point reads unlocked and no quadrature figure is printed; the tap fault entry comes with the ILRO layout
-   * - DR-7
-     - Three sigma of a magnitude reads about 40% low.
-     - serious
-     - The Monte Carlo row takes the signed ``tran.quad_dev_deg`` between -5 and 5 deg.
-     - The quadrature_mc row, and a test of the sign convention on a waveform shifted both ways.
-     - built: ``tests/test_bench_measures.py`` reads a known shift of +1.5 and -2.5 deg by both methods within 0.05 deg, and the quadrature_mc row reads -0.015 to 1.092 deg on the schematic at tt in the run of ``.ci/run`` on a clean clone of commit 08ed681, every sample on the code that tt calibrates
-   * - DR-8
-     - The intrinsic ``[cgg]`` is a quarter of the gate capacitance, so the model reads 40% fast.
-     - serious
-     - The tables carry ``[cgg]`` plus the overlaps ``[cgsol]`` and ``[cgdol]``.
-     - A table test of gm/(2 pi Cgg) against ``[fug]``, and the 10-sizing proof.
-     - fixed: the tables carry the total, the table test holds fT within 0.1% of ``[fug]`` at the plan's point, and ``chaqir prove`` runs in CI
-   * - DR-9
-     - An extracted transient of the block takes about 23 s for 40 ns, not 10 s.
-     - serious
-     - The budget is kept in simulated time, and the first layout issue times an extracted transient.
-     - ``doc/ci_budget.rst`` and CI's own duration.
-     - partly: ``benches/ring_timing.py`` times a ring of four extracted stage cells at 5.1 to 6.5 times the schematic ring's wall time, so the benches on the extracted block will not fit 2 cores as they stand; ``doc/ci_budget.rst`` sizes the cuts, which come with the ILRO layout
-   * - DR-10
-     - A 20-cycle window at 5 GHz spans unequal parts of the 10 ns ripple period.
-     - moderate
-     - Lock is judged by counting output cycles over 20 ns with a bounded phase excursion.
-     - The ripple_lock row and a detector test on a phase-modulated and a slipping waveform.
-     - built: the lock judgement counts the output's crossings over two ripple periods and bounds their spread about the injection's grid to 0.025 of a period (DR-24); its tests read a phase-modulated output locked, a slipped cycle unlocked and a drift of 0.024 and 0.026 of a period on both sides of the bound, and the ripple_lock row is met on the schematic at every corner in the run of ``.ci/run`` on a clean clone of commit f5a9c11, while locked runs on the schematic spread by at most 0.0098 of a period
-   * - DR-11
-     - A 40-sample sigma has an 11% standard error, so a correct design fails often.
-     - moderate
-     - Replaced by the tighter budget of DR-17.
-     - ``make mc`` with 200 samples beside the 40-sample CI figure.
-     - open, comes with the Monte Carlo view
-   * - DR-12
-     - The S3 tail at half width adds only 0.1 to 1.5 deg, inside the 2 deg row.
-     - moderate
-     - None in the design. The fault's figures are measured at every point of the quadrature row and listed when it is not caught.
-     - The ``stage_q_half_tail`` fault entry or its listed miss.
-     - not caught, listed as ``ilro:faults:stage_q_half_tail``: in the faults check of the run of ``.ci/run`` on a clean clone of commit f5a9c11, with S3's mirror leg at half width the quadrature row reads 1.783 deg at worst (ff_cold, 55% input duty, 4.0 GHz), inside 2 deg at all 12 points; the clean design reads 1.485 deg at that point in the spec check of the same run, and the fault moves the deviation by 0.18 to 0.82 deg, so the injection holds quadrature
-   * - DR-13
-     - The S3 leg cut is a mirror unit while the injection unit follows its gate voltage, so the halves balance only at tt.
-     - serious
-     - VBINJ and VBINJC come from diode-connected replicas of the injection unit fed by mirror legs.
-     - ``tran.tail_diff_ua`` with a goal at every corner, and the quadrature row at ff_cold.
-     - built: replica bias with trim-finger shift sinks, solved since DR-30; the ``tail_balance`` stretch row reads -21.0 uA at worst on the schematic (ss_hot, 40% input duty) in the run of ``.ci/run`` on a clean clone of commit cee8a60, within its 30 uA goal, where the record before read -36.4 uA (ff_cold, 40%, on commit 08ed681); the quadrature row reads 1.248 deg at worst in the same run; ``test_tail_difference_against_device_currents`` holds the bench's figure within 2 uA of the device currents (-13.29 against -13.33 uA at tt in its run on commit a12635f), and ``benches/schematic_check.py`` compares it with the model at three corners outside CI
-   * - DR-14
-     - With the injection tap open the ring can't start at ss_hot, and a voided calibration gives no lock figure.
-     - serious
-     - Calibration measures are in ``may_fail``, and no measured code prints ``unlocked_points`` equal to ``points``.
-     - A bench run with the tap-open patch at ss_hot, and the injection-tap fault entry.
-     - built: ``tests/test_benches.py`` runs both benches at ss_hot with the injection cell cut off CS1 and CS3; the ring still starts there, no point locks and no quadrature figure is printed; the tap fault entry comes with the ILRO layout
-   * - DR-15
-     - At 60% input duty the injection draws most at ff_cold, 4.2 to 4.4 mA for a sizing set at ss_hot.
-     - moderate
-     - The 4 mA constraint is held at ff_cold and 60% at the top band.
-     - The current row, which runs ff_cold at 60%.
-     - built in the search; the current row reads 2.487 mA on the schematic at ff_cold and 60% input duty, its worst point, in the run of ``.ci/run`` on a clean clone of commit f5a9c11
-   * - DR-16
-     - A 9 ns coupling time constant uses up the 20 ns settling row.
-     - moderate
-     - The time constant is held near 2 to 2.5 ns at every corner, and ``settle`` starts from static levels.
-     - The settling stretch row and a test of the time constant at each corner from the record.
-     - still open: 2.25 ns at tt, but the kit's cap_cmim and rppd corners spread it to 2.51 ns at ss_hot and 2.05 ns at ff_cold on the committed record (2.62 and 1.93 ns on the record before the mend of DR-30), which this R and C do not hold inside 2 to 2.5 ns; ``test_coupling_constant_corners`` is a strict expected failure, listed in the pending list as ``miss:coupling_constant_corners``
-   * - DR-17
-     - The mismatch budget ignores the mean and the corners, so one seed set in five reads over 5 deg.
-     - moderate
-     - abs(mean) + 3.75 sigma at most 5 deg at every corner, and ``make mc`` at ss_hot and ff_cold.
-     - The quadrature_mc row and the corner table of ``make mc``.
-     - built in the search with the model's sigma (3.02 deg at worst); not yet compared with a Monte Carlo run, which comes with the Monte Carlo view
-   * - DR-18
-     - Under the 100 MHz ripple a deviation of +4.5 deg on the high level and -3.5 deg on the low one averages to 0.5 deg over two ripple periods, which passes the 3 deg row, and the FFT phase over the same window agrees.
-     - serious
-     - In ripple runs the tran bench takes the deviation over whole output cycles within each 5 ns supply level, prints the greatest magnitude as ``quad_err_deg``, and computes ``quad_fft_deg`` over the same intervals.
-     - The ripple_quadrature row, and a post-script test on a waveform whose deviation changes sign with the supply.
-     - built: ``benches/intervals.inc`` takes each supply level on its own, and ``tests/test_bench_measures.py`` reads +4.5 deg from levels of +4.5 and -3.5 deg, and -4.5 deg from the reverse, by both methods; the ripple_quadrature row reads 0.476 deg at worst on the schematic in the run of ``.ci/run`` on a clean clone of commit f5a9c11
-   * - DR-19
-     - The search's 10 fF a node takes code 7 at ss_hot from 2.84 to 2.34 GHz, so 2.5 GHz may lie beyond the top code's upper lock edge once the block is extracted.
-     - serious
-     - The search holds 2.5 GHz times 1.015 under the top code's upper edge at ss_hot with corrected frequency and window equations and with the extracted wiring, and is rerun before the top cell is drawn.
-     - The lock row after extraction, and one schematic lock run at 5.0 GHz, ss_hot, top code, with that wiring added as capacitors.
-     - built in the search: the top code's upper edge at ss_hot lies at 2.552 GHz by the model with 20 fF of wiring a node (OUTP and INP of the stage as signoff extracted it on commit f5a9c11, 15.0 fF, and 5 fF of routes), against the 2.5375 GHz held; ``benches/wired_lock.py`` adds that wiring on the schematic and locks code 7 at ss_hot from 5.0 up to 5.15 GHz injection, 3.0% of margin; the lock row after extraction comes with the ILRO layout, whose routes will show whether 5 fF holds
-   * - DR-20
-     - With 21.5 minutes of a 2-core CI gone before any bench (the run of ``.ci/run`` on a clean clone of commit ec8c8f6), the extracted benches fit only if extraction slows a run by no more than 2.6 times.
-     - serious
-     - An extracted ring of four stage cells is timed before the benches are sized, the tail balance leaves pytest, the lock bench stops at its first unlocked point in CI, and every transient prints at 10 ps or finer.
-     - ``doc/ci_budget.rst`` with the timed ring, ``benches/step_check.py`` for 10 ps against 1 ps, and CI's own duration on 2 cores.
-     - partly: the ring times at 5.1 to 6.5 times the schematic's with the sparse solver, more than the 2.6 times that fits, and the cuts of DR-25 followed; at 10 ps every figure at tt lies within 0.06 deg, 0.9 mV, 0.24 uA of tail difference and 2.3 uA of supply of its value at 1 ps in the run of ``benches/step_check.py`` on commit a12635f
-   * - DR-21
-     - A goal sees only a row's worst value, a cell's area and its wiring, so goals on ``cs_min_v``, ``tail_diff_ua`` and the quadrature agreement would never be judged.
-     - serious
-     - Each such figure gets a stretch row of the project's own configuration that carries the bound, and the goal is put on that row's worst value.
-     - The goals check passing or failing on a figure.
-     - built on the schematic: in the run of ``.ci/run`` on a clean clone of commit 08ed681, ``cs_headroom`` 0.343 V against at least 0.31 V passes, ``tail_balance`` -36.4 uA against 30 uA and ``quad_agreement`` 3.28 deg against 0.2 deg fail and are listed as ``ilro:goals:spec.tail_balance.schematic/min`` and ``ilro:goals:spec.quad_agreement.schematic`` (the sizing and benches documents explain them); the goals move to the extracted rows with the ILRO layout
-   * - DR-22
-     - ``make mc`` would compute again the mean and sigma that ``signoff sim`` already prints.
-     - moderate
-     - ``make mc`` reads the command's own statistics and computes only abs(mean) + 3.75 sigma, the model comparison and the histogram.
-     - ``make mc`` and its tests.
-     - open, comes with ``make mc``
-   * - DR-23
-     - The per-net wiring reader and the injection-tap fault were to land one piece of work after the parts that they measure.
-     - moderate
-     - The reader and its tests come with the cell layouts, and the tap patch and its fault entry with the top cell.
-     - The cell layout and top cell work.
-     - open, comes with the layouts of the injection OR and the bias cell, and with the ILRO drawn whole
-   * - DR-24
-     - A free-running ring within about 0.1% of the injection's half frequency drifts too little over the 20 ns window to exceed a spread of 0.05 of a period, so it reads locked. With the injection cut off at ss_hot, code 3 ran free at 2.00225 GHz against the 2.0 GHz end point and drifted 0.044 of a period.
-     - serious
-     - The spread bound is 0.025 of a period, 2.5 times the greatest spread of a locked run on the schematic (0.0098, under the supply ripple at ss_hot, in the run of ``.ci/run`` on a clean clone of commit c91e47b), so a free ring must lie within about 0.06% of the target to pass.
-     - ``tests/test_bench_measures.py``, which reads that drift unlocked, and ``tests/test_benches.py`` with the tap open at ss_hot.
-     - built on the schematic; a locked run after extraction whose spread under ripple comes near 0.025 would read unlocked, which the extracted ripple rows will show
-   * - DR-25
-     - The benches and faults come to 5.2 us of simulated time on the schematic, and an extracted ring of stage cells ran 7.5 to 11 times slower than the schematic ring with the sparse solver, so the benches after extraction would take two to three hours of a 2-core CI.
-     - serious
-     - Every bench runs with KLU, calibration steps are 5 ns read over their last 2.5 ns, 6 ns of settling precede the window, the Monte Carlo samples run on the code that tt calibrates with a 10 ns window, the lock bench runs the other code at a change-over only when asked, the sizing search and the model's ngspice checks leave CI, and a reduced extraction is compared with signoff's.
-     - ``benches/solver_check.py`` and ``benches/settling_check.py``, the tests of ``make checks``, ``doc/ci_budget.rst`` with every row's measured share, and CI's own duration on 2 cores.
-     - partly: the run of ``.ci/run`` on a clean clone of commit 08ed681 on 2 cores took 21 min 7 s against 54 min 26 s for commit c91e47b, with 2.28 us of simulated time in the benches and faults against 5.48 us, 242 s of pytest and no search. KLU agreed with the sparse solver to the six digits that the benches print (``benches/solver_check.py`` on commit 08ed681). The reduced extraction of ``cml_pair`` passes signoff's pex and lvs and ran the stage ring 2.5 times faster than signoff's extraction with KLU in ``make checks`` on commit 08ed681 (2.2 to 3.4 times in other runs). The extracted block's own cost per ns comes with the ILRO layout
-   * - DR-26
-     - The coupling capacitors of ``inj_or`` have plates on Metal5 and TopMetal1. A LEF with obstructions on Metal1 to Metal4 only leaves them bare, which signoff's lef check refuses and a router would cross.
-     - moderate
-     - The LEF writer puts OBS over every shape on every routing layer that the layout uses, Metal1 to TopMetal2, with the layers taken from the kit's layer table.
-     - signoff's lef check on the top cell.
-     - open, comes with "Hand-over views: the LEF and the datasheet"
-   * - DR-27
-     - A and B are half an output period apart, so an Adler model fed with them as a quadrature pair locks at no frequency. A window centred on the free-running frequency puts code 7's edges 3.2% from the measured ones, and a 90 deg output step is Adler's unstable point, which the model leaves in about 18 ns against 2 to 3 ns for the transistors.
-     - serious
-     - The injection enters as A + B less its mean, times the cosine and sine of twice the model's phase, which is held as its cosine and sine on two nodes. Each code carries its measured lower and upper edges, and the step is 90 deg of injection phase at the window's centre.
-     - The model against the transistor level at tt: both edges of the middle code within 2% and the settling time within 25%.
-     - open, comes with "The Verilog-A phase model, compiled with OpenVAF"
-   * - DR-28
-     - A soft-switched mixer follows the LO's fundamental, not its zero crossings. A design at exactly 2.0 deg by zero crossings with the 3.3 deg disagreement measured on the schematic gives the mixer about 4.7 deg, or 27.7 dB of image rejection against 30 dB, and a bench at tt, where the two figures agree best, would not see it.
-     - serious
-     - The binding rows keep the zero crossings as the specification asks, stretch rows hold the fundamentals' quadrature and amplitude balance, and the image rejection bench runs in CI at ff_cold and 45 and 55% input duty, where the two figures differ most.
-     - ``lo_chain.irr_db`` at ff_cold in CI, and at tt and ss_hot in ``make lo-chain``.
-     - partly: the three stretch rows ``quadrature_fundamental``, ``amplitude_balance`` and ``image_rejection`` meet their goals at every corner on the schematic in the run of ``.ci/run`` on a clean clone of commit cee8a60 (0.893 deg, 2.94% and 36.6 dB at worst) after the mend of DR-30; the image rejection bench comes with "Release 3: the mixer quads drawn, and the LO chain after extraction"
-   * - DR-29
-     - Sized for 100 ohm of on-resistance, a mixer switch is about 34 um wide and loads each output with about 105 fF, which takes the committed ILRO from 2.5 to about 1.5 GHz, so the image rejection bench would not lock. Sized for the 10 fF bench load, it has about 2.1 kohm, twice the IF load.
-     - serious
-     - A mixer plan gives its own ILRO, searched with the quads' gate load and signed off with every row of the specification at that load. The switch width comes from the conductance averaged over the conducting half period.
-     - The mixer plan's own sign-off configuration, and the refusal of a plan whose load the ILRO cannot drive within its current.
-     - open, comes with "Release 3: the mixer switch quad, sized with its own ILRO"
-   * - DR-30
-     - The true and complement gates do not reach the same level when high. Shift resistors drawn from the swing times a gate share at the on-state gate capacitance, over the sink's nominal current, put the true gates 52 mV above the complement gates at tt, so the complement injected 0.61 to 0.84 of the true side's second harmonic, and the fundamentals read 2.39 deg, 6.9% apart, 27.9 dB (ff_cold, 45%, 4.0 GHz) while the zero crossings met 2 deg.
-     - serious
-     - The shift resistors are solved with the swing that reaches the gate and each sink's current at its own level, the coupling capacitor is searched, the fixed Mc leg is chosen from the model's tail balance, and the search holds the model's S3 minus S1 tail current within 30 uA at 45% and 55% input duty at every corner.
-     - The three fundamental stretch rows with goals, ``benches/symmetry.py``, and a test of the model's tail balance against the tran bench at tt.
-     - built: the goals are met in the run of ``.ci/run`` on a clean clone of commit cee8a60; the model's balance lies 9.8 uA from the bench's at tt and 22.8 uA at ss_hot, the second a strict expected failure in the pending list
+   id | failing case | severity | fix | covered by | state
+   DR-1 | A current-steering OR stacked under CS runs in triode (CS at 0.23 to 0.39 V) and steers only 0.40 of its current at ss_hot. | serious | The OR is embedded in the tails, so every injection device hangs from CS to VSSA alone with its gate AC coupled onto a bias. The search holds 50 mV of saturation margin at ss_hot and ff_cold. | The saturation cases of ``tests/test_ilro_schematic.py`` in its run on commit cee8a60, and the lock row and the ``cs_headroom`` stretch row in the run of ``.ci/run`` on a clean clone of commit cee8a60. | Built. Every unit keeps more than 50 mV at ss_hot and ``cs_headroom`` reads 0.322 V at worst against 0.31 V, while the model's margin lies 25.3 mV above the schematic's at the model's levels, a listed miss (Schematic checks of the ILRO).
+   DR-2 | TRIM code 4 adds 50 uA to Stage-I only, about 1.4 deg at 50% input duty. | serious | A fixed leg on CS3 takes up code 4's current, and the binding rows run at code 4. Since DR-30 the fixed leg holds the quarter fingers that leave the model's tail balance nearest zero (3 on the committed record), so code 4 adds one quarter finger net. | The trim cases of ``tests/test_ilro_schematic.py`` in its run on commit cee8a60, and the quadrature row in the run of ``.ci/run`` on a clean clone of commit cee8a60. | Built. Codes 0 and 7 meet their 0.2 units and code 4 reads +0.942 against +1 within 0.02, a listed miss (Schematic checks of the ILRO), and the quadrature row reads 1.248 deg at worst with TRIM at 4.
+   DR-3 | Choosing the band nearest in frequency leaves 0.3% of margin just above a change-over. | serious | The code is chosen on the centre of its measured lock window, and the lock bench runs the chosen code 0.2% either side of every change-over. | The code choice cases of ``tests/test_bench_measures.py`` in the pytest run on commit ca42254, and the lock row in the run of ``.ci/run`` on a clean clone of commit cee8a60. | Built, with no chosen point unlocked at any corner. The bench's centre of +2.5% lies within the range of centres that the edge runs measured on the committed record, +0.91 to +2.54% (Model validation, the run of ``make checks`` on commit 37eedd3).
+   DR-4 | Three weights can't give equal steps, so a 1.7 span leaves a 9.5% step. | serious | The span is cut to about 1.45, the weights minimise the largest step with L of at least 2 um, and the lock window is held above the largest step plus 3%. | ``test_search_no_worse_than_brute_force`` in the pytest run on commit ca42254, the record's figures given again by ``make evaluated`` on commit ca42254, and the lock row in the run of ``.ci/run`` on a clean clone of commit cee8a60. | Built. The narrowest contactable band capacitor of 0.3 um leaves the committed record's largest step at 10.0 to 11.0% with the wiring allowance, not the plan's 6% (Sizing search).
+   DR-5 | The current budget belongs to a sizing that can't reach the top band. | serious | Current is budgeted at the top band with every band bit off, with the stage gain held at ss_hot. | The current row in the run of ``.ci/run`` on a clean clone of commit cee8a60, and the top band at ss_hot in the run of ``benches/schematic_check.py`` on commit 37eedd3. | Built. The current row reads 2.492 mA at worst (ff_cold, 60% input duty), and the model lies 1.1% under the bench locked on the top band at ss_hot (Schematic checks of the ILRO).
+   DR-6 | An unlocked run voids itself, so the tap-open fault reads as a crash. | serious | Every run prints ``unlocked`` or ``unlocked_points``, and the quadrature, duty and FFT measures are in ``may_fail``. | ``tests/test_benches.py`` with the injection off at tt, in the pytest run on commit ca42254, and the injection-tap fault of DR-31. | Partly built. With the injection off the tran bench reads unlocked with no quadrature figure and the lock bench stops unlocked at its first point, and the tap fault comes with "The ILRO drawn whole, and the rows after extraction".
+   DR-7 | Three sigma of a magnitude reads about 40% low. | serious | The quadrature_mc row takes the signed ``tran.quad_dev_deg`` between -5 and 5 deg. | ``test_quadrature_by_both_methods`` in the pytest run on commit ca42254, and the quadrature_mc row in the run of ``.ci/run`` on a clean clone of commit cee8a60. | Built. Shifts of +1.5 and -2.5 deg read within 0.05 deg by both methods, and the row reads -0.458 to +0.618 deg at tt with every sample on the code that tt calibrates (Benches).
+   DR-8 | The intrinsic ``[cgg]`` is a quarter of the gate capacitance, so the model reads 40% fast. | serious | The tables carry ``[cgg]`` plus the overlaps ``[cgsol]`` and ``[cgdol]``. | ``test_table_ft_matches_fug`` in the pytest run on commit ca42254, and ``chaqir prove`` in the run of ``.ci/run`` on a clean clone of commit cee8a60. | Fixed. The table generator holds fT within 0.1% of ``[fug]`` at every point (Ring model), and ``chaqir prove`` puts 10 of 10 sizings within 15%.
+   DR-9 | An extracted transient of the block takes about 23 s for 40 ns, not 10 s. | serious | The budget is kept in simulated time, and the first layout work times an extracted transient. | ``benches/ring_timing.py`` in the run of ``make checks`` on commit 08ed681, and CI's own duration on 2 cores (CI budget). | Partly built. With KLU a ring of four extracted stage cells ran 3.9 times as long as the schematic ring on signoff's extraction and 1.57 times on the reduced one, and the extracted block is timed with "The ILRO drawn whole, and the rows after extraction".
+   DR-10 | A 20-cycle window at 5 GHz spans unequal parts of the 10 ns ripple period. | moderate | Lock is judged by counting output crossings over two ripple periods, with their spread about the injection's grid bounded to 0.025 of a period (DR-24). | The lock detector cases of ``tests/test_bench_measures.py`` in the pytest run on commit ca42254, and the ripple_lock row in the run of ``.ci/run`` on a clean clone of commit cee8a60. | Built. The cases read a phase-modulated output locked, a slipped cycle unlocked and spreads of 0.024 and 0.026 of a period on both sides of the bound, and every ripple run locks at every corner.
+   DR-11 | A 40-sample sigma has an 11% standard error, so a correct design fails often. | moderate | Replaced by the tighter budget of DR-17. | ``make mc`` with 200 samples beside the 40-sample CI figure. | Open, comes with ``make mc``.
+   DR-12 | With S3's mirror leg alone at half width, one finger of Stage-Q's twelve, the quadrature row reads 1.324 deg at worst in the run of ``.ci/run`` on a clean clone of commit cee8a60, inside 2 deg, because the injection holds quadrature. | moderate | None in the design, which is never weakened to catch a fault. The planted fault now halves the tail mirror legs of both of Stage-Q's pairs, S3 and S4. | The ``stage_q_half_tail`` fault entry, and the review's runs on the schematic of commit 85eab8c. | Not yet run in CI, where the S3-leg case stays a listed miss (Benches, Stage-Q fault). In the review's runs both legs at half read 2.63 deg at tt (45%, 5.0 GHz), 2.52 deg at ff_cold (45%, 4.0 GHz) and 1.47 deg at ss_hot, and S3's mirror leg, complement injection units and fixed leg at half read at most 1.68 deg.
+   DR-13 | The S3 leg cut is a mirror unit while the injection unit follows its gate voltage, so the halves balance only at tt. | serious | VBINJ and VBINJC come from diode-connected replicas of the injection unit fed by mirror legs, with the shift sinks on trim fingers. | The ``tail_balance`` stretch row and the quadrature row in the run of ``.ci/run`` on a clean clone of commit cee8a60, and ``test_tail_difference_against_device_currents`` in its run on commit a12635f. | Built. ``tail_balance`` reads -21.0 uA at worst (ss_hot, 40% input duty) within its 30 uA goal, and the bench's figure lies within 0.04 uA of the device currents (Schematic checks of the ILRO).
+   DR-14 | With the injection tap open the ring can't start at ss_hot, and a voided calibration gives no lock figure. | serious | Calibration measures are in ``may_fail``, and when no code is measured the bench prints ``unlocked_points`` equal to ``points``. | ``tests/test_benches.py`` with the injection cell cut off CS1 and CS3 at ss_hot, in the pytest run on commit ca42254, and the injection-tap fault of DR-31. | Partly built. The ring still starts there and calibrates to code 5, all 6 points of the lock bench read unlocked and no quadrature figure is printed, and the tap fault comes with "The ILRO drawn whole, and the rows after extraction".
+   DR-15 | At 60% input duty the injection draws most at ff_cold, 4.2 to 4.4 mA for a sizing set at ss_hot. | moderate | The 4 mA constraint is held at ff_cold and 60% input duty at the top band. | The current row in the run of ``.ci/run`` on a clean clone of commit cee8a60. | Built. The row reads 2.492 mA at ff_cold and 60% input duty, its worst point.
+   DR-16 | A 9 ns coupling time constant uses up the 20 ns settling row. | moderate | The time constant is held near 2 to 2.5 ns at every corner, and ``settle`` starts from static input levels. | ``test_coupling_constant_corners`` in the run of ``tests/test_ilro_schematic.py`` on commit cee8a60, and the settling stretch row. | Open. The constant is 2.25 ns at tt but 2.511 ns at ss_hot and 2.052 ns at ff_cold, a listed miss (Schematic checks of the ILRO), and the settle bench is not built.
+   DR-17 | The mismatch budget ignores the mean and the corners, so one seed set in five reads over 5 deg. | moderate | abs(mean) + 3.75 sigma is held at most 5 deg at every corner, and ``make mc`` runs every corner's samples on that corner's code and on their own calibrated code. | The record's figures given again by ``make evaluated`` on commit ca42254, the quadrature_mc row and the corner table of ``make mc``. | Built in the search, where the model gives 2.12 deg at worst on the committed record (Sizing search). The model's sigma is compared with a Monte Carlo run once ``make mc`` is built.
+   DR-18 | Under the 100 MHz ripple a deviation of +4.5 deg on the high level and -3.5 deg on the low one averages to 0.5 deg, which passes the 3 deg row, and the FFT phase over the same window agrees. | serious | In ripple runs the deviation is taken over whole output cycles within each 5 ns supply level, the greatest magnitude is printed, and ``quad_fft_deg`` is taken over the same intervals. | ``test_quadrature_under_ripple_reads_the_greater_level`` in the pytest run on commit ca42254, and the ripple_quadrature row in the run of ``.ci/run`` on a clean clone of commit cee8a60. | Built. The case reads +4.5 deg from levels of +4.5 and -3.5 deg and -4.5 deg from the reverse, and the row reads 0.179 deg at worst (ss_hot, 4.0 GHz).
+   DR-19 | The search's 10 fF a node takes code 7 at ss_hot from 2.84 to 2.34 GHz, so 2.5 GHz may lie beyond the top code's upper lock edge once the block is extracted. | serious | The search holds 2.5 GHz times 1.015 under the top code's upper edge at ss_hot with the extracted stage's wiring and the routes (20 fF a node), and is run again before the top cell is drawn. | ``benches/wired_lock.py``, which adds that wiring on the schematic, in its run on commit ca42254 at 5.0 to 5.5 GHz injection, and the lock row after extraction with "The ILRO drawn whole, and the rows after extraction". | Partly built. The model puts the upper edge at 2.647 GHz, and on the schematic with the wiring added code 7 locks from 5.0 up to 5.2 GHz and slips at 5.3 GHz, 4.0% of margin against the 1.5% held (Model validation).
+   DR-20 | With 21.5 minutes of a 2-core CI gone before any bench (the run of ``.ci/run`` on a clean clone of commit ec8c8f6), the extracted benches fit only if extraction slows a run by no more than 2.6 times. | serious | An extracted ring is timed before the benches are sized, pytest leaves the whole-ILRO transients to the benches, the lock bench stops at its first unlocked point in CI, and every transient prints at 10 ps or finer. | ``benches/ring_timing.py`` in the run of ``make checks`` on commit 08ed681 (CI budget), and ``benches/step_check.py`` in its run on commit a12635f (Benches). | Partly built. signoff's extraction ran the ring 3.9 times as long as the schematic with KLU, so the cuts of DR-25 followed, and at 10 ps every figure at tt lies within 0.06 deg, 0.9 mV, 0.24 uA of tail difference and 2.3 uA of supply of its value at 1 ps.
+   DR-21 | A goal sees only a row's worst value, a cell's area and its wiring, so goals on ``cs_min_v``, ``tail_diff_ua`` and the quadrature agreement would never be judged. | serious | Each such figure gets a stretch row of the project's own configuration that carries the bound, and the goal is put on that row's worst value. | The goals check in the run of ``.ci/run`` on a clean clone of commit cee8a60. | Built on the schematic, where ``cs_headroom`` and ``tail_balance`` meet their goals and ``quad_agreement`` reads 1.934 deg against 0.2 deg, listed in the pending list (Benches). The goals move to the extracted rows with the ILRO layout.
+   DR-22 | ``make mc`` would compute again the mean and sigma that ``signoff sim`` already prints. | moderate | ``make mc`` reads the command's own statistics and computes only abs(mean) + 3.75 sigma, the model comparison and the histogram. | ``make mc`` and its tests. | Open, comes with ``make mc``.
+   DR-23 | The per-net wiring reader and the injection-tap fault were to land one piece of work after the parts that they measure. | moderate | The reader and its tests come with the cell layouts, and the tap patch and its fault entry with the top cell. | The layouts of the injection OR and the bias cell, and "The ILRO drawn whole, and the rows after extraction". | Open. Only ``cml_pair`` is drawn.
+   DR-24 | A free-running ring within about 0.1% of the injection's half frequency drifts too little over the 20 ns window to pass a spread of 0.05 of a period, so it reads locked. With the injection cut off at ss_hot, code 3 ran free at 2.00225 GHz against the 2.0 GHz end point and drifted 0.044 of a period. | serious | The spread bound is 0.025 of a period, 2.5 times the greatest spread of a locked run on the schematic (0.0098, under the supply ripple at ss_hot, in the run of ``.ci/run`` on a clean clone of commit c91e47b). | ``test_free_running_ring_near_the_target_is_unlocked`` and ``tests/test_benches.py`` with the tap open at ss_hot, in the pytest run on commit ca42254. | Built on the schematic. A locked run after extraction whose spread under ripple comes near 0.025 would read unlocked, which the extracted ripple rows will show.
+   DR-25 | The benches and faults come to 5.2 us of simulated time on the schematic, and an extracted ring ran 7.5 to 11 times slower than the schematic ring with the sparse solver, so the benches after extraction would take two to three hours of a 2-core CI. | serious | Every bench runs with KLU, with 5 ns calibration steps, 6 ns of settling and Monte Carlo samples over a 10 ns window on the code that the build computes for their own corner on the netlist that they run on, and the lock bench runs the other code at a change-over only when asked. The search and the model's ngspice checks leave CI, and CI compares the reduced extraction with signoff's at the quadrature row's worst point at tt. | ``benches/solver_check.py`` and the reduced extraction test of ``make checks`` in their runs on commit 08ed681, ``benches/settling_check.py`` on commit 37eedd3, and CI's own duration on 2 cores (CI budget). | Partly built. The run of ``.ci/run`` on a clean clone of commit 08ed681 took 21 min 7 s on 2 cores, its samples still on tt's code, and the codes by corner come with "Repairs" and the extracted block's cost with "The ILRO drawn whole, and the rows after extraction".
+   DR-26 | The coupling capacitors of ``inj_or`` have plates on Metal5 and TopMetal1, which a LEF with obstructions on Metal1 to Metal4 only leaves bare, so signoff's lef check refuses it and a router would cross them. | moderate | The LEF writer puts OBS over every shape on every routing layer that the layout uses, Metal1 to TopMetal2, with the layers taken from the kit's layer table. | signoff's lef check on the top cell, with "Hand-over views: the LEF and the datasheet". | Open.
+   DR-27 | A and B are half an output period apart, so an Adler model fed with them as a quadrature pair locks at no frequency. A window centred on the free-running frequency puts code 7's edges 3.2% from the measured ones, and a 90 deg output step sits at Adler's unstable point. | serious | The injection enters as A + B less its mean, times the cosine and sine of twice the model's phase, held on two nodes. Each code carries its measured edges, and the step is 90 deg of injection phase at the window's centre. | The model against the transistor level at tt, both edges of the middle code within 2% and the settling time within 25%, with "The Verilog-A phase model, compiled with OpenVAF". | Open.
+   DR-28 | A soft-switched mixer follows the LO's fundamental, not its zero crossings, so a design at exactly 2.0 deg by zero crossings can give the mixer about 4.7 deg, or 27.7 dB of image rejection against 30 dB. | serious | The binding rows keep the zero crossings, stretch rows hold the fundamentals' quadrature and amplitude balance, and the image rejection bench runs in CI at ff_cold and 45 and 55% input duty, where the two figures differ most. | The three fundamental stretch rows in the run of ``.ci/run`` on a clean clone of commit cee8a60, and ``lo_chain.irr_db`` with "Release 3: the mixer quads drawn, and the LO chain after extraction". | Partly built. The stretch rows meet their goals at every corner (0.893 deg, 2.94% and 36.6 dB at worst), and the image rejection bench is not built.
+   DR-29 | A mixer switch sized for 100 ohm is about 34 um wide and takes the committed ILRO from 2.5 to about 1.5 GHz, while one sized for the 10 fF bench load has about 2.1 kohm, twice the IF load. | serious | A mixer plan gives its own ILRO, searched with the quads' gate load and signed off at that load, and the switch width comes from the conductance averaged over the conducting half period. | The mixer plan's own sign-off configuration and the refusal of a plan whose load the ILRO can't drive, with "Release 3: the mixer switch quad, sized with its own ILRO". | Open.
+   DR-30 | Shift resistors drawn from a closed form put the true gates 52 mV above the complement gates when high at tt. The fundamentals then read 2.39 deg and 6.9% apart, 27.9 dB of image rejection (ff_cold, 45%, 4.0 GHz), while the zero crossings met 2 deg. | serious | The shift resistors are solved with the swing that reaches the gate and each sink's own current, the coupling capacitor is searched, and the fixed Mc leg is chosen from the model's tail balance. The search holds that balance within 30 uA at 45% and 55% input duty at every corner. | The three fundamental stretch rows in the run of ``.ci/run`` on a clean clone of commit cee8a60, ``benches/symmetry.py`` on commit cee8a60, and the model's tail balance cases of ``tests/test_ilro_schematic.py`` in its run on commit cee8a60. | Built. The goals are met, and the model's balance lies 9.8 uA from the bench's at tt and 22.8 uA at ss_hot, the second a listed miss (Symmetry of I and Q).
+   DR-31 | With the top cell signed off on the reduced extraction through ``extracted = "path"``, the copy with the injection tap opened rebuilds the reduced netlist of the broken layout. signoff raises an error on a given netlist that differs from the schematic, and an error is no catch, so the tap fault would never be caught. | serious | As the plan's Simulation budget now has it, the tap fault's patch also removes ``extracted`` from the ``ilro`` cell in its copy and says so in its first lines. signoff then simulates its own extraction of the broken layout, on which the lock bench finds every point unlocked. | The tap fault's [[fault]] entry, with a test that it fails spec:lock on a figure and not on an error, in "The ILRO drawn whole, and the rows after extraction". | Not built.
+   DR-32 | B taken from the first flip-flop's master latch follows the data, because that latch's input settles about 100 ps after the clock edge at ss_hot against 67 ps of half period at 7.5 GHz. B then sits 33 ps late, a spacing of 58% at 7.5 GHz and 53% at 6.0 GHz against 49 to 51%. | serious | A is Q1 and B comes from a fifth latch, transparent while the clock is low and fed by Q2, with equal loads on both output latches. The loop settles within a clock period less the setup at 7.875 GHz and ss_hot. | The spacing and output_duty rows (``div3.spacing_pct``, ``div3.duty_pct``) at 6.0 and 7.5 GHz at every corner, in "The divide-by-3 that drives the ILRO, on the schematic". | Not built.
+   DR-33 | From a 340 uA CML buffer with 10 fF of wire one injection unit carried 31.8 uA at twice the output frequency at ss_hot, against 50.2 uA from ideal pulses at 50% input duty. Windows of 15 to 23% at ss_hot shrink to about 10 to 14%, so neighbouring codes can stop overlapping and the chain's lock row fails. | serious | The chain is a plan of its own whose drive (67% duty, the buffer's swing and edges) is a term of the search, with its own ILRO record (``ilro_div3``) where the committed window is too narrow. The buffers are sized first, within the divider's current row. | The chain_lock row (``divider_chain.unlocked_points``) over the band, which runs every change-over, in "The divide-by-3 that drives the ILRO, on the schematic". | Not built.
+   DR-34 | A source follower, the usual shifter, drops about 0.61 V at ss_hot, and with that shift on its lower input the series-gated AND keeps about 0.05 V of swing, so the master can't resolve it and the divider stops. | serious | Both gate inputs are driven at CML levels, as the clock pairs are, so the lower pair steers fully even in triode. Any shift is resistive and at most 0.2 V at every corner. | The divide row (``div3.missed_points``) at 7.875 GHz at ss_hot and a saturation check of the gate in the divider's operating point, in "The divide-by-3 that drives the ILRO, on the schematic". | Not built.
+   DR-35 | The chain's rows at three corners, with a trim search inside each run, add about 2.6 us of simulated time, 13 to 21 minutes on 2 cores on top of the ILRO's 27 to 38, so CI would pass 60 minutes at the slower rate. | serious | The budget carries the divider's rows at three corners (0.15 us) and the chain at tt only (0.41 us), with the other corners in ``make chain`` and that reason in the locked chain rows. The build picks the chain's trim code at tt once, and one extracted chain run is timed before the chain rows are sized. | The CI budget page and CI's own duration on 2 cores once the divider lands, in "The divide-by-3 that drives the ILRO, on the schematic". | Not built.
