@@ -174,8 +174,9 @@ def test_patches_say_they_are_test_bugs():
 @pytest.mark.parametrize("patch", [
     "stage_q_half_tail.patch",
     pytest.param("stage_q_s3_leg_half.patch", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "listed miss: with S3's mirror leg alone at half width the quadrature row stays inside 2 deg"
-        " (signoff/pending, miss:stage_q_s3_leg_half)"))),
+        "listed miss: with S3's mirror leg alone at half width the quadrature row reads 1.324 deg at worst"
+        " (ff_cold, 55% duty, 4.0 GHz; 1.248 deg there without the fault), inside 2 deg, because the injection"
+        " holds quadrature (signoff/pending, miss:stage_q_s3_leg_half)"))),
 ])
 def test_stage_q_fault_caught_on_the_schematic(tmp_path, patch):
     bound, points = quadrature_row()
