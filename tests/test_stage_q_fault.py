@@ -45,7 +45,7 @@ def copied(folder, patch=None):
 
 
 def python(copy, *arguments):
-    """Output of the copy's own chaqir, which must render the netlists rather than the installed one."""
+    """What Python prints in the copy, whose own chaqir must render the netlists rather than the installed one."""
     return subprocess.run([sys.executable, *arguments], cwd=copy, env=os.environ | {"PYTHONPATH": str(copy)},
                           check=True, capture_output=True, text=True).stdout
 
