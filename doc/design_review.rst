@@ -21,8 +21,8 @@ Every figure below names the run that gave it, and a page named in parentheses g
    DR-8 | The intrinsic ``[cgg]`` is a quarter of the gate capacitance, so the model reads 40% fast. | serious | The tables carry ``[cgg]`` plus the overlaps ``[cgsol]`` and ``[cgdol]``. | ``test_table_ft_matches_fug`` in the pytest run on commit ca42254, and ``chaqir prove`` in the run of ``.ci/run`` on a clean clone of commit cee8a60. | Fixed. The table generator holds fT within 0.1% of ``[fug]`` at every point (Ring model), and ``chaqir prove`` puts 10 of 10 sizings within 15%.
    DR-9 | An extracted transient of the block takes about 23 s for 40 ns, not 10 s. | serious | The budget is kept in simulated time, and the first layout work times an extracted transient. | ``benches/ring_timing.py`` in the run of ``make checks`` on commit 08ed681, and CI's own duration on 2 cores (CI budget). | Partly built. With KLU a ring of four extracted stage cells ran 3.9 times as long as the schematic ring on signoff's extraction and 1.57 times on the reduced one, and the extracted block is timed with "The ILRO drawn whole, and the rows after extraction".
    DR-10 | A 20-cycle window at 5 GHz spans unequal parts of the 10 ns ripple period. | moderate | Lock is judged by counting output crossings over two ripple periods, with their spread about the injection's grid bounded to 0.025 of a period (DR-24). | The lock detector cases of ``tests/test_bench_measures.py`` in the pytest run on commit ca42254, and the ripple_lock row in the run of ``.ci/run`` on a clean clone of commit cee8a60. | Built. The cases read a phase-modulated output locked, a slipped cycle unlocked and spreads of 0.024 and 0.026 of a period on both sides of the bound, and every ripple run locks at every corner.
-   DR-11 | A 40-sample sigma has an 11% standard error, so a correct design fails often. | moderate | Replaced by the tighter budget of DR-17. | ``make mc`` with 200 samples beside the 40-sample CI figure. | Open, comes with ``make mc``.
-   DR-12 | With S3's mirror leg alone at half width, one finger of Stage-Q's twelve, the quadrature row reads 1.324 deg at worst in the run of ``.ci/run`` on a clean clone of commit cee8a60, inside 2 deg, because the injection holds quadrature. | moderate | None in the design, which is never weakened to catch a fault. The planted fault now halves the tail mirror legs of both of Stage-Q's pairs, S3 and S4. | The ``stage_q_half_tail`` fault entry, and the review's runs on the schematic of commit 85eab8c. | Not yet run in CI, where the S3-leg case stays a listed miss (Benches, Stage-Q fault). In the review's runs both legs at half read 2.63 deg at tt (45%, 5.0 GHz), 2.52 deg at ff_cold (45%, 4.0 GHz) and 1.47 deg at ss_hot, and S3's mirror leg, complement injection units and fixed leg at half read at most 1.68 deg.
+   DR-11 | A 40-sample sigma has an 11% standard error, so a correct design fails often. | moderate | Replaced by the tighter budget of DR-17. | ``make mc`` with 200 samples beside the 40-sample CI figure. | Open, comes with "Monte Carlo beyond CI: make mc and the mismatch budget".
+   DR-12 | The injection holds quadrature, so a Stage-Q tail at half width may stay inside 2 deg: S3's mirror leg alone at half, one of Stage-Q's twelve tail fingers, reads 1.324 deg at worst on the quadrature row (ff_cold, 55% input duty, 4.0 GHz). | moderate | None in the design, which is never weakened to catch a fault. The planted fault halves the tail mirror legs of both of Stage-Q's pairs, S3 and S4, as the specification names it. | The ``stage_q_half_tail`` fault entry, and both patches on the quadrature row in ``tests/test_stage_q_fault.py`` (``make checks``), each in its run on commit 3192404. | Built and caught on the schematic: both legs at half read 2.662 deg at tt (45%, 5.0 GHz), 2.529 deg at ff_cold and 1.497 deg at ss_hot, and signoff's faults check catches it on the quadrature row. S3's leg alone stays a listed miss at 1.324 deg.
    DR-13 | The S3 leg cut is a mirror unit while the injection unit follows its gate voltage, so the halves balance only at tt. | serious | VBINJ and VBINJC come from diode-connected replicas of the injection unit fed by mirror legs, with the shift sinks on trim fingers. | The ``tail_balance`` stretch row and the quadrature row in the run of ``.ci/run`` on a clean clone of commit cee8a60, and ``test_tail_difference_against_device_currents`` in its run on commit a12635f. | Built. ``tail_balance`` reads -21.0 uA at worst (ss_hot, 40% input duty) within its 30 uA goal, and the bench's figure lies within 0.04 uA of the device currents (Schematic checks of the ILRO).
    DR-14 | With the injection tap open the ring can't start at ss_hot, and a voided calibration gives no lock figure. | serious | Calibration measures are in ``may_fail``, and when no code is measured the bench prints ``unlocked_points`` equal to ``points``. | ``tests/test_benches.py`` with the injection cell cut off CS1 and CS3 at ss_hot, in the pytest run on commit ca42254, and the injection-tap fault of DR-31. | Partly built. The ring still starts there and calibrates to code 5, all 6 points of the lock bench read unlocked and no quadrature figure is printed, and the tap fault comes with "The ILRO drawn whole, and the rows after extraction".
    DR-15 | At 60% input duty the injection draws most at ff_cold, 4.2 to 4.4 mA for a sizing set at ss_hot. | moderate | The 4 mA constraint is held at ff_cold and 60% input duty at the top band. | The current row in the run of ``.ci/run`` on a clean clone of commit cee8a60. | Built. The row reads 2.492 mA at ff_cold and 60% input duty, its worst point.
@@ -32,8 +32,8 @@ Every figure below names the run that gave it, and a page named in parentheses g
    DR-19 | The search's 10 fF a node takes code 7 at ss_hot from 2.84 to 2.34 GHz, so 2.5 GHz may lie beyond the top code's upper lock edge once the block is extracted. | serious | The search holds 2.5 GHz times 1.015 under the top code's upper edge at ss_hot with the extracted stage's wiring and the routes (20 fF a node), and is run again before the top cell is drawn. | ``benches/wired_lock.py``, which adds that wiring on the schematic, in its run on commit ca42254 at 5.0 to 5.5 GHz injection, and the lock row after extraction with "The ILRO drawn whole, and the rows after extraction". | Partly built. The model puts the upper edge at 2.647 GHz, and on the schematic with the wiring added code 7 locks from 5.0 up to 5.2 GHz and slips at 5.3 GHz, 4.0% of margin against the 1.5% held (Model validation).
    DR-20 | With 21.5 minutes of a 2-core CI gone before any bench (the run of ``.ci/run`` on a clean clone of commit ec8c8f6), the extracted benches fit only if extraction slows a run by no more than 2.6 times. | serious | An extracted ring is timed before the benches are sized, pytest leaves the whole-ILRO transients to the benches, the lock bench stops at its first unlocked point in CI, and every transient prints at 10 ps or finer. | ``benches/ring_timing.py`` in the run of ``make checks`` on commit 08ed681 (CI budget), and ``benches/step_check.py`` in its run on commit a12635f (Benches). | Partly built. signoff's extraction ran the ring 3.9 times as long as the schematic with KLU, so the cuts of DR-25 followed, and at 10 ps every figure at tt lies within 0.06 deg, 0.9 mV, 0.24 uA of tail difference and 2.3 uA of supply of its value at 1 ps.
    DR-21 | A goal sees only a row's worst value, a cell's area and its wiring, so goals on ``cs_min_v``, ``tail_diff_ua`` and the quadrature agreement would never be judged. | serious | Each such figure gets a stretch row of the project's own configuration that carries the bound, and the goal is put on that row's worst value. | The goals check in the run of ``.ci/run`` on a clean clone of commit cee8a60. | Built on the schematic, where ``cs_headroom`` and ``tail_balance`` meet their goals and ``quad_agreement`` reads 1.934 deg against 0.2 deg, listed in the pending list (Benches). The goals move to the extracted rows with the ILRO layout.
-   DR-22 | ``make mc`` would compute again the mean and sigma that ``signoff sim`` already prints. | moderate | ``make mc`` reads the command's own statistics and computes only abs(mean) + 3.75 sigma, the model comparison and the histogram. | ``make mc`` and its tests. | Open, comes with ``make mc``.
-   DR-23 | The per-net wiring reader and the injection-tap fault were to land one piece of work after the parts that they measure. | moderate | The reader and its tests come with the cell layouts, and the tap patch and its fault entry with the top cell. | The layouts of the injection OR and the bias cell, and "The ILRO drawn whole, and the rows after extraction". | Open. Only ``cml_pair`` is drawn.
+   DR-22 | ``make mc`` would compute again the mean and sigma that ``signoff sim`` already prints. | moderate | ``make mc`` reads the command's own statistics and computes only abs(mean) + 3.75 sigma, the model comparison and the histogram. | ``make mc`` and its tests. | Open, comes with "Monte Carlo beyond CI: make mc and the mismatch budget".
+   DR-23 | The per-net wiring reader and the injection-tap fault were to land one piece of work after the parts that they measure. | moderate | The reader and its tests come with the cell layouts, and the tap patch and its fault entry with the top cell. | "Layouts of the injection OR and the bias cell", and "The ILRO drawn whole, and the rows after extraction". | Open. Only ``cml_pair`` is drawn.
    DR-24 | A free-running ring within about 0.1% of the injection's half frequency drifts too little over the 20 ns window to pass a spread of 0.05 of a period, so it reads locked. With the injection cut off at ss_hot, code 3 ran free at 2.00225 GHz against the 2.0 GHz end point and drifted 0.044 of a period. | serious | The spread bound is 0.025 of a period, 2.5 times the greatest spread of a locked run on the schematic (0.0098, under the supply ripple at ss_hot, in the run of ``.ci/run`` on a clean clone of commit c91e47b). | ``test_free_running_ring_near_the_target_is_unlocked`` and ``tests/test_benches.py`` with the tap open at ss_hot, in the pytest run on commit ca42254. | Built on the schematic. A locked run after extraction whose spread under ripple comes near 0.025 would read unlocked, which the extracted ripple rows will show.
    DR-25 | The benches and faults come to 5.2 us of simulated time on the schematic, and an extracted ring ran 7.5 to 11 times slower than the schematic ring with the sparse solver, so the benches after extraction would take two to three hours of a 2-core CI. | serious | Every bench runs with KLU, with 5 ns calibration steps, 6 ns of settling and Monte Carlo samples over a 10 ns window on the code that the build computes for their own corner on the netlist that they run on, and the lock bench runs the other code at a change-over only when asked. The search and the model's ngspice checks leave CI, and CI compares the reduced extraction with signoff's at the quadrature row's worst point at tt. | ``benches/solver_check.py`` and the reduced extraction test of ``make checks`` in their runs on commit 08ed681, ``benches/settling_check.py`` on commit 37eedd3, and CI's own duration on 2 cores (CI budget). | Partly built. The run of ``.ci/run`` on a clean clone of commit 08ed681 took 21 min 7 s on 2 cores, its samples still on tt's code, and the codes by corner come with "Repairs" and the extracted block's cost with "The ILRO drawn whole, and the rows after extraction".
    DR-26 | The coupling capacitors of ``inj_or`` have plates on Metal5 and TopMetal1, which a LEF with obstructions on Metal1 to Metal4 only leaves bare, so signoff's lef check refuses it and a router would cross them. | moderate | The LEF writer puts OBS over every shape on every routing layer that the layout uses, Metal1 to TopMetal2, with the layers taken from the kit's layer table. | signoff's lef check on the top cell, with "Hand-over views: the LEF and the datasheet". | Open.
