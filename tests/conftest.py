@@ -9,12 +9,17 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def bench_script(name):
-    """A script under benches/, which is no package, loaded as a module."""
-    spec = importlib.util.spec_from_file_location(name, benches.BENCHES / f"{name}.py")
+def bench_script(name, folder=benches.BENCHES):
+    """A script under benches/, or another folder of scripts, which is no package, loaded as a module."""
+    spec = importlib.util.spec_from_file_location(name, Path(folder) / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def study_script(name):
+    """A script under studies/ loaded as a module."""
+    return bench_script(name, ROOT / "studies")
 
 
 @pytest.fixture

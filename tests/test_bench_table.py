@@ -1,9 +1,9 @@
 
 import pytest
 
-from conftest import bench_script
+from conftest import study_script
 
-bench_table = bench_script("bench_table")
+bench_table = study_script("bench_table")
 
 HEADING = "row,where,value,unit,netlist\n"
 VALUES = HEADING + (

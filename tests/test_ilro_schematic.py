@@ -7,7 +7,7 @@ import pytest
 from chaqir import benches, ilro, kit, netlist, record, spice
 from conftest import CASES, ROOT
 
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "studies"))
 import schematic_check as bench  # noqa: E402
 
 DUTY = 0.5

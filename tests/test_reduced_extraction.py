@@ -6,11 +6,11 @@ import subprocess
 import numpy as np
 import pytest
 
+from chaqir import extraction as reduction
 from chaqir import spice
-from conftest import ROOT, bench_script
+from conftest import ROOT, study_script
 
-timing = bench_script("ring_timing")
-reduction = bench_script("reduced_extraction")
+timing = study_script("ring_timing")
 
 SCRATCH = ROOT / "build" / "extract_try_test"
 PORTS = "VDDA VSSA INP INN OUTP OUTN CS VBTAIL BAND[2] BAND[1] BAND[0]"

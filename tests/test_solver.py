@@ -5,15 +5,15 @@ import math
 import pytest
 
 from chaqir import record
-from conftest import ROOT, bench_script
+from conftest import ROOT, study_script
 
-solver_check = bench_script("solver_check")
+solver_check = study_script("solver_check")
 
 
 def test_comparison_names_the_netlists_of_the_record():
-    first = (ROOT / "benches" / "solver_check.txt").read_text().splitlines()[0]
+    first = (ROOT / "studies" / "solver_check.txt").read_text().splitlines()[0]
     _, _, digest = solver_check.netlists(record.load(ROOT / "designs" / "ilro.toml"))
-    assert first.endswith(f"netlists {digest}"), "a cell changed since benches/solver_check.py last ran: run make checks"
+    assert first.endswith(f"netlists {digest}"), "a cell changed since studies/solver_check.py last ran: run it again"
 
 
 @pytest.mark.parametrize("kind, klu, sparse, agrees", [
@@ -76,7 +76,7 @@ def test_klu_agrees_with_sparse(tmp_path):
     assert not [row for row in rows if row[5]]
 
 
-settling_check = bench_script("settling_check")
+settling_check = study_script("settling_check")
 
 
 @pytest.mark.parametrize("short, settled, far", [

@@ -1,8 +1,4 @@
-#!/usr/bin/env python3
-"""A reduced R and C extraction of cml_pair by Magic, for signoff to judge through extracted = "path".
-
-Run from the repository root after chaqir build:  .venv/bin/python benches/reduced_extraction.py
-"""
+"""A reduced R and C extraction of cml_pair by Magic, for signoff to judge through extracted = "path"."""
 
 import argparse
 import hashlib

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""The top band code at ss_hot on the schematic with the search's wiring allowance added on every ring
-node: its calibrated frequency, lock at 5.0 GHz injection and the margin to the window's upper edge.
-
-Run from the repository root:  .venv/bin/python benches/wired_lock.py
-"""
+"""The top band code at ss_hot with the search's wiring allowance on every ring node, calibrated and locked at 5.0 GHz."""
 
 import argparse
 import concurrent.futures

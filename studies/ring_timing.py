@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Wall time of a locked transient of a four-stage ring, with the schematic stage, signoff's extracted stage and
-the reduced extraction, each with ngspice's sparse solver and with KLU.
-
-Run from the repository root after signoff's pex and benches/reduced_extraction.py:
-    .venv/bin/python benches/ring_timing.py
-"""
+"""Wall time of a locked four-stage ring with the schematic stage and two extractions, with the sparse solver and KLU."""
 
 import argparse
 import hashlib
@@ -22,10 +17,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from chaqir import extraction as reduction  # noqa: E402
 from chaqir import netlist, record, spice  # noqa: E402
-
-sys.path.insert(0, str(ROOT / "benches"))
-import reduced_extraction as reduction  # noqa: E402
 
 RECORD = ROOT / "designs" / "ilro.toml"
 SCHEMATIC = Path("build/spice/cml_pair.spice")
@@ -69,7 +62,7 @@ def stage_netlists(paths=None, report=SIGNOFF_REPORT):
         path = ROOT / paths[name]
         if not path.is_file():
             raise BenchError(f"{paths[name]} is missing (chaqir build, signoff run signoff/ilro.toml --only pex, "
-                             "then benches/reduced_extraction.py)")
+                             "then python -m chaqir.extraction)")
         texts[name] = path.read_text()
     schematic_hash = hashlib.sha256(texts["schematic"].encode()).hexdigest()
 
@@ -88,7 +81,7 @@ def stage_netlists(paths=None, report=SIGNOFF_REPORT):
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise BenchError(f"no hash of the schematic in {recorded} ({error!r})") from None
     if schematic_hash != reduced_from:
-        raise BenchError(f"{paths['reduced']} was extracted from another {SCHEMATIC}; run reduced_extraction.py again")
+        raise BenchError(f"{paths['reduced']} was extracted from another {SCHEMATIC}; run python -m chaqir.extraction again")
     return texts
 
 
@@ -383,7 +376,7 @@ def main():
     parser.add_argument("--folder", default=str(ROOT / "build" / "ring_timing"), help="run folders go under here")
     parser.add_argument("--extracted", default=str(EXTRACTED), help="signoff's netlist of cml_pair")
     parser.add_argument("--report", default=str(SIGNOFF_REPORT), help="report.json of the signoff run that wrote it")
-    parser.add_argument("--reduced", default=str(REDUCED), help="the netlist of benches/reduced_extraction.py")
+    parser.add_argument("--reduced", default=str(REDUCED), help="the netlist of chaqir.extraction")
     parser.add_argument("--runs", type=int, default=RUNS, help="timed runs of each case")
     parser.add_argument("--figures", help="JSON file for the figures")
     options = parser.parse_args()

@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""The figures of a signoff run's spec/values.csv as a table of rows by corner, for doc/benches.rst.
-
-Run from the repository root after signoff:  .venv/bin/python benches/bench_table.py [values.csv] [--run TEXT]
-"""
+"""The figures of a signoff run's spec/values.csv as a table of rows by corner, for the benches document."""
 
 import argparse
 import csv

@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""The tran bench's figures after 6 ns of settling against a settled run, at every point of its rows and at every corner.
-
-Run from the repository root after chaqir build:  .venv/bin/python benches/settling_check.py
-"""
+"""The tran bench's figures after 6 ns of settling against a settled run, at every point of its rows and at every corner."""
 
 import argparse
 import sys

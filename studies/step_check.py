@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Every figure of the tran and lock benches at tt at a print step of 10 ps against 1 ps.
-
-Run from the repository root:  .venv/bin/python benches/step_check.py
-"""
+"""Every figure of the tran and lock benches at tt at a print step of 10 ps against 1 ps."""
 
 import argparse
 import shutil

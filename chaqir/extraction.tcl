@@ -1,4 +1,4 @@
-# run by benches/reduced_extraction.py, which sets the environment below
+# run by chaqir/extraction.py, which sets the environment below
 crashbackups stop
 drc off
 gds read $env(REDUCED_GDS)

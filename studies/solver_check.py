@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""The tran and lock benches and one Monte Carlo sample at tt with KLU against ngspice's sparse solver.
-
-Run from the repository root after chaqir build:  .venv/bin/python benches/solver_check.py
-It rewrites benches/solver_check.txt, which names the netlists that it compared.
-"""
+"""The tran and lock benches and one Monte Carlo sample at tt with KLU against ngspice's sparse solver."""
 
 import argparse
 import hashlib
@@ -18,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from chaqir import benches, netlist, record  # noqa: E402
 
 SOLVERS = ("option klu", "option sparse")
-REPORT = ROOT / "benches" / "solver_check.txt"
+REPORT = ROOT / "studies" / "solver_check.txt"
 SEED = 1
 QUADRATURE_DEG = 0.05
 RELATIVE = 1e-3
@@ -95,7 +91,7 @@ def run_all(folder, sizing, workers):
 
 
 def report(rows, seconds, digest):
-    lines = [f"# written by benches/solver_check.py: KLU against the sparse solver at tt, netlists {digest}",
+    lines = [f"# written by studies/solver_check.py: KLU against the sparse solver at tt, netlists {digest}",
              "| run | figure | KLU | sparse | miss |", "|---|---|---|---|---|"]
     for case, name, index, klu, sparse, miss in rows:
         label = name if index == 0 else f"{name} ({index + 1})"

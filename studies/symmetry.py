@@ -1,15 +1,8 @@
 #!/usr/bin/env python3
-"""Why I and Q differ by their fundamentals: the tran bench at the quadrature row's points on variants of the ILRO.
-
-Run from the repository root:  .venv/bin/python benches/symmetry.py
-Runs the design before the mend (benches/symmetry_before.toml) and the committed record, each as drawn
-and in every variant. A variant edits the netlist rendered from the record, or the bench's
-testbench.inc, in a copy. Every run also senses the current that the injection units put into CS1 and
-CS3 through two zero-volt sources in series with their drains. The tables of doc/symmetry.rst between
-its marks are written again, naming the commit; --only runs some variants and writes nothing.
-"""
+"""The tran bench at the quadrature row's points on variants of the ILRO, before and after the mend of the injection."""
 
 import argparse
+import csv
 import math
 import re
 import subprocess
@@ -29,11 +22,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 import fft  # noqa: E402
 
 FOLDER = ROOT / "build" / "symmetry"
-DOCUMENT = ROOT / "doc" / "symmetry.rst"
-# label: (record, what it is)
-RECORDS = {"before": (ROOT / "benches" / "symmetry_before.toml", "the design before the mend, the record of commit c53eb1e"),
-           "after": (ROOT / "designs" / "ilro.toml", "the committed record")}
-PARALLEL = 7
+TABLES = ROOT / "doc" / "tables"
+# the design before the mend is the record of commit c53eb1e
+RECORDS = {"before": ROOT / "studies" / "symmetry_before.toml", "after": ROOT / "designs" / "ilro.toml"}
 # the quadrature row's points
 POINTS = [(corner, finj, duty) for corner in ("tt", "ss_hot", "ff_cold") for finj in (4.0e9, 5.0e9) for duty in (0.45, 0.55)]
 SENSE = "wrdata inj_wave.txt i(v.x1.xinj.vi1) i(v.x1.xinj.vi3)"
@@ -178,8 +169,8 @@ def read_run(folder, finj):
 def run(job):
     """(variant, corner, finj, duty, figures or an error text) of one tran run."""
     label, variant, corner, finj, duty, code = job
-    sizing = record.load(RECORDS[label][0])
-    cells, bench = VARIANTS[variant][1](sensed(netlist.ilro(sizing, str(RECORDS[label][0].relative_to(ROOT)))), testbench_text(sizing))
+    sizing = record.load(RECORDS[label])
+    cells, bench = VARIANTS[variant][1](sensed(netlist.ilro(sizing, str(RECORDS[label].relative_to(ROOT)))), testbench_text(sizing))
     folder = FOLDER / label / f"{variant}_{corner}_{finj / 1e9:g}_{duty:g}"
     text = benches.deck("tran", corner, {"finj": finj, "duty": duty, "code": code}, {"testbench.inc": bench})
     text = substitute(text, "wrdata tran_wave.txt out_i out_q", f"wrdata tran_wave.txt out_i out_q\n  {SENSE}")
@@ -191,7 +182,7 @@ def run(job):
         return label, variant, corner, finj, duty, str(error)
 
 
-COLUMNS = [("run", None), ("code", "{:.0f}"), ("zero crossings, deg", "{:+.2f}"), ("fundamentals, deg", "{:+.2f}"),
+COLUMNS = [("point", None), ("code", "{:.0f}"), ("zero crossings, deg", "{:+.2f}"), ("fundamentals, deg", "{:+.2f}"),
            ("I, mV", "{:.1f}"), ("Q, mV", "{:.1f}"), ("I less Q, %", "{:+.2f}"), ("I3, mV", "{:.1f}"), ("Q3, mV", "{:.1f}"),
            ("image rejection, dB", "{:.1f}"), ("S3 less S1 tail, uA", "{:+.1f}"), ("injected DC, true / complement, uA", None),
            ("second harmonic, complement / true", "{:.3f}"), ("its phase, deg", "{:+.1f}")]
@@ -210,29 +201,35 @@ def row(corner, finj, duty, figures):
     return cells
 
 
-def tables(results, label, commit):
-    """The tables of one record's runs, each variant in one table."""
-    lines = [f"Made by ``benches/symmetry.py`` on commit {commit} from {RECORDS[label][1]}, each run on the band code "
-             "that the tran bench's calibration of the record as drawn chose at that point.", ""]
-    for variant, (about, _) in VARIANTS.items():
-        runs = [result for result in results if result[:2] == (label, variant)]
-        if not runs:
-            continue
-        lines += [f".. list-table:: ``{variant}``: {about}", "   :header-rows: 1", ""]
-        for cells in [[name for name, _ in COLUMNS]] + [row(*result[2:]) for result in runs]:
-            lines += [f"   {'* -' if position == 0 else '  -'} {cell}" for position, cell in enumerate(cells)]
-        lines.append("")
-    return "\n".join(lines).rstrip()
+def write_tables(results):
+    """Each record's runs into doc/tables/symmetry_LABEL.csv, a row a run, and the variants into symmetry_variants.csv."""
+    TABLES.mkdir(parents=True, exist_ok=True)
+    written = []
+    for label in RECORDS:
+        path = TABLES / f"symmetry_{label}.csv"
+        with path.open("w", newline="") as file:
+            writer = csv.writer(file, lineterminator="\n")
+            writer.writerow(["variant"] + [name for name, _ in COLUMNS])
+            for variant in VARIANTS:
+                writer.writerows([variant] + row(*result[2:]) for result in results if result[:2] == (label, variant))
+        written.append(path)
+    path = TABLES / "symmetry_variants.csv"
+    with path.open("w", newline="") as file:
+        writer = csv.writer(file, lineterminator="\n")
+        writer.writerow(["variant", "what it changes"])
+        writer.writerows((variant, about) for variant, (about, _) in VARIANTS.items())
+    return written + [path]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--only", nargs="+", choices=list(VARIANTS), help="run these variants and write nothing")
     parser.add_argument("--records", nargs="+", choices=list(RECORDS), default=list(RECORDS))
+    parser.add_argument("--workers", type=int, default=7, help="ngspice runs at once")
     arguments = parser.parse_args(argv)
     begun = time.time()
     results = []
-    with ThreadPoolExecutor(PARALLEL) as pool:
+    with ThreadPoolExecutor(arguments.workers) as pool:
         for label in arguments.records:
             # the record as drawn calibrates its band code at each point, and every variant runs on that code
             design = list(pool.map(run, [(label, "design", *point, -1) for point in POINTS]))
@@ -253,12 +250,8 @@ def main(argv=None):
     if arguments.only or arguments.records != list(RECORDS):
         return 0
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    document = DOCUMENT.read_text()
-    for label in RECORDS:
-        document = benches.replace_block(document, tables(results, label, commit), f".. symmetry {label} start",
-                                         f".. symmetry {label} end")
-    DOCUMENT.write_text(document)
-    print(f"wrote the tables of {DOCUMENT.relative_to(ROOT)}")
+    for path in write_tables(results):
+        print(f"wrote {path.relative_to(ROOT)} on commit {commit}")
     return 0
 
 

@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Free-running frequency, supply current and tail balance of the ILRO schematic on the tran bench, against the model.
-
-Run from the repository root:  .venv/bin/python benches/schematic_check.py
-"""
+"""Free-running frequency, supply current and tail balance of the ILRO schematic on the tran bench, against the model."""
 
 import argparse
 import re

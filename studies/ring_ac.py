@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""The ring model's small-signal frequency, loop gain and free-running frequency against ngspice's AC
-analysis of the broken ring and its transient, for wide draws of chosen seeds.
-
-Run from the repository root:  .venv/bin/python benches/ring_ac.py --seeds 101 102
-"""
+"""The ring model's small-signal frequency, loop gain and free-running frequency against ngspice on wide ring draws."""
 
 import argparse
 import concurrent.futures
