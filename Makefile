@@ -44,7 +44,7 @@ test: unit prove
 	$(MAKE) signoff
 
 # ngspice checks too long for CI: the model against the lock bench, KLU against the sparse solver,
-# and the reduced extraction against signoff's (doc/ci_budget.rst)
+# and the reduced extraction against signoff's (CI budget document)
 checks: build
 	$(PYTHON) -m pytest -q -rP -m outside_ci
 

@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Quadrature and balance from the output fundamentals, after each run of benches/tran.sp.
-
-Reads the run's log and tran_wave.txt from the run folder ($SIGNOFF_DIR, or the one argument) and,
-over the intervals that the deck took its zero-crossing figure over, prints:
-  quad_fft_deg     the signed deviation from 90 deg of the fundamentals' phase, the greatest in size
-  quad_fund_err_deg  its size
-  quad_diff_deg    the greatest difference between it and the zero-crossing figure in any interval
-  amp_diff_pct     the fundamentals' amplitude difference, I less Q, in percent of their mean, the greatest in size
-  amp_balance_pct  its size
-  irr_db           the least image rejection that a linear mixer driven by the two would see
-"""
+"""Quadrature and balance from the output fundamentals, after each run of benches/tran.sp."""
 
 import math
 import os

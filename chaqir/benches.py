@@ -130,11 +130,3 @@ def last(found, name):
         raise BenchError(f"the bench printed {name} = {value}")
     return value
 
-
-def replace_block(document, text, start_mark, end_mark):
-    """document with the text between two comment lines replaced; fails when either is missing."""
-    before, start, rest = document.partition(start_mark)
-    _, end, after = rest.partition(end_mark)
-    if not start or not end:
-        raise BenchError(f"the document has no '{start_mark}' ... '{end_mark}' block")
-    return f"{before}{start_mark}\n\n{text}\n\n{end_mark}{after}"

@@ -1,7 +1,7 @@
 Benches
 =======
 
-Two ngspice decks judge the specification's rows: ``benches/tran.sp`` measures one locked operating point, and ``benches/lock.sp`` walks the injection band. Both instantiate ``ilro`` by name, feed it from ``{vdd}``, and print their figures as ``name = value``. Signoff runs them at every corner and point that a row names, first on the schematic (the ``ROW/schematic`` items) and, once the ILRO is laid out, on the extracted netlist. ``chaqir.benches`` runs the same decks outside signoff for the tests and for ``benches/schematic_check.py``.
+Two ngspice decks judge the specification's rows: ``benches/tran.sp`` measures one locked operating point, and ``benches/lock.sp`` walks the injection band. Both instantiate ``ilro`` by name, feed it from ``{vdd}``, and print their figures as ``name = value``. Signoff runs them at every corner and point that a row names, first on the schematic (the ``ROW/schematic`` items) and, once the ILRO is laid out, on the extracted netlist. ``chaqir.benches`` runs the same decks outside signoff for the tests and for the scripts under ``studies/``. Every figure that the benches print is listed under Printed figures below.
 
 Testbench
 ---------
@@ -74,30 +74,6 @@ After calibration one transient runs for 26 ns, or 36 ns under ripple, and the w
 
 Every set of crossings (``benches/crossings.inc``) is searched from two print steps before its span and cut to the span afterwards. ngspice's ``meas ... when ... from=`` misses a crossing that lies between ``from`` and the next time point, so a locked sine whose first crossing fell 2 ps into the window counted 44 crossings of 45 and read unlocked. Two print steps are at least one internal step, which the print step bounds. In the run of ``.ci/run`` on a clean clone of commit c91e47b a locked run spread by at most 0.0015 of a period on the schematic (a point of the lock bench), and by up to 0.0098 under the supply ripple (ss_hot, 5.0 GHz). A free-running ring within about 0.1% of half the injection frequency drifts by only a few hundredths of a period over the window, so a bound of 0.05 read such a ring locked (DR-24), and 0.025 leaves 2.5 times the ripple's spread.
 
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - meaning
-   * - ``unlocked``
-     - 0 or 1
-   * - ``quad_dev_deg``
-     - deviation from 90 deg of QP - QN behind IP - IN, Q late positive, from the mean phase of the rising and the falling zero crossings over whole output cycles
-   * - ``quad_err_deg``
-     - its magnitude
-   * - ``out_duty_pct``
-     - duty of IP - IN, then of QP - QN, over the whole output cycles of the window
-   * - ``idd_ma``
-     - mean VDDA current over the window, IBIAS included
-   * - ``cs_min_v``
-     - lowest CS1 or CS3 voltage in the window
-   * - ``tail_diff_ua``
-     - S3 minus S1 mean tail current, from the mean drop across each pair's two loads divided by the reference load's resistance
-   * - ``quad_fft_deg``
-     - from ``benches/fft.py``: the same deviation from the phase of the outputs' fundamentals over the same intervals, where the deck printed its own
-   * - ``quad_diff_deg``
-     - from ``benches/fft.py``: the greatest difference between the two deviations in any interval
-
 The deviation and the duty come from four sets of crossings, the rising and the falling ones of each output, over whole output cycles. Each set must be regular in the same sense as the lock test: it numbers the periods of its span give or take one and spreads by at most 0.025 of a period about its own grid. Otherwise the deck prints no deviation (``irregular_sets`` counts the sets that failed) or no duty (``duty_irregular``), so the rows fail for want of a figure. The lock test reads IP - IN alone, and without this a flat QP - QN read 1.80 deg and one at twice the frequency 46.8 deg.
 
 Under ripple the deviation is taken over the whole output cycles within each 5 ns supply level, less the 100 ps edge that opens it, and the level of greatest magnitude is printed. An average over whole ripple periods would cancel a deviation that changes sign with the supply. On an unlocked run the quadrature, duty and FFT figures are not printed, and the bench's ``may_fail`` lists them, so every row on that point fails for want of a figure while the lock rows read theirs. ``may_fail`` also lists ``crossing_time``, the measure that each crossing loop repeats until it finds no more crossings.
@@ -111,108 +87,119 @@ The lock bench measures the frequency of every code from the one chosen at 4.0 G
 
 A lock row's limit of 0 is decided by its first unlocked point, so the bench stops there unless ``every`` is 1, which ``signoff sim`` can ask for to count every point. Parameters: ``duty`` (0.5), ``inject``, ``centre``, ``print_step``, ``finj_low`` and ``finj_high`` (4.0 and 5.0 GHz), ``every`` (0), ``neighbours`` (0), ``edges`` (0), ``settle`` (6 ns) and ``window`` (20 ns).
 
+Printed figures
+---------------
+
+Each bench prints its figures as ``name = value``, and a row of the specification reads one of them as ``BENCH.name``. ``benches/fft.py`` runs after every tran run and prints its figures into the same log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bench
+     - meaning
+   * - ``band_code``
+     - tran, band_code
+     - the band code of the run, from the calibration, from ``code`` or the Monte Carlo sample's, and -1 when no code is measured
+   * - ``calibration_steps``
+     - tran, lock, band_code
+     - free-running steps that the calibration ran
+   * - ``injection_ghz``
+     - tran
+     - ``finj`` in GHz
+   * - ``sample_point``
+     - tran
+     - 1 at the point of the quadrature_mc row, else 0
+   * - ``unlocked``
+     - tran
+     - 0 or 1
+   * - ``out_ghz``
+     - tran, lock
+     - frequency of IP - IN from its rising crossings in the window, at each point on the lock bench
+   * - ``lock_spread``
+     - tran, lock
+     - spread of those crossings about the injection's grid, in output periods
+   * - ``idd_ma``
+     - tran
+     - mean VDDA current over the window, IBIAS included
+   * - ``cs_min_v``
+     - tran
+     - lowest CS1 or CS3 voltage in the window
+   * - ``tail_diff_ua``
+     - tran
+     - S3 minus S1 mean tail current, from the mean drop across each pair's two loads divided by the reference load's resistance
+   * - ``interval_start``, ``interval_stop``, ``interval_irregular``, ``interval_dev_deg``
+     - tran
+     - each interval of whole output cycles that the deviation is taken over, its irregular sets of crossings, and its deviation
+   * - ``irregular_sets``
+     - tran
+     - irregular sets of crossings over all intervals, and no deviation is printed unless it is 0
+   * - ``quad_dev_deg``
+     - tran
+     - deviation from 90 deg of QP - QN behind IP - IN, Q late positive, from the mean phase of the rising and the falling zero crossings, in the interval of greatest magnitude
+   * - ``quad_err_deg``
+     - tran, lock
+     - its magnitude, on the lock bench the greatest over the chosen codes' points
+   * - ``duty_irregular``
+     - tran
+     - irregular sets of crossings over the whole window, and no duty is printed unless it is 0
+   * - ``out_duty_pct``
+     - tran
+     - duty of IP - IN, then of QP - QN, over the whole output cycles of the window
+   * - ``quad_fft_deg``
+     - tran (``fft.py``)
+     - the same deviation from the phase of the outputs' fundamentals over the same intervals, the greatest in size
+   * - ``quad_fund_err_deg``
+     - tran (``fft.py``)
+     - its magnitude
+   * - ``quad_diff_deg``
+     - tran (``fft.py``)
+     - greatest difference between the two deviations in any interval
+   * - ``amp_diff_pct``
+     - tran (``fft.py``)
+     - amplitude difference of the fundamentals, I less Q, in percent of their mean, the greatest in size
+   * - ``amp_balance_pct``
+     - tran (``fft.py``)
+     - its magnitude
+   * - ``irr_db``
+     - tran (``fft.py``)
+     - least image rejection of a linear mixer driven by the two fundamentals
+   * - ``band_index``, ``band_ghz``
+     - lock
+     - each measured band code and its free-running frequency
+   * - ``points``
+     - lock
+     - points of the chosen codes in the sweep
+   * - ``points_run``
+     - lock
+     - those run before the sweep stopped
+   * - ``unlocked_points``
+     - lock
+     - chosen codes' points that did not lock
+   * - ``neighbour_unlocked``
+     - lock
+     - other codes' points that did not lock, with ``neighbours`` = 1
+   * - ``unmeasured``
+     - lock
+     - locked points whose crossings were irregular
+   * - ``point_ghz``, ``point_band``, ``point_unlocked``, ``point_irregular``, ``point_dev_deg``
+     - lock
+     - each point's injection frequency, band code, lock, irregular sets of crossings and deviation
+   * - ``edges_code``, ``bracket_side``, ``free_unlocked``, ``outer_unlocked``
+     - lock
+     - with ``edges`` = 1, the code whose edges are found, and on each side (-1 or +1) 1 where the free-running point or the end a fifth away did not lock
+   * - ``window_low_pct``, ``window_high_pct``, ``window_centre_pct``
+     - lock
+     - with ``edges`` = 1, the lock edges and their centre in percent of the free-running frequency
+
 Figures on the schematic
 ------------------------
 
-.. bench_table start
+The table holds the figures that ``bench_table.py`` made from ``spec/values.csv`` of the run of ``.ci/run`` on a clean clone of commit cee8a60 on 8 cores, moved into ``tables/bench_table.csv`` from the list-table that it wrote then. ``studies/bench_table.py`` writes that file itself on its next run.
 
-.. list-table:: Figures on the schematic, in the order of each row's points
+.. csv-table:: Figures on the schematic, in the order of each row's points
+   :file: tables/bench_table.csv
    :header-rows: 1
-
-   * - row
-     - points
-     - unit
-     - tt
-     - ss_hot
-     - ff_cold
-   * - lock
-     - one run
-     - points
-     - 0
-     - 0
-     - 0
-   * - quadrature
-     - duty=0.45 finj=4G / duty=0.45 finj=5G / duty=0.55 finj=4G / duty=0.55 finj=5G
-     - deg
-     - 1.0382 / 0.54542 / 1.1643 / 0.6401
-     - 0.76631 / 0.52164 / 0.96337 / 0.58632
-     - 1.0415 / 1.0328 / 1.2477 / 1.1063
-   * - quadrature_band
-     - one run
-     - deg
-     - 0.095325
-     - 0.19042
-     - 0.19671
-   * - quadrature_mc
-     - duty=0.5 finj=4.5G / duty=0.5 finj=4.5G
-     - deg
-     - -0.45817 / 0.6184
-     - not run
-     - not run
-   * - duty
-     - duty=0.4 finj=4.5G / duty=0.4 finj=4.5G / duty=0.6 finj=4.5G / duty=0.6 finj=4.5G
-     - %
-     - 49.999 / 49.999 / 49.999 / 50
-     - 50 / 50 / 50 / 50
-     - 50 / 49.999 / 49.999 / 49.999
-   * - current
-     - duty=0.4 finj=4.5G / duty=0.6 finj=4.5G
-     - mA
-     - 2.3507 / 2.4066
-     - 2.2555 / 2.2908
-     - 2.4223 / 2.4918
-   * - ripple_lock
-     - duty=0.5 finj=4G ripple=0.05 / duty=0.5 finj=5G ripple=0.05
-     - runs
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
-   * - ripple_quadrature
-     - duty=0.5 finj=4G ripple=0.05 / duty=0.5 finj=5G ripple=0.05
-     - deg
-     - 0.1168 / 0.11625
-     - 0.1792 / 0.11063
-     - 0.1576 / 0.07425
-   * - quad_agreement
-     - duty=0.45 finj=4G / duty=0.45 finj=5G / duty=0.55 finj=4G / duty=0.55 finj=5G
-     - deg
-     - 1.6879 / 0.89985 / 1.327 / 0.53268
-     - 1.0768 / 0.56446 / 1.1272 / 0.69477
-     - 1.9344 / 1.8296 / 1.2474 / 1.1833
-   * - quadrature_fundamental
-     - duty=0.45 finj=4G / duty=0.45 finj=5G / duty=0.55 finj=4G / duty=0.55 finj=5G
-     - deg
-     - 0.64974 / 0.35443 / 0.16265 / 0.10742
-     - 0.31047 / 0.042822 / 0.1638 / 0.10845
-     - 0.89289 / 0.79676 / 0.00021603 / 0.07703
-   * - amplitude_balance
-     - duty=0.45 finj=4G / duty=0.45 finj=5G / duty=0.55 finj=4G / duty=0.55 finj=5G
-     - %
-     - 2.6504 / 2.4413 / 2.2935 / 2.5537
-     - 2.5778 / 2.4692 / 2.7132 / 2.9378
-     - 1.6598 / 1.7946 / 1.1644 / 1.4402
-   * - image_rejection
-     - duty=0.45 finj=4G / duty=0.45 finj=5G / duty=0.55 finj=4G / duty=0.55 finj=5G
-     - dB
-     - 36.824 / 37.998 / 38.745 / 37.854
-     - 37.608 / 38.166 / 37.303 / 36.642
-     - 38.874 / 38.899 / 44.699 / 42.815
-   * - cs_headroom
-     - duty=0.4 finj=4.5G / duty=0.6 finj=4.5G
-     - V
-     - 0.3641 / 0.35877
-     - 0.32162 / 0.32281
-     - 0.39583 / 0.3907
-   * - tail_balance
-     - duty=0.4 finj=4.5G / duty=0.6 finj=4.5G
-     - uA
-     - -15.781 / -11.904
-     - -21.025 / -20.182
-     - -8.3356 / -1.8177
-
-Made by ``.venv/bin/python benches/bench_table.py`` from the values of the run of .ci/run on a clean clone of commit cee8a60 on 8 cores.
-
-.. bench_table end
 
 Each cell lists the row's figure at the row's points in the order of the points column. The quadrature_mc row gives mean minus and plus three sigma of its 40 samples at tt. The rows under the spec's own are the project's stretch rows with their goals (DR-21, DR-28): ``quad_agreement`` at most 0.2 deg, ``quadrature_fundamental`` at most 2 deg, ``amplitude_balance`` at most 3%, ``image_rejection`` at least 30 dB, ``cs_headroom`` at least 0.31 V, the greatest saturation voltage of an injection unit while on over the corners (0.26, 0.31 and 0.24 V at tt, ss_hot and ff_cold, read from PSP's ``vdss`` in a probe run of ``tran.sp`` at 4.5 GHz and 60% duty on the record before this one, whose commit was not recorded and which was not run again), and ``tail_balance`` within 30 uA, about 0.8 deg at the 1.4 deg per 50 uA of DR-2.
 
@@ -270,7 +257,7 @@ The record changed with the mend of the injection's two sides (the Symmetry of I
      - -36.43 uA (ff_cold, 40%)
      - -21.03 uA (ss_hot, 40%)
 
-The c53eb1e run had no fundamental rows, so their figures in that column are those of ``benches/symmetry.py`` on commit cee8a60 for the record before, at the same points and codes. The headroom fell by 21 mV at ss_hot, because the larger units carry their current at a higher overdrive, and it still meets its 0.31 V goal.
+The c53eb1e run had no fundamental rows, so their figures in that column are those of ``studies/symmetry.py`` on commit cee8a60 for the record before, at the same points and codes. The headroom fell by 21 mV at ss_hot, because the larger units carry their current at a higher overdrive, and it still meets its 0.31 V goal.
 
 Figures before and after the shorter runs
 -----------------------------------------
@@ -322,19 +309,19 @@ Three figures moved by more than 0.1 deg or 0.1%. The Monte Carlo row moved beca
 Zero crossings against fundamentals
 -----------------------------------
 
-The two quadrature figures agree within 0.05 deg on a pair of outputs whose Q is a delayed copy of I (``tests/test_bench_measures.py``). On the ILRO they differed by up to 3.28 deg on the record before the mend (ff_cold, 45% input duty, 4.0 GHz, in the run of ``.ci/run`` on a clean clone of commit 08ed681), and they differ by up to 1.93 deg on the committed record at the same point (the run on commit cee8a60). IP - IN is no delayed copy of QP - QN, because S1's tail takes pulses of D/2 of the output period and S3's pulses of 1 - D/2, whose harmonics at four times the output frequency have the opposite sign. At 45% input duty IP - IN carries 9.2 to 11.4 mV of third harmonic at 4.0 GHz against 0.5 to 2.3 mV on QP - QN (``benches/symmetry.py`` on commit cee8a60). With pulses of one width on both tails the two figures agree within 0.06 deg, so the ``quad_agreement`` goal stays open in the pending list with its figure until the two outputs have the same shape. The fundamentals themselves meet their own goal, and the Release 3 image rejection bench will show which of the two figures predicts a mixer.
+The two quadrature figures agree within 0.05 deg on a pair of outputs whose Q is a delayed copy of I (``tests/test_bench_measures.py``). On the ILRO they differed by up to 3.28 deg on the record before the mend (ff_cold, 45% input duty, 4.0 GHz, in the run of ``.ci/run`` on a clean clone of commit 08ed681), and they differ by up to 1.93 deg on the committed record at the same point (the run on commit cee8a60). IP - IN is no delayed copy of QP - QN, because S1's tail takes pulses of D/2 of the output period and S3's pulses of 1 - D/2, whose harmonics at four times the output frequency have the opposite sign. At 45% input duty IP - IN carries 9.2 to 11.4 mV of third harmonic at 4.0 GHz against 0.5 to 2.3 mV on QP - QN (``studies/symmetry.py`` on commit cee8a60). With pulses of one width on both tails the two figures agree within 0.06 deg, so the ``quad_agreement`` goal stays open in the pending list with its figure until the two outputs have the same shape. The fundamentals themselves meet their own goal, and the Release 3 image rejection bench will show which of the two figures predicts a mixer.
 
 ``benches/fft.py`` takes each output's fundamental over the deck's intervals by the trapezoid rule. The deviation is that of the two fundamentals' phases from 90 deg, Q late positive. The amplitude balance is the difference of the two amplitudes, I less Q, in percent of their mean. The image rejection is that of a linear mixer whose Q path has the ratio g of the two amplitudes and the phase error e, 10 log10((1 + 2 g cos e + g^2) / (1 - 2 g cos e + g^2)), capped at 200 dB for two outputs that match exactly. Each figure is the worst over the intervals, and an output whose fundamental is below 1% of its range has none, which fails the run. Its tests compare the amplitude and the image rejection with a hand calculation on a synthetic pair (6.897% and 28.26 dB for 0.3 V against 0.28 V at 2 deg) and pick the worst of two intervals in either order.
 
 Settling
 --------
 
-``benches/settling_check.py`` runs the tran bench at every point of its rows at each corner twice, with 6 ns and with 26 ns of settling before the same window, 20 ns, and the Monte Carlo sample's point at tt on the built code with its 10 ns window. In its run on commit 08ed681, with the inputs starting at their mean level, no point's quadrature moved by more than 0.012 deg between the two (ss_hot, 4.5 GHz, 60% input duty) and the output duty by at most 0.003%. The supply current read 0.060 to 0.097% low after 6 ns at the rows' points and 0.149% low at the sample's point, and the tail balance, read from the same runs' logs, moved by at most 0.13 uA at the rows' points and 0.21 uA at the sample's. On the committed record, after the mend of the injection, the run on commit 37eedd3 found no point's quadrature moved by more than 0.007 deg (ss_hot, 5.0 GHz, 55% input duty), the output duty by at most 0.0015%, and the supply current 0.042 to 0.066% low after 6 ns at the rows' points and 0.110% low at the sample's point; that run did not read the tail balance. The same script, run before commit a12635f on its benches but with the pulses starting at their low or high level, found 7 of the 19 points more than 0.1 deg away after 6 ns, up to +0.19 deg (ss_hot, 4.5 GHz, 60%), and the supply current 0.17 to 0.35% high. That run took the sample's point with a 20 ns window.
+``studies/settling_check.py`` runs the tran bench at every point of its rows at each corner twice, with 6 ns and with 26 ns of settling before the same window, 20 ns, and the Monte Carlo sample's point at tt on the built code with its 10 ns window. In its run on commit 08ed681, with the inputs starting at their mean level, no point's quadrature moved by more than 0.012 deg between the two (ss_hot, 4.5 GHz, 60% input duty) and the output duty by at most 0.003%. The supply current read 0.060 to 0.097% low after 6 ns at the rows' points and 0.149% low at the sample's point, and the tail balance, read from the same runs' logs, moved by at most 0.13 uA at the rows' points and 0.21 uA at the sample's. On the committed record, after the mend of the injection, the run on commit 37eedd3 found no point's quadrature moved by more than 0.007 deg (ss_hot, 5.0 GHz, 55% input duty), the output duty by at most 0.0015%, and the supply current 0.042 to 0.066% low after 6 ns at the rows' points and 0.110% low at the sample's point; that run did not read the tail balance. The same script, run before commit a12635f on its benches but with the pulses starting at their low or high level, found 7 of the 19 points more than 0.1 deg away after 6 ns, up to +0.19 deg (ss_hot, 4.5 GHz, 60%), and the supply current 0.17 to 0.35% high. That run took the sample's point with a 20 ns window.
 
 Run time and print step
 -----------------------
 
-At tt on one thread, from the run of ``benches/step_check.py`` on commit a12635f, its six runs sharing four cores:
+At tt on one thread, from the run of ``studies/step_check.py`` on commit a12635f, its six runs sharing four cores:
 
 .. list-table::
    :header-rows: 1

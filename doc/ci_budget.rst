@@ -112,7 +112,7 @@ The order of the ``[[bench]]`` entries does not set the order of the runs. With 
 Extracted transients
 --------------------
 
-``benches/ring_timing.py`` runs a ring of four ``cml_pair`` stages, locked by ideal current pulses into CS1 and CS3 at twice its own free-running frequency, for 30 ns at a 10 ps step, once with each netlist and each solver, and takes the median of three runs:
+``studies/ring_timing.py`` runs a ring of four ``cml_pair`` stages, locked by ideal current pulses into CS1 and CS3 at twice its own free-running frequency, for 30 ns at a 10 ps step, once with each netlist and each solver, and takes the median of three runs:
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +140,7 @@ Extracted transients
 
 These come from the run of ``make checks`` on commit 08ed681, with its two cores to itself and other work on the rest of the machine. With KLU signoff's extraction ran 3.9 times as long as the schematic and 1.89 times faster than with the sparse solver, the reduced one 1.57 times as long as the schematic and 2.50 times faster than signoff's. KLU moved no crossing by more than 0.00015 fs on any netlist. In three earlier runs of the same script, on a more loaded machine, the reduced ring ran 2.24 to 3.41 times faster than signoff's extraction.
 
-signoff's extraction keeps every wire resistor (Magic's ``extresist`` with ``simplify off``, threshold 0 and tolerance 1e-6). ``benches/reduced_extraction.py`` makes a reduced netlist with Magic (``benches/reduced_extraction.tcl``): ``extresist`` with ``simplify on`` and a threshold of 1 ohm, VSSA, VBTAIL, CS and the three band nets lumped, and ``ext2spice merge aggressive``. VSSA must be lumped because its port node reaches the rest of its net through resistors of 0.04 and 0.06 ohm, and any threshold of 0.1 ohm or more merges that node away and leaves the port open. That open port is why the first try with ``simplify on`` gave a ring that did not start. The reduced netlist keeps the capacitors of Magic's plain capacitance extraction, all 25.96 fF of the stage's wiring, while the resistance run writes each node's coupling to ground again (50.04 fF).
+signoff's extraction keeps every wire resistor (Magic's ``extresist`` with ``simplify off``, threshold 0 and tolerance 1e-6). ``chaqir/extraction.py`` makes a reduced netlist with Magic (``chaqir/extraction.tcl``): ``extresist`` with ``simplify on`` and a threshold of 1 ohm, VSSA, VBTAIL, CS and the three band nets lumped, and ``ext2spice merge aggressive``. VSSA must be lumped because its port node reaches the rest of its net through resistors of 0.04 and 0.06 ohm, and any threshold of 0.1 ohm or more merges that node away and leaves the port open. That open port is why the first try with ``simplify on`` gave a ring that did not start. The reduced netlist keeps the capacitors of Magic's plain capacitance extraction, all 25.96 fF of the stage's wiring, while the resistance run writes each node's coupling to ground again (50.04 fF).
 
 signoff takes the reduced netlist through ``extracted = "path"``: in a run with a copy of ``signoff/ilro.toml`` pointing at it, pex and lvs passed (25.96 fF, 35 resistors, 13 devices, 11 ports). ``tests/test_reduced_extraction.py`` holds that run and the ring comparison in ``make checks``: the reduced ring must run at least twice as fast as signoff's extraction with KLU, its free-running frequency must lie within 0.3% of it, and its locked quadrature within 0.1 deg. The quadrature comparison cannot fail on this ring, because the injection into CS1 and CS3 is symmetric and every ring gives 90.0000 deg, so the quadrature of the reduced netlist can only be judged on the whole ILRO. Lumping CS also changes the diffusion areas that Magic gives the tail devices (12.4 um2 of source and drain on CS against 8.7 um2 in signoff's extraction).
 
@@ -167,7 +167,7 @@ Outside CI
      - checks only the model, and the current row already measures the supply at ff_cold
      - 20 s
    * - ``test_klu_agrees_with_sparse``
-     - the ``tran`` and lock benches and one Monte Carlo sample at tt, each with both solvers; it must run again whenever a cell changes, and a CI test holds ``benches/solver_check.txt`` to the netlists of the record
+     - the ``tran`` and lock benches and one Monte Carlo sample at tt, each with both solvers; it must run again whenever a cell changes, and a CI test holds ``studies/solver_check.txt`` to the netlists of the record
      - 113 s
    * - ``test_reduced_extraction_against_signoff``
      - signoff's pex and lvs twice, Magic and 18 ring transients
@@ -181,4 +181,4 @@ The times are pytest's for the run of ``make checks`` on commit 08ed681 on 2 cor
 KLU
 ---
 
-``benches/solver_check.py`` runs the ``tran`` bench at tt, 45% input duty and 5.0 GHz, the lock bench at tt, and Monte Carlo sample 1 at the quadrature_mc row's point, each with KLU and with ngspice's sparse solver, and compares every figure: quadrature within 0.05 deg, frequency and current within 0.1%, band codes and point counts equal. In its run on commit 08ed681 every figure agreed to the six digits that the benches print (for example ``quad_dev_deg`` -1.62432 deg, ``idd_ma`` 2.28707 mA, the lock bench's ``quad_err_deg`` 0.634108 deg and the sample's ``quad_dev_deg`` 0.577919 deg with both), and it rewrote ``benches/solver_check.txt``. On the schematic KLU is no faster: the lock bench took 103.8 s with KLU and 99.3 s without, with the six runs sharing four cores. Its gain is on the extracted netlist, where the ring above ran about twice as fast.
+``studies/solver_check.py`` runs the ``tran`` bench at tt, 45% input duty and 5.0 GHz, the lock bench at tt, and Monte Carlo sample 1 at the quadrature_mc row's point, each with KLU and with ngspice's sparse solver, and compares every figure: quadrature within 0.05 deg, frequency and current within 0.1%, band codes and point counts equal. In its run on commit 08ed681 every figure agreed to the six digits that the benches print (for example ``quad_dev_deg`` -1.62432 deg, ``idd_ma`` 2.28707 mA, the lock bench's ``quad_err_deg`` 0.634108 deg and the sample's ``quad_dev_deg`` 0.577919 deg with both), and it rewrote ``solver_check.txt``. On the schematic KLU is no faster: the lock bench took 103.8 s with KLU and 99.3 s without, with the six runs sharing four cores. Its gain is on the extracted netlist, where the ring above ran about twice as fast.

@@ -8,17 +8,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
 
-from chaqir import benches  # noqa: E402
-
-DOCUMENT = ROOT / "doc" / "benches.rst"
+TABLE = ROOT / "doc" / "tables" / "bench_table.csv"
 VALUES = ROOT / "build" / "signoff" / "ilro" / "spec" / "values.csv"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
-# the bench rewrites only the text between these two comments
-TABLE_START = ".. bench_table start"
-TABLE_END = ".. bench_table end"
+HEADING = ["row", "points", "unit", *CORNERS]
 
 
 class TableError(ValueError):
@@ -64,42 +59,34 @@ def conditions(where):
     return " ".join(words) or "one run"
 
 
-def table(figures, run):
-    """A list-table with a line for each row and a column for each corner, every value in the file's order."""
+def table(figures):
+    """Rows of the table, a line for each row and a column for each corner, every value in the file's order."""
     rows, points = {}, {}
     for row, corner, where, value, unit in figures:
         rows.setdefault((row, unit), {}).setdefault(corner, []).append(f"{value:.5g}")
         if corner == figures[0][1]:
             points.setdefault(row, []).append(conditions(where))
-    lines = [".. list-table:: Figures on the schematic, in the order of each row's points", "   :header-rows: 1", "",
-             "   * - row", "     - points", "     - unit", *[f"     - {corner}" for corner in CORNERS]]
-    for (row, unit), by_corner in rows.items():
-        lines += [f"   * - {row}", f"     - {' / '.join(points.get(row, []))}", f"     - {unit}"]
-        lines += [f"     - {' / '.join(by_corner.get(corner, ['not run']))}" for corner in CORNERS]
-    return "\n".join(lines) + f"\n\nMade by ``.venv/bin/python benches/bench_table.py`` from the values of {run}."
-
-
-def replace_table(document, text):
-    try:
-        return benches.replace_block(document, text, TABLE_START, TABLE_END)
-    except benches.BenchError as error:
-        raise TableError(str(error)) from None
+    return [[row, " / ".join(points.get(row, [])), unit, *(" / ".join(by_corner.get(corner, ["not run"])) for corner in CORNERS)]
+            for (row, unit), by_corner in rows.items()]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("values", nargs="?", default=str(VALUES))
-    parser.add_argument("--run", default="the signoff run that wrote them", help="the run that made the values, in words")
-    parser.add_argument("--no-document", action="store_true", help="print the table only")
+    parser.add_argument("--out", default=str(TABLE), help="the CSV file to write")
+    parser.add_argument("--no-table", action="store_true", help="print the table only")
     options = parser.parse_args(argv)
     try:
-        text = table(read(options.values), options.run)
-        print(text)
-        if not options.no_document:
-            DOCUMENT.write_text(replace_table(DOCUMENT.read_text(), text))
+        rows = table(read(options.values))
     except TableError as error:
         print(f"bench_table.py: {error}", file=sys.stderr)
         return 1
+    for row in [HEADING] + rows:
+        print(" | ".join(row))
+    if not options.no_table:
+        with open(options.out, "w", newline="") as stream:
+            csv.writer(stream, lineterminator="\n").writerows([HEADING] + rows)
+        print(f"wrote {options.out}")
     return 0
 
 

@@ -2,7 +2,9 @@
 """Free-running frequency, supply current and tail balance of the ILRO schematic on the tran bench, against the model."""
 
 import argparse
+import csv
 import re
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -23,10 +25,7 @@ TRIM_NEUTRAL = 4
 TAIL_FLOOR_A = 30e-6
 TAIL_UNIT_SHARE = 0.25
 RECORD = ROOT / "designs" / "ilro.toml"
-DOCUMENT = ROOT / "doc" / "schematic_check.rst"
-# the bench rewrites only the text between these two comments
-TABLE_START = ".. schematic_check table start"
-TABLE_END = ".. schematic_check table end"
+TABLES = ROOT / "doc" / "tables"
 
 
 class MeasureError(RuntimeError):
@@ -97,26 +96,19 @@ def tran(folder, cells, given, corner, parameters):
 
 # report
 
-def list_table(title, header_row, rows):
-    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
-    for row in [header_row] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return "\n".join(lines)
-
-
-def replace_table(document, text):
-    try:
-        return benches.replace_block(document, text, TABLE_START, TABLE_END)
-    except benches.BenchError as error:
-        raise MeasureError(str(error)) from None
-
+def write_table(path, header_row, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as file:
+        writer = csv.writer(file, lineterminator="\n")
+        writer.writerow(header_row)
+        writer.writerows(rows)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--folder", default=str(ROOT / "build" / "schematic_check"), help="run folders go under here")
-    parser.add_argument("--no-document", action="store_true", help="print the table only")
+    parser.add_argument("--no-tables", action="store_true", help="print the tables only")
+    parser.add_argument("--workers", type=int, default=PARALLEL, help="ngspice runs at once")
     options = parser.parse_args()
 
     sizing = record.load(RECORD)
@@ -124,9 +116,10 @@ def main():
     given = {"load_ref.spice": netlist.load_reference(sizing)}
     folder = Path(options.folder)
     points = {corner: ilro.corner_point(sizing, corner) for corner in CORNERS}
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     began = time.monotonic()
 
-    with ThreadPoolExecutor(PARALLEL) as pool:
+    with ThreadPoolExecutor(options.workers) as pool:
         free = {(corner, code): pool.submit(tran, folder / f"{corner}_{code}", cells, given, corner, {"code": code, "inject": 0})
                 for corner in CORNERS for code in range(8)}
         # the locked supply run at ss_hot is the tail run there, so it is not run twice
@@ -192,23 +185,26 @@ def main():
 
     elapsed = time.monotonic() - began
     header_row = ["code"] + [f"{corner} {kind}" for corner in CORNERS for kind in ("sim GHz", "model GHz", "model %")]
-    frequencies = list_table("Free-running frequency by band code", header_row, frequency_rows)
-    supplies = list_table("Supply current at ss_hot, band code 7", ["run", "sim mA", "model mA", "model %"], supply_rows)
-    balance = list_table("Tail balance S3 - S1 at band code 7, injected at 50% duty",
-                         ["corner", "injection GHz", "output GHz", "locked", "sim uA", "model uA", "tolerance uA", "model within"],
-                         tail_rows)
-    made = (f"Made by ``.venv/bin/python benches/schematic_check.py`` from ``{RECORD.relative_to(ROOT)}`` with"
-            f" ``benches/tran.sp`` in {elapsed / 60:.1f} minutes ({len(free) + len(tails)} runs, at most {PARALLEL} at once).")
-    table = f"{frequencies}\n\n{supplies}\n\n{balance}\n\n{made}"
-    print(table)
+    tables = {
+        "schematic_check_bands.csv": (header_row, frequency_rows),
+        "schematic_check_supply.csv": (["run", "sim mA", "model mA", "model %"], supply_rows),
+        "schematic_check_tails.csv": (["corner", "injection GHz", "output GHz", "locked", "sim uA", "model uA", "tolerance uA",
+                                       "model within"], tail_rows),
+    }
+    for name, (header_row, rows) in tables.items():
+        print(name)
+        for row in [header_row] + rows:
+            print("  " + " | ".join(row))
+    print(f"{len(free) + len(tails)} runs in {elapsed / 60:.1f} minutes, at most {options.workers} at once, on commit {commit}")
 
     if failed := sum("failed" in row for row in frequency_rows + supply_rows + tail_rows):
         print(f"{failed} rows hold a failed run", file=sys.stderr)
     if outside:
         print(f"the model's tail balance lies outside the tolerance at {', '.join(outside)}", file=sys.stderr)
-    if not options.no_document:
-        DOCUMENT.write_text(replace_table(DOCUMENT.read_text(), table))
-        print(f"wrote {DOCUMENT.relative_to(ROOT)}")
+    if not options.no_tables:
+        for name, (header_row, rows) in tables.items():
+            write_table(TABLES / name, header_row, rows)
+            print(f"wrote {(TABLES / name).relative_to(ROOT)}")
     return 1 if failed or outside else 0
 
 

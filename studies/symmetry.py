@@ -227,6 +227,7 @@ def main(argv=None):
     parser.add_argument("--records", nargs="+", choices=list(RECORDS), default=list(RECORDS))
     parser.add_argument("--workers", type=int, default=7, help="ngspice runs at once")
     arguments = parser.parse_args(argv)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     begun = time.time()
     results = []
     with ThreadPoolExecutor(arguments.workers) as pool:
@@ -249,7 +250,6 @@ def main(argv=None):
         return 1
     if arguments.only or arguments.records != list(RECORDS):
         return 0
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     for path in write_tables(results):
         print(f"wrote {path.relative_to(ROOT)} on commit {commit}")
     return 0

@@ -1,3 +1,4 @@
+import csv
 
 import pytest
 
@@ -22,11 +23,18 @@ def write(tmp_path, text):
 
 
 def test_table_of_rows_by_corner(tmp_path):
-    text = bench_table.table(bench_table.read(write(tmp_path, VALUES)), "a run")
-    assert "   * - quadrature\n     - duty=0.45 finj=4G / duty=0.55 finj=4G\n     - deg\n     - 0.5 / 0.8\n     - 1.25\n     - 0.75" in text
-    assert "   * - lock\n     - one run\n     - points\n     - 0\n     - not run\n     - not run" in text
-    assert "1.5" not in text.replace("1.25", "")
-    assert text.endswith("from the values of a run.")
+    rows = bench_table.table(bench_table.read(write(tmp_path, VALUES)))
+    assert rows == [["lock", "one run", "points", "0", "not run", "not run"],
+                    ["quadrature", "duty=0.45 finj=4G / duty=0.55 finj=4G", "deg", "0.5 / 0.8", "1.25", "0.75"]]
+
+
+def test_table_written_as_csv(tmp_path):
+    out = tmp_path / "table.csv"
+    assert bench_table.main([str(write(tmp_path, VALUES)), "--out", str(out)]) == 0
+    with out.open(newline="") as stream:
+        lines = list(csv.reader(stream))
+    assert lines[0] == ["row", "points", "unit", "tt", "ss_hot", "ff_cold"]
+    assert lines[2] == ["quadrature", "duty=0.45 finj=4G / duty=0.55 finj=4G", "deg", "0.5 / 0.8", "1.25", "0.75"]
 
 
 @pytest.mark.parametrize("text, complaint", [
@@ -46,11 +54,12 @@ def test_garbled_values_fail(tmp_path, text, complaint):
 def test_missing_values_fail(tmp_path):
     with pytest.raises(bench_table.TableError, match="can't be read"):
         bench_table.read(tmp_path / "absent.csv")
-    assert bench_table.main([str(tmp_path / "absent.csv"), "--no-document"]) == 1
+    out = tmp_path / "table.csv"
+    assert bench_table.main([str(tmp_path / "absent.csv"), "--out", str(out)]) == 1
+    assert not out.exists()
 
 
-def test_document_without_table_block():
-    with pytest.raises(bench_table.TableError, match="no"):
-        bench_table.replace_table("Benches\n=======\n", "table")
-    text = f"a\n\n{bench_table.TABLE_START}\n\nold\n\n{bench_table.TABLE_END}\nb\n"
-    assert "new" in bench_table.replace_table(text, "new") and "old" not in bench_table.replace_table(text, "new")
+def test_garbled_values_write_no_table(tmp_path):
+    out = tmp_path / "table.csv"
+    assert bench_table.main([str(write(tmp_path, HEADING + "lock,tt,zero,points,schematic\n")), "--out", str(out)]) == 1
+    assert not out.exists()

@@ -458,11 +458,10 @@ def test_failed_run_is_not_an_expected_miss(ngspice):
         ngspice(deck, "broken")
 
 
-def test_document_without_table_block():
-    with pytest.raises(bench.MeasureError, match="no"):
-        bench.replace_table("Schematic checks\n================\n", "table")
-    text = f"a\n\n{bench.TABLE_START}\n\nold\n\n{bench.TABLE_END}\nb\n"
-    assert "new" in bench.replace_table(text, "new") and "old" not in bench.replace_table(text, "new")
+def test_table_written_as_csv(tmp_path):
+    path = tmp_path / "tables" / "bands.csv"
+    bench.write_table(path, ["code", "tt sim GHz"], [["0", "1.861"], ["7", "failed"]])
+    assert path.read_text() == "code,tt sim GHz\n0,1.861\n7,failed\n"
 
 
 # coupling time constant

@@ -21,20 +21,25 @@ The engine's own commands run as `.venv/bin/python -m chaqir COMMAND` once `make
 | `appendix` | the paper's Appendix A harmonics at 40% and 49% duty, compared with the paper's 25 dB |
 | `prove` | 10 ring sizings drawn with a fixed seed over the search's space (`--space wide`: ideal tails, wiring, no band capacitors, stage gains from the threshold to hard limiting), the model's free-running frequency against ngspice at tt; at least 8 must lie within 15%, and a figure that is missing or not finite counts as a miss |
 
-The specification's benches are `benches/tran.sp` and `benches/lock.sp`, ngspice decks that signoff runs at every corner and point of the rows (the benches document). `signoff sim signoff/ilro.toml tran --schematic --corner tt` prints everything one bench measures while designing, and `--at every=1` makes the lock bench count every point instead of stopping at the first unlocked one. `make checks` runs the ngspice tests that CI leaves out (the model's lock edges and points, KLU against the sparse solver, the reduced extraction), and `make sized` the fresh sizing search. The scripts below run outside CI as well, and the first, the third and `benches/symmetry.py` rewrite their tables in the schematic check, benches and symmetry documents:
+The specification's benches are `benches/tran.sp` and `benches/lock.sp`, ngspice decks that signoff runs at every corner and point of the rows (the benches document). `signoff sim signoff/ilro.toml tran --schematic --corner tt` prints everything one bench measures while designing, and `--at every=1` makes the lock bench count every point instead of stopping at the first unlocked one. `make checks` runs the ngspice tests that CI leaves out (the model's lock edges and points, KLU against the sparse solver, the reduced extraction), and `make sized` the fresh sizing search.
+
+The reduced R and C extraction of `cml_pair` by Magic, which signoff judges through `extracted = "path"`, runs as `.venv/bin/python -m chaqir.extraction` after `make build` and writes `build/extract_try/reduced/cml_pair.spice`.
+
+## Studies
+
+The scripts under `studies/` explore or compare the design outside CI, and none of them judges it. Each runs from the repository root as `.venv/bin/python studies/NAME.py` after `make build`. Three write the tables of the documents as CSV files under `doc/tables/`, and the page that reads each table names the run that wrote it.
 
 | script | what it does |
 |---|---|
-| `benches/schematic_check.py` | the ILRO free at every band code, the locked supply and the tail balance at tt, ss_hot and ff_cold, against the model |
-| `benches/step_check.py` | every figure of both benches at tt at a 10 ps print step against 1 ps |
-| `benches/bench_table.py` | the schematic figures of a signoff run's `spec/values.csv` as a table by corner |
-| `benches/ring_ac.py` | wide ring draws of chosen seeds: the model's small-signal frequency and loop gain against an AC analysis of the broken ring, and its free-running frequency against the transient |
-| `benches/wired_lock.py` | the top band code at ss_hot with the search's wiring allowance on every ring node: calibration, lock at 5.0 GHz and the margin to the window's upper edge |
-| `benches/ring_timing.py` | wall time, free-running frequency and locked quadrature of a ring of four stages, schematic against signoff's extraction and the reduced one, each with KLU and the sparse solver |
-| `benches/reduced_extraction.py` | the reduced R and C extraction of `cml_pair` by Magic (`benches/reduced_extraction.tcl`), which signoff judges through `extracted = "path"` |
-| `benches/settling_check.py` | every point of the tran bench's rows at every corner after 6 ns of settling against 26 ns |
-| `benches/symmetry.py` | the tran bench at the quadrature row's points on the record before the mend of the injection and on the committed one, each as drawn and in variants (pulses of one width on both tails, Mc removed, the coupling halved, each bias moved, every trim code), with the injected currents; rewrites the tables of the symmetry document |
-| `benches/solver_check.py` | the tran and lock benches and one Monte Carlo sample at tt with KLU against the sparse solver; rewrites `benches/solver_check.txt`, which a test holds to the netlists of the record |
+| `schematic_check.py` | the ILRO free at every band code, the locked supply and the tail balance at each corner, against the model (schematic check tables) |
+| `step_check.py` | every figure of both benches at tt at a 10 ps print step against 1 ps |
+| `bench_table.py` | the schematic figures of a signoff run's `spec/values.csv` by corner (benches table) |
+| `ring_ac.py` | the model's small-signal frequency, loop gain and free-running frequency against ngspice on wide ring draws |
+| `wired_lock.py` | the top band code at ss_hot with the search's wiring allowance, calibrated and locked at 5.0 GHz |
+| `ring_timing.py` | wall time and figures of a four-stage ring, schematic against both extractions, with KLU and the sparse solver, once signoff's pex and `chaqir.extraction` have run |
+| `settling_check.py` | every point of the tran bench's rows at every corner after 6 ns of settling against 26 ns |
+| `symmetry.py` | the tran bench at the quadrature row's points before and after the mend of the injection, as drawn and in variants (symmetry tables) |
+| `solver_check.py` | both benches and one Monte Carlo sample at tt with KLU against the sparse solver, into `solver_check.txt`, which a test holds to the netlists of the record |
 
 ## Tools
 
@@ -53,11 +58,12 @@ The plan names optuna for the search; none is used yet, and the search of a late
 
 | path | contents |
 |---|---|
-| `chaqir/` | the package: record reader, kit values, netlists, `chaqir/layout/` generators |
+| `chaqir/` | the package: record reader, kit values, netlists, reduced extraction, `chaqir/layout/` generators |
 | `templates/` | jinja2 SPICE templates |
 | `designs/` | sizing records |
 | `data/gmid/` | gm/ID and fT tables by corner, written by `chaqir tables` |
 | `signoff/` | sign-off configuration, the specification's limits (copied unchanged from the locked set) and the pending list |
-| `benches/` | the specification's bench decks, their control-script parts (`.inc`), the post script `fft.py` and the scripts above |
-| `doc/` | stage cell, benches, ring model, model validation, Appendix A comparison, design review table, CI budget |
+| `benches/` | the specification's bench decks, their control-script parts (`.inc`) and the post script `fft.py`, which signoff runs |
+| `studies/` | the scripts above and their inputs |
+| `doc/` | stage cell, benches, ring model, model validation, schematic checks, symmetry of I and Q, Appendix A comparison, design review table, CI budget, and under `doc/tables/` the tables that the studies write |
 | `tests/` | pytest, own inputs in `tests/cases/`, fault patches in `tests/faults/` |
