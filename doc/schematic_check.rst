@@ -1,164 +1,24 @@
 Schematic checks of the ILRO
 ============================
 
-These checks run the ILRO netlist of the committed sizing record in ngspice, on the schematic, against the figures of the model (``chaqir.ilro``). The band sweep, the supply current at ss_hot and the tail balance come from ``benches/schematic_check.py``, which runs the specification's tran bench (``benches/tran.sp``, described in the benches document) outside CI. The trim, saturation and coupling checks, the bench's tail measure against the device currents and the locked supply current at ff_cold are tests in ``tests/test_ilro_schematic.py``, which run in CI. Every ngspice run has its own folder, a copy of the kit's ``.spiceinit``, PDK=ihp-sg13g2 and one thread.
+These checks run the ILRO netlist of the committed sizing record in ngspice, on the schematic, against the figures of the model (``chaqir.ilro``). The band sweep, the supply current at ss_hot and the tail balance come from ``studies/schematic_check.py``, which runs the specification's tran bench (``benches/tran.sp``, described in the benches document) outside CI. The trim, saturation and coupling checks, the bench's tail measure against the device currents and the locked supply current at ff_cold are tests in ``tests/test_ilro_schematic.py``, which run in CI. Every ngspice run has its own folder, a copy of the kit's ``.spiceinit``, PDK=ihp-sg13g2 and one thread.
 
 Band codes and supply current
 -----------------------------
 
-Each band code runs in one run of ``tran.sp`` with the code set and the injection inputs held at their mean level throughout (``inject`` = 0), TRIM at 4 and 10 fF on each output, and the frequency is read from the rising crossings of IP - IN from 10 to 30 ns. The model is taken with no wiring allowance, as the schematic has none. The supply current is the bench's ``idd_ma``, VDDA plus IBIAS, on the top band at ss_hot, free-running and locked at 50% input duty. The tail balance is the bench's ``tail_diff_ua`` at each corner, locked on the top band at twice the model's free-running frequency, against the model's S3 minus S1 tail current. The model must lie within 30 uA or a quarter of the model's on current of one injection unit, whichever is larger, of the bench's figure. The run of ``benches/schematic_check.py`` on commit 37eedd3, the committed record, gave the tables below.
+Each band code runs in one run of ``tran.sp`` with the code set and the injection inputs held at their mean level throughout (``inject`` = 0), TRIM at 4 and 10 fF on each output, and the frequency is read from the rising crossings of IP - IN from 10 to 30 ns. The model is taken with no wiring allowance, as the schematic has none. The supply current is the bench's ``idd_ma``, VDDA plus IBIAS, on the top band at ss_hot, free-running and locked at 50% input duty. The tail balance is the bench's ``tail_diff_ua`` at each corner, locked on the top band at twice the model's free-running frequency, against the model's S3 minus S1 tail current. The model must lie within 30 uA or a quarter of the model's on current of one injection unit, whichever is larger, of the bench's figure. The run of ``studies/schematic_check.py`` on commit 30f1c64, the committed record, wrote the tables below, 27 runs in 2.7 minutes with two at once. Its figures equal those of the run on commit 37eedd3.
 
-.. schematic_check table start
-
-.. list-table:: Free-running frequency by band code
+.. csv-table:: Free-running frequency by band code
+   :file: tables/schematic_check_bands.csv
    :header-rows: 1
 
-   * - code
-     - tt sim GHz
-     - tt model GHz
-     - tt model %
-     - ss_hot sim GHz
-     - ss_hot model GHz
-     - ss_hot model %
-     - ff_cold sim GHz
-     - ff_cold model GHz
-     - ff_cold model %
-   * - 0
-     - 1.861
-     - 1.792
-     - -3.7
-     - 1.713
-     - 1.690
-     - -1.3
-     - 1.965
-     - 1.922
-     - -2.2
-   * - 1
-     - 1.997
-     - 1.916
-     - -4.0
-     - 1.833
-     - 1.804
-     - -1.6
-     - 2.111
-     - 2.057
-     - -2.5
-   * - 2
-     - 2.169
-     - 2.080
-     - -4.1
-     - 1.985
-     - 1.954
-     - -1.6
-     - 2.296
-     - 2.235
-     - -2.6
-   * - 3
-     - 2.353
-     - 2.249
-     - -4.4
-     - 2.147
-     - 2.107
-     - -1.8
-     - 2.495
-     - 2.421
-     - -3.0
-   * - 4
-     - 2.657
-     - 2.546
-     - -4.2
-     - 2.412
-     - 2.376
-     - -1.5
-     - 2.823
-     - 2.747
-     - -2.7
-   * - 5
-     - 2.934
-     - 2.805
-     - -4.4
-     - 2.653
-     - 2.608
-     - -1.7
-     - 3.124
-     - 3.032
-     - -2.9
-   * - 6
-     - 3.307
-     - 3.171
-     - -4.1
-     - 2.976
-     - 2.932
-     - -1.5
-     - 3.529
-     - 3.437
-     - -2.6
-   * - 7
-     - 3.735
-     - 3.583
-     - -4.1
-     - 3.346
-     - 3.295
-     - -1.5
-     - 3.996
-     - 3.896
-     - -2.5
-
-.. list-table:: Supply current at ss_hot, band code 7
+.. csv-table:: Supply current at ss_hot, band code 7
+   :file: tables/schematic_check_supply.csv
    :header-rows: 1
 
-   * - run
-     - sim mA
-     - model mA
-     - model %
-   * - free-running, inputs static
-     - 2.157
-     - 2.107
-     - -2.3
-   * - injected at 50% duty, 6.717 GHz, locked at 3.3585 GHz
-     - 2.276
-     - 2.250
-     - -1.1
-
-.. list-table:: Tail balance S3 - S1 at band code 7, injected at 50% duty
+.. csv-table:: Tail balance S3 - S1 at band code 7, injected at 50% duty
+   :file: tables/schematic_check_tails.csv
    :header-rows: 1
-
-   * - corner
-     - injection GHz
-     - output GHz
-     - locked
-     - sim uA
-     - model uA
-     - tolerance uA
-     - model within
-   * - tt
-     - 7.400
-     - 3.7002
-     - yes
-     - -14.9
-     - -4.6
-     - 76.1
-     - yes
-   * - ss_hot
-     - 6.717
-     - 3.3585
-     - yes
-     - -20.9
-     - -0.3
-     - 62.8
-     - yes
-   * - ff_cold
-     - 8.029
-     - 4.0148
-     - yes
-     - -7.1
-     - -7.4
-     - 95.4
-     - yes
-
-Made by ``.venv/bin/python benches/schematic_check.py`` from ``designs/ilro.toml`` with ``benches/tran.sp`` in 0.9 minutes (27 runs, at most 6 at once).
-
-.. schematic_check table end
 
 In that run the model's calibrated frequency reads 3.7% to 4.4% low at tt, 1.3% to 1.8% low at ss_hot and 2.2% to 3.0% low at ff_cold. The error drifts across the codes by at most 0.8 of a point, so the model's relative band steps hold within that. The pair's fingers are 2.97 um wide, where the ring model alone reads about 2% to 4% low on the Model validation page. That figure was not run again here. The model's supply current at the top band of ss_hot lies 2.3% under the bench's free-running and 1.1% under it locked. The model's tail balance lies within 21 uA of the bench's at every corner, inside the tolerance, and within 0.3 uA at ff_cold. At tt and ss_hot the bench's S1 is the larger by 10 and 21 uA more than the model gives, which is the error that the ss_hot tail balance case of the CI tests lists.
 

@@ -202,6 +202,10 @@ def test_number_refuses_a_garbled_value(word):
         reduction.number(word)
 
 
+def test_magic_script_is_in_the_package():
+    assert reduction.SCRIPT.is_file() and reduction.SCRIPT.parent.name == "chaqir"
+
+
 def test_subcircuit_must_be_there():
     with pytest.raises(reduction.ExtractionError):
         reduction.subcircuit(".subckt other a b\n.ends\n")
