@@ -70,7 +70,7 @@ These come from one run of ``lock.sp`` with ``edges`` = 1 at each corner through
 tran
 ----
 
-After calibration one transient runs for 26 ns, or 36 ns under ripple, and the window is its last 20 ns, which is two ripple periods. A Monte Carlo sample runs no calibration. It takes the band code that the calibration chooses for the nominal netlist at tt at the quadrature_mc row's point, which ``chaqir build`` writes into ``build/spice/monte_carlo.inc`` from a run of ``benches/band_code.sp``, and reads a 10 ns window after the same 6 ns. Mismatch moves a sample's free-running frequency by about 1% while the code's lock window is 18 to 30% wide. The bench knows a sample by its point, 4.5 GHz and 50% input duty without ripple, at which no other row runs, and prints ``sample_point`` = 1 there. The run is locked when the rising crossings of IP - IN in the window number 20 ns times ``finj`` / 2, give or take one, and when their spread about the injection's grid of output periods stays within 0.025 of a period. One crossing either way is allowed because phase wander within that spread can move a crossing across either end of the window. Every run prints ``unlocked``.
+After calibration one transient runs for 26 ns, or 36 ns under ripple, and the window is its last 20 ns, which is two ripple periods. A Monte Carlo sample runs no calibration and reads a 10 ns window after the same 6 ns, because mismatch moves a sample's free-running frequency by about 1% while the code's lock window is 18 to 30% wide. It runs on the band code that the calibration chooses for the nominal netlist at its own corner at the quadrature_mc row's point (4.5 GHz, 50% input duty, no ripple). ``chaqir build`` runs ``benches/band_code.sp`` at every corner of the specification's limits file and writes each corner's code into ``build/spice/monte_carlo.inc``, with the values by which a run knows that corner: its temperature and supply, and the kit's ``sg13g2_lv_nmos_ctl``, ``sg13g2_lv_pmos_ctl``, ``rsh_rppd`` and ``cap_carea``, which ``benches/corner.inc`` reads as the run's own. The bench knows a sample by the kit's mismatch sections that signoff gives it, not by its point. Only those sections give a device a threshold offset, so the bench holds one idle ``sg13_lv_nmos``, reads its ``delvto`` and prints ``mismatch_sample`` = 1 when it is not zero. A nominal run at the sample's point calibrates as every other run does. A sample at a corner or a point for which the build wrote no code stops with an ngspice error that gives the run's temperature, supply and corner parameters, or its point, because tt's code leaves the slower ring at ss, 125 C unlocked. The run is locked when the rising crossings of IP - IN in the window number 20 ns times ``finj`` / 2, give or take one, and when their spread about the injection's grid of output periods stays within 0.025 of a period. One crossing either way is allowed because phase wander within that spread can move a crossing across either end of the window. Every run prints ``unlocked``.
 
 Every set of crossings (``benches/crossings.inc``) is searched from two print steps before its span and cut to the span afterwards. ngspice's ``meas ... when ... from=`` misses a crossing that lies between ``from`` and the next time point, so a locked sine whose first crossing fell 2 ps into the window counted 44 crossings of 45 and read unlocked. Two print steps are at least one internal step, which the print step bounds. In the run of ``.ci/run`` on a clean clone of commit c91e47b a locked run spread by at most 0.0015 of a period on the schematic (a point of the lock bench), and by up to 0.0098 under the supply ripple (ss_hot, 5.0 GHz). A free-running ring within about 0.1% of half the injection frequency drifts by only a few hundredths of a period over the window, so a bound of 0.05 read such a ring locked (DR-24), and 0.025 leaves 2.5 times the ripple's spread.
 
@@ -100,16 +100,19 @@ Each bench prints its figures as ``name = value``, and a row of the specificatio
      - meaning
    * - ``band_code``
      - tran, band_code
-     - the band code of the run, from the calibration, from ``code`` or the Monte Carlo sample's, and -1 when no code is measured
+     - the band code of the run, from the calibration, from ``code`` or the one written for a Monte Carlo sample's corner, and -1 when no code is measured
    * - ``calibration_steps``
      - tran, lock, band_code
      - free-running steps that the calibration ran
    * - ``injection_ghz``
      - tran
      - ``finj`` in GHz
-   * - ``sample_point``
+   * - ``mismatch_sample``
      - tran
-     - 1 at the point of the quadrature_mc row, else 0
+     - 1 for a Monte Carlo sample, which runs on the code written for its corner, else 0
+   * - ``corner_temp``, ``corner_vdd``, ``corner_nmos``, ``corner_pmos``, ``corner_rppd``, ``corner_cmim``
+     - band_code
+     - the corner's temperature, supply, ``sg13g2_lv_nmos_ctl``, ``sg13g2_lv_pmos_ctl``, ``rsh_rppd`` and ``cap_carea``, which ``chaqir build`` writes beside the corner's code
    * - ``unlocked``
      - tran
      - 0 or 1

@@ -15,7 +15,7 @@ The engine's own commands run as `.venv/bin/python -m chaqir COMMAND` once `make
 
 | command | what it does |
 |---|---|
-| `build` | netlists and layouts from a sizing record (`--record`, `--out`), and the band code that the tran bench's calibration (`benches/band_code.sp`) chooses for the netlist at tt at the Monte Carlo row's point, which the samples run on (`build/spice/monte_carlo.inc`) |
+| `build` | netlists and layouts from a sizing record (`--record`, `--out`), and the band code that the tran bench's calibration (`benches/band_code.sp`) chooses for the netlist at each corner of the limits file at the Monte Carlo row's point, which that corner's samples run on (`build/spice/monte_carlo.inc`) |
 | `size` | the sizing search, which writes the record (`make size`) and prints a line a generation, or with `--evaluate RECORD` the record again with the figures that the model gives for its sizes. `make` evaluates the committed record into `build/designs/` and signoff holds the two equal. `make sized` runs the search outside CI and fails unless it gives the committed record |
 | `tables` | the gm/ID and fT tables of sg13_lv_nmos under `data/gmid/`, one ngspice run a corner and length, at most 6 at once |
 | `appendix` | the paper's Appendix A harmonics at 40% and 49% duty, compared with the paper's 25 dB |
