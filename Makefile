@@ -44,7 +44,8 @@ test: unit prove
 	$(MAKE) signoff
 
 # ngspice checks too long for CI: the model against the lock bench, KLU against the sparse solver,
-# and the reduced extraction against signoff's (CI budget document)
+# the reduced extraction against signoff's, and both Stage-Q fault patches on the quadrature row
+# (CI budget document)
 checks: build
 	$(PYTHON) -m pytest -q -rP -m outside_ci
 

@@ -172,6 +172,9 @@ Outside CI
    * - ``test_reduced_extraction_against_signoff``
      - signoff's pex and lvs twice, Magic and 18 ring transients
      - 456 s
+   * - ``test_stage_q_fault_caught_on_the_schematic``, both patches
+     - the planted Stage-Q fault is judged in CI by signoff's faults check, and its narrower reading (S3's leg alone) is a listed miss; two builds and 24 ``tran`` runs
+     - 8 min 45 s on 2 cores, in its run on commit 3192404
    * - ``make sized``
      - the search took 4 to 16 minutes on 2 cores, and CI evaluates the committed record instead
      - 14 min 56 s on 2 workers pinned to 2 cores, on the tree committed as a12635f
