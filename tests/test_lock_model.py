@@ -94,9 +94,12 @@ def bench_edges(tmp_path_factory):
     sizing = record.load(ROOT / "designs" / "ilro.toml")
     cells = netlist.ilro(sizing)
     given = {"load_ref.spice": netlist.load_reference(sizing)}
+    # the folders are made before the threads start, because pytest makes its base folder on first
+    # use and three threads at once can each make their own
+    folders = {corner: tmp_path_factory.mktemp(f"edges_{corner}") for corner in CORNERS}
 
     def edges(corner):
-        found = benches.run(tmp_path_factory.mktemp(f"edges_{corner}"), "lock", corner, cells, {"edges": 1}, given)
+        found = benches.run(folders[corner], "lock", corner, cells, {"edges": 1}, given)
         return (int(benches.last(found, "edges_code")), benches.last(found, "window_low_pct") / 100,
                 benches.last(found, "window_high_pct") / 100)
 
