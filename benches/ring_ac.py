@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """The ring model's small-signal frequency, loop gain and free-running frequency against ngspice's AC
-analysis of the broken ring and its transient, for wide draws of chosen seeds.
+analysis of the broken ring and its transient, for wide draws of chosen seeds; writes the table as CSV.
 
 Run from the repository root:  .venv/bin/python benches/ring_ac.py --seeds 101 102
 """
@@ -31,6 +31,7 @@ def main(argv=None):
     parser.add_argument("--seeds", type=int, nargs="+", required=True)
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--folder", default="build/ring_ac")
+    parser.add_argument("--csv", default="doc/tables/ring_ac.csv")
     arguments = parser.parse_args(argv)
 
     table = tables.load("tt")
@@ -43,19 +44,28 @@ def main(argv=None):
     print(f"{'sizing':>7} {'finger um':>9} {'L um':>5} {'gain':>5} {'AC GHz':>7} {'model':>7} {'loop':>6} {'model':>6}"
           f" {'tran GHz':>8} {'model':>7} {'S':>5} {'tran/AC':>7}")
     errors = []
+    rows = [["sizing", "finger (um)", "L (um)", "stage gain", "AC (GHz)", "model %", "AC loop gain", "model %",
+             "transient (GHz)", "model %", "S, model", "S, ngspice"]]
     for name, frequency, loop, free, failure in runs:
         sizing = sizings[name]
         stage = sizing["cml_pair"]
         result = model.ring(sizing, table)
         if failure:
             print(f"{name:>7} {failure}")
+            rows.append([name] + [""] * (len(rows[0]) - 1))
             continue
         error = result["frequency"] / free - 1
         errors.append(error)
+        rows.append([name, f"{stage['pair_w'] / stage['pair_fingers']:.2f}", f"{stage['pair_l']:.3f}", f"{result['gain']:.2f}",
+                     f"{frequency / 1e9:.3f}", f"{(result['linear_frequency'] / frequency - 1) * 100:+.1f}", f"{loop:.2f}",
+                     f"{(result['loop_gain'] / loop - 1) * 100:+.1f}", f"{free / 1e9:.3f}", f"{error * 100:+.1f}",
+                     f"{result['speedup']:.3f}", f"{free / frequency:.3f}"])
         print(f"{name:>7} {stage['pair_w'] / stage['pair_fingers']:9.2f} {stage['pair_l']:5.3f} {result['gain']:5.2f}"
               f" {frequency / 1e9:7.3f} {result['linear_frequency'] / frequency - 1:+7.1%} {loop:6.2f}"
               f" {result['loop_gain'] / loop - 1:+6.1%} {free / 1e9:8.3f} {error:+7.1%} {result['speedup']:5.3f}"
               f" {free / frequency:7.3f}")
+    prove.write_table(arguments.csv, rows)
+    print(f"wrote {arguments.csv}")
     if errors:
         inside = sum(abs(error) <= prove.AIM for error in errors)
         print(f"{inside} of {len(errors)} free-running frequencies within {prove.AIM:.0%}, "

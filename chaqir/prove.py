@@ -3,6 +3,7 @@ the search's space and over a wider one."""
 
 import argparse
 import concurrent.futures
+import csv
 import math
 import os
 import re
@@ -221,6 +222,37 @@ def _one(job):
 
 
 SPACES = {"search": (draw, SEED), "wide": (draw_wide, WIDE_SEED)}
+# the column that tells the draws' sizings apart beyond the stage, by space
+SPACE_COLUMNS = {"search": "band code", "wide": "wiring (fF)"}
+
+
+def table_rows(space, sizings, results, predicted, simulated):
+    """The printed table as CSV rows, a header first; a ring that gave no frequency leaves its simulated
+    and error cells empty. ValueError when the lists differ in length or a prediction is not finite."""
+    if not len(sizings) == len(results) == len(predicted) == len(simulated):
+        raise ValueError(f"{len(sizings)} sizings, {len(results)} results, {len(predicted)} predictions and {len(simulated)} runs")
+    if space not in SPACE_COLUMNS:
+        raise ValueError(f"no space {space!r}")
+    rows = [["sizing", "pair W (um)", "pair L (um)", "fingers", "load (ohm)", "tail (mA, model)", SPACE_COLUMNS[space],
+             "stage gain", "predicted (GHz)", "simulated (GHz)", "error %"]]
+    for index, (sizing, result, guess, found) in enumerate(zip(sizings, results, predicted, simulated)):
+        if not (isinstance(guess, (int, float)) and math.isfinite(guess) and guess > 0):
+            raise ValueError(f"sizing {index} has no prediction ({guess!r})")
+        stage = sizing["cml_pair"]
+        extra = str(sizing["band_code"]) if space == "search" else f"{sizing.get('wiring_f', 0.0) * 1e15:.1f}"
+        judged = math.isfinite(relative_error(guess, found))
+        rows.append([str(index), f"{stage['pair_w']:.2f}", f"{stage['pair_l']:.3f}", str(stage["pair_fingers"]),
+                     f"{stage['load_ohm']:.0f}", f"{result['tail'] * 1e3:.3f}", extra, f"{result['gain']:.2f}",
+                     f"{guess / 1e9:.3f}", f"{found / 1e9:.3f}" if judged else "",
+                     f"{(guess / found - 1) * 100:+.1f}" if judged else ""])
+    return rows
+
+
+def write_table(path, rows):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        csv.writer(handle, lineterminator="\n").writerows(rows)
 
 
 def main(argv=None):
@@ -231,6 +263,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=min(6, len(os.sched_getaffinity(0))))
     parser.add_argument("--tables", help="folder of the gm/ID tables (default data/gmid)")
     parser.add_argument("--folder", help="run folders (default: a temporary one)")
+    parser.add_argument("--csv", help="also write the table to this CSV file")
     arguments = parser.parse_args(argv)
     drawer, seed = SPACES[arguments.space]
     seed = seed if arguments.seed is None else arguments.seed
@@ -268,5 +301,8 @@ def main(argv=None):
     within_aim = sum(relative_error(p, s) <= AIM for p, s in zip(predicted, simulated))
     print(f"{COUNT - len(misses)} of {COUNT} within {TOLERANCE:.0%} (at least {LEAST} needed); "
           f"{within_aim} of {COUNT} within the team's aim of {AIM:.0%}; worst is sizing {worst}")
+    if arguments.csv:
+        write_table(arguments.csv, table_rows(arguments.space, sizings, results, predicted, simulated))
+        print(f"wrote {arguments.csv}")
     print("PROVE PASS" if passed else "PROVE FAIL")
     return 0 if passed else 1

@@ -1,3 +1,4 @@
+import csv
 import math
 import shutil
 
@@ -145,6 +146,46 @@ def test_a_figure_that_is_not_finite_is_a_miss(row):
     assert misses == [0] and worst == 0
     assert not prove.judge([(float("nan"), float("nan"))] * 10)[0]
 
+
+
+# the table as CSV
+
+SIZINGS = [
+    {"cml_pair": {"pair_w": 12.07, "pair_l": 0.23, "pair_fingers": 4, "load_ohm": 1014.2}, "band_code": 4, "wiring_f": 0.0},
+    {"cml_pair": {"pair_w": 8.96, "pair_l": 0.27, "pair_fingers": 4, "load_ohm": 946.0}, "band_code": 2, "wiring_f": 53e-15},
+]
+RESULTS = [{"tail": 0.513e-3, "gain": 2.10}, {"tail": 0.573e-3, "gain": 1.82}]
+
+
+def test_table_rows_follow_the_printed_table():
+    rows = prove.table_rows("search", SIZINGS, RESULTS, [2.284e9, 1.310e9], [2.379e9, 1.325e9])
+    assert rows[0][6] == "band code" and len(rows) == 3
+    assert rows[1] == ["0", "12.07", "0.230", "4", "1014", "0.513", "4", "2.10", "2.284", "2.379", "-4.0"]
+    assert prove.table_rows("wide", SIZINGS, RESULTS, [2.284e9, 1.310e9], [2.379e9, 1.325e9])[2][6] == "53.0"
+
+
+def test_table_row_of_a_ring_that_did_not_run_is_left_empty():
+    rows = prove.table_rows("search", SIZINGS, RESULTS, [2.284e9, 1.310e9], [None, 1.325e9])
+    assert rows[1][-2:] == ["", ""] and rows[2][-1] == "-1.1"
+
+
+@pytest.mark.parametrize("space, predicted, simulated", [
+    ("search", [2.284e9], [2.379e9, 1.325e9]),
+    ("search", [2.284e9, 1.310e9], [2.379e9]),
+    ("search", [2.284e9, float("nan")], [2.379e9, 1.325e9]),
+    ("search", [2.284e9, None], [2.379e9, 1.325e9]),
+    ("narrow", [2.284e9, 1.310e9], [2.379e9, 1.325e9]),
+])
+def test_table_of_garbled_figures_fails(space, predicted, simulated):
+    with pytest.raises(ValueError):
+        prove.table_rows(space, SIZINGS, RESULTS, predicted, simulated)
+
+
+def test_table_is_written_as_it_is_read(tmp_path):
+    rows = prove.table_rows("search", SIZINGS, RESULTS, [2.284e9, 1.310e9], [2.379e9, None])
+    prove.write_table(tmp_path / "tables" / "prove.csv", rows)
+    with open(tmp_path / "tables" / "prove.csv", newline="") as handle:
+        assert list(csv.reader(handle)) == rows
 
 def test_draws_are_capped(monkeypatch):
     calls = []
