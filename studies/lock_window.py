@@ -81,6 +81,8 @@ def main(argv=None):
 
     rows = []
     for (name, sizing, corner), (code, low, high) in zip(cases, found):
+        # the edges as the table gives them, so that a run on an earlier table's edges gives the same widths
+        low, high = round(low, 4), round(high, 4)
         predicted = model_edges(sizing, corner, code)
         widths = predicted[1] - predicted[0], high - low
         centres = sum(predicted) / 2, (low + high) / 2
