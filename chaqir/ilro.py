@@ -273,8 +273,10 @@ def source_share(sizing, point):
     """Share of the injected current at twice the frequency that reaches the pair, not CS's capacitance.
 
     CS carries both pair devices' gate-source capacitance and drain junctions (the source junctions
-    taken alike), the tail's and the two injection units' drain junctions, and is held by both
-    devices' gm (their gmb is left out, so the share is the lower bound).
+    taken alike), the tail's and the two injection units' drain junctions. It is held by the gm of one
+    pair device carrying the whole tail, not by both devices at balance, because the limit cycle keeps
+    one device above 90% of the tail for more than half of each period, where the other adds almost
+    nothing. gmb is left out, so the share is the lower bound.
     """
     table = table_for(point["corner"])
     stage, injection = sizing["cml_pair"], sizing["injection"]
@@ -283,7 +285,7 @@ def source_share(sizing, point):
     drain = min(max(point["source"], 0.0), 1.2)
     per_um = table.at(stage["tail_l"], 0.5, drain, 0.0)["Cdb"]
     capacitance = 2 * (gate_source + junction) + per_um * (stage["tail_w"] + 2 * injection["unit_w"])
-    admittance = 2 * math.pi * 2 * point["frequency"] * capacitance / (2 * operating["gm"])
+    admittance = 2 * math.pi * 2 * point["frequency"] * capacitance / model.switched_gm(stage, operating, table)
     return 1 / math.hypot(1, admittance)
 
 

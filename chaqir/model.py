@@ -407,6 +407,17 @@ def gm_exponent(operating, table):
     return (values[1] - values[0]) / math.log(1.1 / 0.9)
 
 
+def switched_gm(stage, operating, table):
+    """gm of one pair device carrying the stage's whole tail, at the balanced point's VDS and VSB (S)."""
+    point = operating["point"]
+    length, drain, bulk = point["L"], point["VDS"], point["VSB"]
+    gate = table.vgs_for(length, operating["tail"] / stage["pair_w"], drain, bulk)
+    value = table.at(length, gate, drain, bulk)["gm_ID"] * operating["tail"]
+    if not value > 0:
+        raise ModelError("a pair device carrying the whole tail has no gm")
+    return value
+
+
 def pulse_second(unit_a, duty):
     """Amplitude of the fundamental of a pulse train of height unit_a and duty (A): the OR output at twice f0."""
     if not 0 < duty < 1:

@@ -113,13 +113,7 @@ def model_edges(sizing, corner, code):
 
 
 @pytest.mark.outside_ci
-@pytest.mark.parametrize("corner", [
-    "tt",
-    "ss_hot",
-    pytest.param("ff_cold", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "at ff_cold the lock bench finds -10.56% to +15.64% on code 1 (centre +2.54%) and the model -12.14% to +17.99%"
-        " (centre +2.93%), 15.0% too wide against 15%; the centres agree"))),
-])
+@pytest.mark.parametrize("corner", CORNERS)
 def test_lock_edges_against_the_lock_bench(bench_edges, record_path, corner):
     """The model's edges of the code that the lock bench picks for the band's middle, against the
     bench's last locked points, each edge bisected six times over a fifth of the frequency."""

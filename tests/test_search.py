@@ -191,7 +191,7 @@ def test_committed_record_evaluates_to_itself(tmp_path, record_path):
 
 @pytest.mark.parametrize("line, changed", [
     ("supply_ma = 2.553791", "supply_ma = 2.553792"),
-    ("windows_schematic_ff_cold = 27.271355", "windows_schematic_ff_cold = 27.3"),
+    ("windows_schematic_ff_cold = 24.777636", "windows_schematic_ff_cold = 24.8"),
     ("seed = 2012", "seed = 2013"),
 ])
 def test_a_changed_figure_is_written_back(tmp_path, record_path, line, changed):
