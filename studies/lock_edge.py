@@ -370,7 +370,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="ff_cold")
     parser.add_argument("--code", type=int, default=1)
-    parser.add_argument("--offsets", type=float, nargs="+", default=[-10.0, 2.5, 10.0, 14.0, 15.0],
+    parser.add_argument("--offsets", type=float, nargs="+", default=[-10.5, -10.0, 2.5, 10.0, 15.0, 15.6],
                         help="output frequencies as percent from the ngspice calibrated frequency")
     parser.add_argument("--drives", type=float, nargs="*", default=[],
                         help="input swing scales at which both edges are bisected, instead of the probed runs")
