@@ -247,7 +247,7 @@ def phase_response(arguments, sizing, cells, reference, folder):
     cycle = ring["cycle"]
     pulled = cycle["share"] - (1 - ring["exponent"]) * cycle["driven"] * cycle["share_slope"]
     samples = len(pulled)
-    model_response = cycle["response"] * pulled / cycle["speed"] / ring["tail"]
+    model_response = 2 * math.pi * cycle["response"] * pulled / cycle["speed"] / ring["tail"]
     angles = 2 * math.pi * np.arange(PULSE_PHASES) / PULSE_PHASES
     print(f"{arguments.corner}, code {arguments.code}: free-running period {period * 1e12:.1f} ps, pulses of {arguments.pulse_ua:g} uA for"
           f" {PULSE_WIDTH * 1e12:g} ps; phase advance in rad per A of charge over a period, from S1's rising crossing")
@@ -256,15 +256,16 @@ def phase_response(arguments, sizing, cells, reference, folder):
         # S3 lies a quarter period behind S1
         at = index * samples // PULSE_PHASES
         print(f"{360 * index / PULSE_PHASES:9.1f} {response['CS1'][index]:8.1f} {response['CS3'][index]:8.1f}"
-              f" {model_response[at]:8.1f} {model_response[(at - samples // 4) % samples]:8.1f}")
+              f" {model_response[at]:8.0f} {model_response[(at - samples // 4) % samples]:8.0f}")
     second = {node: np.mean(values * np.exp(2j * angles)) for node, values in response.items()}
     modelled = np.mean(model_response * np.exp(2j * 2 * math.pi * np.arange(samples) / samples))
-    print(f"second harmonic: S1 {abs(second['CS1']):.1f} at {math.degrees(np.angle(second['CS1'])):.0f} deg,"
-          f" S3 {abs(second['CS3']):.1f} at {math.degrees(np.angle(second['CS3'])):.0f} deg;"
-          f" model {abs(modelled):.1f} at {math.degrees(np.angle(modelled)):.0f} deg on each, without the CS share")
+    print(f"second harmonic: S1 {abs(second['CS1']):.0f} at {math.degrees(np.angle(second['CS1'])):.0f} deg,"
+          f" S3 {abs(second['CS3']):.0f} at {math.degrees(np.angle(second['CS3'])):.0f} deg;"
+          f" model {abs(modelled):.0f} at {math.degrees(np.angle(modelled)):.0f} deg on each, without the CS share")
     if arguments.sines:
         true_a, complement_a = (value * 1e-6 for value in arguments.sines)
-        half = abs(true_a * second["CS1"] - complement_a * second["CS3"])
+        # a current at the rate of a charge per period moves the frequency by the response over 2 pi
+        half = abs(true_a * second["CS1"] - complement_a * second["CS3"]) / (2 * math.pi)
         print(f"sines of {true_a * 1e6:g} and {complement_a * 1e6:g} uA: a window of {2 * half:.2%} from these responses")
 
 
@@ -324,12 +325,24 @@ def ring_response(arguments, sizing, folder):
     print(f"{'phase deg':>9} {'ngspice':>8} {'model':>8}")
     for index in range(PULSE_PHASES):
         print(f"{360 * index / PULSE_PHASES:9.1f} {response[index]:8.0f} {modelled[index * samples // PULSE_PHASES]:8.0f}")
+    # a tail pulse acts through the second harmonic of the response, an output pulse through its fundamental
+    order = 2 if arguments.kick == "tail" else 1
     angles = 2 * math.pi * np.arange(PULSE_PHASES) / PULSE_PHASES
-    found = np.mean(response * np.exp(2j * angles))
-    expected = np.mean(modelled * np.exp(2j * 2 * math.pi * np.arange(samples) / samples))
-    print(f"mean: ngspice {np.mean(response):.0f}, model {np.mean(modelled):.0f}; second harmonic: ngspice {abs(found):.0f} at"
+    found = np.mean(response * np.exp(1j * order * angles))
+    expected = np.mean(modelled * np.exp(1j * order * 2 * math.pi * np.arange(samples) / samples))
+    print(f"mean: ngspice {np.mean(response):.0f}, model {np.mean(modelled):.0f}; harmonic {order}: ngspice {abs(found):.0f} at"
           f" {math.degrees(np.angle(found)):.0f} deg, model {abs(expected):.0f} at {math.degrees(np.angle(expected)):.0f} deg"
           f" without the CS share, {abs(expected) / abs(found) - 1:+.1%} apart")
+    if arguments.kick == "tail":
+        stage, operating = ring_sizing["cml_pair"], ring["bias"]
+        table = ilro.table_for(arguments.corner)
+        gate_source, _, junction, _ = model.device_capacitances(stage, operating)
+        per_um = table.at(stage["tail_l"], 0.5, min(max(operating["source"], 0.0), 1.2), 0.0)["Cdb"]
+        capacitance = 2 * (gate_source + junction) + per_um * stage["tail_w"]
+        for name, conductance in (("both devices at balance", 2 * operating["gm"]),
+                                  ("one device at the whole tail", model.switched_gm(stage, operating, table))):
+            admittance = 2 * math.pi * 2 * ring["frequency"] * capacitance / conductance
+            print(f"the model's CS share with {name}: {1 / math.hypot(1, admittance):.3f}, lagging {math.degrees(math.atan(admittance)):.1f} deg")
 
 
 def edges(arguments, sizing, cells, reference, folder, free_hz):
