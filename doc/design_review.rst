@@ -29,7 +29,7 @@ Every figure below names the run that gave it, and a page named in parentheses g
    DR-16 | A 9 ns coupling time constant uses up the 20 ns settling row. | moderate | The time constant is held near 2 to 2.5 ns at every corner, and ``settle`` starts from static input levels. | ``test_coupling_constant_corners`` in the run of ``tests/test_ilro_schematic.py`` on commit cee8a60, and the settling stretch row. | Open. The constant is 2.25 ns at tt but 2.511 ns at ss_hot and 2.052 ns at ff_cold, a listed miss (Schematic checks of the ILRO), and the settle bench is not built.
    DR-17 | The mismatch budget ignores the mean and the corners, so one seed set in five reads over 5 deg. | moderate | abs(mean) + 3.75 sigma is held at most 5 deg at every corner, and ``make mc`` runs every corner's samples on that corner's code and on their own calibrated code. | The record's figures given again by ``make evaluated`` on commit ca42254, the quadrature_mc row and the corner table of ``make mc``. | Built in the search, where the model gives 2.12 deg at worst on the committed record (Sizing search). The model's sigma is compared with a Monte Carlo run once ``make mc`` is built.
    DR-18 | Under the 100 MHz ripple a deviation of +4.5 deg on the high level and -3.5 deg on the low one averages to 0.5 deg, which passes the 3 deg row, and the FFT phase over the same window agrees. | serious | In ripple runs the deviation is taken over whole output cycles within each 5 ns supply level, the greatest magnitude is printed, and ``quad_fft_deg`` is taken over the same intervals. | ``test_quadrature_under_ripple_reads_the_greater_level`` in the pytest run on commit ca42254, and the ripple_quadrature row in the run of ``.ci/run`` on a clean clone of commit cee8a60. | Built. The case reads +4.5 deg from levels of +4.5 and -3.5 deg and -4.5 deg from the reverse, and the row reads 0.179 deg at worst (ss_hot, 4.0 GHz).
-   DR-19 | The search's 10 fF a node takes code 7 at ss_hot from 2.84 to 2.34 GHz, so 2.5 GHz may lie beyond the top code's upper lock edge once the block is extracted. | serious | The search holds 2.5 GHz times 1.015 under the top code's upper edge at ss_hot with the extracted stage's wiring and the routes (20 fF a node), and is run again before the top cell is drawn. | ``studies/wired_lock.py``, which adds that wiring on the schematic, in its run on commit ca42254 at 5.0 to 5.5 GHz injection, and the lock row after extraction with "The ILRO drawn whole, and the rows after extraction". | Partly built. The model puts the upper edge at 2.647 GHz, and on the schematic with the wiring added code 7 locks from 5.0 up to 5.2 GHz and slips at 5.3 GHz, 4.0% of margin against the 1.5% held (Model validation).
+   DR-19 | The search's 10 fF a node takes code 7 at ss_hot from 2.84 to 2.34 GHz, so 2.5 GHz may lie beyond the top code's upper lock edge once the block is extracted. | serious | The search holds 2.5 GHz times 1.015 under the top code's upper edge at ss_hot with the extracted stage's wiring and the routes (20 fF a node), and is run again before the top cell is drawn. | ``studies/wired_lock.py``, which adds that wiring on the schematic, in its run on commit ca42254 at 5.0 to 5.5 GHz injection, and the lock row after extraction with "The ILRO drawn whole, and the rows after extraction". | Partly built. The model of commit 1860170 puts the upper edge at 2.626 GHz, and on the schematic with the wiring added code 7 locks from 5.0 up to 5.2 GHz and slips at 5.3 GHz, 4.0% of margin against the 1.5% held, and up to 5.25 GHz in the finer steps of the run on commit 93c816b (Model validation).
    DR-20 | With 21.5 minutes of a 2-core CI gone before any bench (the run of ``.ci/run`` on a clean clone of commit ec8c8f6), the extracted benches fit only if extraction slows a run by no more than 2.6 times. | serious | An extracted ring is timed before the benches are sized, pytest leaves the whole-ILRO transients to the benches, the lock bench stops at its first unlocked point in CI, and every transient prints at 10 ps or finer. | ``studies/ring_timing.py`` in the run of ``make checks`` on commit 08ed681 (CI budget), and ``studies/step_check.py`` in its run on commit a12635f (Benches). | Partly built. signoff's extraction ran the ring 3.9 times as long as the schematic with KLU, so the cuts of DR-25 followed, and at 10 ps every figure at tt lies within 0.06 deg, 0.9 mV, 0.24 uA of tail difference and 2.3 uA of supply of its value at 1 ps.
    DR-21 | A goal sees only a row's worst value, a cell's area and its wiring, so goals on ``cs_min_v``, ``tail_diff_ua`` and the quadrature agreement would never be judged. | serious | Each such figure gets a stretch row of the project's own configuration that carries the bound, and the goal is put on that row's worst value. | The goals check in the run of ``.ci/run`` on a clean clone of commit cee8a60. | Built on the schematic, where ``cs_headroom`` and ``tail_balance`` meet their goals and ``quad_agreement`` reads 1.934 deg against 0.2 deg, listed in the pending list (Benches). The goals move to the extracted rows with the ILRO layout.
    DR-22 | ``make mc`` would compute again the mean and sigma that ``signoff sim`` already prints. | moderate | ``make mc`` reads the command's own statistics and computes only abs(mean) + 3.75 sigma, the model comparison and the histogram. | ``make mc`` and its tests. | Open, comes with "Monte Carlo beyond CI: make mc and the mismatch budget".

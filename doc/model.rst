@@ -79,7 +79,7 @@ Lock window
 
 The lock window comes from the phase response of the same limit cycle. The adjoint of the linearised cycle, the null vector of the transposed harmonic-balance matrix, gives z(theta), how far a current added to one stage's output, as a share of its tail, advances the ring's phase. It is scaled so that the four stages together advance the phase one radian per radian of the cycle. A tail current raised by a share m moves the stage's output current by m (s - (1 - e) u s'), with e = d ln gm / d ln I_D of the pair at its bias. This is s itself for a pair in weak inversion or switched fully, and e times the small-signal current otherwise.
 
-The OR injects a pulse train at twice the output frequency at CS1 and, complemented, at CS3. Its component at twice f0 has amplitude (2 / pi) I_unit sin(pi D) for an OR duty D, and the share m_1 of S1's tail and m_3 of S3's tail reach the pair through CS. CS also carries both pair devices' gate-source capacitance and junctions and the tail's and injection units' drain junctions, which take a share of the current at 2 f0, against the two devices' gm (gmb is left out, so the share is a lower bound). S3 lies a quarter period behind S1 and its injection is the complement, so both pull the phase alike. Averaging the phase response against the injection gives the whole window
+The OR injects a pulse train at twice the output frequency at CS1 and, complemented, at CS3. Its component at twice f0 has amplitude (2 / pi) I_unit sin(pi D) for an OR duty D, and the share m_1 of S1's tail and m_3 of S3's tail reach the pair through CS. CS also carries both pair devices' gate-source capacitance and junctions and the tail's and injection units' drain junctions, which take a share of the current at 2 f0, against the gm of one pair device carrying the whole tail, because the limit cycle keeps one device above 90% of the tail for more than half of each period (gmb is left out, so the share is a lower bound). S3 lies a quarter period behind S1 and its injection is the complement, so both pull the phase alike. Averaging the phase response against the injection gives the whole window
 
 .. math::
 

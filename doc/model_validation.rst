@@ -97,7 +97,7 @@ The change
 
 In the model's own limit cycle of the committed record, at the three corners and codes of the test, one pair device carries more than 90% of the tail for 53% to 66% of each period (a calculation on the cycle that ``ilro.corner_point`` gives on commit 1860170). CS is then held by that device's gm alone, at the whole tail. The share of the injected current that reaches the pair is now taken against that gm, read from the table, instead of both devices' gm at balance. No constant is fitted. On the ILRO at ff_cold and code 1 the share falls from 0.953 to 0.920 and its lag rises from 18 deg to 23 deg, still less than the 30 deg or so by which ngspice's response lags the model's. The probed run prints the share, 0.920 on commit 93c816b and 0.953 in its runs while the script was written.
 
-The window narrows by 3.1% to 7.0% over the nine records above and the centres stay, so no case moves away from the bench. The model is now 11.5%, 11.0% and 13.5% too wide at the three drives and 16.7% too wide with the sine currents, in the runs of ``--drives 1 0.5 0.25`` and ``--sines 60 50`` on commit 93c816b. The search's figures of the committed record were evaluated again from its sizes on commit 1860170.
+The window narrows by 3.1% to 7.0% over the nine records above and the centres stay, so no case moves away from the bench. The model is now 11.5%, 11.0% and 13.5% too wide at the three drives and 16.7% too wide with the sine currents, in the runs of ``--drives 1 0.5 0.25`` and ``--sines 60 50`` on commit 93c816b. The search's figures of the committed record were evaluated again from its sizes on commit 1860170. A fresh search on the changed model (``make sized`` on commit 1860170) ends at 2.553143 mA against the committed record's 2.553791 mA, with other sizes (the Sizing search page lists them). The committed sizing meets every budget of the changed model, so the record is kept, and ``make sized`` fails its comparison, a listed miss.
 
 What is left
 ~~~~~~~~~~~~

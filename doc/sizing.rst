@@ -58,7 +58,7 @@ The band weights minimise the largest step of the eight codes over the span that
 Result
 ------
 
-The record committed with this page was written by ``chaqir size --seed 2012 --current-ma 4 --wiring-ff 20``. Its sizes are 11.86 um pair devices in 4 fingers, 997.5 ohm loads, 11 tail fingers (S2 and S4 at 0.55 mA nominal, S1 and S3 legs of 7 and 1 fingers), injection units of 6 finger currents (300 uA) in 23.205 um of 6 fingers, a 71.4 fF cap_cmim coupling onto 13.73 kohm, shift resistors of 4085 and 1289 ohm, a fixed leg of 3 quarter fingers, and band capacitors of 0.3, 0.64 and 1.37 um. The model gives these figures for it, with the wiring allowance unless the row says otherwise:
+The record committed with this page was written by ``chaqir size --seed 2012 --current-ma 4 --wiring-ff 20``. Its sizes are 11.86 um pair devices in 4 fingers, 997.5 ohm loads, 11 tail fingers (S2 and S4 at 0.55 mA nominal, S1 and S3 legs of 7 and 1 fingers), injection units of 6 finger currents (300 uA) in 23.205 um of 6 fingers, a 71.4 fF cap_cmim coupling onto 13.73 kohm, shift resistors of 4085 and 1289 ohm, a fixed leg of 3 quarter fingers, and band capacitors of 0.3, 0.64 and 1.37 um. The model of commit 1860170, whose lock window takes the CS node's share of the injection against one pair device carrying the whole tail (Model validation, Lock window), gives these figures for it, with the wiring allowance unless the row says otherwise:
 
 .. list-table::
    :header-rows: 1
@@ -72,13 +72,13 @@ The record committed with this page was written by ``chaqir size --seed 2012 --c
      - 2.355
      - 2.819
    * - top code, upper lock edge (GHz)
-     - 2.975
-     - 2.647
-     - 3.310
+     - 2.955
+     - 2.626
+     - 3.287
    * - bottom code, lower lock edge (GHz)
-     - 1.344
-     - 1.275
-     - 1.400
+     - 1.356
+     - 1.287
+     - 1.414
    * - largest band step
      - 10.5%
      - 10.0%
@@ -88,13 +88,13 @@ The record committed with this page was written by ``chaqir size --seed 2012 --c
      - 12.8%
      - 14.0%
    * - lock window
-     - 25.1%
-     - 21.1%
-     - 29.1%
+     - 23.6%
+     - 19.4%
+     - 27.4%
    * - lock window, no wiring
-     - 23.3%
-     - 19.2%
-     - 27.3%
+     - 21.0%
+     - 16.8%
+     - 24.8%
    * - window centre above the calibration
      - +3.2%
      - +1.8%
@@ -116,10 +116,12 @@ The record committed with this page was written by ``chaqir size --seed 2012 --c
      - 3.1
      - 19.3
 
-The supply current at ff_cold and 60% input duty is 2.55 mA, and the least stage gain at ss_hot is 1.643. No budget binds closely: the step budget at ss_hot without wiring keeps 3.3% of window to spare, the top edge at ss_hot 4.3%, the saturation margin at ss_hot 9% and the gain 9.5%.
+The supply current at ff_cold and 60% input duty is 2.55 mA, and the least stage gain at ss_hot is 1.643. No budget binds closely: the step budget at ss_hot without wiring keeps 1.0% of window to spare, the top edge at ss_hot 3.5%, the saturation margin at ss_hot 9% and the gain 9.5%.
 
 The record before this one (2.57 mA, 13.28 um pair devices, 10 tail fingers, units of 4 finger currents in 16.905 um, a 200 fF coupling) drew its shift resistors from a closed form: the swing times a gate share taken at the unit's on-state gate capacitance, over the shift sink's nominal current. Its true gates then reached 52 mV above the complement gates when high at tt and 55 mV at ff_cold, so the complement injected 0.61 to 0.84 of the true side's second harmonic, and its fixed leg of four quarters left the tails apart by the whole of the injection's own imbalance. Its ``tail_balance`` row read -36.4 uA on the schematic (ff_cold, 40% input duty) in the run of ``.ci/run`` on a clean clone of commit 08ed681, and three searches with a budget on that model's tail balance at 40% and 60% input duty found no sizing that met every budget. With the shifts solved and the coupling capacitor searched, the search found a sizing that meets the new balance budget at 45% and 55% input duty. The larger unit of 6 finger currents holds the lock window with the gate's smaller swing, 0.25 V against 0.41 V at tt. The Symmetry of I and Q page gives the figures.
 
 These are model figures. The Schematic check page compares the band frequencies, the supply current, the tail balance, the trim legs and the injection units' saturation with ngspice, and the Model validation page compares the lock window and runs the top code with the wiring allowance at ss_hot. The figures after extraction come with the layout of the ILRO.
+
+A fresh search on that model (``make sized`` on commit 1860170, 27 minutes on 2 cores) ends at 2.553 mA, 0.6 uA under the committed record, with other sizes: 12.34 um pair devices, 975.1 ohm loads, units in 23.05 um, a 57.1 fF coupling onto 15.11 kohm, shift resistors of 3366 and 1072 ohm, a fixed leg of 4 quarter fingers and a top band capacitor of 1.365 um. The committed sizing meets every budget of that model, and a new sizing moves every figure of the benches, so the record is kept and ``make sized`` fails its comparison, a listed miss.
 
 A sizing for which the model gives a figure that is not finite, or whose bias solve does not settle, is refused by the search and never counted as meeting a budget.
