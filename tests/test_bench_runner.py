@@ -49,21 +49,29 @@ def test_sample_point_of_the_specification():
     assert benches.sample_point() == (4.5e9, 0.5)
 
 
-@pytest.mark.parametrize("text", [
-    "[[spec]]\nname = \"quadrature_mc\"\nat = {finj = [4.0e9, 5.0e9], duty = 0.5}\n",
-    "[[spec]]\nname = \"quadrature_mc\"\n",
-    "[[spec]]\nname = \"quadrature\"\nat = {finj = 4.5e9, duty = 0.5}\n",
-    "[[spec]\nname = ",
-])
-def test_sample_point_of_a_row_with_no_single_point_fails(tmp_path, text):
-    (tmp_path / "limits.toml").write_text(text)
-    with pytest.raises(benches.BenchError, match="no single point"):
-        benches.sample_point(tmp_path / "limits.toml")
+# each reader of the limits file with texts that give it nothing, and None for a missing file
+GARBLED = {
+    "sample_point": ("no single point", [
+        "[[spec]]\nname = \"quadrature_mc\"\nat = {finj = [4.0e9, 5.0e9], duty = 0.5}\n",
+        "[[spec]]\nname = \"quadrature_mc\"\n",
+        "[[spec]]\nname = \"quadrature\"\nat = {finj = 4.5e9, duty = 0.5}\n",
+        "[[spec]\nname = ",
+        None]),
+    "corners": ("corners", [
+        "kind = \"analog\"\n",
+        "[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2\n",
+        "[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = \"warm\"\n",
+        "[[corner]\nname = ",
+        None]),
+}
 
 
-def test_sample_point_of_a_missing_file_fails(tmp_path):
-    with pytest.raises(benches.BenchError, match="no single point"):
-        benches.sample_point(tmp_path / "absent.toml")
+@pytest.mark.parametrize("reader, message, text", [(reader, message, text) for reader, (message, texts) in GARBLED.items() for text in texts])
+def test_limits_readers_fail_on_a_garbled_or_missing_file(tmp_path, reader, message, text):
+    if text is not None:
+        (tmp_path / "limits.toml").write_text(text)
+    with pytest.raises(benches.BenchError, match=message):
+        getattr(benches, reader)(tmp_path / "limits.toml")
 
 
 IDENTITY = {"temp": 125.0, "vdd": 1.2, "nmos": 0.4939, "pmos": 1.352, "rppd": 286.0, "cmim": 1.65e-15}
@@ -91,23 +99,6 @@ def test_corners_of_the_specification():
     assert benches.corners() == {"tt": ("mos_tt", "res_typ", "cap_typ", 27.0, 1.2),
                                  "ss_hot": ("mos_ss", "res_wcs", "cap_wcs", 125.0, 1.2),
                                  "ff_cold": ("mos_ff", "res_bcs", "cap_bcs", -40.0, 1.2)}
-
-
-@pytest.mark.parametrize("text", [
-    "kind = \"analog\"\n",
-    "[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2\n",
-    "[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = \"warm\"\n",
-    "[[corner]\nname = ",
-])
-def test_corners_of_a_garbled_file_fail(tmp_path, text):
-    (tmp_path / "limits.toml").write_text(text)
-    with pytest.raises(benches.BenchError, match="corners"):
-        benches.corners(tmp_path / "limits.toml")
-
-
-def test_corners_of_a_missing_file_fail(tmp_path):
-    with pytest.raises(benches.BenchError, match="corners"):
-        benches.corners(tmp_path / "absent.toml")
 
 
 def test_deck_of_a_corner_by_its_terms():
