@@ -198,7 +198,7 @@ Each bench prints its figures as ``name = value``, and a row of the specificatio
 Figures on the schematic
 ------------------------
 
-The table holds the figures that ``bench_table.py`` made from ``spec/values.csv`` of the run of ``.ci/run`` on a clean clone of commit cee8a60 on 8 cores, moved into ``tables/bench_table.csv`` from the list-table that it wrote then. ``studies/bench_table.py`` writes that file itself on its next run.
+``studies/bench_table.py`` wrote the table from ``spec/values.csv`` of the run of ``.ci/run`` on a clean clone of commit 2609481 on 2 cores, whose figures equal those of the run of commit cee8a60 one for one.
 
 .. csv-table:: Figures on the schematic, in the order of each row's points
    :file: tables/bench_table.csv
@@ -351,7 +351,7 @@ The same run compares every figure at the two steps. At 10 ps the quadrature mov
 Stage-Q fault
 -------------
 
-``tests/faults/stage_q_half_tail.patch`` draws S3's mirror leg at half its width, and its fault entry runs the quadrature row again on a patched copy. It is not caught. The fault's runs in the faults check of ``.ci/run`` on a clean clone of commit 08ed681 gave these deviations (deg, Q late positive) against the clean design's in the spec check of the same run:
+``tests/faults/stage_q_half_tail.patch`` draws the tail mirror legs of both of Stage-Q's pairs at half width, S3's one finger and S4's eleven, and gives S4 a copy of the stage cell so that S2 keeps its full tail. Its fault entry runs the quadrature row again on a patched copy. In the faults check of ``.ci/run`` on a clean clone of commit 2609481 it gave these deviations (deg, Q late positive) against the clean design's in the spec check of the same run:
 
 .. list-table::
    :header-rows: 1
@@ -362,19 +362,19 @@ Stage-Q fault
      - 55%, 4.0 GHz
      - 55%, 5.0 GHz
    * - tt
-     - -0.795 (clean -1.057)
-     - -0.990 (-1.624)
-     - +1.556 (+1.200)
-     - +1.372 (+0.563)
+     - -1.952 (clean -1.038)
+     - -2.662 (-0.545)
+     - -0.433 (+1.164)
+     - -0.528 (+0.640)
    * - ss_hot
-     - -0.395 (-0.699)
-     - -0.577 (-0.001)
-     - +1.392 (+0.981)
-     - +1.461 (+0.711)
+     - -1.497 (-0.766)
+     - -1.399 (-0.522)
+     - -0.433 (+0.963)
+     - -1.219 (+0.586)
    * - ff_cold
-     - -0.717 (-0.892)
-     - -0.551 (-0.776)
-     - +1.758 (+1.465)
-     - +1.584 (+1.273)
+     - -2.529 (-1.042)
+     - -2.379 (-1.033)
+     - +0.043 (+1.248)
+     - -0.867 (+1.106)
 
-The fault moves the deviation by 0.18 to 0.81 deg and never past 1.8 deg, because the injection into CS1 and CS3 sets the phase of the two halves whatever their tail. The design is not weakened to catch it, and the pending list carries it as ``ilro:faults:stage_q_half_tail``.
+The halved tails pull Q early by 0.7 to 2.1 deg at every point, and three points pass 2 deg, so the faults check catches the fault on the schematic. With S3's mirror leg alone at half, as the patch drew it before, the worst point read 1.324 deg (ff_cold, 55%, 4.0 GHz, 1.248 deg clean) in the run of ``tests/test_stage_q_fault.py`` on commit 3192404, because the injection into CS3 sets the phase of that half whatever its one mirror finger does. That narrower reading is kept as ``tests/faults/stage_q_s3_leg_half.patch``, run by ``make checks`` as a strict expected failure and listed in the pending list as ``miss:stage_q_s3_leg_half``.

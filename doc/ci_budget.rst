@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI installs its Debian packages and the Python environment, then runs ``make test``: pytest, both draws of ``chaqir prove``, the build of every netlist and layout, ``chaqir size --evaluate`` of the committed record, and ``signoff run signoff/ilro.toml``. The build also runs one free-running calibration of the nominal netlist at tt to find the Monte Carlo samples' band code. Every ngspice run is held to one thread (``set num_threads=1``), because ngspice otherwise evaluates the OSDI devices on two OpenMP threads, and every bench run solves with KLU. CI must end within 60 minutes on 2 cores, and after extraction each transient costs several times what it costs on the schematic, so the benches are sized now, on the schematic, to leave room for the extracted block.
+CI installs its Debian packages and the Python environment, then runs ``make test``: pytest, both draws of ``chaqir prove``, the build of every netlist and layout, ``chaqir size --evaluate`` of the committed record, and ``signoff run signoff/ilro.toml``. The build also runs the free-running calibration of the nominal netlist at each corner of the limits file, two at once, to find each corner's band code for its Monte Carlo samples. Every ngspice run is held to one thread (``set num_threads=1``), because ngspice otherwise evaluates the OSDI devices on two OpenMP threads, and every bench run solves with KLU. CI must end within 60 minutes on 2 cores, and after extraction each transient costs several times what it costs on the schematic, so the benches are sized now, on the schematic, to leave room for the extracted block.
 
 Whole runs
 ----------
@@ -15,44 +15,54 @@ Each run below is ``.ci/run`` on a clean clone with an empty HOME, pinned to two
      - c046733
      - c91e47b
      - 08ed681
+     - 2609481
    * - install and Python environment
      - not timed
      - not timed
      - 39 s
+     - 37 s
    * - pytest
      - 754 s in the longest run
      - 884 s (480 tests, 3 expected misses)
      - 242 s (570 tests, 2 expected misses, 7 in ``make checks``)
+     - 286 s (648 tests, 4 expected misses, 9 in ``make checks``)
    * - ``chaqir prove``, both draws
      - not timed
      - not timed
      - 208 s
+     - 235 s
    * - fresh sizing search
      - 16 min 19 s in the longest run
      - not timed
+     - not in CI (``make sized``)
      - not in CI (``make sized``)
    * - build and evaluation of the record
      - not timed
      - not timed
      - 10 s and 3 s
+     - 16 s and 3 s
    * - signoff drc, lvs, pex
      - 217 s, lvs and pex not given
      - 168 s, 2 s, 3 s
      - 85 s, 1 s, 3 s
+     - 104 s, 1 s, 2 s
    * - signoff spec (the benches on the schematic)
      - 1556 s in the longest run
      - 1069 s
      - 516 s
+     - 592 s
    * - signoff faults
      - 345 s in the longest run
      - 215 s
      - 244 s
+     - 203 s
    * - whole ``.ci/run``
      - 28, 55.6 and 66.4 min
      - 54 min 26 s
      - 21 min 7 s
+     - 22 min 55 s
 
-signoff runs drc beside the benches, so the drc time overlaps the spec time. In the run of commit 08ed681 the fixed part, everything but the benches and faults, took about 8.4 minutes: 39 s of installs, 242 s of pytest, 208 s of proofs and 13 s of build and evaluation, with drc running beside the benches. Its benches and faults took 12.7 minutes. The run of commit a093565 before it took 25 min 21 s with the same figures but for the Monte Carlo samples, which still ran 20 ns windows there.
+signoff runs drc beside the benches, so the drc time overlaps the spec time. The run of commit 2609481 ran while other runs held the machine's other cores, and its bench figures equal those of commit cee8a60 one for one. Its build took 6 s more than before for the calibration at ss_hot and ff_cold. In the run of commit 08ed681 the fixed part, everything but the benches and faults, took about 8.4 minutes: 39 s of installs, 242 s of pytest, 208 s of proofs and 13 s of build and evaluation, with drc running beside the benches. Its benches and faults took 12.7 minutes. The run of commit a093565 before it took 25 min 21 s with the same figures but for the Monte Carlo samples, which still ran 20 ns windows there.
 
 The budget after extraction
 ---------------------------

@@ -27,7 +27,7 @@ Every figure below names the run that gave it, and a page named in parentheses g
    DR-14 | With the injection tap open the ring can't start at ss_hot, and a voided calibration gives no lock figure. | serious | Calibration measures are in ``may_fail``, and when no code is measured the bench prints ``unlocked_points`` equal to ``points``. | ``tests/test_benches.py`` with the injection cell cut off CS1 and CS3 at ss_hot, in the pytest run on commit ca42254, and the injection-tap fault of DR-31. | Partly built. The ring still starts there and calibrates to code 5, all 6 points of the lock bench read unlocked and no quadrature figure is printed, and the tap fault comes with "The ILRO drawn whole, and the rows after extraction".
    DR-15 | At 60% input duty the injection draws most at ff_cold, 4.2 to 4.4 mA for a sizing set at ss_hot. | moderate | The 4 mA constraint is held at ff_cold and 60% input duty at the top band. | The current row in the run of ``.ci/run`` on a clean clone of commit cee8a60. | Built. The row reads 2.492 mA at ff_cold and 60% input duty, its worst point.
    DR-16 | A 9 ns coupling time constant uses up the 20 ns settling row. | moderate | The time constant is held near 2 to 2.5 ns at every corner, and ``settle`` starts from static input levels. | ``test_coupling_constant_corners`` in the run of ``tests/test_ilro_schematic.py`` on commit cee8a60, and the settling stretch row. | Open. The constant is 2.25 ns at tt but 2.511 ns at ss_hot and 2.052 ns at ff_cold, a listed miss (Schematic checks of the ILRO), and the settle bench is not built.
-   DR-17 | The mismatch budget ignores the mean and the corners, so one seed set in five reads over 5 deg. | moderate | abs(mean) + 3.75 sigma is held at most 5 deg at every corner, and ``make mc`` runs every corner's samples on that corner's code and on their own calibrated code. | The record's figures given again by ``make evaluated`` on commit ca42254, the quadrature_mc row and the corner table of ``make mc``. | Built in the search, where the model gives 2.12 deg at worst on the committed record (Sizing search). The model's sigma is compared with a Monte Carlo run once ``make mc`` is built.
+   DR-17 | The mismatch budget ignores the mean and the corners, so one seed set in five reads over 5 deg. | moderate | abs(mean) + 3.75 sigma is held at most 5 deg at every corner, and ``make mc`` runs every corner's samples on that corner's code and on their own calibrated code. | The record's figures given again by ``make evaluated`` on commit ca42254, the quadrature_mc row and the corner table of ``make mc``. | Built in the search, where the model gives 2.12 deg at worst on the committed record (Sizing search), and the build writes each corner's band code for its samples: two samples at ss_hot ran on ss_hot's code in the run of ``signoff sim`` on commit 354e5c5, where tt's code had left them unlocked. The model's sigma is compared with a Monte Carlo run once ``make mc`` is built.
    DR-18 | Under the 100 MHz ripple a deviation of +4.5 deg on the high level and -3.5 deg on the low one averages to 0.5 deg, which passes the 3 deg row, and the FFT phase over the same window agrees. | serious | In ripple runs the deviation is taken over whole output cycles within each 5 ns supply level, the greatest magnitude is printed, and ``quad_fft_deg`` is taken over the same intervals. | ``test_quadrature_under_ripple_reads_the_greater_level`` in the pytest run on commit ca42254, and the ripple_quadrature row in the run of ``.ci/run`` on a clean clone of commit cee8a60. | Built. The case reads +4.5 deg from levels of +4.5 and -3.5 deg and -4.5 deg from the reverse, and the row reads 0.179 deg at worst (ss_hot, 4.0 GHz).
    DR-19 | The search's 10 fF a node takes code 7 at ss_hot from 2.84 to 2.34 GHz, so 2.5 GHz may lie beyond the top code's upper lock edge once the block is extracted. | serious | The search holds 2.5 GHz times 1.015 under the top code's upper edge at ss_hot with the extracted stage's wiring and the routes (20 fF a node), and is run again before the top cell is drawn. | ``studies/wired_lock.py``, which adds that wiring on the schematic, in its run on commit ca42254 at 5.0 to 5.5 GHz injection, and the lock row after extraction with "The ILRO drawn whole, and the rows after extraction". | Partly built. The model of commit 1860170 puts the upper edge at 2.626 GHz, and on the schematic with the wiring added code 7 locks from 5.0 up to 5.2 GHz and slips at 5.3 GHz, 4.0% of margin against the 1.5% held, and up to 5.25 GHz in the finer steps of the run on commit 93c816b (Model validation).
    DR-20 | With 21.5 minutes of a 2-core CI gone before any bench (the run of ``.ci/run`` on a clean clone of commit ec8c8f6), the extracted benches fit only if extraction slows a run by no more than 2.6 times. | serious | An extracted ring is timed before the benches are sized, pytest leaves the whole-ILRO transients to the benches, the lock bench stops at its first unlocked point in CI, and every transient prints at 10 ps or finer. | ``studies/ring_timing.py`` in the run of ``make checks`` on commit 08ed681 (CI budget), and ``studies/step_check.py`` in its run on commit a12635f (Benches). | Partly built. signoff's extraction ran the ring 3.9 times as long as the schematic with KLU, so the cuts of DR-25 followed, and at 10 ps every figure at tt lies within 0.06 deg, 0.9 mV, 0.24 uA of tail difference and 2.3 uA of supply of its value at 1 ps.
@@ -35,7 +35,7 @@ Every figure below names the run that gave it, and a page named in parentheses g
    DR-22 | ``make mc`` would compute again the mean and sigma that ``signoff sim`` already prints. | moderate | ``make mc`` reads the command's own statistics and computes only abs(mean) + 3.75 sigma, the model comparison and the histogram. | ``make mc`` and its tests. | Open, comes with "Monte Carlo beyond CI: make mc and the mismatch budget".
    DR-23 | The per-net wiring reader and the injection-tap fault were to land one piece of work after the parts that they measure. | moderate | The reader and its tests come with the cell layouts, and the tap patch and its fault entry with the top cell. | "Layouts of the injection OR and the bias cell", and "The ILRO drawn whole, and the rows after extraction". | Open. Only ``cml_pair`` is drawn.
    DR-24 | A free-running ring within about 0.1% of the injection's half frequency drifts too little over the 20 ns window to pass a spread of 0.05 of a period, so it reads locked. With the injection cut off at ss_hot, code 3 ran free at 2.00225 GHz against the 2.0 GHz end point and drifted 0.044 of a period. | serious | The spread bound is 0.025 of a period, 2.5 times the greatest spread of a locked run on the schematic (0.0098, under the supply ripple at ss_hot, in the run of ``.ci/run`` on a clean clone of commit c91e47b). | ``test_free_running_ring_near_the_target_is_unlocked`` and ``tests/test_benches.py`` with the tap open at ss_hot, in the pytest run on commit ca42254. | Built on the schematic. A locked run after extraction whose spread under ripple comes near 0.025 would read unlocked, which the extracted ripple rows will show.
-   DR-25 | The benches and faults come to 5.2 us of simulated time on the schematic, and an extracted ring ran 7.5 to 11 times slower than the schematic ring with the sparse solver, so the benches after extraction would take two to three hours of a 2-core CI. | serious | Every bench runs with KLU, with 5 ns calibration steps, 6 ns of settling and Monte Carlo samples over a 10 ns window on the code that the build computes for their own corner on the netlist that they run on, and the lock bench runs the other code at a change-over only when asked. The search and the model's ngspice checks leave CI, and CI compares the reduced extraction with signoff's at the quadrature row's worst point at tt. | ``studies/solver_check.py`` and the reduced extraction test of ``make checks`` in their runs on commit 08ed681, ``studies/settling_check.py`` on commit 37eedd3, and CI's own duration on 2 cores (CI budget). | Partly built. The run of ``.ci/run`` on a clean clone of commit 08ed681 took 21 min 7 s on 2 cores, its samples still on tt's code, and the codes by corner come with "Repairs" and the extracted block's cost with "The ILRO drawn whole, and the rows after extraction".
+   DR-25 | The benches and faults come to 5.2 us of simulated time on the schematic, and an extracted ring ran 7.5 to 11 times slower than the schematic ring with the sparse solver, so the benches after extraction would take two to three hours of a 2-core CI. | serious | Every bench runs with KLU, with 5 ns calibration steps, 6 ns of settling and Monte Carlo samples over a 10 ns window on the code that the build computes for their own corner on the netlist that they run on, and the lock bench runs the other code at a change-over only when asked. The search and the model's ngspice checks leave CI, and CI compares the reduced extraction with signoff's at the quadrature row's worst point at tt. | ``studies/solver_check.py`` and the reduced extraction test of ``make checks`` in their runs on commit 08ed681, ``studies/settling_check.py`` on commit 37eedd3, and CI's own duration on 2 cores (CI budget). | Partly built. The run of ``.ci/run`` on a clean clone of commit 2609481 took 22 min 55 s on 2 cores, with each corner's samples on that corner's code, and the extracted block's cost comes with "The ILRO drawn whole, and the rows after extraction".
    DR-26 | The coupling capacitors of ``inj_or`` have plates on Metal5 and TopMetal1, which a LEF with obstructions on Metal1 to Metal4 only leaves bare, so signoff's lef check refuses it and a router would cross them. | moderate | The LEF writer puts OBS over every shape on every routing layer that the layout uses, Metal1 to TopMetal2, with the layers taken from the kit's layer table. | signoff's lef check on the top cell, with "Hand-over views: the LEF and the datasheet". | Open.
    DR-27 | A and B are half an output period apart, so an Adler model fed with them as a quadrature pair locks at no frequency. A window centred on the free-running frequency puts code 7's edges 3.2% from the measured ones, and a 90 deg output step sits at Adler's unstable point. | serious | The injection enters as A + B less its mean, times the cosine and sine of twice the model's phase, held on two nodes. Each code carries its measured edges, and the step is 90 deg of injection phase at the window's centre. | The model against the transistor level at tt, both edges of the middle code within 2% and the settling time within 25%, with "The Verilog-A phase model, compiled with OpenVAF". | Open.
    DR-28 | A soft-switched mixer follows the LO's fundamental, not its zero crossings, so a design at exactly 2.0 deg by zero crossings can give the mixer about 4.7 deg, or 27.7 dB of image rejection against 30 dB. | serious | The binding rows keep the zero crossings, stretch rows hold the fundamentals' quadrature and amplitude balance, and the image rejection bench runs in CI at ff_cold and 45 and 55% input duty, where the two figures differ most. | The three fundamental stretch rows in the run of ``.ci/run`` on a clean clone of commit cee8a60, and ``lo_chain.irr_db`` with "Release 3: the mixer quads drawn, and the LO chain after extraction". | Partly built. The stretch rows meet their goals at every corner (0.893 deg, 2.94% and 36.6 dB at worst), and the image rejection bench is not built.
