@@ -1,5 +1,6 @@
 """The specification's bench decks under benches/, run on a netlist outside signoff."""
 
+import functools
 import math
 import re
 import tomllib
@@ -14,13 +15,6 @@ SAMPLE_ROW = "quadrature_mc"
 # signoff runs the benches with KLU, so the runs here do too
 SOLVER = "option klu"
 
-# cornerMOSlv, cornerRES and cornerCAP sections and temperature of each corner of the specification
-CORNERS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ", 27),
-    "ss_hot": ("mos_ss", "res_wcs", "cap_wcs", 125),
-    "ff_cold": ("mos_ff", "res_bcs", "cap_bcs", -40),
-}
-VDD = 1.2
 # measures that find nothing once a loop has read every crossing, as in the bench's may_fail
 MAY_FAIL = ("crossing_time",)
 # ngspice names a vector by its plot when one print shows vectors of several plots
@@ -51,11 +45,11 @@ def expand(text, folder=BENCHES, given=None):
 def deck(name, corner, parameters=None, given=None, temperature=None, seed=None, terms=None):
     """A plain ngspice deck of bench name at corner, with parameters {name: value} set after the deck's own,
     and with the kit's mismatch under seed when one is given; terms (mos, res, cap, temperature, vdd) stand
-    for a corner that CORNERS does not name. Without the built monte_carlo.inc in given, no sample has a code."""
+    for a corner that the limits file does not name. Without the built monte_carlo.inc in given, no sample has a code."""
     if terms is None:
-        if corner not in CORNERS:
+        terms = corners().get(corner)
+        if terms is None:
             raise BenchError(f"no corner {corner}")
-        terms = (*CORNERS[corner], VDD)
     mos, res, cap, corner_temperature, vdd = terms
     if seed is not None:
         mos, res, cap = (f"{section}_mismatch" for section in (mos, res, cap))
@@ -96,6 +90,12 @@ def run(folder, name, corner, cells, parameters=None, given=None, seed=None, sol
 
 def corners(limits=LIMITS):
     """{name: (mos, res, cap, temperature, vdd)} of every corner of the limits file, as the kit's sections name them."""
+    return dict(_corners(str(limits)))
+
+
+# every deck reads the same file
+@functools.lru_cache(maxsize=4)
+def _corners(limits):
     try:
         found = {}
         for corner in tomllib.loads(Path(limits).read_text())["corner"]:
@@ -105,7 +105,7 @@ def corners(limits=LIMITS):
         raise BenchError(f"{limits} gives no corners that a deck can run ({error!r})") from None
     if not found:
         raise BenchError(f"{limits} gives no corners")
-    return found
+    return tuple(found.items())
 
 
 def sample_point(limits=LIMITS):
@@ -148,11 +148,6 @@ def calibration(folder, cells, given, finj, corner="tt", terms=None):
     if code < 0 or code != int(code):
         raise BenchError(f"the calibration at {corner} and {finj / 1e9:g} GHz gives band code {code:g}; the ring gives no code")
     return int(code), {key: last(found, name) for key, name in IDENTITY.items()}
-
-
-def calibrated_code(folder, cells, given, finj, corner="tt"):
-    """The band code that the tran bench's calibration chooses for cells at finj."""
-    return calibration(folder, cells, given, finj, corner)[0]
 
 
 def sample_codes(folder, cells, given, limits=LIMITS, workers=2):

@@ -71,12 +71,12 @@ def probed(sizing):
 
 def deck(corner, code, finj, drive, stop, cells, reference, step=PRINT_STEP):
     """A tran deck of the benches' ILRO, band code and sources at one injection frequency."""
-    mos, res, cap, temperature = benches.CORNERS[corner]
+    mos, res, cap, temperature, vdd = benches.corners()[corner]
     bits = [code >> bit & 1 for bit in (2, 1, 0)]
     lines = [
         "ILRO lock study: probed currents at one injection frequency",
         f".lib cornerMOSlv.lib {mos}", f".lib cornerRES.lib {res}", f".lib cornerCAP.lib {cap}",
-        f".temp {temperature}", f".param vdd={benches.VDD}",
+        f".temp {temperature:g}", f".param vdd={vdd:g}",
         f".param finj={finj:.9g} duty=0.5 ripple=0 inject=1",
         ".include testbench.inc",
         f".param b2={bits[0]} b1={bits[1]} b0={bits[2]} drive={drive}",

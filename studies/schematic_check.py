@@ -15,8 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from chaqir import benches, ilro, netlist, record, spice  # noqa: E402
 
-CORNERS = benches.CORNERS
-VDD = benches.VDD
+CORNERS = benches.corners()
+VDD = CORNERS["tt"][4]
 SWING = 0.5
 MEAN_LEVEL = VDD - SWING / 2
 LOAD = 10e-15
@@ -43,9 +43,9 @@ def device(path, value="ids"):
 
 def header(title, corner, cells=".include ilro.spice"):
     """Title, corner libraries and temperature, and the netlist (included, or given as text)."""
-    mos, res, cap, temperature = CORNERS[corner]
+    mos, res, cap, temperature, _ = CORNERS[corner]
     return (f"{title}\n.lib cornerMOSlv.lib {mos}\n.lib cornerRES.lib {res}\n.lib cornerCAP.lib {cap}\n"
-            f".temp {temperature}\n{cells.rstrip()}\n")
+            f".temp {temperature:g}\n{cells.rstrip()}\n")
 
 
 def static_inputs(level=MEAN_LEVEL):

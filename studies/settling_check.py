@@ -43,7 +43,7 @@ def main():
     sample = given | {"monte_carlo.inc": (ROOT / "build" / "spice" / "monte_carlo.inc").read_text()}
 
     # the Monte Carlo sample's point at tt, nominal, on the built code and its shorter window
-    cases = [(corner, point, given) for corner in benches.CORNERS for point in POINTS]
+    cases = [(corner, point, given) for corner in benches.corners() for point in POINTS]
     finj, duty = benches.sample_point()
     cases.append(("tt", {"finj": finj, "duty": duty}, sample))
 

@@ -221,13 +221,13 @@ def test_sample_codes_of_a_ring_too_slow_to_count_fail(tmp_path):
 
 
 def test_calibrated_code_of_the_standin(tmp_path):
-    assert benches.calibrated_code(tmp_path / "code", standin_with({}), GIVEN, 4.5e9) == 3
+    assert benches.calibration(tmp_path / "code", standin_with({}), GIVEN, 4.5e9)[0] == 3
 
 
 def test_no_code_from_a_ring_too_slow_to_count(tmp_path):
     # every code from 0.5 to 0.80 GHz rises at most twice in the last 2.5 ns of its step
     with pytest.raises(benches.BenchError, match="gives band code -1"):
-        benches.calibrated_code(tmp_path / "code", standin_with({"free_base": 0.5e9}), GIVEN, 4.5e9)
+        benches.calibration(tmp_path / "code", standin_with({"free_base": 0.5e9}), GIVEN, 4.5e9)
 
 
 def test_inputs_start_at_their_mean(tmp_path):
