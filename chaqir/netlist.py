@@ -100,7 +100,8 @@ def load_reference(record, source="designs/ilro.toml"):
 
 def all_cells(record, source="designs/ilro.toml"):
     """{file name: text} of every netlist that chaqir build writes."""
-    return {"cml_pair.spice": cml_pair(record, source), "ilro.spice": ilro(record, source),
+    return {"cml_pair.spice": cml_pair(record, source), "inj_or.spice": inj_or(record, source),
+            "bias.spice": bias(record, source), "ilro.spice": ilro(record, source),
             "load_ref.spice": load_reference(record, source)}
 
 
