@@ -121,3 +121,40 @@ def snap_up(value):
     """value rounded up to the drawing grid."""
     steps = value / GRID
     return round((int(steps) + (steps > int(steps) + 1e-9)) * GRID, 3)
+
+# MIM capacitor and the via stack up to TopMetal1 (SG13G2 Layout Rules, sections 5.20 to 5.22 and 6.11)
+LAYERS.update({
+    "MIM": (36, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.text": (126, 25),
+    "Vmim": (129, 0),
+})
+
+RULES.update({
+    "Mn.f": 0.60,    # space next to a line wider than 10 um over 10 um
+    # TopVia1, and Vmim in its place on a MIM
+    "TV1.a": 0.42,   # width, exact
+    "TV1.b": 0.42,   # space
+    "TV1.c": 0.10,   # Metal5 enclosure
+    "TV1.d": 0.42,   # TopMetal1 enclosure
+    # TopMetal1
+    "TM1.a": 1.64,   # min width
+    "TM1.b": 1.64,   # min space or notch
+    # MIM
+    "MIM.a": 1.14,   # min width
+    "MIM.b": 0.60,   # min space
+    "MIM.c": 0.60,   # Metal5 enclosure
+    "MIM.d": 0.36,   # enclosure of TopVia1
+    "MIM.f": 1.30,   # min area of one device, um2
+    "MIM.g": 5625.0, # max area of one device, um2
+})

@@ -1,4 +1,4 @@
-"""Contact and via arrays, and via stacks from Metal1 up to Metal2 or Metal3."""
+"""Contact and via arrays, and via stacks between Metal1 and TopMetal1."""
 
 import math
 from collections import namedtuple
@@ -14,9 +14,21 @@ CUTS = {
     "Cont": ("Cnt.a", "Cnt.b", "Cnt.b1", 4),
     "Via1": ("V1.a", "V1.b", "V1.b1", 3),
     "Via2": ("Vn.a", "Vn.b", "Vn.b1", 3),
+    "Via3": ("Vn.a", "Vn.b", "Vn.b1", 3),
+    "Via4": ("Vn.a", "Vn.b", "Vn.b1", 3),
+    # TopVia1 and Vmim have no wider space for large arrays
+    "TopVia1": ("TV1.a", "TV1.b", "TV1.b", math.inf),
+    "Vmim": ("TV1.a", "TV1.b", "TV1.b", math.inf),
 }
 
-ABOVE = {"Via1": "Metal2", "Via2": "Metal3"}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+ABOVE = dict(zip(VIAS, METALS[1:]))
+
+# cut enclosure kept inside a stack's box: the endcap rules below TopMetal1, and TV1.d, the larger of
+# TopVia1's two, so that Metal5 and TopMetal1 both hold it on every side
+ENCLOSURE = {"Via1": max(RULES["V1.c1"], RULES["Vn.c1"]), "Via2": max(RULES["V1.c1"], RULES["Vn.c1"]),
+             "Via3": RULES["Vn.c1"], "Via4": RULES["Vn.c1"], "TopVia1": max(RULES["TV1.c"], RULES["TV1.d"])}
 
 
 def _fit(span, size, space):
@@ -46,7 +58,7 @@ def fit(layer, box, enclosure):
 
 
 def array(cell, layer, box, enclosure):
-    """Cuts of layer (Cont, Via1 or Via2) filling box, at least enclosure inside its edges.
+    """Cuts of layer (Cont or a via layer) filling box, at least enclosure inside its edges.
 
     The array is centred in box. Arrays of more than 4 x 4 contacts or 3 x 3 vias are spaced
     at Cnt.b1 or V1.b1/Vn.b1 both ways. Returns the list of cut boxes, empty when none fits.
@@ -79,27 +91,41 @@ def grown(box, area, width):
     return _down(x0), _down(y0), _up(x1), _up(y1)
 
 
-def stack(cell, box, top="Metal2"):
-    """Via1 (and Via2 for top = Metal3) arrays over box, with a plate on every metal up to top.
+def _plate(metal, box):
+    if metal == "Metal1":
+        return grown(box, RULES["M1.d"], RULES["M1.a"])
+    if metal == "TopMetal1":
+        return grown(box, 0.0, RULES["TM1.a"])
+    return grown(box, RULES["Mn.d"], RULES["Mn.a"])
 
-    box is the region to be joined, normally part of an existing Metal1 shape. The cuts keep
-    the endcap enclosures V1.c1 and Vn.c1 on every side, and Via2 sits on Via1. The plates are
-    box itself, or box grown to the metal's width and area rules (M1.d, Mn.d) when it is small.
-    Raises ValueError when box is too small for one via.
+
+def least(top, bottom="Metal1"):
+    """Least width and height (um) of a stack's box from bottom to top."""
+    cuts = VIAS[METALS.index(bottom):METALS.index(top)]
+    return max(RULES[CUTS[layer][0]] + 2 * ENCLOSURE[layer] for layer in cuts)
+
+
+def stack(cell, box, top="Metal2", bottom="Metal1"):
+    """Via arrays over box from bottom up to top, with a plate on every metal between.
+
+    box is the region to be joined, normally part of an existing shape on bottom. The cuts keep
+    their enclosures inside box on every side (V1.c1 and Vn.c1, and TV1.d for TopVia1), and every
+    via sits on the one below. The plates are box itself, or box grown to the metal's width and
+    area rules (M1.d, Mn.d, TM1.a) when it is small. Raises ValueError when box is too small for
+    one cut of every via.
     """
-    if top not in ("Metal2", "Metal3"):
-        raise ValueError(f"via stack to {top}: only Metal2 and Metal3 are drawn")
-    enclosure = max(RULES["V1.c1"], RULES["Vn.c1"])
-    least = RULES["V1.a"] + 2 * enclosure
-    if box[2] - box[0] < least - 1e-9 or box[3] - box[1] < least - 1e-9:
-        raise ValueError(f"via stack over {box}: needs at least {least:g} um each way")
+    if top not in METALS or bottom not in METALS or METALS.index(top) <= METALS.index(bottom):
+        raise ValueError(f"via stack from {bottom} to {top}: top must be a metal above bottom, up to TopMetal1")
+    size = least(top, bottom)
+    if box[2] - box[0] < size - 1e-9 or box[3] - box[1] < size - 1e-9:
+        raise ValueError(f"via stack over {box} from {bottom} to {top}: needs at least {size:g} um each way")
 
-    cuts = ["Via1"] if top == "Metal2" else ["Via1", "Via2"]
+    cuts = VIAS[METALS.index(bottom):METALS.index(top)]
     vias = {}
     for layer in cuts:
-        vias[layer] = array(cell, layer, box, enclosure)
+        vias[layer] = array(cell, layer, box, ENCLOSURE[layer])
 
-    metals = {"Metal1": rect(cell, "Metal1", *grown(box, RULES["M1.d"], RULES["M1.a"]))}
+    metals = {bottom: rect(cell, bottom, *_plate(bottom, box))}
     for layer in cuts:
-        metals[ABOVE[layer]] = rect(cell, ABOVE[layer], *grown(box, RULES["Mn.d"], RULES["Mn.a"]))
+        metals[ABOVE[layer]] = rect(cell, ABOVE[layer], *_plate(ABOVE[layer], box))
     return Stack(metals, vias)
