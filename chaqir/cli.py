@@ -20,18 +20,21 @@ def build(record_path, out, limits=benches.LIMITS):
     texts["monte_carlo.inc"] = benches.sample_include(codes, finj, duty, "ilro.spice")
 
     import gdstk
-    from .layout import cml_pair
+    from .layout import cml_pair, inj_or
 
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell = cml_pair.draw(sizing)
-    library.add(cell, *cell.dependencies(True))
+    libraries = {}
+    for name, generator in (("cml_pair", cml_pair), ("inj_or", inj_or)):
+        libraries[name] = gdstk.Library(unit=1e-6, precision=1e-9)
+        cell = generator.draw(sizing)
+        libraries[name].add(cell, *cell.dependencies(True))
 
     (out / "spice").mkdir(parents=True, exist_ok=True)
     (out / "gds").mkdir(parents=True, exist_ok=True)
     for name, text in texts.items():
         (out / "spice" / name).write_text(text)
-    library.write_gds(out / "gds" / "cml_pair.gds")
-    return sorted((out / "spice").glob("*.spice")) + [out / "spice" / "monte_carlo.inc", out / "gds" / "cml_pair.gds"]
+    for name, library in libraries.items():
+        library.write_gds(out / "gds" / f"{name}.gds")
+    return sorted((out / "spice").glob("*.spice")) + [out / "spice" / "monte_carlo.inc"] + [out / "gds" / f"{name}.gds" for name in libraries]
 
 
 def main(argv=None):
