@@ -7,7 +7,7 @@ import pytest
 from chaqir import wiring
 from conftest import CASES, ROOT
 
-EXTRACTED = CASES / "cml_pair_extracted.spice"
+EXTRACTED = ROOT / "tests" / "fixtures" / "cml_pair_extracted.spice"
 
 SMALL = """* two nets in pieces, as an rc extraction writes them
 .subckt pair CS1 CS10 VBINJ BAND[0]
