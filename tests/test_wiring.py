@@ -5,7 +5,7 @@ import sys
 import pytest
 
 from chaqir import wiring
-from conftest import CASES, ROOT
+from conftest import ROOT
 
 EXTRACTED = ROOT / "tests" / "fixtures" / "cml_pair_extracted.spice"
 
