@@ -1,8 +1,8 @@
-"""sg13_lv_nmos finger rows and the MOS band capacitor, drawn from the layout rules."""
+"""sg13_lv_nmos and sg13_lv_pmos finger rows and the MOS band capacitor, drawn from the layout rules."""
 
 from dataclasses import dataclass
 
-from . import vias
+from . import taps, vias
 from .shapes import rect
 from .tech import RULES, snap, snap_up
 
@@ -17,10 +17,20 @@ HEAD_GAP = snap_up(max(RULES["Cnt.e"], RULES["M1.b"] + 2 * RULES["M1.c1"] - RULE
 LEAST_WIDTH = RULES["Cnt.a"] + 2 * RULES["Cnt.c"]
 LEAST_CAP_LENGTH = 2.0
 
+# pSD around a PFET row, wide enough for both the gates (pSD.i) and the P+Activ (pSD.c)
+PSD_ENCLOSURE = max(RULES["pSD.i"], RULES["pSD.c"])
+
+# Activ gap from a PFET row to its NWell tie: the row's pSD must stay pSD.d1 off the N+ tie, and
+# the gate end caps Gat.d off its Activ
+TIE_GAP = snap_up(max(PSD_ENCLOSURE + RULES["pSD.d1"], RULES["Gat.c"] + RULES["Gat.d"], RULES["Act.b"]))
+
 
 @dataclass
 class Row:
-    """What a row drew: boxes are (x0, y0, x1, y1) in um, lists run left to right."""
+    """What a row drew: boxes are (x0, y0, x1, y1) in um, lists run left to right.
+
+    A PFET row also has its NWell box as well and, from pmos_row, its NWell tie as tie.
+    """
 
     activ: tuple
     diffusions: list
@@ -29,6 +39,8 @@ class Row:
     heads: list
     poly: list
     box: tuple
+    well: tuple = None
+    tie: taps.Tap = None
 
     def metal(self, net):
         """Every Metal1 box of net, strips first, then gate heads."""
@@ -55,23 +67,26 @@ def _head_cuts(gate_length):
     return max(1, int((span + RULES["Cnt.b"] + 1e-9) // (RULES["Cnt.a"] + RULES["Cnt.b"])))
 
 
-def row(cell, x, y, width, gate_length, diffusions, gates, dummy=None, heads="bottom"):
-    """A row of sg13_lv_nmos gates of width x gate_length on one Activ strip.
+def row(cell, x, y, width, gate_length, diffusions, gates, dummy=None, heads="bottom", kind="nmos"):
+    """A row of sg13_lv_nmos (or, for kind "pmos", sg13_lv_pmos) gates of width x gate_length on one Activ strip.
 
     (x, y) is the lower left corner of the Activ. diffusions names the net of every
     source/drain strip (one more than gates), gates the net of every finger. A dummy net
     adds one more finger at each end with its gate on that net and both its strips on the
     end strip's net. Gate heads are contacted on the heads side ("bottom" or "top") and
-    the other gate ends stop at the Gat.c end cap.
+    the other gate ends stop at the Gat.c end cap. A pmos row gets pSD over its Activ and gates
+    and an NWell around them, and its body is that NWell, which the caller ties (pmos_row).
     """
     if len(diffusions) != len(gates) + 1:
         raise ValueError(f"{len(gates)} gates need {len(gates) + 1} diffusion nets, not {len(diffusions)}")
     if width < LEAST_WIDTH - 1e-9:
         raise ValueError(f"finger width {width:g} um holds no contact, the least is {LEAST_WIDTH:g} um")
     if gate_length < RULES["Gat.a"] - 1e-9:
-        raise ValueError(f"gate length {gate_length:g} um is under Gat.a")
+        raise ValueError(f"gate length {gate_length:g} um is under Gat.a = {RULES['Gat.a']:g} um")
     if heads not in ("bottom", "top"):
         raise ValueError(f"heads must be bottom or top, not {heads!r}")
+    if kind not in ("nmos", "pmos"):
+        raise ValueError(f"kind must be nmos or pmos, not {kind!r}")
     diffusions, gates = list(diffusions), list(gates)
     if dummy is not None:
         diffusions = [diffusions[0]] + diffusions + [diffusions[-1]]
@@ -129,8 +144,46 @@ def row(cell, x, y, width, gate_length, diffusions, gates, dummy=None, heads="bo
         poly.append(stripe)
 
     shapes = [activ] + strips + head_boxes + poly
+    well = None
+    if kind == "pmos":
+        rect(cell, "pSD", *_grow(activ, PSD_ENCLOSURE))
+        well = rect(cell, "NWell", *_grow(activ, RULES["NW.c"]))
+        shapes.append(well)
     box = (min(s[0] for s in shapes), min(s[1] for s in shapes), max(s[2] for s in shapes), max(s[3] for s in shapes))
-    return Row(activ, diffusions, gates, strips, head_boxes, poly, box)
+    return Row(activ, diffusions, gates, strips, head_boxes, poly, box, well)
+
+
+def _grow(box, margin):
+    return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
+
+
+def pmos_row(cell, x, y, width, gate_length, diffusions, gates, dummy=None, heads="bottom", tie_width=taps.WIDTH):
+    """A row of sg13_lv_pmos gates, as row draws it, with its NWell tie.
+
+    The tie is an N+ strip tie_width wide along the whole Activ on the side away from the gate
+    heads, TIE_GAP from the Activ, and one NWell covers the row and the tie. The tie's Metal1 is
+    the body terminal, which the caller joins to the supply. A width that would leave P+Activ
+    more than LU.a from the tie is refused.
+    """
+    if width + TIE_GAP > RULES["LU.a"] + 1e-9:
+        raise ValueError(f"finger width {width:g} um puts P+Activ further than LU.a from the NWell tie")
+    found = row(cell, x, y, width, gate_length, diffusions, gates, dummy, heads, kind="pmos")
+    x0, y0, x1, y1 = found.activ
+    # a narrow finger's strips grow towards the tie to reach M1.d
+    if heads == "bottom":
+        low = snap_up(max(y1 + TIE_GAP, max(strip[3] for strip in found.strips) + RULES["M1.b"]))
+        strip = (x0, low, x1, snap(low + tie_width))
+    else:
+        high = -snap_up(-min(y0 - TIE_GAP, min(strip[1] for strip in found.strips) - RULES["M1.b"]))
+        strip = (x0, snap(high - tie_width), x1, high)
+    tie = taps.ntap(cell, strip)
+    well = rect(cell, "NWell", *_union([found.well, tie.outline]))
+    return Row(found.activ, found.diffusions, found.gates, found.strips, found.heads, found.poly,
+               _union([found.box, well]), well, tie)
+
+
+def _union(boxes):
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
 def capacitor(cell, x, y, width, gate_length, band, node, heads="bottom"):

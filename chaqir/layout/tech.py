@@ -111,6 +111,20 @@ RULES = {
     "LU.d1": 6.0,    # max extension of substrate tie Activ beyond Cont
 }
 
+# sg13_lv_pmos rows and their NWell ties
+RULES.update({
+    "NW.c": 0.31,    # NWell enclosure of P+Activ
+    "NW.d": 0.31,    # NWell space to external N+Activ
+    "NW.f": 0.24,    # NWell space to a substrate tie in P+Activ
+    "pSD.c": 0.18,   # pSD enclosure of P+Activ in NWell
+    "pSD.d1": 0.03,  # pSD space to N+Activ in NWell
+    "pSD.i": 0.30,   # pSD enclosure of a PFET gate
+    "Gat.a2": 0.13,  # min PFET gate length
+    "EXTB.c": 0.31,  # EXTBlock space to pSD
+    "LU.a": 20.0,    # max space from P+Activ in NWell to an NWell tie
+    "LU.d": 6.0,     # max extension of NWell tie Activ beyond Cont
+})
+
 
 def snap(value):
     """value rounded to the drawing grid."""
