@@ -20,18 +20,22 @@ def build(record_path, out, limits=benches.LIMITS):
     texts["monte_carlo.inc"] = benches.sample_include(codes, finj, duty, "ilro.spice")
 
     import gdstk
-    from .layout import cml_pair
+    from .layout import bias, cml_pair
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = cml_pair.draw(sizing)
     library.add(cell, *cell.dependencies(True))
+    bias_library = gdstk.Library(unit=1e-6, precision=1e-9)
+    bias_library.add(bias.draw(sizing))
 
     (out / "spice").mkdir(parents=True, exist_ok=True)
     (out / "gds").mkdir(parents=True, exist_ok=True)
     for name, text in texts.items():
         (out / "spice" / name).write_text(text)
     library.write_gds(out / "gds" / "cml_pair.gds")
-    return sorted((out / "spice").glob("*.spice")) + [out / "spice" / "monte_carlo.inc", out / "gds" / "cml_pair.gds"]
+    bias_library.write_gds(out / "gds" / "bias.gds")
+    return sorted((out / "spice").glob("*.spice")) + [out / "spice" / "monte_carlo.inc", out / "gds" / "cml_pair.gds",
+                                                      out / "gds" / "bias.gds"]
 
 
 def main(argv=None):
