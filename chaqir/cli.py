@@ -20,10 +20,10 @@ def build(record_path, out, limits=benches.LIMITS):
     texts["monte_carlo.inc"] = benches.sample_include(codes, finj, duty, "ilro.spice")
 
     import gdstk
-    from .layout import cml_pair, inj_or
+    from .layout import bias, cml_pair, inj_or
 
     libraries = {}
-    for name, generator in (("cml_pair", cml_pair), ("inj_or", inj_or)):
+    for name, generator in (("cml_pair", cml_pair), ("inj_or", inj_or), ("bias", bias)):
         libraries[name] = gdstk.Library(unit=1e-6, precision=1e-9)
         cell = generator.draw(sizing)
         libraries[name].add(cell, *cell.dependencies(True))
