@@ -183,8 +183,3 @@ def test_stack_refuses_a_top_not_above_bottom(top, bottom):
     with pytest.raises(ValueError, match="top must be a metal above bottom"):
         vias.stack(gdstk.Cell("refused"), (0.0, 0.0, 2.0, 2.0), top, bottom)
 
-
-def test_write_names_the_file_after_the_cell(tmp_path):
-    path = inj_or.write(record.load(ROOT / "designs" / "ilro.toml"), tmp_path)
-    assert path == tmp_path / "inj_or.gds"
-    assert [cell.name for cell in gdstk.read_gds(path).top_level()] == ["inj_or"]

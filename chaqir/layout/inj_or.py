@@ -1,13 +1,9 @@
 """Layout of the injection OR, `inj_or`, from the sizing record."""
 
-from pathlib import Path
-
 import gdstk
 
 from .. import netlist
-from . import mim, mos, taps, vias
-from .cml_pair import (CLEARANCE, HALF, LANDING, LANDING_LONG, RING_CLEARANCE, RING_WIDTH, TRACK, _bars,
-                       _box, _centre, _landing, _line, _point, _tracks, _via2)
+from . import mim, mos, routes, taps, vias
 from .rppd import Resistor, rppd
 from .shapes import pin, rect
 from .tech import RULES, snap, snap_up
@@ -25,12 +21,12 @@ RESISTORS = ["GA", "GB", "GAB", "GBB"]
 # one neighbour and GB and GBB two. They are twice the usual pitch apart, because the coupling
 # between two neighbours adds to the gate's load.
 GATE_TRACKS = ["GA", "GB", "GBB", "GAB"]
-GATE_PITCH = 2 * TRACK
+GATE_PITCH = 2 * routes.TRACK
 
 # Activ gap between a trim block and the injection row, room for the CS exit between them
 LEG_GAP = 0.6
 # pitch of two risers side by side, one of them next to a landing
-RISER_PITCH = snap_up(LANDING_LONG / 2 + RULES["Mn.e"] + HALF)
+RISER_PITCH = snap_up(routes.LANDING_LONG / 2 + RULES["Mn.e"] + routes.HALF)
 
 
 def order(fingers):
@@ -55,7 +51,7 @@ def order(fingers):
 
 def _upright(x, y):
     """A landing turned on end, for strips closer than a landing is long."""
-    return (snap(x - HALF), snap(y - LANDING_LONG / 2), snap(x + HALF), snap(y + LANDING_LONG / 2))
+    return (snap(x - routes.HALF), snap(y - routes.LANDING_LONG / 2), snap(x + routes.HALF), snap(y + routes.LANDING_LONG / 2))
 
 
 def _horizontal_rppd(cell, x, y, width, length):
@@ -98,25 +94,25 @@ def _legs(record, legs, drain, bottom_track):
     tail_l = sizes["tail_l"]
     span = mos.length(len(diffusions) - 1, tail_l)
     tail = mos.row(cell, -span, 0.0, sizes["trim_w"], tail_l, diffusions, ["VBTRIM"] * (len(diffusions) - 1), heads="top")
-    bar = _bars(cell, tail, "top")[0][1]
+    bar = routes.bars(cell, tail, "top")[0][1]
 
     # taps on the tail, joined on Metal2 where a leg has two
-    tap_level = _centre(tail.activ)[1]
+    tap_level = routes.centre(tail.activ)[1]
     taps_x = {}
     for strip, net in zip(tail.strips, tail.diffusions):
         if net != "VSSA":
-            x = _centre(strip)[0]
-            vias.stack(cell, _landing(x, tap_level), "Metal2")
+            x = routes.centre(strip)[0]
+            vias.stack(cell, routes.landing(x, tap_level), "Metal2")
             taps_x.setdefault(net, []).append(x)
     for xs in taps_x.values():
-        _line(cell, "Metal2", min(xs), tap_level, max(xs), tap_level)
+        routes.line(cell, "Metal2", min(xs), tap_level, max(xs), tap_level)
 
     # VBTRIM down from the bar, grown over the last source strip, which no tap join crosses
-    vbtrim_x = _centre(tail.strips[-1])[0]
-    bar_level = snap(bar[1] + HALF)
-    bar = rect(cell, "Metal1", bar[0], bar[1], snap(vbtrim_x + LANDING_LONG / 2), bar[3])
-    vias.stack(cell, _landing(vbtrim_x, bar_level), "Metal2")
-    _line(cell, "Metal2", vbtrim_x, bar_level, vbtrim_x, bottom_track)
+    vbtrim_x = routes.centre(tail.strips[-1])[0]
+    bar_level = snap(bar[1] + routes.HALF)
+    bar = rect(cell, "Metal1", bar[0], bar[1], snap(vbtrim_x + routes.LANDING_LONG / 2), bar[3])
+    vias.stack(cell, routes.landing(vbtrim_x, bar_level), "Metal2")
+    routes.line(cell, "Metal2", vbtrim_x, bar_level, vbtrim_x, bottom_track)
 
     # switches above the bar, clear of the tail's gate heads in poly and Metal1
     poly_top = max(box[3] for box in tail.poly)
@@ -130,21 +126,21 @@ def _legs(record, legs, drain, bottom_track):
         x = taps_x[tap][0]
         island = mos.row(cell, snap(x - first_strip), switch_y, switch_w, switch_l, [tap, drain], [gate], heads="top")
         vias.stack(cell, _upright(x, level), "Metal2")
-        _line(cell, "Metal2", x, tap_level, x, level)
-        drain_x = _centre(island.strips[1])[0]
+        routes.line(cell, "Metal2", x, tap_level, x, level)
+        drain_x = routes.centre(island.strips[1])[0]
         vias.stack(cell, _upright(drain_x, level), "Metal3")
-        switches.append((gate, drain_x, _bars(cell, island, "top")[0][1]))
-    _line(cell, "Metal3", min(x for _, x, _ in switches), level, 0.0, level)
+        switches.append((gate, drain_x, routes.bars(cell, island, "top")[0][1]))
+    routes.line(cell, "Metal3", min(x for _, x, _ in switches), level, 0.0, level)
 
     # switch gates on Metal2 tracks, the leftmost lowest so that no riser crosses a track
     exits = []
-    first = snap(switches[0][2][1] + HALF)
+    first = snap(switches[0][2][1] + routes.HALF)
     for index, (gate, _, head) in enumerate(switches):
-        x = _centre(head)[0]
-        y = snap(first + index * TRACK)
-        if y + HALF > head[3]:
-            rect(cell, "Metal1", x - LANDING_LONG / 2, head[1], x + LANDING_LONG / 2, y + HALF)
-        vias.stack(cell, _landing(x, y), "Metal2")
+        x = routes.centre(head)[0]
+        y = snap(first + index * routes.TRACK)
+        if y + routes.HALF > head[3]:
+            rect(cell, "Metal1", x - routes.LANDING_LONG / 2, head[1], x + routes.LANDING_LONG / 2, y + routes.HALF)
+        vias.stack(cell, routes.landing(x, y), "Metal2")
         exits.append((gate, x, y))
     (_, _), (_, top) = cell.bounding_box()
     return cell, {"level": level, "exits": exits, "top": top, "vbtrim": vbtrim_x,
@@ -183,21 +179,21 @@ def draw(record):
     gates = [GATE[device] for device in sequence]
     span = mos.length(len(gates) + 2, unit_l)
     row = mos.row(cell, snap(-span / 2), 0.0, finger_w, unit_l, diffusions, gates, dummy="VSSA", heads="top")
-    bars = _bars(cell, row, "top")
+    bars = routes.bars(cell, row, "top")
 
     # dummy gates to their own source strips
     for bar, inner, outer in ((bars[0][1], row.strips[1], row.strips[0]), (bars[-1][1], row.strips[-2], row.strips[-1])):
-        rect(cell, "Metal1", min(outer[0], inner[0]), inner[3] - LANDING, max(outer[2], inner[2]), bar[3])
+        rect(cell, "Metal1", min(outer[0], inner[0]), inner[3] - routes.LANDING, max(outer[2], inner[2]), bar[3])
 
     # CS1 and CS3 tracks across the Activ at its quarters, apart from each other and from VBTRIM below
-    centre = _centre(row.activ)[1]
-    apart = max(TRACK / 2, snap(finger_w / 4))
+    centre = routes.centre(row.activ)[1]
+    apart = max(routes.TRACK / 2, snap(finger_w / 4))
     cs_tracks = {}
     for net, sign in (("CS1", -1), ("CS3", 1)):
-        cs_tracks[net] = _tracks(cell, row, [net], snap(centre + sign * apart))[0][1:]
+        cs_tracks[net] = routes.tracks(cell, row, [net], snap(centre + sign * apart))[0][1:]
 
     # Mc legs: the binary legs on CS1 left, the fixed leg on CS3 right, drawn as its mirror image
-    bottom_track = snap(-(RULES["Mn.b"] + LANDING))
+    bottom_track = snap(-(RULES["Mn.b"] + routes.LANDING))
     trim = record["trim"]
     left_block, left = _legs(record, [(f"TRIM[{bit}]", f"T{bit}", 2 ** bit) for bit in range(3)], "CS1", bottom_track)
     right_block, right = _legs(record, [("VDDA", "TF", trim["fixed_quarters"])], "CS3", bottom_track)
@@ -211,31 +207,31 @@ def draw(record):
     exit_x = {"CS1": row.activ[0], "CS3": row.activ[2]}
     for net, x in exit_x.items():
         y = cs_tracks[net][0]
-        _line(cell, "Metal2", x, y, cs_tracks[net][1] if net == "CS1" else cs_tracks[net][2], y)
-        _line(cell, "Metal2", x, y, x, cs_level)
-        _via2(cell, x, cs_level)
+        routes.line(cell, "Metal2", x, y, cs_tracks[net][1] if net == "CS1" else cs_tracks[net][2], y)
+        routes.line(cell, "Metal2", x, y, x, cs_level)
+        routes.via2(cell, x, cs_level)
 
     # VBTRIM joins the two blocks under the row
-    _line(cell, "Metal2", left["vbtrim"], bottom_track, right["vbtrim"], bottom_track)
+    routes.line(cell, "Metal2", left["vbtrim"], bottom_track, right["vbtrim"], bottom_track)
 
     # gate tracks above the row and the legs
     band_top = max(max(bar[3] for _, bar in bars) + RULES["M1.b"], max(left["top"], right["top"]) + RULES["Mn.b"])
-    track_y = {net: snap(band_top + HALF + index * GATE_PITCH) for index, net in enumerate(GATE_TRACKS)}
+    track_y = {net: snap(band_top + routes.HALF + index * GATE_PITCH) for index, net in enumerate(GATE_TRACKS)}
     reach = {net: [] for net in GATE_TRACKS}
     for net, bar in bars:
         if net == "VSSA":
             continue
-        x = _centre(bar)[0]
+        x = routes.centre(bar)[0]
         y = track_y[net]
-        rect(cell, "Metal1", x - LANDING_LONG / 2, bar[1], x + LANDING_LONG / 2, y + HALF)
-        vias.stack(cell, _landing(x, y), "Metal2")
+        rect(cell, "Metal1", x - routes.LANDING_LONG / 2, bar[1], x + routes.LANDING_LONG / 2, y + routes.HALF)
+        vias.stack(cell, routes.landing(x, y), "Metal2")
         reach[net].append(x)
 
     # coupling resistors, lying along x above the tracks
     width, length = record["injection"]["couple_res_w"], sizes["couple_l"]
     pitch = snap(width + RULES["Gat.b"])
     total = snap(length + 2 * (RULES["Cnt.d"] + RULES["Cnt.a"] + RULES["Rppd.c"]))
-    resistor_y = snap(max(track_y.values()) + HALF + RULES["Mn.b"] + HALF - width / 2)
+    resistor_y = snap(max(track_y.values()) + routes.HALF + RULES["Mn.b"] + routes.HALF - width / 2)
     resistors = {net: _horizontal_rppd(cell, snap(-total / 2), snap(resistor_y + index * pitch), width, length)
                  for index, net in enumerate(RESISTORS)}
 
@@ -244,25 +240,25 @@ def draw(record):
     level_exits = {}
     for net, (pair, side) in levels.items():
         heads = [resistors[gate][side] for gate in pair]
-        joined = rect(cell, "Metal1", *_box(heads))
-        x, y = _centre(joined)
-        vias.stack(cell, _landing(x, y), "Metal2")
+        joined = rect(cell, "Metal1", *routes.bounds(heads))
+        x, y = routes.centre(joined)
+        vias.stack(cell, routes.landing(x, y), "Metal2")
         level_exits[net] = (x, y)
 
     # gate ends drop on Metal3 to the tracks, the upper of each pair one riser pitch further out
     for pair, side, sign in ((["GA", "GB"], 1, 1), (["GAB", "GBB"], 0, -1)):
         for step, gate in enumerate(pair):
-            x, y = _centre(resistors[gate][side])
-            vias.stack(cell, _landing(x, y), "Metal3")
+            x, y = routes.centre(resistors[gate][side])
+            vias.stack(cell, routes.landing(x, y), "Metal3")
             riser = snap(x + sign * step * RISER_PITCH)
-            _line(cell, "Metal3", x, y, riser, y)
-            _line(cell, "Metal3", riser, y, riser, track_y[gate])
-            _via2(cell, riser, track_y[gate])
+            routes.line(cell, "Metal3", x, y, riser, y)
+            routes.line(cell, "Metal3", riser, y, riser, track_y[gate])
+            routes.via2(cell, riser, track_y[gate])
             reach[gate].append(riser)
     # band of |x| that the gate ends' landings and risers take, which the plates' risers keep out of
-    ends = [abs(_centre(resistors[gate][side])[0]) for gate, side in (("GA", 1), ("GAB", 0))]
-    near = snap(min(ends) - LANDING_LONG / 2 - RULES["Mn.b"] - HALF)
-    far = snap(max(ends) + RISER_PITCH + 2 * HALF + RULES["Mn.b"])
+    ends = [abs(routes.centre(resistors[gate][side])[0]) for gate, side in (("GA", 1), ("GAB", 0))]
+    near = snap(min(ends) - routes.LANDING_LONG / 2 - RULES["Mn.b"] - routes.HALF)
+    far = snap(max(ends) + RISER_PITCH + 2 * routes.HALF + RULES["Mn.b"])
 
     # capacitors above, their top plates down to the tracks at their own x, clear of the resistor ends
     side = sizes["cap_side"]
@@ -270,7 +266,7 @@ def draw(record):
     gap = max(RULES["Mn.f"], RULES["MIM.b"] - 2 * RULES["MIM.c"],
               RULES["TM1.b"] + 2 * mim.OVERHANG - 2 * RULES["MIM.c"])
     pad = vias.least("TopMetal1", "Metal3")
-    pad_y = snap(resistor_y + len(RESISTORS) * pitch + CLEARANCE)
+    pad_y = snap(resistor_y + len(RESISTORS) * pitch + routes.CLEARANCE)
     plate_y = snap(pad_y + pad + RULES["Mn.e"])
     pitch_x = snap(plate + gap)
     capacitors = {}
@@ -290,18 +286,18 @@ def draw(record):
         plates = vias.stack(cell, box, "TopMetal1", "Metal3").metals
         top = plates["TopMetal1"]
         rect(cell, "TopMetal1", top[0], top[1], top[2], capacitors[gate].top[1])
-        _line(cell, "Metal3", x, snap(pad_y + HALF), x, track_y[gate])
-        _via2(cell, x, track_y[gate])
+        routes.line(cell, "Metal3", x, snap(pad_y + routes.HALF), x, track_y[gate])
+        routes.via2(cell, x, track_y[gate])
         reach[gate].append(x)
 
     for net in GATE_TRACKS:
-        _line(cell, "Metal2", min(reach[net]), track_y[net], max(reach[net]), track_y[net])
+        routes.line(cell, "Metal2", min(reach[net]), track_y[net], max(reach[net]), track_y[net])
 
     # substrate ring, symmetric about the axis so that CS1 and CS3 mirror each other
     (x0, y0), (x1, y1) = cell.bounding_box()
-    half = snap(max(-x0, x1) + RING_CLEARANCE)
-    inner = (-half, snap(y0 - RING_CLEARANCE), half, snap(y1 + RING_CLEARANCE))
-    ring = taps.ptap_ring(cell, inner, RING_WIDTH)
+    half = snap(max(-x0, x1) + routes.RING_CLEARANCE)
+    inner = (-half, snap(y0 - routes.RING_CLEARANCE), half, snap(y1 + routes.RING_CLEARANCE))
+    ring = taps.ptap_ring(cell, inner, routes.RING_WIDTH)
     # routes end on the cell's edge, the ring's implant
     west, south, east, north = ring.outline
 
@@ -313,41 +309,30 @@ def draw(record):
     # routes out over the ring
     ports = {}
     for net, sign in (("CS1", -1), ("CS3", 1)):
-        edge = snap((east if sign > 0 else west) - sign * HALF)
-        _line(cell, "Metal3", exit_x[net], cs_level, edge, cs_level)
-        ports[net] = ("Metal3", _point(edge, cs_level))
+        edge = snap((east if sign > 0 else west) - sign * routes.HALF)
+        routes.line(cell, "Metal3", exit_x[net], cs_level, edge, cs_level)
+        ports[net] = ("Metal3", routes.point(edge, cs_level))
     for block, sign in ((left, -1), (right, 1)):
-        edge = snap((east if sign > 0 else west) - sign * HALF)
+        edge = snap((east if sign > 0 else west) - sign * routes.HALF)
         for gate, x, y in block["exits"]:
-            _line(cell, "Metal2", x, y, edge, y)
-            ports[gate] = ("Metal2", _point(edge, y))
+            routes.line(cell, "Metal2", x, y, edge, y)
+            ports[gate] = ("Metal2", routes.point(edge, y))
     for net, sign in (("VBINJ", -1), ("VBINJC", 1)):
         x, y = level_exits[net]
-        edge = snap((east if sign > 0 else west) - sign * HALF)
-        _line(cell, "Metal2", x, y, edge, y)
-        ports[net] = ("Metal2", _point(edge, y))
-    edge = snap(south + HALF)
-    _line(cell, "Metal2", 0.0, bottom_track, 0.0, edge)
-    ports["VBTRIM"] = ("Metal2", _point(0.0, edge))
-    strap = snap(max(RULES["Mn.a"], 2 * LANDING))
+        edge = snap((east if sign > 0 else west) - sign * routes.HALF)
+        routes.line(cell, "Metal2", x, y, edge, y)
+        ports[net] = ("Metal2", routes.point(edge, y))
+    edge = snap(south + routes.HALF)
+    routes.line(cell, "Metal2", 0.0, bottom_track, 0.0, edge)
+    ports["VBTRIM"] = ("Metal2", routes.point(0.0, edge))
+    strap = snap(max(RULES["Mn.a"], 2 * routes.LANDING))
     for gate, capacitor in capacitors.items():
-        x = _centre(capacitor.mim)[0]
+        x = routes.centre(capacitor.mim)[0]
         rect(cell, "Metal5", x - strap / 2, capacitor.bottom[3], x + strap / 2, north)
-        ports[COUPLING[gate]] = ("Metal5", (snap(x - strap / 2), snap(north - LANDING), snap(x + strap / 2), north))
+        ports[COUPLING[gate]] = ("Metal5", (snap(x - strap / 2), snap(north - routes.LANDING), snap(x + strap / 2), north))
     # VSSA across the ring's bottom side, beside the VBTRIM exit
-    ports["VSSA"] = ("Metal1", (snap(-4 * TRACK - HALF), ring.outer[1], snap(-4 * TRACK + HALF), inner[1]))
+    ports["VSSA"] = ("Metal1", (snap(-4 * routes.TRACK - routes.HALF), ring.outer[1], snap(-4 * routes.TRACK + routes.HALF), inner[1]))
 
     for net, (metal, box) in ports.items():
         pin(cell, net, metal, box)
     return cell
-
-
-def write(record, folder):
-    """Write folder/inj_or.gds; returns its path."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library("chaqir")
-    library.add(draw(record))
-    path = folder / "inj_or.gds"
-    library.write_gds(path)
-    return path
