@@ -21,7 +21,7 @@ The engine's own commands run as `.venv/bin/python -m chaqir COMMAND` once `make
 | `appendix` | the paper's Appendix A harmonics at 40% and 49% duty, compared with the paper's 25 dB |
 | `prove` | 10 ring sizings drawn with a fixed seed over the search's space (`--space wide`: ideal tails, wiring, no band capacitors, stage gains from the threshold to hard limiting), the model's free-running frequency against ngspice at tt; at least 8 must lie within 15%, and a figure that is missing or not finite counts as a miss |
 
-The specification's benches are `benches/tran.sp` and `benches/lock.sp`, ngspice decks that signoff runs at every corner and point of the rows (the benches document). `signoff sim signoff/ilro.toml tran --schematic --corner tt` prints everything one bench measures while designing, and `--at every=1` makes the lock bench count every point instead of stopping at the first unlocked one. `make checks` runs the ngspice tests that CI leaves out (the model's lock edges and points, KLU against the sparse solver, the reduced extraction), and `make sized` the fresh sizing search.
+The specification's benches are `benches/tran.sp` and `benches/lock.sp`, ngspice decks that signoff runs at every corner and point of the rows (the benches document). Three more benches run on the drawn cells behind stretch rows: `benches/coupling.sp` measures the coupling time constant of `inj_or`, and `chaqir.wiring`, a command bench, prints the extracted wiring capacitance of named nets of `inj_or` and `bias` (the cells document). `signoff sim signoff/ilro.toml tran --schematic --corner tt` prints everything one bench measures while designing, and `--at every=1` makes the lock bench count every point instead of stopping at the first unlocked one. `make checks` runs the ngspice tests that CI leaves out (the model's lock edges and points, KLU against the sparse solver, the reduced extraction), and `make sized` the fresh sizing search.
 
 The reduced R and C extraction of `cml_pair` by Magic, which signoff judges through `extracted = "path"`, runs as `.venv/bin/python -m chaqir.extraction` after `make build` and writes `build/extract_try/reduced/cml_pair.spice`.
 
@@ -58,12 +58,12 @@ The plan names optuna for the search; none is used yet, and the search of a late
 
 | path | contents |
 |---|---|
-| `chaqir/` | the package: record reader, kit values, netlists, reduced extraction, `chaqir/layout/` generators |
+| `chaqir/` | the package: record reader, kit values, netlists, reduced extraction, the per-net wiring reader, `chaqir/layout/` generators |
 | `templates/` | jinja2 SPICE templates |
 | `designs/` | sizing records |
 | `data/gmid/` | gm/ID and fT tables by corner, written by `chaqir tables` |
 | `signoff/` | sign-off configuration, the specification's limits (copied unchanged from the locked set) and the pending list |
 | `benches/` | the specification's bench decks, their control-script parts (`.inc`) and the post script `fft.py`, which signoff runs |
 | `studies/` | the scripts above and their inputs |
-| `doc/` | stage cell, benches, ring model, model validation, schematic checks, symmetry of I and Q, Appendix A comparison, design review table, CI budget, and under `doc/tables/` the tables that the studies write |
-| `tests/` | pytest, own inputs in `tests/cases/`, fault patches in `tests/faults/` |
+| `doc/` | stage cell, injection and bias cells, benches, ring model, model validation, schematic checks, symmetry of I and Q, Appendix A comparison, design review table, CI budget, and under `doc/tables/` the tables that the studies write |
+| `tests/` | pytest, own inputs in `tests/cases/`, inputs that a tool wrote in `tests/fixtures/`, fault patches in `tests/faults/` |
