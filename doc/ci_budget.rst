@@ -16,24 +16,29 @@ Each run below is ``.ci/run`` on a clean clone with an empty HOME, pinned to two
      - c91e47b
      - 08ed681
      - 2609481
+     - e56919a
    * - install and Python environment
      - not timed
      - not timed
      - 39 s
      - 37 s
+     - not timed
    * - pytest
      - 754 s in the longest run
      - 884 s (480 tests, 3 expected misses)
      - 242 s (570 tests, 2 expected misses, 7 in ``make checks``)
      - 286 s (648 tests, 4 expected misses, 9 in ``make checks``)
+     - 270 s (742 tests, 7 expected misses, 9 in ``make checks``)
    * - ``chaqir prove``, both draws
      - not timed
      - not timed
      - 208 s
      - 235 s
+     - not timed
    * - fresh sizing search
      - 16 min 19 s in the longest run
      - not timed
+     - not in CI (``make sized``)
      - not in CI (``make sized``)
      - not in CI (``make sized``)
    * - build and evaluation of the record
@@ -41,28 +46,33 @@ Each run below is ``.ci/run`` on a clean clone with an empty HOME, pinned to two
      - not timed
      - 10 s and 3 s
      - 16 s and 3 s
+     - not timed
    * - signoff drc, lvs, pex
      - 217 s, lvs and pex not given
      - 168 s, 2 s, 3 s
      - 85 s, 1 s, 3 s
      - 104 s, 1 s, 2 s
+     - 92 s, 3 s, 4 s (three cells)
    * - signoff spec (the benches on the schematic)
      - 1556 s in the longest run
      - 1069 s
      - 516 s
      - 592 s
+     - 498 s
    * - signoff faults
      - 345 s in the longest run
      - 215 s
      - 244 s
      - 203 s
+     - 296 s
    * - whole ``.ci/run``
      - 28, 55.6 and 66.4 min
      - 54 min 26 s
      - 21 min 7 s
      - 22 min 55 s
+     - 22 min 3 s
 
-signoff runs drc beside the benches, so the drc time overlaps the spec time. The run of commit 2609481 ran while other runs held the machine's other cores, and its bench figures equal those of commit cee8a60 one for one. Its build took 6 s more than before for the calibration at ss_hot and ff_cold. In the run of commit 08ed681 the fixed part, everything but the benches and faults, took about 8.4 minutes: 39 s of installs, 242 s of pytest, 208 s of proofs and 13 s of build and evaluation, with drc running beside the benches. Its benches and faults took 12.7 minutes. The run of commit a093565 before it took 25 min 21 s with the same figures but for the Monte Carlo samples, which still ran 20 ns windows there.
+signoff runs drc beside the benches, so the drc time overlaps the spec time. The run of commit e56919a signs off ``inj_or`` and ``bias`` as cells of their own and adds the coupling bench at three corners and the two wiring readers, whose run folders span 26 s of one core in all; its faults ran 93 s longer than the run before, with the same two faults. The run of commit 2609481 ran while other runs held the machine's other cores, and its bench figures equal those of commit cee8a60 one for one. Its build took 6 s more than before for the calibration at ss_hot and ff_cold. In the run of commit 08ed681 the fixed part, everything but the benches and faults, took about 8.4 minutes: 39 s of installs, 242 s of pytest, 208 s of proofs and 13 s of build and evaluation, with drc running beside the benches. Its benches and faults took 12.7 minutes. The run of commit a093565 before it took 25 min 21 s with the same figures but for the Monte Carlo samples, which still ran 20 ns windows there.
 
 The budget after extraction
 ---------------------------

@@ -33,7 +33,7 @@ Every figure below names the run that gave it, and a page named in parentheses g
    DR-20 | With 21.5 minutes of a 2-core CI gone before any bench (the run of ``.ci/run`` on a clean clone of commit ec8c8f6), the extracted benches fit only if extraction slows a run by no more than 2.6 times. | serious | An extracted ring is timed before the benches are sized, pytest leaves the whole-ILRO transients to the benches, the lock bench stops at its first unlocked point in CI, and every transient prints at 10 ps or finer. | ``studies/ring_timing.py`` in the run of ``make checks`` on commit 08ed681 (CI budget), and ``studies/step_check.py`` in its run on commit a12635f (Benches). | Partly built. signoff's extraction ran the ring 3.9 times as long as the schematic with KLU, so the cuts of DR-25 followed, and at 10 ps every figure at tt lies within 0.06 deg, 0.9 mV, 0.24 uA of tail difference and 2.3 uA of supply of its value at 1 ps.
    DR-21 | A goal sees only a row's worst value, a cell's area and its wiring, so goals on ``cs_min_v``, ``tail_diff_ua`` and the quadrature agreement would never be judged. | serious | Each such figure gets a stretch row of the project's own configuration that carries the bound, and the goal is put on that row's worst value. | The goals check in the run of ``.ci/run`` on a clean clone of commit cee8a60. | Built on the schematic, where ``cs_headroom`` and ``tail_balance`` meet their goals and ``quad_agreement`` reads 1.934 deg against 0.2 deg, listed in the pending list (Benches). The goals move to the extracted rows with the ILRO layout.
    DR-22 | ``make mc`` would compute again the mean and sigma that ``signoff sim`` already prints. | moderate | ``make mc`` reads the command's own statistics and computes only abs(mean) + 3.75 sigma, the model comparison and the histogram. | ``make mc`` and its tests. | Open, comes with "Monte Carlo beyond CI: make mc and the mismatch budget".
-   DR-23 | The per-net wiring reader and the injection-tap fault were to land one piece of work after the parts that they measure. | moderate | The reader and its tests come with the cell layouts, and the tap patch and its fault entry with the top cell. | ``tests/test_wiring.py`` in the pytest run, and the ``inj_or_wiring`` and ``bias_wiring`` benches of ``signoff run``, on commit 8bc5521; the top cell of "The ILRO drawn whole, and the rows after extraction". | Partly built. The reader reports CS1, CS3, VBINJ and VBINJC of the drawn ``inj_or`` and ``bias``, and the tap patch comes with the top cell.
+   DR-23 | The per-net wiring reader and the injection-tap fault were to land one piece of work after the parts that they measure. | moderate | The reader and its tests come with the cell layouts, and the tap patch and its fault entry with the top cell. | ``tests/test_wiring.py`` and the ``inj_or_wiring`` and ``bias_wiring`` benches in the run of ``.ci/run`` on commit e56919a; the top cell of "The ILRO drawn whole, and the rows after extraction". | Partly built. The reader reports CS1, CS3, VBINJ and VBINJC of the drawn ``inj_or`` and ``bias``, and the tap patch comes with the top cell.
    DR-24 | A free-running ring within about 0.1% of the injection's half frequency drifts too little over the 20 ns window to pass a spread of 0.05 of a period, so it reads locked. With the injection cut off at ss_hot, code 3 ran free at 2.00225 GHz against the 2.0 GHz end point and drifted 0.044 of a period. | serious | The spread bound is 0.025 of a period, 2.5 times the greatest spread of a locked run on the schematic (0.0098, under the supply ripple at ss_hot, in the run of ``.ci/run`` on a clean clone of commit c91e47b). | ``test_free_running_ring_near_the_target_is_unlocked`` and ``tests/test_benches.py`` with the tap open at ss_hot, in the pytest run on commit ca42254. | Built on the schematic. A locked run after extraction whose spread under ripple comes near 0.025 would read unlocked, which the extracted ripple rows will show.
    DR-25 | The benches and faults come to 5.2 us of simulated time on the schematic, and an extracted ring ran 7.5 to 11 times slower than the schematic ring with the sparse solver, so the benches after extraction would take two to three hours of a 2-core CI. | serious | Every bench runs with KLU, with 5 ns calibration steps, 6 ns of settling and Monte Carlo samples over a 10 ns window on the code that the build computes for their own corner on the netlist that they run on, and the lock bench runs the other code at a change-over only when asked. The search and the model's ngspice checks leave CI, and CI compares the reduced extraction with signoff's at the quadrature row's worst point at tt. | ``studies/solver_check.py`` and the reduced extraction test of ``make checks`` in their runs on commit 08ed681, ``studies/settling_check.py`` on commit 37eedd3, and CI's own duration on 2 cores (CI budget). | Partly built. The run of ``.ci/run`` on a clean clone of commit 2609481 took 22 min 55 s on 2 cores, with each corner's samples on that corner's code, and the extracted block's cost comes with "The ILRO drawn whole, and the rows after extraction".
    DR-26 | The coupling capacitors of ``inj_or`` have plates on Metal5 and TopMetal1, which a LEF with obstructions on Metal1 to Metal4 only leaves bare, so signoff's lef check refuses it and a router would cross them. | moderate | The LEF writer puts OBS over every shape on every routing layer that the layout uses, Metal1 to TopMetal2, with the layers taken from the kit's layer table. | signoff's lef check on the top cell, with "Hand-over views: the LEF and the datasheet". | Open.

@@ -239,8 +239,9 @@ def test_reduced_extraction_against_signoff():
     # signoff's judgement of the project's own netlist: its match and at least half of Magic's capacitance
     config = SCRATCH / "reduced.toml"
     text = (ROOT / "signoff" / "ilro.toml").read_text()
-    assert text.count('parasitics = "rc"\n') == 1
-    config.write_text(text.replace('parasitics = "rc"\n', f'parasitics = "rc"\nextracted = "{path}"\n'))
+    block = 'name = "cml_pair"\nlayout = "build/gds/cml_pair.gds"\nschematic = "build/spice/cml_pair.spice"\nparasitics = "rc"\n'
+    assert text.count(block) == 1
+    config.write_text(text.replace(block, f'{block}extracted = "{path}"\n'))
     code, said = signoff(config, SCRATCH / "signoff_reduced", "pex,lvs")
     assert code == 0 and "PASS  pex" in said and "PASS  lvs" in said, said
 
