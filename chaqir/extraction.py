@@ -1,4 +1,4 @@
-"""A reduced R and C extraction of cml_pair by Magic, for signoff to judge through extracted = "path"."""
+"""A reduced R and C extraction of a cell by Magic, for signoff to judge through extracted = "path"."""
 
 import argparse
 import hashlib
@@ -24,6 +24,10 @@ TOLERANCE = 1e-6
 # areas of Magic's lumped extraction, which differ from the resistance run's (12.4 against 8.7 um2 of source and
 # drain on CS).
 LUMPED = ("VSSA", "VBTAIL", "CS", "BAND[0]", "BAND[1]", "BAND[2]")
+# In the block the tail gates are IBIAS, and the band and trim lines carry only static levels. CS1 and CS3 keep
+# their resistance, because the injection current flows in them.
+LUMPED_BY_CELL = {"cml_pair": LUMPED,
+                  "ilro": ("VSSA", "IBIAS", "BAND[0]", "BAND[1]", "BAND[2]", "TRIM[0]", "TRIM[1]", "TRIM[2]")}
 MERGE = "aggressive"
 SUBSTRATE = "VSSA"
 PIECES = 4
@@ -208,46 +212,49 @@ def run_magic(folder, layout, cell, threshold, tolerance, lumped, merge=MERGE):
 
 
 def extract(folder=OUT, layout=LAYOUT, schematic=SCHEMATIC, threshold=THRESHOLD, tolerance=TOLERANCE, lumped=LUMPED,
-            merge=MERGE):
+            merge=MERGE, cell=CELL):
     """(path of the reduced netlist, summary) after one Magic run in folder; signoff's lvs and pex judge the netlist."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for path in (layout, schematic):
         if not Path(path).is_file():
             raise ExtractionError(f"{path} is missing (chaqir build)")
-    schematic_ports, _ = subcircuit(Path(schematic).read_text())
-    resistance, plain_extraction = run_magic(folder, layout, CELL, threshold, tolerance, lumped, merge)
-    text = reduced(resistance, plain_extraction, schematic_ports)
-    path = folder / f"{CELL}.spice"
+    schematic_ports, _ = subcircuit(Path(schematic).read_text(), cell)
+    resistance, plain_extraction = run_magic(folder, layout, cell, threshold, tolerance, lumped, merge)
+    text = reduced(resistance, plain_extraction, schematic_ports, cell)
+    path = folder / f"{cell}.spice"
     path.write_text(text)
     inputs = {role: hashlib.sha256(Path(source).read_bytes()).hexdigest()
               for role, source in (("layout", layout), ("schematic", schematic))}
     (folder / INPUTS).write_text(json.dumps(inputs, indent=1) + "\n")
 
-    _, elements = subcircuit(text)
+    _, elements = subcircuit(text, cell)
     summary = {"resistors": sum(words[0].startswith("Rw") for words in elements),
                "capacitors": sum(words[0][0] == "C" for words in elements),
                "devices": sum(words[0][0] == "X" for words in elements),
-               "magic_fF": capacitance(plain_extraction) * 1e15, "reduced_fF": capacitance(text) * 1e15}
+               "magic_fF": capacitance(plain_extraction, cell) * 1e15, "reduced_fF": capacitance(text, cell) * 1e15}
     return path, summary
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--cell", default=CELL, choices=sorted(LUMPED_BY_CELL), help="the cell, built under build/")
     parser.add_argument("--out", default=str(OUT), help="folder for Magic's files and the netlist")
     parser.add_argument("--threshold", type=float, default=THRESHOLD, help="extresist threshold in ohms")
     parser.add_argument("--tolerance", type=float, default=TOLERANCE, help="extresist tolerance")
-    parser.add_argument("--lumped", nargs="*", default=list(LUMPED), help="nets left without wire resistance")
+    parser.add_argument("--lumped", nargs="*", help="nets left without wire resistance (default: the cell's own)")
     parser.add_argument("--merge", default=MERGE, choices=["none", "conservative", "aggressive"],
                         help="ext2spice merge of parallel devices")
     options = parser.parse_args()
     os.chdir(ROOT)
 
-    path, summary = extract(options.out, threshold=options.threshold, tolerance=options.tolerance,
-                            lumped=options.lumped, merge=options.merge)
+    cell = options.cell
+    lumped = LUMPED_BY_CELL[cell] if options.lumped is None else options.lumped
+    path, summary = extract(options.out, Path("build/gds", f"{cell}.gds"), Path("build/spice", f"{cell}.spice"),
+                            options.threshold, options.tolerance, lumped, options.merge, cell)
     print(f"{path}: {summary['devices']} devices, {summary['resistors']} resistors, {summary['capacitors']} capacitors")
     print(f"capacitance {summary['reduced_fF']:.2f} fF of Magic's {summary['magic_fF']:.2f} fF")
-    print("signoff judges it: set extracted to this path on cml_pair and run --only pex,lvs")
+    print(f"signoff judges it: set extracted to this path on {cell} and run --only pex,lvs")
     return 0
 
 
