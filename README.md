@@ -23,17 +23,18 @@ The engine's own commands run as `.venv/bin/python -m chaqir COMMAND` once `make
 
 The specification's benches are `benches/tran.sp` and `benches/lock.sp`, ngspice decks that signoff runs at every corner and point of the rows (the benches document). Three more benches run on the drawn cells behind stretch rows: `benches/coupling.sp` measures the coupling time constant of `inj_or`, and `chaqir.wiring`, a command bench, prints the extracted wiring capacitance of named nets of `inj_or` and `bias` (the cells document). `signoff sim signoff/ilro.toml tran --schematic --corner tt` prints everything one bench measures while designing, and `--at every=1` makes the lock bench count every point instead of stopping at the first unlocked one. `make checks` runs the ngspice tests that CI leaves out (the model's lock edges and points, KLU against the sparse solver, the reduced extraction), and `make sized` the fresh sizing search.
 
-The reduced R and C extraction of `cml_pair` by Magic, which signoff judges through `extracted = "path"`, runs as `.venv/bin/python -m chaqir.extraction` after `make build` and writes `build/extract_try/reduced/cml_pair.spice`.
+The reduced R and C extraction of `cml_pair` by Magic, which signoff judges through `extracted = "path"`, runs as `.venv/bin/python -m chaqir.extraction` after `make build` and writes `build/extract_try/reduced/cml_pair.spice`; `--cell ilro` does the same for the block.
 
 ## Studies
 
-The scripts under `studies/` explore or compare the design outside CI, and none of them judges it. Each runs from the repository root as `.venv/bin/python studies/NAME.py` after `make build`. Three write the tables of the documents as CSV files under `doc/tables/`, and the page that reads each table names the run that wrote it.
+The scripts under `studies/` explore or compare the design outside CI, and none of them judges it. Each runs from the repository root as `.venv/bin/python studies/NAME.py` after `make build`. Four write the tables of the documents as CSV files under `doc/tables/`, and the page that reads each table names the run that wrote it.
 
 | script | what it does |
 |---|---|
 | `schematic_check.py` | the ILRO free at every band code, the locked supply and the tail balance at each corner, against the model (schematic check tables) |
 | `step_check.py` | every figure of both benches at tt at a 10 ps print step against 1 ps |
 | `bench_table.py` | the schematic figures of a signoff run's `spec/values.csv` by corner (benches table) |
+| `results_table.py` | each row's worst figure at each corner from a schematic run's and an extracted run's `spec/values.csv`, beside its bounds (results table) |
 | `ring_ac.py` | the model's small-signal frequency, loop gain and free-running frequency against ngspice on wide ring draws |
 | `wired_lock.py` | the top band code at ss_hot with the search's wiring allowance, calibrated and locked at 5.0 GHz |
 | `ring_timing.py` | wall time and figures of a four-stage ring, schematic against both extractions, with KLU and the sparse solver, once signoff's pex and `chaqir.extraction` have run |
