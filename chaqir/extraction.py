@@ -123,8 +123,10 @@ def reduced(resistance, capacitance_text, schematic_ports, cell=CELL, substrate=
     """
     ports, elements = subcircuit(resistance, cell)
     _, coupled = subcircuit(capacitance_text, cell)
-    if {*ports} != {*schematic_ports}:
-        raise ExtractionError(f"Magic's ports {' '.join(ports)} are not the schematic's")
+    # labelled inner nets of a block (CS1, S2P, ...) come out of port makeall as ports too
+    if not {*schematic_ports} <= {*ports}:
+        missing = sorted({*schematic_ports} - {*ports})
+        raise ExtractionError(f"Magic's ports lack the schematic's {' '.join(missing)}")
 
     devices = [words for words in elements if words[0][0].upper() == "X"]
     wires = [words for words in elements if words[0][0].upper() == "R"]

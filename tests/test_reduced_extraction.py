@@ -250,3 +250,10 @@ def test_reduced_extraction_against_signoff():
     assert all(row["locked"] for row in figures["table"].values())
     failed = [name for name, passed in figures["verdicts"].items() if not passed]
     assert not failed, f"criteria failed: {failed}"
+
+
+def test_reduced_netlist_keeps_a_labelled_inner_net_inside():
+    inner = [port for port in PORTS.split() if port != "CS"]
+    text = reduction.reduced(RESISTANCE, CAPACITANCE, inner)
+    assert text.splitlines()[1] == f".subckt cml_pair {' '.join(inner)}"
+    assert any(" CS " in f" {line} " for line in text.splitlines()[2:])
