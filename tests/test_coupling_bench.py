@@ -62,9 +62,9 @@ def sizing():
 
 
 MISSES = {
-    "tt": "the bench gives 1.879 ns against 2.250 ns by hand (-16.5%)",
-    "ss_hot": "the bench gives 2.290 ns against 2.511 ns by hand (-8.8%)",
-    "ff_cold": "the bench gives 1.577 ns against 2.052 ns by hand (-23.2%)",
+    "tt": "the bench gives 1.879 ns against the hand calculation's 2.250 ns (-16.5%)",
+    "ss_hot": "the bench gives 2.290 ns against the hand calculation's 2.511 ns (-8.8%)",
+    "ff_cold": "the bench gives 1.577 ns against the hand calculation's 2.052 ns (-23.2%)",
 }
 REASON = ("chaqir.ilro.coupling_constant takes the unit's gate capacitance at a gate of 0.4 V, while the true gates sit "
           "at VBINJ (0.28 to 0.31 V in the bench), where the kit's table gives 14 to 31% less: ")
