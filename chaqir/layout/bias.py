@@ -78,22 +78,6 @@ def _joins(cell, row, bars):
     return joined
 
 
-def _track(cell, row, net, y, reach=()):
-    """A Metal2 track at height y over every strip of net, each strip grown in Metal1 to reach it
-    and landed with Via1, running on to every x in reach. Returns (left, right)."""
-    xs = []
-    for strip, name in zip(row.strips, row.diffusions):
-        if name != net:
-            continue
-        if y + routes.HALF > strip[3] or y - routes.HALF < strip[1]:
-            rect(cell, "Metal1", strip[0], min(strip[1], y - routes.HALF), strip[2], max(strip[3], y + routes.HALF))
-        x = routes.centre(strip)[0]
-        vias.stack(cell, routes.landing(x, y), "Metal2")
-        xs.append(x)
-    ends = xs + list(reach)
-    routes.line(cell, "Metal2", min(ends), y, max(ends), y)
-    return min(ends), max(ends)
-
 
 def _bar_landing(cell, bar, x, heads, top="Metal2"):
     """A via stack on a bar at x, at the bar's edge away from the Activ. Returns its centre height."""
@@ -206,7 +190,7 @@ def draw(record):
     riser_x = {"XT": -column, "XC": column}
     for net in ("XT", "XC"):
         x = riser_x[net]
-        _track(cell, pmos, net, upper, [x])
+        routes.tracks(cell, pmos, [net], upper, [x])
         routes.via2(cell, x, upper)
         bar = _bar(replica_bars, net)
         landing_x = snap(bar[0] + routes.LANDING_LONG / 2) if net == "XT" else snap(bar[2] - routes.LANDING_LONG / 2)
@@ -219,7 +203,7 @@ def draw(record):
 
     # VBTRIM: PMOS drain down a riser outside the XC column to the trim bar and on to the bottom edge
     trim_x = snap(column + RISER_PITCH)
-    _track(cell, pmos, "VBTRIM", lower, [trim_x])
+    routes.tracks(cell, pmos, ["VBTRIM"], lower, [trim_x])
     routes.via2(cell, trim_x, lower)
     _bar_landing(cell, _bar(trim_bars, "VBTRIM"), trim_x, "top", "Metal3")
 
@@ -227,7 +211,7 @@ def draw(record):
     sides = {}
     for net, side in (("VBINJ", "XT"), ("VBINJC", "XC")):
         x = riser_x[side]
-        sides[net] = _track(cell, trim, net, trim_level, [x])
+        sides[net] = routes.tracks(cell, trim, [net], trim_level, [x])[0][2:]
         head_level = routes.centre(shifts[side].a)[1]
         vias.stack(cell, routes.landing(x, head_level), "Metal2")
         routes.line(cell, "Metal2", x, trim_level, x, head_level)

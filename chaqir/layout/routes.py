@@ -84,10 +84,10 @@ def bars(cell, row, heads):
     return bars
 
 
-def tracks(cell, row, nets, first):
+def tracks(cell, row, nets, first, reach=()):
     """Metal2 tracks over a row, one per net, the first centred at y = first and the others
-    TRACK above. Every strip of a net gets a stack at its track, grown in Metal1 to reach it.
-    Returns (net, y, left, right) for every track, with the extent of its stacks.
+    TRACK above. Every strip of a net gets a stack at its track, grown in Metal1 to reach it,
+    and every track runs on to each x in reach. Returns (net, y, left, right) for every track.
     """
     found = []
     for index, net in enumerate(nets):
@@ -101,8 +101,9 @@ def tracks(cell, row, nets, first):
                 rect(cell, "Metal1", strip[0], min(strip[1], y - HALF), strip[2], max(strip[3], y + HALF))
             xs.append(x)
         landings(cell, xs, y)
-        line(cell, "Metal2", min(xs), y, max(xs), y)
-        found.append((net, y, min(xs), max(xs)))
+        ends = xs + list(reach)
+        line(cell, "Metal2", min(ends), y, max(ends), y)
+        found.append((net, y, min(ends), max(ends)))
     return found
 
 
