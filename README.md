@@ -21,6 +21,8 @@ The engine's own commands run as `.venv/bin/python -m chaqir COMMAND` once `make
 | `appendix` | the paper's Appendix A harmonics at 40% and 49% duty, compared with the paper's 25 dB |
 | `prove` | 10 ring sizings drawn with a fixed seed over the search's space (`--space wide`: ideal tails, wiring, no band capacitors, stage gains from the threshold to hard limiting), the model's free-running frequency against ngspice at tt; at least 8 must lie within 15%, and a figure that is missing or not finite counts as a miss |
 
+The band code is chosen at the temperature and supply at which the ILRO runs, and chosen again when the temperature moves. A code chosen at one end of the temperature range fails to lock at the other end at some injection frequencies.
+
 The specification's benches are `benches/tran.sp` and `benches/lock.sp`, ngspice decks that signoff runs at every corner and point of the rows (the benches document). Three more benches run on the drawn cells behind stretch rows: `benches/coupling.sp` measures the coupling time constant of `inj_or`, and `chaqir.wiring`, a command bench, prints the extracted wiring capacitance of named nets of `inj_or` and `bias` (the cells document). `signoff sim signoff/ilro.toml tran --schematic --corner tt` prints everything one bench measures while designing, and `--at every=1` makes the lock bench count every point instead of stopping at the first unlocked one. `make checks` runs the ngspice tests that CI leaves out (the model's lock edges and points, KLU against the sparse solver, the reduced extraction), and `make sized` the fresh sizing search.
 
 The reduced R and C extraction of `cml_pair` by Magic, which signoff judges through `extracted = "path"`, runs as `.venv/bin/python -m chaqir.extraction` after `make build` and writes `build/extract_try/reduced/cml_pair.spice`; `--cell ilro` does the same for the block.
