@@ -39,8 +39,6 @@ Calibration
 
 Each run first chooses a band code with the injection inputs held at their mean level (``drive`` = 0). The three band bits are set by successive approximation, each step a free-running transient of 5 ns whose frequency is read from the rising crossings of IP - IN over its last 2.5 ns. A step with fewer than three rising crossings there is unmeasured, which holds for every ring above 1.2 GHz. The search keeps a bit when the code's lock window centre, its frequency times 1 + ``centre``, lies at or below half the injection frequency. The chosen code is the code so found or the next measured code above it, whichever centre lies nearer the target in ratio. Code 0 is never tried by the search, so a fourth step measures it when the search ends there. When no code is measured, the tran bench prints ``unlocked = 1`` and the lock bench counts every point unlocked without running it.
 
-The band code is chosen at the temperature and supply at which the ILRO runs, and chosen again when the temperature moves. A code chosen at one end of the temperature range fails to lock at the other end at some injection frequencies.
-
 ``centre`` is 0.025. The lock bench's edge mode (``edges`` = 1) finds both lock edges of the code that it chooses at the middle of the band. It first runs that code injected at its free-running frequency and at a fifth below and above it. An edge is bisected in six steps between the free-running frequency and the end a fifth away, and printed, only where the first locks and the second does not. Otherwise the edge is not printed and its reader fails, because a window wider than the bracket, or one that misses the free-running frequency, has no edge inside it:
 
 .. list-table::
@@ -68,6 +66,8 @@ The band code is chosen at the temperature and supply at which the ILRO runs, an
      - +3.99%
 
 These come from one run of ``lock.sp`` with ``edges`` = 1 at each corner through ``chaqir.benches.run`` on the record before the mend of the injection, in the run of ``make checks`` on commit 08ed681. The committed record's edges, from the run on commit 37eedd3, are on the Model validation page. The free-running frequencies of the three codes, read over the last 2.5 ns of 5 ns steps, lie within 0.05% of those that the steps of 8 ns read on commit c91e47b (2.125, 2.102 and 2.249 GHz against 2.125, 2.103 and 2.249 GHz). At each corner the free-running point locked and both ends a fifth away did not. Each edge is the last locked point, known to 0.31%. The model's windows for the same codes are compared on the Model validation page.
+
+The band code is chosen at the temperature and supply at which the ILRO runs, and chosen again when the temperature moves. A code chosen at one end of the temperature range fails to lock at the other end at some injection frequencies.
 
 tran
 ----
